@@ -1,0 +1,44 @@
+* finish: one 2 pF conversion; VCT0 when Finish fires (row finish, finish_mc)
+* The sensor is 2 pF on pin A behind 10 ohm, pin B grounded by the mux (SEL 2), fine range.
+* Prints vfinish_v, and launch_end_v: the launch node at the end, low when the loop stopped on a
+* whole cycle (second review, case 1).
+.include ../spice/cedar_afe.spice
+.include cedar_tb.inc
+.param vdd=1.8 vhigh=1.6 vlow=1.1
+* Supplies through 1 ohm from their sources.
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+vvhigh vhigh_s 0 {vhigh}
+rvhigh vhigh_s vhigh 1
+vvlow vlow_s 0 {vlow}
+rvlow vlow_s vlow 1
+* The sensor, an ideal capacitor behind 10 ohm of pin.
+rpa ina pa 10
+ca pa 0 2p
+rpb inb pb 10
+cb pb 0 1p
+* SoC side: 32 MHz CLK, reset, START at 100 ns; SEL = 2, RANGE = 0. Each through a kit buffer.
+vclk clk_s 0 pulse(0 {vdd} 15n 100p 100p 15.525n 31.25n)
+vrst rst_s 0 pwl(0 0 40n 0 40.1n {vdd})
+vstart start_s 0 pwl(0 0 100n 0 100.1n {vdd} 170n {vdd} 170.1n 0)
+xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xbstart start_s 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+xbrange 0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
+xbsel0 0 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
+xbsel1 vdd 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_2
+xbsel2 0 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_2
+xlogic vdd clk rst_n start range sel0 sel1 sel2 ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err cedar_tb_logic
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+.ic v(pa)=0 v(pb)=0
+.control
+set num_threads=1
+save v(vct0) v(fin) v(done) v(xafe.launch) v(err)
+tran 0.2n 1.2u
+meas tran vfinish_v find v(vct0) when v(fin)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+meas tran launch_end_v find v(xafe.launch) at=1.19u
+meas tran err_v find v(err) at=1.19u
+.endc
+.end

@@ -1,0 +1,47 @@
+* cedar_afe: everything analog of CEDAR, between the sensor pins and the logic (architecture, Blocks).
+* Hand-written level above the leaves. Ports:
+*   vdd vhigh vlow vss     logic rail (1.62-1.98 V), precharge and launch rail (1.6 V), race rail (1.1 V), ground
+*   ina inb                sensor pins
+*   pre sa sb sr sd ga gb rng en rstc   controls from cedar_ctrl, VDD level
+*   ckm ck1 ck2 fin        loop cycle, rising and falling decisions, finish: to cedar_ctrl, VDD level
+*   vct0                   slice 0's supply, brought out for the benches' probes only
+.include cedar_core.spice
+.subckt cedar_afe vdd vhigh vlow vss ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0
+* A kit buffer on every control from the logic: the logic's own output stage, as placed.
+xbpre pre vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
+xbsa sa vss vss vdd vdd sa_b sky130_fd_sc_hd__buf_2
+xbsb sb vss vss vdd vdd sb_b sky130_fd_sc_hd__buf_2
+xbsr sr vss vss vdd vdd sr_b sky130_fd_sc_hd__buf_2
+xbsd sd vss vss vdd vdd sd_b sky130_fd_sc_hd__buf_2
+xbga ga vss vss vdd vdd ga_b sky130_fd_sc_hd__buf_2
+xbgb gb vss vss vdd vdd gb_b sky130_fd_sc_hd__buf_2
+xbrng rng vss vss vdd vdd rng_b sky130_fd_sc_hd__buf_2
+xben en vss vss vdd vdd en_b sky130_fd_sc_hd__buf_2
+xbrst rstc vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
+* Controls of the race move to VLOW; the mux takes VDD-level controls into its own VHIGH drivers.
+xden en_b en_l vlow vss cedar_lsdn
+xdrng rng_b rng_l vlow vss cedar_lsdn
+xdrst rst_b rst_l vlow vss cedar_lsdn
+xmux vct0 vct1 vct2 vct3 vhigh ina inb cref dum pre_b sa_b sb_b sr_b sd_b ga_b gb_b rng_b vss cedar_mux
+xcref cref vss cedar_cref
+* Five identical launch shifters: slices 0 and the reference always, slices 1-3 in the coarse range.
+xl0 launch vlow in0 vlow vhigh vss cedar_lshi
+xl1 launch rng_l in1 vlow vhigh vss cedar_lshi
+xl2 launch rng_l in2 vlow vhigh vss cedar_lshi
+xl3 launch rng_l in3 vlow vhigh vss cedar_lshi
+xlr launch vlow inr vlow vhigh vss cedar_lshi
+xeg s0s rs en_l fin_l launch vlow vss cedar_edgegen
+xcore in0 in1 in2 in3 inr vct0 vct1 vct2 vct3 rst_l s0s rs ck1_l ck2_l fin_l vlow vss cedar_core
+* Up to the logic: the loop's cycles and the three decisions.
+xum launch ckm vlow vdd vss cedar_lsup
+xu1 ck1_l ck1 vlow vdd vss cedar_lsup
+xu2 ck2_l ck2 vlow vdd vss cedar_lsup
+xuf fin_l fin vlow vdd vss cedar_lsup
+* VLOW decoupling, 20 pF or more of kit MIM (architecture, Domains): 4 units of 50 x 50 um.
+xdec0 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xdec1 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xdec2 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xdec3 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* Estimated wire load on the dummy node (its legs only reach it): 10 fF.
+xwdum dum vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+.ends cedar_afe

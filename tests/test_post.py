@@ -1,0 +1,175 @@
+"""Short tests of the benches' measurement code: known answers, both orders of a worst, bad input."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import cedar_post as post  # noqa: E402
+
+VDD = 1.8
+
+
+def table_with(conversions, step=1e-9, tail=200e-9, vdd=VDD):
+    """A table as a deck writes it: each conversion (start s, done s, code, ovf, err) on a 1 ns grid."""
+    end = max(done for _, done, *_ in conversions) + tail
+    t = np.arange(0.0, end, step)
+    table = {"time": t, "start": np.zeros_like(t), "done": np.zeros_like(t), "ovf": np.zeros_like(t), "err": np.zeros_like(t)}
+    for bit in range(post.CODE_BITS):
+        table[f"code{bit}"] = np.zeros_like(t)
+    for number, (start, done, code, ovf, err) in enumerate(conversions):
+        until = conversions[number + 1][0] if number + 1 < len(conversions) else end
+        table["start"][(t >= start) & (t < start + 30e-9)] = vdd
+        table["done"][(t >= done) & (t < until)] = vdd
+        for bit in range(post.CODE_BITS):
+            table[f"code{bit}"][(t >= done - 10e-9) & (t < until)] = vdd * ((code >> bit) & 1)
+        table["ovf"][(t >= done) & (t < until)] = vdd * ovf
+        table["err"][(t >= done) & (t < until)] = vdd * err
+    return table
+
+
+def write(table, path):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    header = " ".join("time" if name == "time" else f"v({name})" for name in names)
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{x:.8e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def test_codes_and_times_read_back():
+    table = table_with([(100e-9, 700e-9, 27, 0, 0), (1000e-9, 1900e-9, 4321, 0, 0)])
+    found = post.conversions(table, VDD)
+    assert [one.code for one in found] == [27, 4321]
+    assert found[1].tconv_us == pytest.approx(0.9, abs=2e-3)
+    assert found[0].start == pytest.approx(100e-9, abs=1e-9)
+
+
+def test_flags_read_back():
+    found = post.conversions(table_with([(100e-9, 700e-9, 8191, 1, 0), (1000e-9, 1300e-9, 0, 0, 1)]), VDD)
+    assert (found[0].ovf, found[0].err, found[1].ovf, found[1].err) == (True, False, False, True)
+    with pytest.raises(post.BenchError, match="OVF"):
+        post.expect(found, ["a", "b"])
+
+
+def test_missing_done_fails():
+    table = table_with([(100e-9, 700e-9, 27, 0, 0)])
+    table["done"][:] = 0
+    with pytest.raises(post.BenchError, match="DONE"):
+        post.conversions(table, VDD)
+
+
+def test_undecided_level_fails():
+    table = table_with([(100e-9, 700e-9, 27, 0, 0)])
+    table["code3"][:] = 0.9
+    with pytest.raises(post.BenchError, match="neither 0 nor 1"):
+        post.conversions(table, VDD)
+
+
+def test_missing_column_fails():
+    table = table_with([(100e-9, 700e-9, 27, 0, 0)])
+    del table["code12"]
+    with pytest.raises(post.BenchError, match="code12"):
+        post.conversions(table, VDD)
+
+
+def test_wrong_count_fails():
+    found = post.conversions(table_with([(100e-9, 700e-9, 27, 0, 0)]), VDD)
+    with pytest.raises(post.BenchError, match="1 conversions"):
+        post.expect(found, ["off", "ref"])
+
+
+def test_calibration_known_answer():
+    # 10 pF gives 220 codes over an offset of 20: 15 pF must give 320.
+    assert post.calibrate(320, 20, 220, 10.0) == pytest.approx(15.0)
+    # A swapped offset and reference is no calibration.
+    with pytest.raises(post.BenchError):
+        post.calibrate(320, 220, 20, 10.0)
+
+
+def test_floating_known_answer():
+    # 10 codes/pF, offset 20, 10 pF floating with 20 pF from each node: A and B read 30 pF, A and B together 40 pF.
+    assert post.floating(320, 320, 420, 20, 120, 10.0) == pytest.approx(10.0)
+
+
+def test_error_sign():
+    assert post.error_pct(10.1, 10.0) == pytest.approx(1.0)
+    assert post.error_pct(9.9, 10.0) == pytest.approx(-1.0)
+
+
+def test_worst_abs_both_orders():
+    assert post.worst_abs([0.2, -0.6, 0.5]) == -0.6
+    assert post.worst_abs([0.5, -0.6, 0.2]) == -0.6
+    assert post.worst_abs([0.7, -0.6]) == 0.7
+    assert post.worst_abs([-0.6, 0.7]) == 0.7
+    with pytest.raises(post.BenchError):
+        post.worst_abs([])
+
+
+def test_cref_from_step_known_answer():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 2.0 * t / 1e-6  # 10 uA into 5 pF: 2 V/us
+    assert post.cref_from_step(t, v, 10e-6) == pytest.approx(5e-12, rel=1e-3)
+    with pytest.raises(post.BenchError):
+        post.cref_from_step(t, v * 0.5, 10e-6, low=1.1, high=1.6)  # never reaches 1.6 V
+
+
+def test_energy_known_answer():
+    t = np.linspace(0, 1e-6, 1001)
+    volts, amps = np.full_like(t, 1.6), np.full_like(t, 10e-6)  # 16 uW for 0.5 us: 8 pJ
+    assert post.energy_pj(t, volts, amps, 0.25e-6, 0.75e-6) == pytest.approx(8.0, rel=1e-3)
+    with pytest.raises(post.BenchError):
+        post.energy_pj(t, volts, amps, 0.75e-6, 0.25e-6)
+
+
+def test_range_ratio_read(tmp_path):
+    pkg = tmp_path / "pkg.sv"
+    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.31;\nendpackage\n")
+    assert post.range_ratio(pkg) == pytest.approx(3.31)
+    pkg.write_text("package p;\nendpackage\n")
+    with pytest.raises(post.BenchError):
+        post.range_ratio(pkg)
+
+
+def test_read_table_round_trip_and_garble(tmp_path):
+    table = table_with([(100e-9, 700e-9, 300, 0, 0)])
+    path = write(table, tmp_path / "codes.txt")
+    again = post.read_table(path)
+    assert post.conversions(again, VDD)[0].code == 300
+    path.write_text(path.read_text().replace("e-07", "e-0x", 1))
+    with pytest.raises(post.BenchError, match="not a row of numbers"):
+        post.read_table(path)
+    with pytest.raises(post.BenchError, match="no such table"):
+        post.read_table(tmp_path / "absent.txt")
+
+
+def test_cal_command_prints_figures(tmp_path, capsys):
+    # offset 27, 10 pF reference 227 (20 codes/pF), 5 pF 127, 15 pF 327, 20 pF 427: every error 0 with CREF = 10 pF.
+    times = [(100e-9 + k * 2e-6, 900e-9 + k * 2e-6) for k in range(5)]
+    codes = [27, 227, 127, 327, 427]
+    table = table_with([(s, d, c, 0, 0) for (s, d), c in zip(times, codes)])
+    table["crefm"] = np.clip(table["time"] / 1e-6, 0, 2.0)  # 10 uA into 10 pF: 1 V/us
+    path = write(table, tmp_path / "codes.txt")
+    assert post.main(["cal", "--table", str(path), "--vdd", "1.8"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["cref_pf"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(out["err_5p_pct"]) == pytest.approx(0.0, abs=0.05)
+    assert float(out["err_15p_pct"]) == pytest.approx(0.0, abs=0.05)
+    assert float(out["tconv_10p_us"]) == pytest.approx(0.8, abs=2e-3)
+    assert out["code_ref"] == "227"
+
+
+def test_ripple_shift_takes_the_worst_phase(tmp_path, capsys):
+    times = [(100e-9 + k * 2e-6, 900e-9 + k * 2e-6) for k in range(5)]
+    table = table_with([(s, d, c, 0, 0) for (s, d), c in zip(times, [200, 200, 199, 202, 200])])
+    path = write(table, tmp_path / "codes.txt")
+    assert post.main(["ripple", "--table", str(path), "--vdd", "1.8"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["shift_pct"]) == pytest.approx(1.0)
+
+
+def test_command_fails_without_vdd(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write(table_with([(100e-9, 700e-9, 300, 0, 0)]), tmp_path / "codes.txt")
+    assert post.main(["ripple", "--table", str(path)]) == 1
