@@ -1,20 +1,75 @@
-# CEDAR: build, demo and test. `make` netlists the xschem leaves and builds the logic's libraries.
+# CEDAR: build, demo and test, from the repository root.
+#   make           netlists of the xschem leaves, the logic's d_cosim library and kit-cell netlist
+#   make demo      converts a 10 pF sensor at typical and prints the code and the calibrated reading
+#   make test      what CI runs: build, pytest, the logic bench, then signoff run (whole)
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists clean
-all: netlists
+LOGIC_BUILD := build/logic
+LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
+LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
+VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
+
+.PHONY: all netlists logic logic-test logic-smoke logic-gl-sim demo test clean
+all: netlists logic
 
 netlists: $(NETLISTS)
 
-# xschem needs a ~/.xschem (see tool notes); undo in memory lets many run at once.
+# xschem needs a ~/.xschem (tool notes); undo in memory lets many run at once. xschem exits
+# non-zero on a shorted instance pin, which stops the build.
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice
+
+# d_cosim library (ngspice's vlnggen and Verilator). vlnggen names the library after its first
+# *.v argument, so a link cedar_cosim.v -> rtl/cedar_cosim.sv gives cedar_cosim.so.
+$(LOGIC_BUILD)/cedar_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv
+	rm -rf $(LOGIC_BUILD)/cosim
+	mkdir -p $(LOGIC_BUILD)/cosim
+	ln -s $(CURDIR)/rtl/cedar_cosim.sv $(LOGIC_BUILD)/cosim/cedar_cosim.v
+	cd $(LOGIC_BUILD)/cosim && ngspice -b $(VLNGGEN) -- --top-module cedar_cosim \
+	  cedar_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_RTL) $(LOGIC_CG)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(LOGIC_BUILD)/cosim/cedar_cosim.so || { tail -20 $(LOGIC_BUILD)/cosim/vlnggen.log; exit 1; }
+	cp $(LOGIC_BUILD)/cosim/cedar_cosim.so $@
+
+# Kit-cell netlist for the energy bench: Yosys writes Verilog and JSON, tools/gl2spice.py the SPICE.
+$(LOGIC_BUILD)/cedar_ctrl_gl.json: rtl/synth.ys $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c rtl/synth.ys
+
+$(LOGIC_BUILD)/cedar_ctrl_gl.spice: $(LOGIC_BUILD)/cedar_ctrl_gl.json tools/gl2spice.py
+	$(PYTHON) tools/gl2spice.py $< $@
+
+# The logic's bench (also run by signoff as the command bench `logic`).
+logic-test:
+	sh tests/logic/run.sh
+
+# Smoke runs of the logic alone in ngspice (block benches, by hand).
+logic-smoke: $(LOGIC_BUILD)/cedar_cosim.so
+	ngspice -b benches/blocks/logic_cosim.sp 2>&1 | tee $(LOGIC_BUILD)/logic_cosim.log | grep -E '^(code|done_t|ovf) ='
+	@grep -q '^code = 35$$' $(LOGIC_BUILD)/logic_cosim.log
+
+logic-gl-sim: $(LOGIC_BUILD)/cedar_ctrl_gl.spice
+	ngspice -b benches/blocks/logic_gl.sp > $(LOGIC_BUILD)/logic_gl.log 2>&1
+	@grep -E '^(code|done_t|ovf|pre_rise|e_vdd_pj) =' $(LOGIC_BUILD)/logic_gl.log
+	@grep -q '^code = 35$$' $(LOGIC_BUILD)/logic_gl.log
+
+# A 10 pF sensor at typical: the cal bench's reference conversion, with its offset run.
+demo: all
+	signoff sim signoff/cedar.toml demo --corner tt
+
+# What CI runs. pytest comes last, so that its closing line closes the log.
+test: all
+	tools/ci_signoff.sh
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

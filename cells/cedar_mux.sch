@@ -31,36 +31,38 @@ C {devices/ipin.sym} -200 160 0 0 {name=p15 lab=ga}
 C {devices/ipin.sym} -200 200 0 0 {name=p16 lab=gb}
 C {devices/ipin.sym} -200 240 0 0 {name=p17 lab=rng}
 C {devices/iopin.sym} -200 280 0 1 {name=p18 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=ML0[3:0] L=0.35 W=12 nf=1 mult=4
-ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=ML0[3:0] L=0.15 W=16 nf=1 mult=4
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=vct0}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l2 lab=vct0}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l3 lab=gsa0,gsb0,gsr0,gsd0}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l4 lab=ina,inb,cref,dum}
-T {Leg: LVT PMOS 4 x 12/0.35 (48 um), well on its VCTk. Sized for Ron <= 250 ohm at 1.0 V on both
-sides at ss (220 ohm ss, 184 tt, mux_ron); L = 0.35 is the LVT PMOS minimum. An NMOS half was left out:
+T {Leg: standard-Vt PMOS 4 x 16/0.15 (64 um), well on its VCTk. An off LVT leg (48/0.35) leaked
+2 uA at ff, 70 C with 0.55 V across it, into whichever bus was idle, and made the fast corner read
+3-12% low (docs/failures.md F5); this one leaks about 40 nA there. Ron at 1.0 V is about 230 ohm tt
+and 420 ohm ss, over the 250 ohm slow budget (pending); Ron x local C stays far under 0.2 ns. An NMOS half was left out:
 with its gate at VHIGH and its source at >= 1.0 V an LVT NMOS has Vgs <= 0.6 V and body effect
 (20 kohm for 10 um at 1.0 V, tt), so it would add junction and channel C on VCT for under 5 % of Ron.} 260 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=ML1[3:0] L=0.35 W=12 nf=1 mult=4
-ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=ML1[3:0] L=0.15 W=16 nf=1 mult=4
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l5 lab=vct1}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l6 lab=vct1}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l7 lab=gsa1,gsb1,gsr1,gsd1}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l8 lab=ina,inb,cref,dum}
 T {Slice 1 legs: copies of slice 0s, gates from the rng NANDs.} 260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=ML2[3:0] L=0.35 W=12 nf=1 mult=4
-ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=ML2[3:0] L=0.15 W=16 nf=1 mult=4
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l9 lab=vct2}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l10 lab=vct2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l11 lab=gsa1,gsb1,gsr1,gsd1}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l12 lab=ina,inb,cref,dum}
 T {Slice 2 legs: copies of slice 0s, gates from the rng NANDs.} 260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=ML3[3:0] L=0.35 W=12 nf=1 mult=4
-ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=ML3[3:0] L=0.15 W=16 nf=1 mult=4
+ad=4.64 as=4.64 pd=32.58 ps=32.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l13 lab=vct3}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l14 lab=vct3}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l15 lab=gsa1,gsb1,gsr1,gsd1}

@@ -115,14 +115,6 @@ def test_cref_from_step_known_answer():
         post.cref_from_step(t, v * 0.5, 10e-6, low=1.1, high=1.6)  # never reaches 1.6 V
 
 
-def test_energy_known_answer():
-    t = np.linspace(0, 1e-6, 1001)
-    volts, amps = np.full_like(t, 1.6), np.full_like(t, 10e-6)  # 16 uW for 0.5 us: 8 pJ
-    assert post.energy_pj(t, volts, amps, 0.25e-6, 0.75e-6) == pytest.approx(8.0, rel=1e-3)
-    with pytest.raises(post.BenchError):
-        post.energy_pj(t, volts, amps, 0.75e-6, 0.25e-6)
-
-
 def test_range_ratio_read(tmp_path):
     pkg = tmp_path / "pkg.sv"
     pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.31;\nendpackage\n")
@@ -161,8 +153,8 @@ def test_cal_command_prints_figures(tmp_path, capsys):
 
 
 def test_ripple_shift_takes_the_worst_phase(tmp_path, capsys):
-    times = [(100e-9 + k * 2e-6, 900e-9 + k * 2e-6) for k in range(5)]
-    table = table_with([(s, d, c, 0, 0) for (s, d), c in zip(times, [200, 200, 199, 202, 200])])
+    times = [(100e-9 + k * 2e-6, 900e-9 + k * 2e-6) for k in range(6)]
+    table = table_with([(s, d, c, 0, 0) for (s, d), c in zip(times, [190, 200, 200, 199, 202, 200])])
     path = write(table, tmp_path / "codes.txt")
     assert post.main(["ripple", "--table", str(path), "--vdd", "1.8"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))

@@ -158,14 +158,6 @@ def cref_from_step(t, v, current, low=1.1, high=1.6):
     return current * (rising[1][0] - rising[0][0]) / (high - low)
 
 
-def energy_pj(t, volts, amps, start, stop):
-    """Energy drawn from a source between two times: the integral of V * I, I flowing out of the source."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise BenchError(f"the energy window {start * 1e9:.1f}-{stop * 1e9:.1f} ns is not inside the run")
-    inside = (t >= start) & (t <= stop)
-    return float(np.trapezoid(volts[inside] * amps[inside], t[inside])) * 1e12
-
-
 def range_ratio(pkg):
     """RANGE_RATIO as the logic's package states it."""
     text = Path(pkg).read_text()
@@ -197,7 +189,7 @@ def bench_cal(table, vdd, args):
 
 
 def bench_ripple(table, vdd, args):
-    found = expect(conversions(table, vdd), ["clean", "ph0", "ph1", "ph2", "ph3"])
+    found = expect(conversions(table, vdd), ["prime", "clean", "ph0", "ph1", "ph2", "ph3"])
     codes_line(found)
     clean = found["clean"].code
     shifts = [100.0 * (found[f"ph{k}"].code - clean) / clean for k in range(4)]
@@ -223,24 +215,21 @@ def bench_float(table, vdd, args):
     show("err_pct", error_pct(measured, args.cs_pf))
 
 
-def bench_energy(table, vdd, args):
-    found = expect(conversions(table, vdd), ["prime", "off", "10p"])
+def bench_demo(table, vdd, args):
+    found = expect(conversions(table, vdd), ["off", "ref", "10p"])
     codes_line(found)
-    t = column(table, "time")
-    total, cold = 0.0, 0.0
-    for supply in ("vdd", "vhigh", "vlow"):
-        volts, amps = column(table, supply), -column(table, f"i_{supply}")
-        steady = energy_pj(t, volts, amps, found["off"].start, found["10p"].done)
-        # The cold start: the primed conversion from a sensor at 0 V, with the offset run after it.
-        first = energy_pj(t, volts, amps, found["prime"].start, found["prime"].done)
-        first += energy_pj(t, volts, amps, found["off"].start, found["off"].done)
-        show(f"{supply}_pj", steady)
-        total, cold = total + steady, cold + first
-    show("total_pj", total)
-    show("cold_pj", cold)
+    cref = cref_from_step(column(table, "time"), column(table, "crefm"), args.step_ua * 1e-6) * 1e12
+    show("cref_pf", cref)
+    show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
-BENCHES = {"cal": bench_cal, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float, "energy": bench_energy}
+def bench_energy(table, vdd, args):
+    # The deck integrates the supplies itself (at ngspice's own time points); here the three
+    # conversions must have ended cleanly, or its energies are not those of a conversion.
+    codes_line(expect(conversions(table, vdd), ["prime", "off", "10p"]))
+
+
+BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float, "energy": bench_energy}
 
 
 def main(argv=None):
