@@ -38,7 +38,7 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 .control
 set num_threads=1
 save v(vct0) v(fin) v(done) v(xafe.launch) v(err)
-tran 0.2n 1.0u
+tran 0.2n 1.0u 0 2n
 meas tran vfinish_v find v(vct0) when v(fin)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran launch_end_v find v(xafe.launch) at=0.99u

@@ -31,12 +31,12 @@ package cedar_pkg;
   // hence the lint waiver).
   /* verilator lint_off UNUSEDPARAM */
   // PROVISIONAL: the raw code ratio of one typical transistor run of the ratio bench (20 pF on pin A,
-  // SEL 5: fine 351 codes, coarse 92; `signoff sim signoff/cedar.toml ratio --corner tt`, schematic).
+  // SEL 5: fine 352 codes, coarse 91; signoff run of commit ffa3bc2, tt, schematic).
   // It is quantised (one coarse code is 1.1%) and includes each range's offset; the model's
   // unquantised typical ratio (`make range-ratio`, not built yet) replaces it.
-  localparam real RANGE_RATIO = 3.815;
+  localparam real RANGE_RATIO = 3.868;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
-  localparam int  RANGE_RATIO_Q16 = 250020;      // round(3.815 * 65536)
+  localparam int  RANGE_RATIO_Q16 = 253493;      // round(3.868 * 65536)
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage

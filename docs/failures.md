@@ -15,5 +15,77 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Cause: `tran 2p 400n` caps ngspice's time step at the print step (2 ps) over the whole run.
 - Fix: a coarse print step; ngspice still refines every edge by its truncation-error control. On the
   slice at 1.1 V, a 20 ps print step gave 1.086/1.146 ns against 1.080/1.146 ns with 2 ps (plain
-  ngspice, tt), in a fifth of the time. How coarse the converter's benches may go is measured on their
-  codes, not assumed.
+  ngspice, tt), in a fifth of the time. In the converter's benches most of the time is idle (precharge,
+  synchronisation, slots sized for the slow corner), and a 0.2 ns step cap there cost about 44 s per
+  simulated microsecond at tt: the decks keep the 0.2 ns print step (the table's grid) and let the step
+  grow to 2 ns (`tran 0.2n T 0 2n`): the finish bench went from 57 s to 41 s (signoff sim, tt). The
+  finish voltage moved from 1.073 to 1.057 V with the step setting: the last decisions sit on
+  near-ties, and a change of solver steps moves them by an edge or two (about 6 mV an edge at 2 pF).
+
+## F3: the delay comparator counted a false win on every falling phase
+- Seen: in the first whole-converter run (finish bench, tt), Finish fired on the first cycle with
+  VCT0 at 1.57 V, and CK2 pulsed where the sense slice was clearly faster.
+- Cause: cedar_dcomp's NAND arbiter released the winner's side as soon as the winner's input fell;
+  the loser's input, still high, then won the latch: a mutual-exclusion element grants the second
+  request when the first is withdrawn, which a delay comparator must not do.
+- Fix: each side's pull-up in series with a PMOS on the other input (MPAH, MPBH), so the latch
+  returns to idle only once both inputs are low. Then vfinish_v = 1.059 V at tt, no ERR.
+
+## F4: the loop's edges and the comparators were slow at VLOW
+- Seen: block benches of the race cells (tt): edge period 2.37 ns, comparator resolution 10 ps,
+  clock-to-q 717 ps, runts near ties; the slice output rose in about 500 ps.
+- Cause: the slice's last stage drove the long wire and every comparator and edge-generator input.
+- Fix: a sharpener at each slice's end in cedar_core (one small inverter, the slice's only load, then
+  a 2x driver on VLOW for the long wires); the inverted copies feed the falling comparator. Whole
+  converter at tt: 10 pF in 0.79 us START to DONE.
+
+## F5: the fast corner read 3-12% low
+- Seen: cal bench, fast corner (ff, 70 C): errors -12.2/-8.8/-8.3% at 5/15/20 pF with pin B grounded
+  during readings (SEL 2), -3.1/-4.3/-2.8% with pin A alone (SEL 5); tt and slow were within 0.6%.
+- Cause: the mux legs were LVT PMOS 48/0.35: off, with 0.55 V across, one leaks 2 uA at ff and 70 C
+  (plain ngspice, DC). The leak runs from VCT0 into whatever idle bus sits lower (a grounded pin,
+  the 10 pF reference), differently in the offset, reference and sensor runs, so it is no offset
+  and no common gain: it is an error.
+- Fix: readings of a grounded sensor use SEL 5 (pin B left open, so no grounded bus leaks), and the
+  legs are standard-Vt PMOS 64/0.15 (about 40 nA off at ff, 70 C). Then the fast corner reads
+  +0.26/-0.14/-0.04% (signoff run of commit ffa3bc2, schematic). Cost: Ron at 1.0 V is about
+  420 ohm at ss (plain ngspice DC of the device), over the architecture's 250 ohm budget (pending).
+
+## F6: the energy bench with the kit-cell logic does not fit a CI run
+- Seen: the energy deck with the logic as its 249-cell kit netlist had not finished 2.6 us of
+  simulation after signoff's 30 minutes (tt).
+- Cause: about 4,000 more transistors in the same transient, evaluated at every time step of the
+  race; the logic alone took 5 minutes for 0.6 us (plain ngspice).
+- Fix: not yet. The energy bench runs the logic co-simulated and prints the analog front end's
+  figures; the row stays on signoff/pending until the kit-cell logic fits.
+
+## F7: a bug in the logic's bench exit made a planted fault look like a crash
+- Seen: the planted fault counters_not_cleared was reported as no catch by signoff's faults check:
+  the logic command exited 1 and gave no figure.
+- Cause: tests/logic/run.sh exited non-zero whenever failures was above zero.
+- Fix: it exits non-zero only when a bench could not run to its figure; the figures are judged by
+  the rows logic_bench and logic_reset.
+
+## Failures met on the blocks by their designers (block benches, tt, by hand)
+- cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
+  legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
+  pin's voltage.
+- cedar_mux bench: the first leg-capacitance run gave -7.8 and -4.3 fF of mismatch on a matched
+  schematic: the idle buses were left at different voltages by earlier phases, and the legs' far-side
+  junctions differ with voltage. Fix in the bench: each phase starts with all legs closed. In the
+  converter the idle pins' voltages do differ between runs (see F5).
+- cedar_lsup: a symmetric cross-coupled shifter gave 306-328 ps falling; widening the pull-downs made
+  it worse. Fix: an asymmetric latch (0.84 um PMOS restoring the slow side, 1.5 um pull-down): 239 ps
+  worst at tt.
+- cedar_lshi: a minimum NAND PMOS on the input side rose 220 ps late at 1.1 V (498 ps falling delay).
+  Fix: 1.0 um on that side: 309 ps.
+- cedar_fdly: first drawn with four stages (350 ps) for an expected 80-100 ps step; the slice's step
+  for 40 mV at 1.1 V measured 207 ps. Fix: two stages.
+- cedar_dcomp: without input sharpeners, slow slice edges let both latch sides fall together
+  (clock-to-q 1150 ps, runts). Fix: two inverters on each input (then F3 and F4 above).
+- Logic: vlnggen named the d_cosim library after the first `.v` argument and wrote a hidden `.so` for
+  SystemVerilog-only sources. Fix: a `cedar_cosim.v` link to the wrapper, passed first (Makefile).
+- Logic: Yosys reorders the ports of the synthesised module; tools/gl2spice.py writes them in the
+  architecture's order and checks the set.
+- Logic: a first CODE clamp compared against 8191 cast to 12 bits (4095), found by reading. Fix: the
+  arithmetic in 14 bits.

@@ -10,7 +10,7 @@ Figures are schematic-level transistor runs of `signoff run signoff/cedar.toml` 
 | DR1 | a synchronous counter and an ungated controller cost about 130 pJ | RTL: DMAIN, DSUB1, DSUB2 are ripple counters (rtl/cedar_ripple.sv, two flop clocks a count); CLK gated by the kit clock gate in RUN (rtl/cedar_ctrl.sv); energy bench, per-supply figures | logic built as planned; **energy row not met yet**: the kit-cell logic does not fit one CI run (see `signoff/pending`, docs/failures.md F6); the energy bench prints the analog front end's supplies alone |
 | DR2 | one flipped code is 0.5-0.57% at 10 pF; ratio from one quantised run up to 1.15% | ripple, cal and ratio benches | quantisation shows: ripple moves the code by 1-2 codes at slow and fast (pending); RANGE_RATIO is still a provisional raw-code ratio from one typical run (the model that would give the unquantised one is not built yet) |
 | DR3 | mux gates from VDD put VDD ripple on VCT | cells/cedar_mux.sch: every leg and PRE gate driven 0-VHIGH by VHIGH inverters and NANDs; no VDD device on VCT, VLOW or a slice; ripple bench at 4 phases, 3 corners | built; ripple row met at tt (0 codes), missed at slow and fast (pending, with figures) |
-| DR4 | slices 1-3 behind slice 0's leg droop 4 I Ron in coarse | each slice on its own VCTk and its own leg (cells/cedar_mux.sch; spice/cedar_core.spice); legs 1-3 close only with RNG; ratio bench | built; the block bench of slice 0's droop in both ranges is not built yet (pending) |
+| DR4 | slices 1-3 behind slice 0's leg droop 4 I Ron in coarse | each slice on its own VCTk and its own leg (cells/cedar_mux.sch; spice/cedar_core.spice); legs 1-3 close only with RNG; ratio bench; benches/blocks/droop.sp (`signoff sim signoff/cedar.toml droop --corner tt`, schematic) | built; **still open**: the droop bench shows slice 0's dip during an edge at 6.6 mV fine and 12.0 mV coarse (ratio 1.8, tt): the legs are separate, but all four meet on the shared pin bus and its 10 ohm pin, which sag 4x in coarse. Listed on `signoff/pending` (droop_coarse) |
 | DR5 | the offset run has every switch open, readings close one | SD (dummy leg) closed in the offset run, SR and SD copies of SA (cells/cedar_mux.sch); benches/blocks/mux_cap.sp prints the leg capacitance seen by VCT0 (dc_sa_sd_ff, dc_sr_sd_ff: 0 fF at tt by construction); cal bench at 5 pF | built; read_5p met at tt and slow |
 | DR6 | CODE wraps near 180 pF with no OVF | 13-bit saturating CODE, OVF at 560 (fine) and 420 (coarse) DMAIN counts (rtl/cedar_pkg.sv, provisional); logic bench cases at and over both thresholds; float bench in the fine range | built; logic bench 0 failures |
 | DR7 | a shorted pin gives a plausible code and no ERR | ERR when FIN comes with DMAIN < 4 or RUN outlasts 512 CLK; logic bench cases (0, 3 and 4 cycles) | logic built and tested; the transistor run with a shorted pin is not built yet (pending) |

@@ -1,0 +1,104 @@
+# CEDAR: a discharge-counting capacitance-to-digital converter on SKY130
+
+CEDAR reads a MEMS capacitive sensor (2-30 pF fine range, 8-120 pF coarse) for the pressure and
+humidity nodes of a sub-GHz radio SoC, to 1.5% after calibration, with no op-amp and no node of the
+race on the noisy 1.8 V logic rail. The sensor node is precharged to VHIGH and then alone supplies a
+16-stage inverter chain that races an identical chain on VLOW; three RS-latch delay comparators and
+ripple counters turn the race into a 13-bit code, 2 x DMAIN - (DSUB1 + DSUB2). The technique is
+that of "A 0.7pF-to-10nF Fully Digital Capacitance-to-Digital Converter Using Iterative Delay-Chain
+Discharge" (ISSCC 2019, paper 27.6).
+
+This is a first cut: every block is transistors (xschem leaves, hand-written SPICE above them) and
+the logic is synthesisable SystemVerilog, co-simulated in ngspice; nothing is drawn yet.
+
+## Block diagram
+
+```
+ SoC: CLK 32 MHz, START, RANGE, SEL[2:0] --> cedar_ctrl (SystemVerilog, VDD) --> CODE[12:0] DONE OVF ERR
+        controls (kit buffers) |                        ^ CKM CK1 CK2 FIN
+                               v                        | cedar_lsup x4 (VLOW -> VDD)
+ VHIGH -PRE- VCT0..3 -legs- INA, INB, cedar_cref 10 pF, dummy                       [cedar_mux]
+              | supplies slice k                 +------------ cedar_core -----------------+
+ cedar_edgegen (VLOW) -LAUNCH-> cedar_lshi x5 -->| sense slices 0-3 on VCT0-3 -> S0        |
+   ^ C-element; a latched FIN (VLOW->VHIGH)      | reference slice on VLOW    -> R         |
+   | blocks the next rising launch               | sharpeners, 3 x cedar_dcomp: rise, fall,|
+   +---- S0, R, FIN <----------------------------| finish (R + cedar_fdly D)                |
+                                                 +-----------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## How it works
+
+1. **Precharge** (6 CLK fine, 16 coarse): PRE ties VHIGH (1.6 V) to each slice supply VCTk, and the
+   mux closes the legs that SEL asks for (offset: the dummy leg; reference: the on-chip 10 pF; A, B,
+   A and B, A alone). HOLD (1 CLK) opens PRE: the sensor and VCT0 float at VHIGH.
+2. **Race** (RUN, CLK gated off): the edge generator launches an edge into slice 0 (on VCT0) and the
+   reference slice (on VLOW) through identical VLOW-to-VHIGH shifters. Every edge draws a charge
+   Q(V) from the sensor node alone, so VCT falls by Q/C an edge. Once both outputs have switched, a
+   C-element launches the next edge. CKM counts loop cycles (DMAIN); the rising and falling
+   comparators count the comparisons that the reference won (DSUB1, DSUB2). Above the balance
+   point every cycle adds 2 to the code; below it, 0; near it, noisy decisions average out.
+3. **Finish**: a third comparator sees the reference delayed by D (cedar_fdly) still lead slice 0
+   once VCT is about 40 mV below the balance point. Its first pulse is latched in the edge
+   generator, which then withholds only the next rising launch: every run ends on a whole cycle.
+4. **Done**: FIN (or an overflow, or the 512-CLK watchdog on ungated CLK) reopens the clock gate;
+   the controller computes CODE = 2 DMAIN - (DSUB1 + DSUB2), clamped at 0 and saturating at 8191,
+   and raises DONE with OVF or ERR where due.
+
+The SoC calibrates (datasheet arithmetic):
+
+    C  = CREF * (D - Doff) / (Dref - Doff)
+    Cs = CREF * (DA + DB - DAB - Doff) / (2 * (Dref - Doff))      floating sensor, SEL 2, 3, 4
+
+CREF is the reference capacitor's value, trimmed once per part; RANGE_RATIO (rtl/cedar_pkg.sv)
+stitches coarse codes to the fine range (provisional: a raw typical ratio until the model exists).
+
+## Signal interface
+
+| pin | dir | level | what |
+|---|---|---|---|
+| CLK | in | VDD | 32 MHz |
+| RST_N | in | VDD | asynchronous reset, active low |
+| START | in | VDD | a pulse of one or a few CLK starts a conversion |
+| RANGE | in | VDD | 0 fine (2-30 pF), 1 coarse (8-120 pF); latched at START |
+| SEL[2:0] | in | VDD | 0 offset, 1 reference, 2 A with B grounded, 3 B with A grounded, 4 A and B, 5 A alone; 6, 7 give ERR. Held by the SoC from START to DONE |
+| CODE[12:0] | out | VDD | valid while DONE; 8191 on OVF |
+| DONE, OVF, ERR | out | VDD | end of conversion; over range (60 pF fine, 180 pF coarse, provisional counts); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
+| INA, INB | analog | 0-1.6 V | sensor pins |
+| VDD, VHIGH, VLOW, VSS | supply | 1.62-1.98, 1.6, 1.1, 0 V | logic; precharge and launch; race |
+
+## Files
+
+| path | what |
+|---|---|
+| cells/*.sch | the xschem leaves: cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
+| spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
+| rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
+| benches/*.sp | converter benches: cal, finish, ripple, ratio, float, energy, demo; benches/cedar_tb.inc holds the co-simulated logic |
+| benches/blocks/*.sp | block benches: slice delay and finish delay, comparator, loop, shifters, mux Ron and leg capacitance, reference capacitor, logic alone |
+| tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
+| tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
+| tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
+| tests/faults/*.patch | planted faults: deliberate test bugs that signoff applies to a copy |
+| signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met) |
+| docs/review.md, doc/design_review.rst | the design reviews' findings and how this build answers them |
+| docs/failures.md | each design failure met, with cause and fix |
+
+## Commands
+
+Set up a fresh machine and run the main job (a 10 pF sensor converted at typical, with its offset
+and reference runs, printing the codes and the calibrated reading):
+
+    bash .ci/setup && make demo
+
+Set up a fresh machine and pass the tests (what CI runs: build, signoff run, pytest):
+
+    bash .ci/run
+
+`signoff` (installed on the machine; `signoff help`) is the sign-off this project needs: `make test`
+runs `signoff run signoff/cedar.toml` whole. Its last line is the verdict, and only **SIGNOFF PASS**
+is signed off; SIGNOFF OPEN means that everything failing is on `signoff/pending`. While designing,
+one bench at one corner: `signoff sim signoff/cedar.toml BENCH --corner tt`.
