@@ -30,13 +30,15 @@ package cedar_pkg;
   // Fine-to-coarse stitching constant, published for the SoC only (the logic does not use it,
   // hence the lint waiver).
   /* verilator lint_off UNUSEDPARAM */
-  // PROVISIONAL: the raw code ratio of one typical transistor run of the ratio bench (20 pF on pin A,
-  // SEL 5: fine 352 codes, coarse 91; signoff run of commit ffa3bc2, tt, schematic).
-  // It is quantised (one coarse code is 1.1%) and includes each range's offset; the model's
-  // unquantised typical ratio (`make range-ratio`, not built yet) replaces it.
-  localparam real RANGE_RATIO = 3.868;
+  // PROVISIONAL: an estimate of the unquantised typical ratio from two typical transistor runs of the
+  // ratio bench (20 pF on pin A, SEL 5, schematic; signoff run of commits ffa3bc2 and 7f97b53, tt):
+  // the fine code was 352 in both, the coarse code 91 with a 0.2 ns step cap and 92 with 2 ns, so the
+  // coarse code lies on a tie near 91.5: 352 / 91.5 = 3.847. The model's unquantised typical ratio
+  // (`make range-ratio`, not built yet) replaces it. Raw codes include each range's offset, so this is
+  // the ratio the range_ratio row reads, not a slope for stitching (second review, case 3).
+  localparam real RANGE_RATIO = 3.847;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
-  localparam int  RANGE_RATIO_Q16 = 253493;      // round(3.868 * 65536)
+  localparam int  RANGE_RATIO_Q16 = 252117;      // round(3.847 * 65536)
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage
