@@ -115,7 +115,7 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple, ratio, float, energy, demo; benches/cedar_tb.inc holds the co-simulated logic |
-| benches/blocks/*.sp | block benches: slice delay and finish delay, comparator, loop, shifters, mux Ron and leg capacitance, reference capacitor, logic alone |
+| benches/blocks/*.sp | block benches: slice 0's supply droop in both ranges, mux Ron and leg capacitance at 1.0 V, shifters, finish delay, comparator, reference capacitor (each a [[bench]] of signoff/cedar.toml that no row reads: `signoff sim signoff/cedar.toml mux_ron --corner slow`); loop.sp, logic_cosim.sp and logic_gl.sp run by hand from the root, the first with the netlists' top .subckt lines uncommented |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
 | tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
