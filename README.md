@@ -29,28 +29,23 @@ the logic is synthesisable SystemVerilog, co-simulated in ngspice; nothing is dr
 ## Results
 
 The specification's rows as `signoff run signoff/cedar.toml` judged them in CI's fresh clone of commit
-ffa3bc2 (2026-12-22): every analog block as transistors from its xschem netlist (schematic: nothing is
+7d1325e (2026-12-23): every analog block as transistors from its xschem netlist (schematic: nothing is
 drawn or extracted yet), the logic co-simulated through d_cosim, at the corners tt (27 C, VDD 1.8 V),
 slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW 1.1 V. "Worst" is the
 figure furthest from its limit; rows without a figure are not built yet. What is not met stands on
-`signoff/pending` with its reason and best figure. Since that run, RANGE_RATIO became 3.847 (the
-ratio row there read against 3.815; the typical ratio's coarse code sits on a tie, see
-rtl/cedar_pkg.sv), the ripple bench's slots were widened for the slow corner (it gave no figure
-there), and the decks let ngspice's step grow to 2 ns when idle; in the run of commit 7f97b53 the
-ratio read -1.08% (tt, against 3.868), +0.04% (slow) and +0.18% (fast), and ripple 0.56% (tt),
-0% (slow) and 0.58% (fast).
+`signoff/pending` with its reason and best figure. The whole run took 32 minutes on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.58479 | % | tt | 0.58479 | 0.58479 | met on the schematic |
-| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | 0.58479 | % | tt | -0.13718 | 0.58479 | met on the schematic |
-| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 1.4022 | % | slow | -0.58479 | 1.4022 | met on the schematic |
-| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.2924 | % | tt | -0.037714 | 0.2924 | met on the schematic |
-| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0724 | V | tt | 1.0522 | 1.0724 | met on the schematic |
-| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0759 | V | tt sample 14 | 1.0382 | 1.0759 | met on the schematic |
-| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 |  | % |  |  |  | not measured |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 1.3927 | % | tt | 1.1454 | 1.3927 | missed on the schematic |
-| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -1.1696 | % | tt | -1.1696 | -1.1696 | met on the schematic |
+| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | -3.3307e-14 | % | tt | -3.3307e-14 | -3.3307e-14 | met on the schematic |
+| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.13718 | % | fast | -0.13718 | -3.3307e-14 | met on the schematic |
+| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.26068 | % | fast | -3.3307e-14 | 0.26068 | met on the schematic |
+| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.24989 | % | slow | -0.037714 | 0.24989 | met on the schematic |
+| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0633 | V | slow | 1.0546 | 1.0633 | met on the schematic |
+| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0759 | V | tt sample 14 | 1.0539 | 1.0759 | met on the schematic |
+| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0.57803 | % | fast | 0 | 0.57803 | missed on the schematic |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.72784 | % | fast | -0.54362 | 0.72784 | met on the schematic |
+| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -1.7442 | % | tt | -1.7442 | -1.7442 | met on the schematic |
 | one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 |  | pJ |  |  |  | not measured |
 | model code against the transistor code at 10 pF | at least -1, at most 1 |  | % |  |  |  | not measured |
 | end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 |  | % |  |  |  | not measured |
@@ -63,7 +58,7 @@ ratio read -1.08% (tt, against 3.868), +0.04% (slow) and +0.18% (fast), and ripp
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 Beside the rows (same run, schematic): at typical the offset, reference, 5, 15 and 20 pF
-conversions read 8, 179, 93, 266 and 351 codes, about 17.2 codes a pF; the analog front end draws 54.1 pJ (VDD 9.3, VHIGH 17.0, VLOW 27.8) for
+conversions read 8, 180, 94, 266 and 352 codes, about 17.2 codes a pF; the analog front end draws 53.2 pJ (VDD 9.0, VHIGH 16.9, VLOW 27.2) for
 the offset and 10 pF runs with the logic co-simulated (energy bench; the row needs the kit-cell
 logic, see `signoff/pending`).
 

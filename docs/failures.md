@@ -66,6 +66,14 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix: it exits non-zero only when a bench could not run to its figure; the figures are judged by
   the rows logic_bench and logic_reset.
 
+## F8: the ripple bench gave no figure at the slow corner
+- Seen: signoff run of commit ffa3bc2: "conversion 1 (START at 100.1 ns) has 0 DONE rises before
+  the next START" at slow.
+- Cause: the priming 10 pF conversion had 1.0 us before the clean run's START; at slow a 10 pF
+  conversion takes 1.26 us from START to DONE.
+- Fix: the clean run starts at 1.6 us and the rippled runs 2 us apart (commit 7f97b53); slow then
+  reads 0 codes of shift.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
