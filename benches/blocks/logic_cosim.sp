@@ -1,5 +1,5 @@
 * logic_cosim: smoke test of cedar_ctrl in ngspice through d_cosim and Verilator.
-* Run from the repository root after `make -f logic.mk logic-cosim`:
+* Run from the repository root after `make logic` (or run it with `make logic-smoke`):
 *     ngspice -b benches/blocks/logic_cosim.sp
 * One fine conversion, SEL 1: START, 20 loop cycles on CKM (3 on CK1, 2 on CK2), then FIN.
 * Prints code (expected 2*20 - (3 + 2) = 35) and done_t (START to DONE is about 13 CLK).

@@ -1,5 +1,5 @@
 * logic_gl: the synthesised kit-cell netlist of cedar_ctrl in ngspice, one short sequence at tt.
-* Run from the repository root after `make -f logic.mk logic-gl`:
+* Run from the repository root after `make logic` (or run it with `make logic-gl-sim`):
 *     ngspice -b benches/blocks/logic_gl.sp
 * One fine conversion, SEL 1: START, 20 loop cycles on CKM (3 on CK1, 2 on CK2), then FIN.
 * Prints code (expected 35), done_t and e_vdd_pj, the energy drawn from VDD over the whole run
