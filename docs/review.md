@@ -17,4 +17,4 @@ Figures are schematic-level transistor runs of `signoff run signoff/cedar.toml` 
 | DR8 | energy from rest is about 64 pJ, the start state was not stated | energy bench: primed steady operation, cold start printed beside it | bench built (analog front end's figures); row pending as DR1 |
 | DR9 | 16 CLK precharge at slow is over 1.5 us | precharge by range, 6 CLK fine and 16 coarse (rtl/cedar_pkg.sv); cal bench times START to DONE (tconv_10p_us) | built; conv_time is a stretch row (figures in README) |
 | DR10 | noise of 3 ps is 0.43% rms; single noisy draws scatter the INL | comparator noise and the model's .noise estimate | not built yet: the model and its noise bench are pending |
-| DR11 | whole CI at 0.5 s an edge is too long | per-run wall time printed by tools/ci_signoff.sh in CI | **missed**: signoff run took 32 minutes on 8 cores in CI's clone of commit 7d1325e (35 for ffa3bc2; aim 30); the longest run, float (1,900 edges), took 21 minutes and starts late because signoff runs the rows in the locked order; the kit-cell energy run alone exceeded 30 minutes and is not in CI |
+| DR11 | whole CI at 0.5 s an edge is too long | per-run wall time printed by tools/ci_signoff.sh in CI | **at the edge**: signoff run took 29.4 minutes on 8 cores in CI's clone of commit 9d0ae35, 31.9 for 7d1325e and 35 for ffa3bc2 (aim 30); the longest run, float (1,900 edges), took 21 minutes and starts late because signoff runs the rows in the locked order; the kit-cell energy run alone exceeded 30 minutes and is not in CI |
