@@ -1,7 +1,7 @@
 # CEDAR: build, demo and test, from the repository root.
 #   make           netlists of the xschem leaves, the logic's d_cosim library and kit-cell netlist
 #   make demo      converts a 10 pF sensor at typical and prints the code and the calibrated reading
-#   make test      what CI runs: build, pytest, the logic bench, then signoff run (whole)
+#   make test      what CI runs: build, signoff run (whole, the logic bench among its benches), then pytest
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
@@ -62,7 +62,7 @@ logic-gl-sim: $(LOGIC_BUILD)/cedar_ctrl_gl.spice
 	@grep -E '^(code|done_t|ovf|pre_rise|e_vdd_pj) =' $(LOGIC_BUILD)/logic_gl.log
 	@grep -q '^code = 35$$' $(LOGIC_BUILD)/logic_gl.log
 
-# A 10 pF sensor at typical: the cal bench's reference conversion, with its offset run.
+# A 10 pF sensor at typical, with the offset and reference runs that calibrate it (benches/demo.sp).
 demo: all
 	signoff sim signoff/cedar.toml demo --corner tt
 

@@ -167,6 +167,13 @@ def range_ratio(pkg):
     return float(match[1])
 
 
+def measured_cref(table, args):
+    """CREF in pF from the deck's second reference capacitor and its current step; printed as cref_pf."""
+    cref = cref_from_step(column(table, "time"), column(table, "crefm"), args.step_ua * 1e-6) * 1e12
+    show("cref_pf", cref)
+    return cref
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -179,8 +186,7 @@ def codes_line(found):
 def bench_cal(table, vdd, args):
     found = expect(conversions(table, vdd), ["off", "ref", "5p", "15p", "20p"])
     codes_line(found)
-    cref = cref_from_step(column(table, "time"), column(table, "crefm"), args.step_ua * 1e-6) * 1e12
-    show("cref_pf", cref)
+    cref = measured_cref(table, args)
     for name, true in (("5p", 5.0), ("15p", 15.0), ("20p", 20.0)):
         measured = calibrate(found[name].code, found["off"].code, found["ref"].code, cref)
         show(f"c_{name}_pf", measured)
@@ -208,8 +214,7 @@ def bench_ratio(table, vdd, args):
 def bench_float(table, vdd, args):
     found = expect(conversions(table, vdd), ["off", "ref", "a", "b", "ab"])
     codes_line(found)
-    cref = cref_from_step(column(table, "time"), column(table, "crefm"), args.step_ua * 1e-6) * 1e12
-    show("cref_pf", cref)
+    cref = measured_cref(table, args)
     measured = floating(found["a"].code, found["b"].code, found["ab"].code, found["off"].code, found["ref"].code, cref)
     show("cs_pf", measured)
     show("err_pct", error_pct(measured, args.cs_pf))
@@ -218,8 +223,7 @@ def bench_float(table, vdd, args):
 def bench_demo(table, vdd, args):
     found = expect(conversions(table, vdd), ["off", "ref", "10p"])
     codes_line(found)
-    cref = cref_from_step(column(table, "time"), column(table, "crefm"), args.step_ua * 1e-6) * 1e12
-    show("cref_pf", cref)
+    cref = measured_cref(table, args)
     show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
