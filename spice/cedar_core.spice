@@ -43,9 +43,10 @@ xw3 vct3 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 .ends cedar_core
 
 * The sharpener's first inverter, on VLOW: the one gate that a slice output drives.
-* Same devices as a slice stage (PMOS 0.84/0.15, LVT NMOS 0.42/0.15): small, so little charge from VCT.
+* Same devices as a slice stage (PMOS and LVT NMOS 0.42/0.15, the kit's smallest): the slice's last
+* stage sees the load of any other stage, so the charge an edge stays the slice's own.
 .subckt cedar_core_inv a y vlow vss
-xp y a vlow vlow sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp y a vlow vlow sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cedar_core_inv
 
