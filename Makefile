@@ -14,7 +14,7 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists logic logic-test logic-smoke logic-gl-sim demo test clean
+.PHONY: all netlists logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -26,7 +26,7 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice
+logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_tb_cosim.so
 
 # d_cosim library (ngspice's vlnggen and Verilator). vlnggen names the library after its first
 # *.v argument, so a link cedar_cosim.v -> rtl/cedar_cosim.sv gives cedar_cosim.so.
@@ -39,6 +39,21 @@ $(LOGIC_BUILD)/cedar_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $(LOGIC_BUILD)/cosim/cedar_cosim.so || { tail -20 $(LOGIC_BUILD)/cosim/vlnggen.log; exit 1; }
 	cp $(LOGIC_BUILD)/cosim/cedar_cosim.so $@
+
+# What the converter benches co-simulate: the same logic beside the bench's SoC sequencer, in one
+# library (benches/tb/cedar_tb_cosim.sv: two Verilator libraries in one ngspice process crash it).
+TB_SV := benches/tb/cedar_tb_seq.sv benches/tb/cedar_tb_cosim.sv
+$(LOGIC_BUILD)/cedar_tb_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv $(TB_SV)
+	rm -rf $(LOGIC_BUILD)/tb
+	mkdir -p $(LOGIC_BUILD)/tb
+	ln -s $(CURDIR)/benches/tb/cedar_tb_cosim.sv $(LOGIC_BUILD)/tb/cedar_tb_cosim.v
+	cd $(LOGIC_BUILD)/tb && ngspice -b $(VLNGGEN) -- --top-module cedar_tb_cosim cedar_tb_cosim.v \
+	  $(addprefix $(CURDIR)/,rtl/cedar_cosim.sv benches/tb/cedar_tb_seq.sv $(LOGIC_RTL) $(LOGIC_CG)) \
+	  > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(LOGIC_BUILD)/tb/cedar_tb_cosim.so || { tail -20 $(LOGIC_BUILD)/tb/vlnggen.log; exit 1; }
+	@grep -o 'dseq,9,0\|dout,25,0' $(LOGIC_BUILD)/tb/cedar_tb_cosim_obj_dir/outputs.h | tr '\n' ' ' \
+	  | grep -qx 'dseq,9,0 dout,25,0 ' || { echo "vlnggen's output order is not dseq, dout (benches/cedar_tb.inc)"; exit 1; }
+	cp $(LOGIC_BUILD)/tb/cedar_tb_cosim.so $@
 
 # Kit-cell netlist for the energy bench: Yosys writes Verilog and JSON, tools/gl2spice.py the SPICE.
 $(LOGIC_BUILD)/cedar_ctrl_gl.json: rtl/synth.ys $(LOGIC_RTL)
@@ -70,6 +85,19 @@ demo: all
 test: all
 	tools/ci_signoff.sh
 	$(PYTHON) -m pytest -q tests
+
+# Outside CI: the crossings the ranges allow (benches/extra/crossings.toml) and the 5 pF reading
+# over 10 mismatch samples at typical (benches/extra/mismatch.toml); figures go to docs/crossings.md
+# and docs/mismatch.md by hand, with the run that made them.
+CROSS_BLOCKS  := droop mux_ron mux_cap lsup lsdn lshi fdly dcomp edgegen loop cref
+CROSS_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_hot_vddlo,ss_rc_low,ff_rc_high
+crossings: all
+	signoff sim benches/extra/crossings.toml cal finish $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) \
+	  --out build/crossings | tee build/crossings.log
+
+mismatch-5p: all
+	signoff sim benches/extra/mismatch.toml cal --corner tt --samples 10 --out build/mismatch \
+	  | tee build/mismatch.log
 
 clean:
 	rm -rf build

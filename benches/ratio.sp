@@ -15,30 +15,18 @@ rpa ina pa 10
 ca pa 0 20p
 rpb inb pb 10
 cb pb 0 1p
-* SoC side, each through a kit buffer on its own rail vdd_tb (the SoC's, not the IP's).
-vtb vdd_tb 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 15n 100p 100p 15.525n 31.25n)
-vrst rst_s 0 pwl(0 0 40n 0 40.1n {vdd})
-vstart start_s 0 pwl(0 0 0.1000u 0 0.10010u {vdd} 0.1700u {vdd} 0.17010u 0 2.7000u 0 2.70010u {vdd} 2.7700u {vdd} 2.77010u 0)
-vsel0 sel0_s 0 pwl(0 {vdd})
-vsel1 sel1_s 0 pwl(0 0)
-vsel2 sel2_s 0 pwl(0 {vdd})
-vrange range_s 0 pwl(0 0 2.6500u 0 2.65010u {vdd})
-xbclk clk_s 0 0 vdd_tb vdd_tb clk sky130_fd_sc_hd__clkbuf_4
-xbrst rst_s 0 0 vdd_tb vdd_tb rst_n sky130_fd_sc_hd__buf_2
-xbstart start_s 0 0 vdd_tb vdd_tb start sky130_fd_sc_hd__buf_2
-xbrange range_s 0 0 vdd_tb vdd_tb range sky130_fd_sc_hd__buf_2
-xbsel0 sel0_s 0 0 vdd_tb vdd_tb sel0 sky130_fd_sc_hd__buf_2
-xbsel1 sel1_s 0 0 vdd_tb vdd_tb sel1 sky130_fd_sc_hd__buf_2
-xbsel2 sel2_s 0 0 vdd_tb vdd_tb sel2 sky130_fd_sc_hd__buf_2
-xlogic vdd clk rst_n start range sel0 sel1 sel2 ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err cedar_tb_logic
+* SoC side (benches/cedar_tb.inc): clock, reset, kit buffers, the co-simulated logic, and the list
+* of conversions that starts each one 3 CLK after the last DONE.
+xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err
++ cedar_tb_soc id=3
 xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
 .ic v(pa)=0 v(pb)=0
 .control
 set num_threads=1
-save v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
-tran 0.2n 4.6u 0 2n
-linearize
+save v(seqend) v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+stop when v(seqend) > 0.7
+tran 0.2n 8u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)

@@ -149,7 +149,10 @@ module cedar_ctrl
 
   // ---------------------------------------------------------------- outputs
   // Mux legs by SEL in PRECHARGE, HOLD and RUN (a_q); SEL 6 and 7 act as 0 (offset run, the
-  // dummy leg) and give ERR at DONE.
+  // dummy leg) and give ERR at DONE. SEL 2 closes the dummy leg beside A's: the floating read
+  // DA + DB - DAB - Doff then takes the legs' capacitance out as often as it puts it in (A's and
+  // the dummy's in DA, B's in DB, against A's and B's in DAB and the dummy's in Doff), where one
+  // leg was left over before (review of the first cut, RV15).
   logic sel_bad;
   assign sel_bad = SEL[2] & SEL[1];
 
@@ -157,7 +160,7 @@ module cedar_ctrl
     {SA, SB, SR, SD, GA, GB} = 6'b0;
     case (SEL)
       3'd1:    SR = 1'b1;
-      3'd2:    begin SA = 1'b1; GB = 1'b1; end
+      3'd2:    begin SA = 1'b1; SD = 1'b1; GB = 1'b1; end
       3'd3:    begin SB = 1'b1; GA = 1'b1; end
       3'd4:    begin SA = 1'b1; SB = 1'b1; end
       3'd5:    SA = 1'b1;

@@ -165,3 +165,28 @@ def test_command_fails_without_vdd(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = write(table_with([(100e-9, 700e-9, 300, 0, 0)]), tmp_path / "codes.txt")
     assert post.main(["ripple", "--table", str(path)]) == 1
+
+
+def test_short_reads_err_and_code_as_they_are(tmp_path, capsys):
+    # A shorted pin: one conversion of 16.5 us that ends with ERR and code 0.
+    path = write(table_with([(100e-9, 16.6e-6, 0, 0, 1)]), tmp_path / "codes.txt")
+    assert post.main(["short", "--table", str(path), "--vdd", "1.8"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert out["err_flag"] == "1" and out["ovf_flag"] == "0" and out["code"] == "0"
+    assert float(out["tconv_us"]) == pytest.approx(16.5, abs=2e-3)
+
+
+def test_short_without_err_says_so(tmp_path, capsys):
+    # The same run without ERR, and with a plausible code: the flag must read 0, not be assumed.
+    path = write(table_with([(100e-9, 700e-9, 5, 0, 0)]), tmp_path / "codes.txt")
+    assert post.main(["short", "--table", str(path), "--vdd", "1.8"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert out["err_flag"] == "0" and out["code"] == "5"
+
+
+def test_short_fails_on_a_missing_done_or_two_runs(tmp_path):
+    table = table_with([(100e-9, 700e-9, 5, 0, 1)])
+    table["done"][:] = 0.0
+    assert post.main(["short", "--table", str(write(table, tmp_path / "a.txt")), "--vdd", "1.8"]) == 1
+    two = table_with([(100e-9, 700e-9, 5, 0, 1), (1e-6, 1.6e-6, 5, 0, 1)])
+    assert post.main(["short", "--table", str(write(two, tmp_path / "b.txt")), "--vdd", "1.8"]) == 1

@@ -202,6 +202,18 @@ def bench_ripple(table, vdd, args):
     show("shift_pct", abs(worst_abs(shifts)))
 
 
+def bench_short(table, vdd, args):
+    """A shorted pin: one conversion that must end, with its flags read as they are (ERR expected)."""
+    found = conversions(table, vdd)
+    if len(found) != 1:
+        raise BenchError(f"the deck ran {len(found)} conversions where 1 (short) was expected")
+    one = found[0]
+    show("err_flag", int(one.err))
+    show("ovf_flag", int(one.ovf))
+    show("code", one.code)
+    show("tconv_us", one.tconv_us)
+
+
 def bench_ratio(table, vdd, args):
     found = expect(conversions(table, vdd), ["fine", "coarse"])
     codes_line(found)
@@ -233,7 +245,8 @@ def bench_energy(table, vdd, args):
     codes_line(expect(conversions(table, vdd), ["prime", "off", "10p"]))
 
 
-BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float, "energy": bench_energy}
+BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float, "energy": bench_energy,
+           "short": bench_short}
 
 
 def main(argv=None):

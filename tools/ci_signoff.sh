@@ -1,22 +1,36 @@
 #!/usr/bin/env bash
-# Runs CEDAR's sign-off whole (signoff run signoff/cedar.toml) and prints each simulation's wall
-# time, from its run folder: the time from the deck being written to its last file. signoff's
-# verdict and exit code are passed on unchanged; only SIGNOFF PASS is signed off.
+# Runs CEDAR's sign-off whole: `signoff run` on every configuration in signoff/ (each *.toml but the
+# locked *.limits.toml), and prints each simulation's wall time from its run folder (the time from
+# the deck being written to its last file). Each configuration's verdict and exit code are signoff's;
+# this script exits non-zero if any run did. Only SIGNOFF PASS is signed off.
 set -uo pipefail
 start=$(date +%s)
-signoff run signoff/cedar.toml
-status=$?
-echo "Wall time per run (seconds, from the run folders under build/signoff/cedar/spec):"
-if [ -d build/signoff/cedar/spec ]; then
-  for deck in build/signoff/cedar/spec/*/*/run.sp build/signoff/cedar/spec/*/*/header.spice; do
-    [ -e "$deck" ] || continue
-    folder=$(dirname "$deck")
-    first=$(stat -c %Y "$deck")
-    last=$(find "$folder" -type f -printf '%T@\n' | sort -n | tail -1)
-    awk -v name="${folder#build/signoff/cedar/spec/}" -v a="$last" -v b="$first" 'BEGIN { printf "  %-40s %6.0f\n", name, a - b }'
-  done
-else
-  echo "  (no run folders: signoff ran no bench)"
+status=0
+configs=()
+for cfg in signoff/*.toml; do
+  case "$cfg" in *.limits.toml) continue ;; esac
+  configs+=("$cfg")
+done
+if [ ${#configs[@]} -eq 0 ]; then
+  echo "ci_signoff: no configuration in signoff/"
+  exit 1
 fi
+for cfg in "${configs[@]}"; do
+  name=$(basename "$cfg" .toml)
+  echo "=== signoff run $cfg"
+  signoff run "$cfg" || status=$?
+  echo "Wall time per run of $name (seconds, from the run folders under build/signoff/$name/spec):"
+  if [ -d "build/signoff/$name/spec" ]; then
+    for deck in build/signoff/"$name"/spec/*/*/run.sp build/signoff/"$name"/spec/*/*/header.spice; do
+      [ -e "$deck" ] || continue
+      folder=$(dirname "$deck")
+      first=$(stat -c %Y "$deck")
+      last=$(find "$folder" -type f -printf '%T@\n' | sort -n | tail -1)
+      awk -v name="${folder#build/signoff/$name/spec/}" -v a="$last" -v b="$first" 'BEGIN { printf "  %-40s %6.0f\n", name, a - b }'
+    done
+  else
+    echo "  (no run folders: signoff ran no bench)"
+  fi
+done
 echo "signoff run: $(( $(date +%s) - start )) s in all"
 exit $status

@@ -42,7 +42,7 @@ module tb_cedar_ctrl;
     case (sel)
       0: return 6'b000100;   // SD, the offset run
       1: return 6'b001000;   // SR
-      2: return 6'b100001;   // SA, GB
+      2: return 6'b100101;   // SA, SD, GB (the dummy leg too: RV15)
       3: return 6'b010010;   // SB, GA
       4: return 6'b110000;   // SA, SB
       5: return 6'b100000;   // SA

@@ -1,0 +1,156 @@
+"""CEDAR's energy bench (row energy): two simulations in the run's own folder, then their sum.
+
+1. benches/energy_afe.sp: the analog front end with the logic co-simulated, which draws nothing;
+   it prints the front end's VDD, VHIGH and VLOW energy over the window (the offset run's START to
+   the 10 pF run's DONE) and records the logic's input waveforms (logic_in.txt).
+2. benches/energy_logic.sp: the logic as its kit-cell netlist alone, replaying those inputs, loaded
+   as in the front end; it prints the logic's VDD energy over the same window and the up-shifters'
+   charge into its pins (drive_pj).
+
+The total is vdd_afe_pj + logic_pj + drive_pj + vhigh_pj + vlow_pj, all at typical (one 10 pF
+conversion with its offset conversion, steady operation). Signoff runs this as a command bench: it
+sets SIGNOFF_DIR, SIGNOFF_HEADER (models and corner parameters), SIGNOFF_NETLIST (the leaf cells)
+and SIGNOFF_VDD. Any missing file, failed simulation, missing or garbled figure, or a replay whose
+DONE parts from the first run's stops it with an error and a non-zero exit.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cedar_post  # noqa: E402  (the converter benches' table reader and checks)
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+REPLAY_TOLERANCE = 10e-9  # s: the kit-cell logic must raise the last DONE within this of the first run
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+class EnergyError(Exception):
+    """The bench can't give its figures."""
+
+
+def figures(text, names):
+    """The named 'name = number' figures of an ngspice log; each must be there once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise EnergyError(f"figure {match.group(1)} is not a number: {match.group(2)!r}") from None
+            if not math.isfinite(value):
+                raise EnergyError(f"figure {match.group(1)} is {value}")
+            if match.group(1) in found and found[match.group(1)] != value:
+                raise EnergyError(f"figure {match.group(1)} printed twice with different values")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise EnergyError(f"no figure {', '.join(missing)} in the log")
+    return found
+
+
+def combine(afe, logic, t_end):
+    """The row's figures from the two runs' figures (pJ); the replay must end where the first run did."""
+    if abs(logic["t_end_logic"] - t_end) > REPLAY_TOLERANCE:
+        raise EnergyError(f"the kit-cell logic raised DONE at {logic['t_end_logic'] * 1e9:.1f} ns, "
+                          f"the first run at {t_end * 1e9:.1f} ns: the replay parted from the run")
+    parts = {"vdd_afe_pj": afe["vdd_afe_pj"], "logic_pj": logic["logic_pj"], "drive_pj": logic["drive_pj"],
+             "vhigh_pj": afe["vhigh_pj"], "vlow_pj": afe["vlow_pj"]}
+    for name, value in parts.items():
+        if value < 0:
+            raise EnergyError(f"{name} is negative ({value:.4g} pJ): a supply gave energy back over the window")
+    out = dict(parts)
+    out["vdd_pj"] = parts["vdd_afe_pj"] + parts["logic_pj"] + parts["drive_pj"]
+    out["total_pj"] = out["vdd_pj"] + parts["vhigh_pj"] + parts["vlow_pj"]
+    return out
+
+
+def inline(path, root):
+    """A deck's text with its .include lines replaced by the files' text (paths from the deck's
+    folder) and $ROOT by the project's root, as signoff lays out a plain deck."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(inline(Path(path).parent / match.group(1), root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def deck(body_path, header, includes, extra=()):
+    """A deck for ngspice: the corner's header, the cells, the body, the header's parameters again
+    (so the corner's values win over the body's defaults), then any extra lines, and .end."""
+    header_text = Path(header).read_text()
+    params = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
+    body = inline(body_path, ROOT).splitlines()
+    title, rest = body[0], body[1:]
+    while rest and rest[-1].strip().lower() in ("", ".end"):
+        rest.pop()
+    parts = [title, f".include {header}"] + [f".include {name}" for name in includes]
+    return "\n".join(parts + rest + params + list(extra) + [".end", ""])
+
+
+def simulate(folder, name, text, timeout):
+    """Runs one deck in folder with ngspice; its log must show no error."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise EnergyError(f"{name}: ngspice ran past {timeout} s") from None
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise EnergyError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    for line in text.splitlines():
+        if re.match(r"^\s*(Error|error:)", line) or "measure failed" in line.lower() or "failed!" in line.lower():
+            raise EnergyError(f"{name}: {line.strip()}")
+    return text
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    except (KeyError, ValueError) as error:
+        print(f"Error: energy: the signoff environment is incomplete ({error})")
+        return 1
+    try:
+        for path in (header, netlist, kit, ROOT / "build/logic/cedar_ctrl_gl.spice", ROOT / "build/logic/cedar_tb_cosim.so"):
+            if not Path(path).is_file():
+                raise EnergyError(f"{path} is missing (make builds the logic)")
+        afe_log = simulate(folder, "afe", deck(ROOT / "benches/energy_afe.sp", header, [netlist, kit]), 3000)
+        afe = figures(afe_log, ["t_off", "t_10p_done", "vdd_afe_pj", "vhigh_pj", "vlow_pj", "afe_cold_pj"])
+        codes = cedar_post.expect(cedar_post.conversions(cedar_post.read_table(folder / "codes.txt"), vdd),
+                                  ["prime", "off", "10p"])
+        if not (folder / "logic_in.txt").is_file():
+            raise EnergyError("the first simulation wrote no logic_in.txt")
+        extra = [f".csparam t_off={afe['t_off']:.6e}", f".csparam t_end={afe['t_10p_done']:.6e}",
+                 f".csparam t_stop={afe['t_10p_done'] + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
+        logic_log = simulate(folder, "logic", deck(ROOT / "benches/energy_logic.sp", header,
+                                                   [kit, ROOT / "build/logic/cedar_ctrl_gl.spice"], extra), 3000)
+        logic = figures(logic_log, ["logic_pj", "drive_pj", "t_end_logic"])
+        out = combine(afe, logic, afe["t_10p_done"])
+    except (EnergyError, cedar_post.BenchError, OSError) as error:
+        print(f"Error: energy: {error}")
+        return 1
+    for name, one in codes.items():
+        print(f"code_{name} = {one.code}")
+    for name in ("vdd_afe_pj", "logic_pj", "drive_pj", "vdd_pj", "vhigh_pj", "vlow_pj", "total_pj"):
+        print(f"{name} = {out[name]:.6g}")
+    print(f"afe_cold_pj = {afe['afe_cold_pj']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

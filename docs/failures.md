@@ -74,6 +74,25 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix: the clean run starts at 1.6 us and the rippled runs 2 us apart (commit 7f97b53); slow then
   reads 0 codes of shift.
 
+## F9: two Verilator libraries in one ngspice run crash it
+- Seen: the first SoC-side sequencer (benches/tb/cedar_tb_seq.sv) as a d_cosim library of its own
+  beside the logic's: ngspice ended with signal 11 right after the operating point (finish bench,
+  tt); either library alone ran (plain ngspice, a small deck of each).
+- Cause: both libraries carry Verilator's runtime with the same global symbols, loaded into one
+  process.
+- Fix: one library for the benches, build/logic/cedar_tb_cosim.so (benches/tb/cedar_tb_cosim.sv),
+  holding the logic and the sequencer side by side with no signal shared inside: the sequencer's
+  outputs still leave through dac_bridges and kit buffers and come back through adc_bridges.
+
+## F10: a 36-bit d_cosim output wrapped onto its low bits
+- Seen: with the logic and the sequencer as one 36-bit output vector, the ripple bench's rippled
+  runs read 73-74 codes against a clean 273 (signoff sim, tt): the ripple's enable line K0 followed
+  PRE, and the ripple ran only during precharge.
+- Cause: ngspice's Verilator shim (scripts/src/verilator_shim.cpp) reads a port's bits with
+  `1 << i`, a 32-bit shift, so bit 32 of a 64-bit port reads bit 0 (K0 read PRE).
+- Fix: two output ports of at most 32 bits each (benches/tb/cedar_tb_cosim.sv); the Makefile checks
+  the order in which vlnggen lists them.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
