@@ -1,14 +1,15 @@
 * energy_logic: the second of the energy bench's two simulations (tools/cedar_energy.py runs both; row energy)
 * cedar_ctrl as its synthesised kit-cell netlist (build/logic/cedar_ctrl_gl.spice), alone on VDD,
-* replaying the inputs that the first simulation (benches/energy_afe.sp) recorded at the logic's pins
-* (logic_in.txt, at that run's own time points, through an XSPICE file source).
+* replaying the inputs that the first simulation (benches/energy_afe.sp) recorded at the logic's pins,
+* at that run's own time points, from 150 ns before the window and after a reset (logic_replay.txt,
+* written by tools/cedar_energy.py, through an XSPICE file source).
 * Loaded as in the front end: each control output drives a kit buf_2 (the AFE's buffer on it), and
 * DONE, OVF, ERR and CODE each a kit buf_2 of the SoC; the loads sit on their own rail vdd_l, so only
 * the charge into their inputs is the logic's. The up-shifters drive CKM, CK1, CK2 and FIN from VDD:
 * their charge into the logic's pins, taken on rising inputs through 0 V sources, is counted as VDD
 * energy (the first simulation's adc_bridges load them with nothing). CLK, RST_N, START, RANGE and
 * SEL come from the SoC's buffers: not counted.
-* The command appends .csparam t_off, t_end (the first simulation's window) and vdd_s_v.
+* The command appends .csparam t_off, t_end (the window in the replay's time), t_stop and vdd_s_v.
 * Prints logic_pj (VDD into the logic over the window), drive_pj (the up-shifters' charge into its
 * pins, times VDD) and t_end_logic (the 10 pF run's DONE as the logic itself raised it).
 .param vdd=1.8
@@ -16,7 +17,7 @@ vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vvl vdd_l 0 {vdd}
 afile %v([clk rst_n start range sel2 sel1 sel0 ckm_s ck1_s ck2_s fin_s]) cedar_logic_in
-.model cedar_logic_in filesource (file="logic_in.txt" amploffset=[0 0 0 0 0 0 0 0 0 0 0]
+.model cedar_logic_in filesource (file="logic_replay.txt" amploffset=[0 0 0 0 0 0 0 0 0 0 0]
 + amplscale=[1 1 1 1 1 1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 vmckm ckm_s ckm 0
 vmck1 ck1_s ck1 0
@@ -60,7 +61,7 @@ meas tran e0 find elog at=$&t_off
 meas tran e1 find elog at=$&t_end
 meas tran q0 find qdrv at=$&t_off
 meas tran q1 find qdrv at=$&t_end
-meas tran t_end_logic when v(done)=0.9 rise=3
+meas tran t_end_logic when v(done)=0.9 rise=2
 let logic_pj = (e1 - e0) * 1e12
 let drive_pj = (q1 - q0) * vdd_s_v * 1e12
 echo "logic_pj = $&logic_pj"

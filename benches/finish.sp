@@ -27,7 +27,7 @@ set num_threads=1
 save v(vct0) v(fin) v(done) v(xafe.launch) v(err) v(seqend)
 stop when v(seqend) > 0.7
 tran 0.2n 3u 0 2n
-let tend = time[length(time)-1]
+let tend = time[length(time)-1] - 1n
 meas tran vfinish_v find v(vct0) when v(fin)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran launch_end_v find v(xafe.launch) at=$&tend

@@ -3,9 +3,10 @@
 1. benches/energy_afe.sp: the analog front end with the logic co-simulated, which draws nothing;
    it prints the front end's VDD, VHIGH and VLOW energy over the window (the offset run's START to
    the 10 pF run's DONE) and records the logic's input waveforms (logic_in.txt).
-2. benches/energy_logic.sp: the logic as its kit-cell netlist alone, replaying those inputs, loaded
-   as in the front end; it prints the logic's VDD energy over the same window and the up-shifters'
-   charge into its pins (drive_pj).
+2. benches/energy_logic.sp: the logic as its kit-cell netlist alone, replaying those inputs from
+   150 ns before the window (after a reset; the priming conversion is not replayed, see replay()),
+   loaded as in the front end; it prints the logic's VDD energy over the same window and the
+   up-shifters' charge into its pins (drive_pj).
 
 The total is vdd_afe_pj + logic_pj + drive_pj + vhigh_pj + vlow_pj, all at typical (one 10 pF
 conversion with its offset conversion, steady operation). Signoff runs this as a command bench: it
@@ -21,12 +22,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cedar_post  # noqa: E402  (the converter benches' table reader and checks)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REPLAY_TOLERANCE = 10e-9  # s: the kit-cell logic must raise the last DONE within this of the first run
+LEAD = 150e-9             # s of the record replayed before the window (the logic is reset in it)
+RESET = 40e-9             # s: RST_N held low at the start of the replay
+RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -69,6 +75,26 @@ def combine(afe, logic, t_end):
     out["vdd_pj"] = parts["vdd_afe_pj"] + parts["logic_pj"] + parts["drive_pj"]
     out["total_pj"] = out["vdd_pj"] + parts["vhigh_pj"] + parts["vlow_pj"]
     return out
+
+
+def replay(rows, t_off):
+    """The second run's inputs: the first run's record from LEAD before the window on, shifted to start
+    at 0, with RST_N low for RESET, then as recorded. The priming conversion before the window is
+    not replayed: the logic starts the offset run from IDLE after a reset instead of from DONE after
+    the priming run (its counters are cleared in PRECHARGE either way). Returns the rows and the
+    window's start in the replay's time."""
+    start = t_off - LEAD
+    if start <= RESET or rows.shape[1] != 12:
+        raise EnergyError(f"the record can't be replayed: {rows.shape[1]} columns, window at {t_off * 1e9:.1f} ns")
+    kept = rows[rows[:, 0] >= start].copy()
+    if len(kept) < 2:
+        raise EnergyError("the record ends before the window")
+    first = rows[rows[:, 0] < start][-1:].copy()
+    first[:, 0] = start
+    kept = np.vstack([first, kept])
+    kept[:, 0] -= start
+    kept[kept[:, 0] < RESET, RST_COLUMN] = 0.0   # released towards the next row's recorded level
+    return kept, LEAD
 
 
 def inline(path, root):
@@ -135,12 +161,15 @@ def main():
                                   ["prime", "off", "10p"])
         if not (folder / "logic_in.txt").is_file():
             raise EnergyError("the first simulation wrote no logic_in.txt")
-        extra = [f".csparam t_off={afe['t_off']:.6e}", f".csparam t_end={afe['t_10p_done']:.6e}",
-                 f".csparam t_stop={afe['t_10p_done'] + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
+        rows, t_from = replay(np.loadtxt(folder / "logic_in.txt", ndmin=2), afe["t_off"])
+        np.savetxt(folder / "logic_replay.txt", rows, fmt="%.10e")
+        t_to = afe["t_10p_done"] - afe["t_off"] + t_from
+        extra = [f".csparam t_off={t_from:.6e}", f".csparam t_end={t_to:.6e}",
+                 f".csparam t_stop={t_to + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
         logic_log = simulate(folder, "logic", deck(ROOT / "benches/energy_logic.sp", header,
                                                    [kit, ROOT / "build/logic/cedar_ctrl_gl.spice"], extra), 3000)
         logic = figures(logic_log, ["logic_pj", "drive_pj", "t_end_logic"])
-        out = combine(afe, logic, afe["t_10p_done"])
+        out = combine(afe, logic, t_to)
     except (EnergyError, cedar_post.BenchError, OSError) as error:
         print(f"Error: energy: {error}")
         return 1
