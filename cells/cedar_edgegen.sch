@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l1 lab=s}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l2 lab=vlow}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 lab=x1}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=vlow}
-T {C-element pull-up stack, s: the launch rise waits on it (two PMOS in series at 1.1 V); 1.0 um: 849 ps s-to-launch rise, 0.84 um 887 ps} 360 60 0 0 0.2 0.2 {}
+T {C-element pull-up stack, s: the launch rise waits on it (two PMOS in series at 1.1 V); 1.0 um: 849 ps r-to-launch rise, 0.84 um 887 ps (loop sizing runs, tt)} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPR1 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 280 500 0 0 {name=l9 lab=s}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l10 lab=m}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l11 lab=y1}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l12 lab=vss}
-T {C-element pull-down stack, s: 0.64 um (was 0.84); 0.42 um slowed the launch fall by 61 ps} 360 460 0 0 0.2 0.2 {}
+T {C-element pull-down stack, s: 0.64 um (was 0.84); 0.42 um slowed the launch fall by 61 ps (loop sizing runs)} 360 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MNR1 L=0.15 W=0.64 nf=1 mult=1
 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 980 500 0 0 {name=l41 lab=m}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l42 lab=vlow}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l43 lab=launchn}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l44 lab=vlow}
-T {OAI21: m low pulls launchn high at once (launch falls whatever go is); 0.84 um, 0.64 um slowed the fall 39 ps} 1060 460 0 0 0.2 0.2 {}
+T {OAI21: m low pulls launchn high at once (launch falls whatever go is); 0.84 um, 0.64 um slowed the fall 39 ps (loop sizing runs)} 1060 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MPG L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 980 1100 0 0 {name=l53 lab=m}
 C {devices/lab_pin.sym} 1020 1070 0 1 {name=l54 lab=launchn}
 C {devices/lab_pin.sym} 1020 1130 0 1 {name=l55 lab=z}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l56 lab=vss}
-T {OAI21 pull-down: m high starts a launch rise; minimum (was 0.84): the whole OAI at 0.64 um cost 0.8 fC an edge} 1060 1060 0 0 0.2 0.2 {}
+T {OAI21 pull-down: m high starts a launch rise; minimum (was 0.84): the whole OAI at 0.64 um cost 0.8 fC an edge (loop sizing runs)} 1060 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1300 0 0 {name=MNG L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l65 lab=launchn}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l66 lab=vlow}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l67 lab=launch}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l68 lab=vlow}
-T {launch driver: five cedar_lshi inputs and the CKM cedar_lsup input, about 17 fF; 1.26 um (was 1.68): 0.6 fC an edge less, the rise 31 ps slower} 1760 60 0 0 0.2 0.2 {}
+T {launch driver: five cedar_lshi inputs and the CKM cedar_lsup input, about 17 fF; 1.26 um (was 1.68): 0.6 fC an edge less, the rise 31 ps slower (loop sizing runs)} 1760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=MNO L=0.15 W=0.64 nf=1 mult=1
 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

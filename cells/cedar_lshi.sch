@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l2 lab=vlow}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=vlow}
-T {NAND pull-up on in: x rising starts every falling output; 0.64 um: 299 ps falling at tt (0.84 um 282, 0.42 um 350); each input loads launch five times} 360 60 0 0 0.2 0.2 {}
+T {NAND pull-up on in: x rising starts every falling output; 0.64 um: 274 ps falling (lshi bench, tt), 0.84 um 254 ps but more load: launch drives five inputs} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPE L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 280 1500 0 0 {name=l29 lab=in}
 C {devices/lab_pin.sym} 320 1470 0 1 {name=l30 lab=c1}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l31 lab=nb}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l32 lab=vhigh}
-T {cut between MP1 and nb, gate on in: weak while in is high, fully on once in falls; without a cut MN1 cannot flip the pair; on this side 4.2 fC an edge, above MP1 4.9 and 30 ps slower} 360 1460 0 0 0.2 0.2 {}
+T {cut between MP1 and nb, gate on in: weak while in is high, fully on once in falls; without a cut MN1 cannot flip the pair; here 4.2 fC an edge, above MP1 4.9 fC and 25 ps slower rising (lshi bench, tt)} 360 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 980 500 0 0 {name=l41 lab=nb}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l42 lab=vhigh}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l43 lab=c2}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l44 lab=vhigh}
-T {cross-coupled load of nt: minimum; 0.64 um in both pairs and cuts cost 1.1 fC an edge more and was 40 ps slower rising} 1060 460 0 0 0.2 0.2 {}
+T {cross-coupled load of nt: minimum; 0.64 um in both pairs and cuts cost 1.1 fC an edge more and was 40 ps slower rising (sizing runs, tt)} 1060 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MPO L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

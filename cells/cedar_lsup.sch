@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l2 lab=vlow}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 lab=inb}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=vlow}
-T {VLOW inverter PMOS, LVT 1.26/0.35: inb rising starts every falling output; standard 1.26 and 1.68/0.15 gave 375 and 356 ps falling at slow, 1.57 V; LVT 0.84/0.35 317, 1.26/0.35 294} 360 60 0 0 0.2 0.2 {}
+T {VLOW inverter PMOS, LVT 1.26/0.35: inb rising starts every falling output; 273 ps falling at slow, 1.57 V (lsup bench), 1.0 um 288, 0.84 um 300; a standard 1.26/0.15 was 70 ps slower (sizing runs)} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 280 700 0 0 {name=l13 lab=inb}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l14 lab=x}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l16 lab=vss}
-T {pulls x low from inb (falling output); 0.84 um, 1.26 gained 0 ps} 360 660 0 0 0.2 0.2 {}
+T {pulls x low from inb (falling output); 0.84 um, 1.26 gained nothing (sizing runs)} 360 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MC1 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l18 lab=k1}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l19 lab=xb}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l20 lab=vdd}
-T {cut between MP1 and xb, gate on in: weak while in is high; 1.0 um, it is in the falling edge pull-up stack; on this side 40.6 fJ a pulse and 285 ps falling at slow, above MP1 42.8 fJ and 294 ps} 360 860 0 0 0.2 0.2 {}
+T {cut between MP1 and xb, gate on in: weak while in is high; 1.0 um, it is in the falling edge pull-up stack; here 40.6 fJ a pulse and 285 ps falling at slow, above MP1 42.8 fJ and 294 ps (sizing runs)} 360 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -95,4 +95,4 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l37 lab=xb}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l38 lab=out}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l40 lab=vss}
-T {output NMOS, LVT 0.64 um: a standard 0.42 um one left the falling output 31 ps later at slow, 1.57 V} 1060 260 0 0 0.2 0.2 {}
+T {output NMOS, LVT 0.64 um: a standard 0.42 um one left the falling output 31 ps later at slow, 1.57 V (sizing runs)} 1060 260 0 0 0.2 0.2 {}

@@ -9,7 +9,8 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * let one more falling launch out and no rising one; en low (80-82 ns) clears the latched FIN and the
 * loop runs again; en falls at 110 ns and no launch rises after it; launch ends low.
 * Every supply has its own source: VEG feeds the edge generator alone (its charge per edge includes
-* driving launch; a 0 V source in launch gives the launch node's share on its own).
+* driving launch; a 0 V source in launch gives the launch node's share on its own, taken over each
+* rise from a quarter period before to a quarter after, and spread over both edges).
 * Models, corner, {vdd} {vhigh} {vlow} and the cells come from signoff.
 .include ../../spice/cedar_core.spice
 
@@ -74,7 +75,11 @@ let vl2 = v(veg)[0]/2
 let ta = -1
 let tb = -1
 let qeg = 1
-let qal = -1
+let qal1 = -1
+let qal2 = -1
+let qal3 = -1
+let tr3 = -1
+let tr4 = -1
 let qhi = 1
 let qll = 1
 let qdd = 1
@@ -95,11 +100,23 @@ let vfinl = -1
 meas tran ta WHEN v(launch)=$&vl2 RISE=2
 meas tran tb WHEN v(launch)=$&vl2 RISE=5
 meas tran qeg INTEG i(VEG) FROM=$&ta TO=$&tb
-let ial = i(VAL)*(i(VAL) gt 0)
-meas tran qal INTEG ial FROM=$&ta TO=$&tb
 meas tran qhi INTEG i(VHI) FROM=$&ta TO=$&tb
 meas tran qll INTEG i(VLL) FROM=$&ta TO=$&tb
 meas tran qdd INTEG i(VDD) FROM=$&ta TO=$&tb
+* charge into launch on its rises 2, 3 and 4: each from a quarter period before to a quarter after
+let tq = (tb-ta)/12
+let tq1 = ta - tq
+let tq2 = ta + tq
+meas tran qal1 INTEG i(VAL) FROM=$&tq1 TO=$&tq2
+meas tran tr3 WHEN v(launch)=$&vl2 RISE=3
+meas tran tr4 WHEN v(launch)=$&vl2 RISE=4
+let tq1 = tr3 - tq
+let tq2 = tr3 + tq
+meas tran qal2 INTEG i(VAL) FROM=$&tq1 TO=$&tq2
+let tq1 = tr4 - tq
+let tq2 = tr4 + tq
+meas tran qal3 INTEG i(VAL) FROM=$&tq1 TO=$&tq2
+let qal = qal1 + qal2 + qal3
 * delays after launch rise 2: s and r fall, launch rises; s and r rise, launch falls
 let td = ta + 0.1e-9
 meas tran tsf WHEN v(s0s)=$&vl2 FALL=1 TD=$&td
@@ -117,7 +134,7 @@ meas tran vfinl FIND v(xdut.finl) AT=81.5n
 meas tran tlastr WHEN v(launch)=$&vl2 RISE=LAST
 meas tran tlastf WHEN v(launch)=$&vl2 FALL=LAST
 meas tran vend FIND v(launch) AT=124n
-let nfail = (ta eq -1) + (tb eq -1) + (qeg eq 1) + (qal eq -1) + (qhi eq 1) + (qll eq 1) + (qdd eq 1)
+let nfail = (ta eq -1) + (tb eq -1) + (qeg eq 1) + (qal1 eq -1) + (qal2 eq -1) + (qal3 eq -1) + (tr3 eq -1) + (tr4 eq -1) + (qhi eq 1) + (qll eq 1) + (qdd eq 1)
 let nfail = nfail + (tsf eq -1) + (trf eq -1) + (tlr eq -1) + (tsr eq -1) + (trr eq -1) + (tlf eq -1)
 let nfail = nfail + (tfin eq -1) + (tf1 eq -1) + (tf2 eq -1) + (tr1 eq -1) + (vfinl eq -1) + (tlastr eq -1) + (tlastf eq -1) + (vend eq -1)
 * the C-element waits for the later of s and r

@@ -50,11 +50,9 @@ meas tran qh INTEG i(VHI) FROM=9n TO=17n
 meas tran ql INTEG i(VLO) FROM=9n TO=17n
 meas tran qhh INTEG i(VHH) FROM=9n TO=17n
 meas tran qlh INTEG i(VLH) FROM=9n TO=17n
-* charge into each input on its rising edge (the launch node's share)
-let iin = i(VAI)*(i(VAI) gt 0)
-let iinh = i(VAH)*(i(VAH) gt 0)
-meas tran qin INTEG iin FROM=9n TO=17n
-meas tran qinh INTEG iinh FROM=9n TO=17n
+* charge into each input over its rising half cycle, 9-13 ns (the launch node's share of an edge pair)
+meas tran qin INTEG i(VAI) FROM=9n TO=13n
+meas tran qinh INTEG i(VAH) FROM=9n TO=13n
 meas tran ohmax MAX v(outh) FROM=1n TO=18n
 let nfail = (tlh eq -1) + (thl eq -1) + (qh eq -1) + (ql eq -1) + (qin eq -1) + (qhh eq -1) + (qlh eq -1) + (qinh eq -1) + (ohmax eq -1)
 let tpd_lh_ps = tlh*1e12

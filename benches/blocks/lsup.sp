@@ -63,8 +63,8 @@ foreach sup 0 1.57 2.03
   meas tran pw TRIG v(out) VAL=$&vh2 RISE=2 TARG v(out) VAL=$&vh2 FALL=2
   meas tran qdd INTEG i(VDS) FROM=11.5n TO=16n
   meas tran qll INTEG i(VLS) FROM=11.5n TO=16n
-  let iin = i(VAI)*(i(VAI) gt 0)
-  meas tran qin INTEG iin FROM=11.5n TO=16n
+  * charge into the input while it is high (11.5-12.7 ns), from its driver
+  meas tran qin INTEG i(VAI) FROM=11.5n TO=12.7n
   let nfail = nfail + (tlh eq -1) + (thl eq -1) + (pw eq -1) + (qdd eq 1) + (qll eq 1) + (qin eq -1)
   let lh = tlh*1e12
   let hl = thl*1e12
