@@ -32,14 +32,14 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l6 lab=inb}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
 T {VLOW inverter NMOS: smallest LVT, drives two gates} 360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=MN1 L=0.15 W=0.64 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l10 lab=xb}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l12 lab=vss}
-T {pulls xb low straight from in (rising output, two stages); 0.84 um: MC1 leaves it little to fight (was 1.5 um)} 360 460 0 0 0.2 0.2 {}
+T {pulls xb low straight from in (rising output, two stages); 0.64 um (was 1.5): MC1 leaves it little to fight; 0.84 um rose 9 ps sooner at slow and loaded in with 0.6 fC a pulse more} 360 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -48,14 +48,14 @@ C {devices/lab_pin.sym} 320 670 0 1 {name=l14 lab=x}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l16 lab=vss}
 T {pulls x low from inb (falling output); 0.84 um, 1.26 gained nothing (sizing runs)} 360 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MC1 L=0.15 W=1 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MC1 L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l18 lab=k1}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l19 lab=xb}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l20 lab=vdd}
-T {cut between MP1 and xb, gate on in: weak while in is high; 1.0 um, it is in the falling edge pull-up stack; here 40.6 fJ a pulse and 285 ps falling at slow, above MP1 42.8 fJ and 294 ps (sizing runs)} 360 860 0 0 0.2 0.2 {}
+T {cut between MP1 and xb, gate on in: weak while in is high; in the falling edge pull-up stack: 274 ps falling at slow, 1.57 V (lsup bench); here rather than above MP1, 5% less energy and 9 ps faster (sizing runs)} 360 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 280 1100 0 0 {name=l21 lab=x}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l23 lab=k1}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l24 lab=vdd}
-T {cross-coupled PMOS restoring xb on a falling input: 1.0 um, as MC1} 360 1060 0 0 0.2 0.2 {}
+T {cross-coupled PMOS restoring xb on a falling input: 1.0 um; 0.84 um fell 7 ps later at slow} 360 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MC2 L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
