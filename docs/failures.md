@@ -116,3 +116,35 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   architecture's order and checks the set.
 - Logic: a first CODE clamp compared against 8191 cast to 12 bits (4095), found by reading. Fix: the
   arithmetic in 14 bits.
+- cedar_dcomp, second cut (review of the first cut, RV5; block bench benches/blocks/dcomp.sp, tt,
+  schematic):
+  - With a and b driving the latch directly, the core's comparators showed an offset of -10 to
+    -27 ps at the slice outputs: the finish comparator's a input always won early and its load
+    changed with the decision, unlike the cedar_fdly input on the reference side. Fix: an input
+    inverter identical to cedar_fdly's on both inputs; offset 2.5 ps.
+  - A decision at 2 ps came 160-255 ps after one at 20 ps: at 1.1 V the LVT thresholds add up to
+    about 1.05 V and the latch's metastable point sits in weak inversion (time constant 70-80 ps).
+    Fix: sharpened latch inputs, 1.68 um input devices at the foot and a shared tail: 127 ps at tt;
+    the slow corner still resolves 3 ps (budget 2 ps).
+  - A PMOS filter after the latch gave a clock-to-q of about 700 ps (an LVT PMOS with its source on
+    ya is weak at 1.1 V). Fix: an NMOS filter into one inverter.
+  - At ss, 0 C, q stayed high 4 ns after the inputs fell and rst took 1.1 ns to clear it (standard-Vt
+    series release and reset pull-ups). Fix: LVT 0.42/0.35; release still 2.2 ns at slow.
+  - The bench's first criteria were wrong: resolution timed at 50% of q failed even 20 ps (q takes
+    135 ps from 50 to 90%), and counting 90% crossings counted cedar_lsup's notch on q at VDD 1.98 V
+    as a second pulse. Fix: q at 90% against tcq90 at 20 ps, pulses as rising crossings of 10%.
+- Launch shifter, up-shifter and edge generator at half the charge (RV4; block benches lshi, lsup,
+  edgegen, tt, schematic):
+  - A shifter with no cut in its cross-coupled pair never switched and drew 64 fC an edge: a minimum
+    LVT NMOS with 1.1 V on its gate can't beat a PMOS with 1.6 V on its gate. Fix: a cut PMOS in
+    each half, gated by the VLOW signal that pulls that node low.
+  - An up-shifter whose cuts were switched by its own output, with weak keepers, drew 64 fJ against
+    55 for the plain pair (the keepers fight every edge); cuts gated by a buffered copy of the input
+    drew 61 fJ and were slower. Fix: cuts gated by the VLOW input itself (39 fJ a pulse at tt).
+  - Held shifters isolated from the launch node by a transmission gate rose 436 ps late (the gate
+    conducts poorly mid-swing at 1.1 V). Dropped.
+  - A cut next to the supply drew 4.9 fC against 4.2 fC for a cut between the cross-coupled PMOS and
+    its node. Fix: the latter, in both shifters.
+  - Bench slips: integrating only the positive part of the input current overstated the input charge
+    (fix: the net charge over the rising half-cycle); a loop-period window across the FIN stop gave
+    3.6 ns in place of 2.7 (fix: cycles 2-5, before FIN).
