@@ -5,7 +5,7 @@
 *     (the end of precharge, which sets the settling tail); X4 once more with ina at 1.0 V (start).
 * X5: slice 0 leg at 1.6 V (the start of a run): vct0 = vhigh, ina = vhigh - 10 mV (PRE has no voltage across).
 * Ron = voltage across the switch nodes / current; the 1 ohm supply resistors are outside the nodes used.
-* MNH: a bare copy of the leg's NMOS half (MN0 in cells/cedar_mux.sch: LVT 2 x 5/0.5, gate at vhigh,
+* MNH: a bare copy of the leg's NMOS half (MN0 in cells/cedar_mux.sch: LVT 10/0.5 in 2 fingers, gate at vhigh,
 *      body at 0) at 1.0 V, to show its share of the leg's current (ron_nhalf_1v0_ohm).
 * gate_*_closed_v: the closed legs' PMOS gates (0) and NMOS-half gates (vhigh), slices 0 and 1.
 * signoff supplies the models, the corner's vdd, vhigh and vlow, and the cells.
@@ -41,7 +41,7 @@ X5 a5 vh5 vh5 vh5 vh5 i5 0 0 0 0 vd 0 0 0 0 0 0 0 cedar_mux
 * MNH: bare NMOS half at 1.0 V
 vah ah 0 1.005
 vih ih 0 0.995
-XMNH ih vhs ah 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XMNH ih vhs ah 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58
 
 .control
 set num_threads=1
