@@ -18,8 +18,8 @@ gate, well or junction reaches a VCTk. Controls high = switch closed.
 Why the PMOS carries the leg: with its gate at VHIGH = 1.6 V and both sides at >= 1.0 V, an NMOS
 has Vgs <= 0.6 V and 1 V of source-body bias; the kit's LVT NMOS then gives 0.67 Mohm um at 1.0 V,
 slow (1.8 Mohm um at L = 0.15, 36 Mohm um standard Vt), so the NMOS half carries 0.3-0.8 % of a
-leg's current at 1.0 V (mux_ron: nhalf_share_1v0_pct) and cannot let the PMOS shrink; its junction
-adds some tens of fF to VCT0. It conducts when a side is below about 0.9 V (power-up).
+leg's current at 1.0 V (mux_ron: nhalf_share_1v0_pct) and cannot let the PMOS shrink; the five
+NMOS halves on VCT0 add 56 fF to it at slow (0.89 against 0.83 pF without them). It conducts when a side is below about 0.9 V (power-up).
 Figures (signoff sim signoff/cedar.toml mux_ron|mux_cap|mux_leak --corner tt|slow|fast, schematic):
 leg Ron at 1.0 V 126 / 232 / 76 ohm; VCT0 parasitic 0.86 / 0.89 / 0.84 pF; Ron x local C of VCT0
 at the run's end 0.08 / 0.16 / 0.05 ns; off leg, grounded bus, VCT0 at 1.6 V: 0.08 / 0.01 / 31 nA.} 0 -900 0 0 0.3 0.3 {}
@@ -69,7 +69,7 @@ T {Leg NMOS half: LVT 10/0.5 um in 2 fingers (VCTk on the inner diffusion), gate
 most current at Vgs 0.6 V with 1 V of body bias (standard Vt: 50x less); L = 0.5, because the
 kit's LVT NMOS at L = 0.15 conducts less at slow (1.8 against 0.67 Mohm um, halo) and leaks 60x
 more: off (gate 0, VCT 1.6 V, bus 0 V) 18 pA/um at ff, 70 C, 0.2 nA a leg (mux_leak). Small: it
-gives 0.3-0.8 % of a leg's current (mux_ron) and each adds its junction and channel to VCT0.} 660 -470 0 0 0.2 0.2 {}
+gives 0.3-0.8 % of a leg's current (mux_ron); the five on VCT0 (four legs, PRE) add 56 fF, slow.} 660 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=ML1[3:0] L=0.17 W=144 nf=8 mult=1
 ad=20.88 as=26.1 pd=146.32 ps=182.92
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
