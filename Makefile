@@ -89,7 +89,7 @@ test: all
 # Outside CI: the crossings the ranges allow (benches/extra/crossings.toml) and the 5 pF reading
 # over 10 mismatch samples at typical (benches/extra/mismatch.toml); figures go to docs/crossings.md
 # and docs/mismatch.md by hand, with the run that made them.
-CROSS_BLOCKS  := droop mux_ron mux_cap lsup lsdn lshi fdly dcomp edgegen loop cref
+CROSS_BLOCKS  := droop mux_ron mux_cap mux_leak lsup lsdn lshi fdly dcomp edgegen loop cref
 CROSS_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_hot_vddlo,ss_rc_low,ff_rc_high
 crossings: all
 	signoff sim benches/extra/crossings.toml cal finish $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) \
