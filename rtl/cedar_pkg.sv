@@ -8,11 +8,12 @@ package cedar_pkg;
   localparam int CODE_MAX = (1 << CODE_W) - 1;   // saturated value, also the OVF code
 
   // Over-range: OVF when DMAIN passes (exceeds) the threshold of the range.
-  // Provisional: from one typical transistor run of the slice, about 18.5 codes a pF fine and
-  // 4x fewer coarse, about 2 codes a DMAIN count. Fine 560 is about 60 pF, coarse 420 about
-  // 180 pF. To be revised from the model's tables.
-  localparam int OVF_FINE   = 560;
-  localparam int OVF_COARSE = 420;
+  // From the typical transistor run at the finer step (energy bench, tt, schematic, signoff run of
+  // the commit that set them): DMAIN counted 14 loop cycles in the offset run and 151 for 10 pF on
+  // pin A, 13.7 a pF fine; the coarse range draws four slices' charge, 3.43 a pF. Fine 60 pF:
+  // 14 + 13.7 x 60 = 836; coarse 180 pF: 14 + 3.43 x 180 = 631. The model (next issue) revises them.
+  localparam int OVF_FINE   = 836;
+  localparam int OVF_COARSE = 631;
 
   // Shorted pin: FIN with DMAIN below this is an error.
   localparam int DMAIN_MIN = 4;
@@ -30,15 +31,14 @@ package cedar_pkg;
   // Fine-to-coarse stitching constant, published for the SoC only (the logic does not use it,
   // hence the lint waiver).
   /* verilator lint_off UNUSEDPARAM */
-  // PROVISIONAL: an estimate of the unquantised typical ratio from two typical transistor runs of the
-  // ratio bench (20 pF on pin A, SEL 5, schematic; signoff run of commits ffa3bc2 and 7f97b53, tt):
-  // the fine code was 352 in both, the coarse code 91 with a 0.2 ns step cap and 92 with 2 ns, so the
-  // coarse code lies on a tie near 91.5: 352 / 91.5 = 3.847. The model's unquantised typical ratio
-  // (`make range-ratio`, not built yet) replaces it. Raw codes include each range's offset, so this is
-  // the ratio the range_ratio row reads, not a slope for stitching (second review, case 3).
-  localparam real RANGE_RATIO = 3.847;
+  // The typical transistor ratio at 20 pF, set once at the finer step and not moved after (review of
+  // the first cut, RV12): the ratio bench at tt (20 pF on pin A, SEL 5, schematic; signoff run of
+  // commit 75edae8 on this machine) read 542 fine and 148 coarse: 542 / 148 = 3.662. Raw codes
+  // include each range's offset, so this is the ratio the range_ratio row reads, not a slope for
+  // stitching (second review, case 3); the slope ratio K comes from the model (next issue).
+  localparam real RANGE_RATIO = 3.662;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
-  localparam int  RANGE_RATIO_Q16 = 252117;      // round(3.847 * 65536)
+  localparam int  RANGE_RATIO_Q16 = 239993;      // round(3.662 * 65536)
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage

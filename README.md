@@ -109,14 +109,18 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 | cells/*.sch | the xschem leaves: cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
-| benches/*.sp | converter benches: cal, finish, ripple, ratio, float, energy, demo; benches/cedar_tb.inc holds the co-simulated logic |
-| benches/blocks/*.sp | block benches: slice 0's supply droop in both ranges, mux Ron and leg capacitance at 1.0 V, shifters, finish delay, comparator, reference capacitor (each a [[bench]] of signoff/cedar.toml that no row reads: `signoff sim signoff/cedar.toml mux_ron --corner slow`); loop.sp, logic_cosim.sp and logic_gl.sp run by hand from the root, the first with the netlists' top .subckt lines uncommented |
+| benches/*.sp | converter benches: cal, finish, ripple, ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
+| benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
+| benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor; logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`) |
+| benches/extra/ | configurations outside CI: the crossings (`make crossings`) and the 5 pF reading over mismatch samples (`make mismatch-5p`) |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
+| tools/cedar_energy.py | the energy bench: runs its two simulations and sums the supplies; tests in tests/test_energy.py |
 | tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
+| tools/ci_signoff.sh | `signoff run` on every configuration in signoff/, with each run's wall time |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
 | tests/faults/*.patch | planted faults: deliberate test bugs that signoff applies to a copy |
-| signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met) |
-| docs/review.md, doc/design_review.rst | the design reviews' findings and how this build answers them |
+| signoff/ | cedar.toml (the project's part), cedar.limits.toml and cedar_core.limits.toml (the lock's copies), pending (what is not met or not built) |
+| docs/review.md, docs/second-review.md | the design reviews' findings (DR1-DR11, RV1-RV15; the second review's cases) and how this build answers them |
 | docs/failures.md | each design failure met, with cause and fix |
 
 ## Commands
@@ -131,6 +135,8 @@ Set up a fresh machine and pass the tests (what CI runs: build, signoff run, pyt
     bash .ci/run
 
 `signoff` (installed on the machine; `signoff help`) is the sign-off this project needs: `make test`
-runs `signoff run signoff/cedar.toml` whole. Its last line is the verdict, and only **SIGNOFF PASS**
+runs `signoff run` whole on every configuration in signoff/ (tools/ci_signoff.sh). Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off; SIGNOFF OPEN means that everything failing is on `signoff/pending`. While designing,
-one bench at one corner: `signoff sim signoff/cedar.toml BENCH --corner tt`.
+one bench at one corner: `signoff sim signoff/cedar.toml BENCH --corner tt` (add `--samples 0` to
+the finish bench, which otherwise runs its 20 mismatch samples too). Outside CI: `make crossings`
+and `make mismatch-5p`.

@@ -93,6 +93,34 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix: two output ports of at most 32 bits each (benches/tb/cedar_tb_cosim.sv); the Makefile checks
   the order in which vlnggen lists them.
 
+## F11: solver options that cut the time per edge moved the race
+- Seen: profiling the finish bench at tt (2 pF, plain ngspice from its signoff run folder, `rusage
+  all`): 6,559 time points, 1,682 of them rejected (26%), 32,450 Newton iterations (4.9 a point),
+  43.8 s. ngspice lowers trtol to 1 for XSPICE devices (its log says so), and its option xtrtol
+  overrides that: xtrtol 3 and 7 took 2,127-3,187 points and 24-27 s, but Finish moved from 1.070 V to
+  1.049-1.050 V. A reference with reltol 1e-4 read 1.0642 V (trtol 1, 22,657 points, 138 s) and
+  1.0639 V with xtrtol 3 (13,223 points, 103 s): the loosened step is about two edges off at 2 pF.
+  `bypass=1` and KLU changed neither the time nor the count of points.
+- Cause: the race's last decisions are ps-level timing comparisons; the step control that xtrtol
+  loosens is what resolves them.
+- Fix: none taken; the decks keep ngspice's defaults. The time saved came from the SoC side's list
+  (no idle slots) instead.
+
+## F12: the ripple row missed on the solver's time grid, not on the circuit
+- Seen: the full run of commit 75edae8 read ripple shifts of 2 codes at slow (0.68%) and fast (0.74%)
+  with the race skew at the 40th cycle moving by up to 42 ps; the fast corner's two clean runs
+  differed by a code (270, 271).
+- Cause: the 2 pF finish deck by hand at tt, with the ripple of the ripple bench on VDD: at reltol
+  1e-3 the ripple moved the skew by up to 36 ps and VCT0 by 1.6 mV after 30 cycles, and moved them as
+  much with the ripple kept off the up-shifters, or off the kit buffers, or with a dummy RC network
+  carrying the same ripple in the clean run; at reltol 1e-4 the same pair differed by 3 ps and
+  0.08 mV, while the default clean run differed from the tight clean run by 78 ps and 8 mV (about an
+  edge). The ripple's own effect on the race is a tenth of an edge or less; the default tolerance's
+  error, which any change of the time grid reshuffles, is about an edge.
+- Fix: not yet. The ripple row needs its conversions at reltol 1e-4 (about three times the time per
+  edge: reltol 3e-4 still left 20 ps and 0.7 mV), which does not fit CI's time with today's edge
+  counts; listed on signoff/pending.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
@@ -148,3 +176,21 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - Bench slips: integrating only the positive part of the input current overstated the input charge
     (fix: the net charge over the rising half-cycle); a loop-period window across the FIN stop gave
     3.6 ns in place of 2.7 (fix: cycles 2-5, before FIN).
+- Transmission-gate mux (RV3; block benches mux_ron, mux_cap, mux_leak, schematic):
+  - mux_cap found no value for t_sa: the first cut's 10 uA sink and 40 ns window could not take
+    1.1 pF through 0.5 V. Fix: a 20 uA sink over 130 ns, cut off below 0.9 V.
+  - mux_cap's transient stopped with "timestep too small" at 221 ns once a static Ron instance was
+    added; the node blamed moved between runs. Fix: `tran 50p 1000n 0 50p`; the cause is not known.
+  - The first bench overstated the local capacitance at VCT0 (Ron x local C 0.199-0.22 ns at slow,
+    against 0.2 ns): it left the idle buses precharged to VHIGH, so an off leg's bus-to-well
+    junction forward-biased into VCT0 as it fell, which read as capacitance; and the legs were drawn
+    as separate fingers with twice the bus junction. Fix: idle buses at 1.05 V, where a run leaves
+    them, and legs of 8 fingers with the bus inside: 0.157 ns.
+  - A hazard kept in view, not a failure of this change: an idle bus 0.6 V above VCT0 pours current
+    into VCT0's well (-1.3 uA at fast now, -14.7 uA with the first cut's legs), since the legs' wells
+    are on VCTk; the sequence must never leave an idle bus high.
+  - F5's "about 40 nA" off leakage of the first cut's legs holds at 0.55 V across only: at the worst
+    bias (grounded bus, VCT0 at 1.6 V) they leaked 629 nA each at fast; the new legs leak 30.7 nA.
+  - The NMOS halves (LVT 10/0.5, gates at VHIGH) carry 0.3-0.8% of a leg's current at 1.0 V: with
+    1 V of source-body bias their Vgs stays at or under 0.6 V, so the PMOS alone sets Ron; they
+    conduct only below about 0.9 V (power-up) and cost 56 fF on VCT0 at slow.
