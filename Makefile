@@ -1,5 +1,6 @@
 # CEDAR: build, demo and test, from the repository root.
-#   make           netlists of the xschem leaves, the logic's d_cosim library and kit-cell netlist
+#   make           netlists of the xschem leaves, the logic's d_cosim library and kit-cell netlist,
+#                  and the drawn race core (build/layout/cedar_core.gds, with its LVS netlist)
 #   make demo      converts a 10 pF sensor at typical and prints the code and the calibrated reading
 #   make test      what CI runs: build, signoff run (whole, the logic bench among its benches), then pytest
 SHELL      := /bin/bash
@@ -14,8 +15,8 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
-all: netlists logic
+.PHONY: all netlists layout logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +26,26 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The drawn race core (layout/cedar_core.tcl, Magic and the kit's device generators) and the netlist
+# that LVS matches it to: spice/cedar_core.spice without its estimated wire loads (xws, xwr, xw0-xw3,
+# removed once the core is drawn), with the xschem leaves it instantiates as subcircuits.
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LVS  := build/layout/cedar_core_lvs.spice
+layout: build/layout/cedar_core.gds $(CORE_LVS)
+
+build/layout/cedar_core.gds: layout/cedar_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cedar_core.tcl </dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+$(CORE_LVS): spice/cedar_core.spice build/cells/cedar_chain.spice build/cells/cedar_dcomp.spice build/cells/cedar_fdly.spice
+	@mkdir -p $(@D)
+	{ echo "* cedar_core for LVS: spice/cedar_core.spice less its estimated wire loads (made by make)"; \
+	  grep -v '^xw[sr0-3] ' spice/cedar_core.spice; \
+	  for f in $(filter build/cells/%,$^); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
 
 logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_tb_cosim.so
 

@@ -1,0 +1,273 @@
+# cedar_core: the race core of CEDAR, drawn in Magic from the kit's device generators.
+# Run from the repository root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cedar_core.tcl
+# It writes build/layout/*.mag and build/layout/cedar_core.gds. Coordinates are in um.
+
+# Everything is written into build/layout, the working folder from here on.
+file mkdir build/layout
+cd build/layout
+units internal
+snap internal
+drc off
+
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+# A rectangle of one layer.
+proc R {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# A port: a label on metal, numbered in the schematic's order.
+proc P {name idx layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make $idx
+}
+# A device from the kit's generator (one finger, no guard ring: the taps are the rails'), its
+# origin (gate centre) at x y. Gate contact on the side facing the other half of the inverter.
+array set ::devcache {}
+proc D {name type w l x y gc} {
+    set key $type/$w/$l/$gc
+    if {![info exists ::devcache($key)]} {
+        if {$gc eq "top"} { set t 1; set b 0 } else { set t 0; set b 1 }
+        set def [magic::gencell_makecell sky130::$type w $w l $l nf 1 guard 0 topc $t botc $b]
+        load $def
+        select top cell
+        set bb [box values]
+        select clear
+        select top cell
+        select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
+        set db [select bbox]
+        select clear
+        select top cell
+        select area polycont
+        set pb [select bbox]
+        select clear
+        set ::devcache($key) [list $def {*}$bb $db $pb]
+        load $::cur
+    }
+    lassign $::devcache($key) def x1 y1
+    box values [expr {[u $x] + $x1}] [expr {[u $y] + $y1}] [expr {[u $x] + $x1}] [expr {[u $y] + $y1}]
+    getcell $def
+    identify $name
+}
+# Diffusion and gate-contact extents of a device (um, from its origin): {x1 y1 x2 y2}.
+proc Dgeom {type w l gc what} {
+    D _probe $type $w $l 0 0 $gc
+    select cell _probe
+    delete
+    set g [lindex $::devcache($type/$w/$l/$gc) [expr {$what eq "diff" ? 5 : 6}]]
+    return [lmap v $g {expr {$v / 200.0}}]
+}
+# Vias with their landings, centred at x y: metal 1 to 2, 2 to 3, 3 to 4.
+proc V1 {x y} {
+    R metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    R metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc V2 {x y} {
+    R metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    R metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc V3 {x y} {
+    R metal3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
+    R metal4 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# --- the slice stage: PMOS over LVT NMOS, both 0.42/0.15, at x; rails VSS (y 0-0.6) and the supply
+# (y 2.9-3.5). The gates meet in the middle band (y 1.4-2.1), where the input arrives from the left
+# and the output leaves to the right: each stage's output is one L of metal 1, the same in every stage.
+set ::yn 1.2
+set ::yp 2.3
+proc stage {i x ptype ntype wp wn} {
+    D xn$i $ntype $wn 0.15 $x $::yn top
+    D xp$i $ptype $wp 0.15 $x $::yp bot
+    R poly [expr {$x-0.165}] 1.6 [expr {$x+0.165}] 1.9
+    R metal1 [expr {$x-0.145}] 1.415 [expr {$x+0.145}] 2.065
+    R metal1 [expr {$x-0.335}] 0.5 [expr {$x-0.105}] 0.9
+    R metal1 [expr {$x-0.335}] 2.6 [expr {$x-0.105}] 3.0
+    R metal1 [expr {$x+0.105}] 0.835 [expr {$x+0.55}] 1.255
+    R metal1 [expr {$x+0.105}] 2.27 [expr {$x+0.55}] 2.69
+    R metal1 [expr {$x+0.40}] 0.835 [expr {$x+0.55}] 2.69
+}
+# Rails with their taps: substrate taps under VSS, well taps under the supply; the n-well spans the cell.
+proc rails {x1 x2} {
+    R metal1 $x1 0 $x2 0.6
+    R metal1 $x1 2.9 $x2 3.5
+    R psd [expr {$x1+0.2}] 0.1 [expr {$x2-0.2}] 0.5
+    R psc [expr {$x1+0.32}] 0.215 [expr {$x2-0.32}] 0.385
+    R nwell $x1 1.77 $x2 3.65
+    R nsd [expr {$x1+0.2}] 3.0 [expr {$x2-0.2}] 3.4
+    R nsc [expr {$x1+0.32}] 3.115 [expr {$x2-0.32}] 3.285
+    R locali [expr {$x1+0.22}] 0.17 [expr {$x2-0.22}] 0.43
+    R locali [expr {$x1+0.22}] 3.07 [expr {$x2-0.22}] 3.33
+    R viali [expr {$x1+0.32}] 0.215 [expr {$x2-0.32}] 0.385
+    R viali [expr {$x1+0.32}] 3.115 [expr {$x2-0.32}] 3.285
+}
+
+# --- cedar_chain: 16 stages at a pitch of 1.1 um (ports in out vsup vss)
+set ::pitch 1.1
+proc chain {} {
+    cellname create cedar_chain
+    set ::cur cedar_chain
+    load cedar_chain
+    set w [expr {16 * $::pitch + 0.5}]
+    rails 0 $w
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {0.8 + $i * $::pitch}]
+        stage $i $x sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt 0.42 0.42
+        if {$i < 15} {
+            R metal1 [expr {$x+0.40}] 1.50 [expr {$x+$::pitch+0.145}] 1.88
+        }
+    }
+    R metal1 0 1.50 0.945 1.88
+    R metal1 [expr {$x+0.40}] 1.50 $w 1.88
+    P in 1 metal1 0 1.50 0.3 1.88
+    P out 2 metal1 [expr {$w-0.3}] 1.50 $w 1.88
+    P vsup 3 metal1 0 2.9 $w 3.5
+    P vss 4 metal1 0 0 $w 0.6
+    save cedar_chain
+}
+
+# --- channel cells (sharpeners, finish delay, comparators): LVT NMOS in a row over VSS, PMOS in a row
+# under VLOW, their gates facing a channel in which every net has one horizontal metal-3 track; each
+# terminal rises on its own metal-2 column to its net's track. NMOS stand on a grid of 2.1 um, PMOS
+# on the same grid shifted by half, so that no two columns meet. Each row ends in a shorted dummy.
+# Devices: {name type w l row left gate right}, row n or p, listed left to right.
+set ::cp 2.1
+set ::tp 0.64
+proc ccell {name devs ports} {
+    cellname create $name
+    set ::cur $name
+    load $name
+    set rows(n) {}; set rows(p) {}
+    foreach d $devs { lappend rows([lindex $d 4]) $d }
+    foreach r {n p} t {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8} rail {vss vlow} {
+        set rows($r) [list [list dum${r}0 $t 0.42 0.15 $r $rail $rail $rail] {*}$rows($r) \
+                           [list dum${r}1 $t 0.42 0.15 $r $rail $rail $rail]]
+    }
+    set nn [llength $rows(n)]; set np [llength $rows(p)]
+    # grid origins: both rows centred on one axis where their counts differ by an odd number
+    # (the comparator), else half a pitch apart
+    set kn [expr {max(0, ($np - $nn + 1) / 2)}]
+    set kp [expr {$kn + int(floor(($nn - $np - 1) / 2.0))}]
+    if {$kp < 0} { incr kn [expr {-$kp}]; set kp 0 }
+    set width [expr {max($kn + $nn, $kp + $np + 1) * $::cp + 0.4}]
+    set nets {}
+    foreach d [concat $rows(n) $rows(p)] {
+        foreach net [lrange $d 5 7] { if {$net ni {vss vlow} && $net ni $nets} { lappend nets $net } }
+    }
+    set hn 0
+    foreach d $rows(n) {
+        lassign $d nm t w l
+        set hn [expr {max($hn, [lindex [Dgeom $t $w $l top pc] 3] - [lindex [Dgeom $t $w $l top diff] 1])}]
+    }
+    set hp 0
+    foreach d $rows(p) {
+        lassign $d nm t w l
+        set hp [expr {max($hp, [lindex [Dgeom $t $w $l bot diff] 3] - [lindex [Dgeom $t $w $l bot pc] 1])}]
+    }
+    set yGN [expr {0.85 + $hn + 0.13}]
+    set yT0 [expr {$yGN + 0.32 + 0.55}]
+    set k 0
+    foreach net $nets { set yt($net) [expr {$yT0 + $k * $::tp}]; set xs($net) {}; incr k }
+    set yGP [expr {$yT0 + ($k - 1) * $::tp + 0.55 + 0.32}]
+    set yR [expr {$yGP + 0.13 + $hp + 0.3}]
+    set top [expr {$yR + 0.6}]
+    # rails: VSS with substrate taps, VLOW with well taps, the n-well over the PMOS row
+    R metal1 0 0 $width 0.6
+    R psd 0.2 0.1 [expr {$width-0.2}] 0.5
+    R psc 0.32 0.215 [expr {$width-0.32}] 0.385
+    R locali 0.22 0.17 [expr {$width-0.22}] 0.43
+    R viali 0.32 0.215 [expr {$width-0.32}] 0.385
+    R metal1 0 $yR $width $top
+    R nwell 0 [expr {$yGP - 0.4}] $width [expr {$top + 0.15}]
+    R nsd 0.2 [expr {$yR+0.1}] [expr {$width-0.2}] [expr {$yR+0.5}]
+    R nsc 0.32 [expr {$yR+0.215}] [expr {$width-0.32}] [expr {$yR+0.385}]
+    R locali 0.22 [expr {$yR+0.17}] [expr {$width-0.22}] [expr {$yR+0.43}]
+    R viali 0.32 [expr {$yR+0.215}] [expr {$width-0.32}] [expr {$yR+0.385}]
+    foreach r {n p} k0 [list $kn $kp] off {0.2 1.25} gc {top bot} rail {vss vlow} {
+        set i $k0
+        foreach d $rows($r) {
+            lassign $d nm t w l row left gate right
+            set x [expr {$off + $::cp/2 + $i * $::cp}]
+            incr i
+            set dg [Dgeom $t $w $l $gc diff]; set pg [Dgeom $t $w $l $gc pc]
+            if {$r eq "n"} {
+                set oy [expr {$yGN - 0.13 - [lindex $pg 3]}]
+                set ygl [expr {$yGN + 0.16}]
+                set padg [list [expr {$oy + [lindex $pg 1] - 0.03}] [expr {$yGN + 0.32}]]
+            } else {
+                set oy [expr {$yGP + 0.13 - [lindex $pg 1]}]
+                set ygl [expr {$yGP - 0.16}]
+                set padg [list [expr {$yGP - 0.32}] [expr {$oy + [lindex $pg 3] + 0.03}]]
+            }
+            D $nm $t $w $l $x $oy $gc
+            set yd1 [expr {$oy + [lindex $dg 1]}]; set yd2 [expr {$oy + [lindex $dg 3]}]
+            set yc [expr {($yd1 + $yd2) / 2}]
+            set yr [expr {$r eq "n" ? 0.5 : $yR + 0.1}]
+            if {[string match dum* $nm]} {
+                # shorted dummy: source, gate and drain on the rail under one plate of metal 1
+                set yg [expr {$r eq "n" ? [lindex $padg 0] + 0.23 : [lindex $padg 1] - 0.23}]
+                R metal1 [expr {$x-0.48}] $yr [expr {$x+0.48}] $yg
+                continue
+            }
+            R metal1 [expr {$x-0.145}] [lindex $padg 0] [expr {$x+0.145}] [lindex $padg 1]
+            if {$gate ni {vss vlow}} {
+                V1 $x $ygl
+                R metal2 [expr {$x-0.07}] [expr {min($ygl,$yt($gate))}] [expr {$x+0.07}] [expr {max($ygl,$yt($gate))}]
+                V2 $x $yt($gate)
+                lappend xs($gate) $x
+            }
+            set xi [expr {$l / 2 + 0.03}]
+            foreach net [list $left $right] sg {-1 1} {
+                set xc [expr {$x + $sg * 0.35}]
+                set xa [expr {$x + $sg * $xi}]; set xb [expr {$x + $sg * 0.48}]
+                if {$net eq $rail} {
+                    R metal1 [expr {min($xa,$xb)}] [expr {min($yr,$yc-0.16)}] [expr {max($xa,$xb)}] [expr {max($yr,$yc+0.16)}]
+                } else {
+                    R metal1 [expr {min($xa,$xb)}] [expr {$yc-0.16}] [expr {max($xa,$xb)}] [expr {$yc+0.16}]
+                    V1 $xc $yc
+                    R metal2 [expr {$xc-0.07}] [expr {min($yc,$yt($net))}] [expr {$xc+0.07}] [expr {max($yc,$yt($net))}]
+                    V2 $xc $yt($net)
+                    lappend xs($net) $xc
+                }
+            }
+        }
+    }
+    # the tracks; a port's track runs the cell's width, so the level above reaches it anywhere
+    foreach net $nets {
+        set xl [lsort -real $xs($net)]
+        set x1 [expr {[lindex $xl 0] - 0.17}]; set x2 [expr {[lindex $xl end] + 0.17}]
+        if {$net in $ports} { set x1 0.2; set x2 [expr {$width - 0.2}] }
+        if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
+        R metal3 $x1 [expr {$yt($net)-0.17}] $x2 [expr {$yt($net)+0.17}]
+        set ::trk($name,$net) [list $yt($net) $x1 $x2]
+    }
+    set i 1
+    foreach net $ports {
+        if {$net eq "vss"} {
+            P vss $i metal1 0 0 $width 0.6
+        } elseif {$net eq "vlow"} {
+            P vlow $i metal1 0 $yR $width $top
+        } else {
+            lassign $::trk($name,$net) y x1 x2
+            P $net $i metal3 $x1 [expr {$y-0.17}] $x2 [expr {$y+0.17}]
+        }
+        incr i
+    }
+    set ::size($name) [list $width $top $yR]
+    save $name
+}
+
+chain
+# the finish delay (cells/cedar_fdly.sch)
+ccell cedar_fdly {
+    {xn1 sky130_fd_pr__nfet_01v8_lvt 0.84 0.15 n vss in d1}
+    {xn2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 n vss d1 out}
+    {xp1 sky130_fd_pr__pfet_01v8 0.42 0.15 p vlow in d1}
+    {xp2 sky130_fd_pr__pfet_01v8 0.84 0.15 p out d1 vlow}
+} {in out vlow vss}
+writeall force
+
