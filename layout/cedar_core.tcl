@@ -137,7 +137,7 @@ proc chain {} {
 # Devices: {name type w l row left gate right}, row n or p, listed left to right.
 set ::cp 2.1
 set ::tp 0.64
-proc ccell {name devs ports} {
+proc ccell {name devs ports {order {}}} {
     cellname create $name
     set ::cur $name
     load $name
@@ -154,7 +154,7 @@ proc ccell {name devs ports} {
     set kp [expr {$kn + int(floor(($nn - $np - 1) / 2.0))}]
     if {$kp < 0} { incr kn [expr {-$kp}]; set kp 0 }
     set width [expr {max($kn + $nn, $kp + $np + 1) * $::cp + 0.4}]
-    set nets {}
+    set nets $order
     foreach d [concat $rows(n) $rows(p)] {
         foreach net [lrange $d 5 7] { if {$net ni {vss vlow} && $net ni $nets} { lappend nets $net } }
     }
@@ -238,11 +238,19 @@ proc ccell {name devs ports} {
     }
     # the tracks; a port's track runs the cell's width, so the level above reaches it anywhere
     foreach net $nets {
+        if {$xs($net) eq {}} continue
         set xl [lsort -real $xs($net)]
         set x1 [expr {[lindex $xl 0] - 0.17}]; set x2 [expr {[lindex $xl end] + 0.17}]
         if {$net in $ports} { set x1 0.2; set x2 [expr {$width - 0.2}] }
         if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
         R metal3 $x1 [expr {$yt($net)-0.17}] $x2 [expr {$yt($net)+0.17}]
+        # two columns of one net that land side by side share one via
+        foreach xa [lrange $xl 0 end-1] xb [lrange $xl 1 end] {
+            if {$xb - $xa < 0.5} {
+                R metal2 [expr {$xa-0.14}] [expr {$yt($net)-0.185}] [expr {$xb+0.14}] [expr {$yt($net)+0.185}]
+                R via2 [expr {$xa-0.14}] [expr {$yt($net)-0.14}] [expr {$xb+0.14}] [expr {$yt($net)+0.14}]
+            }
+        }
         set ::trk($name,$net) [list $yt($net) $x1 $x2]
     }
     set i 1
@@ -269,5 +277,31 @@ ccell cedar_fdly {
     {xp1 sky130_fd_pr__pfet_01v8 0.42 0.15 p vlow in d1}
     {xp2 sky130_fd_pr__pfet_01v8 0.84 0.15 p out d1 vlow}
 } {in out vlow vss}
+
+# the delay comparator (cells/cedar_dcomp.sch), symmetric about its axis: the a side left, the b side
+# mirrored right, the reset inverter, tail and output stage in the middle; tracks in a/b pairs.
+set P sky130_fd_pr__pfet_01v8
+set PL sky130_fd_pr__pfet_01v8_lvt
+set N sky130_fd_pr__nfet_01v8_lvt
+ccell cedar_dcomp [list \
+    [list xmna1 $N 0.84 0.15 n vss a a1] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
+    [list xmna $N 1.68 0.15 n tail a2 sa1] [list xmnaf $N 0.84 0.15 n sa1 yb ya] \
+    [list xmnfa $N 0.42 0.15 n ya yb na] \
+    [list xmnri $N 0.42 0.15 n vss rst rstb] [list xmnt $N 1.68 0.15 n vss rstb tail] \
+    [list xmnq $N 0.42 0.15 n q nb vss] \
+    [list xmnfb $N 0.42 0.15 n nb ya yb] [list xmnbf $N 0.84 0.15 n yb ya sb1] \
+    [list xmnb $N 1.68 0.15 n sb1 b2 tail] [list xmnb2 $N 0.42 0.15 n b2 b1 vss] \
+    [list xmnb1 $N 0.84 0.15 n b1 b vss] \
+    [list xmpa1 $P 0.42 0.15 p vlow a a1] [list xmpa2 $PL 0.84 0.35 p vlow a1 a2] \
+    [list xmpah $PL 0.42 0.35 p vlow b2 pua] [list xmpa $PL 0.42 0.35 p pua a2 ya] \
+    [list xmpna $PL 0.42 0.35 p pua a2 na] [list xmpaf $PL 0.84 0.35 p vlow yb ya] \
+    [list xmpar $PL 0.42 0.35 p vlow rstb ya] [list xmpnar $PL 0.42 0.35 p vlow rstb na] \
+    [list xmpri $P 0.42 0.15 p vlow rst rstb] [list xmpq $PL 0.84 0.35 p q nb vlow] \
+    [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] [list xmpbr $PL 0.42 0.35 p yb rstb vlow] \
+    [list xmpbf $PL 0.84 0.35 p yb ya vlow] [list xmpnb $PL 0.42 0.35 p nb b2 pub] \
+    [list xmpb $PL 0.42 0.35 p yb b2 pub] [list xmpbh $PL 0.42 0.35 p pub a2 vlow] \
+    [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
+] {a b rst q vlow vss} {a b a1 b1 a2 b2 sa1 sb1 ya yb pua pub na nb tail rst rstb q}
+
 writeall force
 
