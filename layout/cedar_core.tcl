@@ -70,7 +70,7 @@ proc V2 {x y} {
     R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 proc V3 {x y} {
-    R metal3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
+    R metal3 [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
     R metal4 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
@@ -80,10 +80,15 @@ proc V3 {x y} {
 # and the output leaves to the right: each stage's output is one L of metal 1, the same in every stage.
 set ::yn 1.2
 set ::yp 2.3
-proc stage {i x ptype ntype wp wn} {
+proc stage {i x ptype ntype wp wn {dummy 0}} {
     D xn$i $ntype $wn 0.15 $x $::yn top
     D xp$i $ptype $wp 0.15 $x $::yp bot
     R poly [expr {$x-0.165}] 1.6 [expr {$x+0.165}] 1.9
+    if {$dummy} {
+        # a shorted dummy stage: both devices and both rails under one plate of metal 1 (on VSS)
+        R metal1 [expr {$x-0.335}] 0.5 [expr {$x+0.335}] 3.0
+        return
+    }
     R metal1 [expr {$x-0.145}] 1.415 [expr {$x+0.145}] 2.065
     R metal1 [expr {$x-0.335}] 0.5 [expr {$x-0.105}] 0.9
     R metal1 [expr {$x-0.335}] 2.6 [expr {$x-0.105}] 3.0
@@ -106,28 +111,32 @@ proc rails {x1 x2} {
     R viali [expr {$x1+0.32}] 3.115 [expr {$x2-0.32}] 3.285
 }
 
-# --- cedar_chain: 16 stages at a pitch of 1.1 um (ports in out vsup vss)
+# --- cedar_chain: 16 stages at a pitch of 1.1 um (ports in out vsup vss); cedar_chain_dummy, the same
+# devices shorted to VSS (its well too), closes the row of slices at both ends.
 set ::pitch 1.1
-proc chain {} {
-    cellname create cedar_chain
-    set ::cur cedar_chain
-    load cedar_chain
-    set w [expr {16 * $::pitch + 0.5}]
+set ::chainw [expr {16 * $::pitch + 0.5}]
+proc chain {name {dummy 0}} {
+    cellname create $name
+    set ::cur $name
+    load $name
+    set w $::chainw
     rails 0 $w
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {0.8 + $i * $::pitch}]
-        stage $i $x sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt 0.42 0.42
-        if {$i < 15} {
+        stage $i $x sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt 0.42 0.42 $dummy
+        if {$i < 15 && !$dummy} {
             R metal1 [expr {$x+0.40}] 1.50 [expr {$x+$::pitch+0.145}] 1.88
         }
     }
-    R metal1 0 1.50 0.945 1.88
-    R metal1 [expr {$x+0.40}] 1.50 $w 1.88
-    P in 1 metal1 0 1.50 0.3 1.88
-    P out 2 metal1 [expr {$w-0.3}] 1.50 $w 1.88
+    if {!$dummy} {
+        R metal1 0 1.50 0.945 1.88
+        R metal1 [expr {$x+0.40}] 1.50 $w 1.88
+        P in 1 metal1 0 1.50 0.3 1.88
+        P out 2 metal1 [expr {$w-0.3}] 1.50 $w 1.88
+    }
     P vsup 3 metal1 0 2.9 $w 3.5
     P vss 4 metal1 0 0 $w 0.6
-    save cedar_chain
+    save $name
 }
 
 # --- channel cells (sharpeners, finish delay, comparators): LVT NMOS in a row over VSS, PMOS in a row
@@ -269,20 +278,36 @@ proc ccell {name devs ports {order {}}} {
     save $name
 }
 
-chain
-# the finish delay (cells/cedar_fdly.sch)
-ccell cedar_fdly {
-    {xn1 sky130_fd_pr__nfet_01v8_lvt 0.84 0.15 n vss in d1}
-    {xn2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 n vss d1 out}
-    {xp1 sky130_fd_pr__pfet_01v8 0.42 0.15 p vlow in d1}
-    {xp2 sky130_fd_pr__pfet_01v8 0.84 0.15 p out d1 vlow}
-} {in out vlow vss}
+chain cedar_chain
+chain cedar_chain_dummy 1
+# --- the sharpeners at each slice's end, on VLOW. All five rows hold the same devices in the same
+# places: the first inverter (the slice's only load), the 2x driver and the finish delay's two
+# inverters (cells/cedar_fdly.sch). The reference row uses all of them; slice 0's row shorts the
+# finish delay as dummies, and slices 1-3 (whose one load is the first inverter) short the rest too.
+set P sky130_fd_pr__pfet_01v8
+set N sky130_fd_pr__nfet_01v8_lvt
+proc sharp {name used} {
+    global P N
+    set devs {}
+    foreach {nm t w row l g r grp} [list \
+        xna $N 0.42 n vss a m inv  xnb $N 0.84 n vss m y drv  xnf1 $N 0.84 n vss y d1 fdly \
+        xnf2 $N 0.42 n vss d1 out fdly \
+        xpa $P 0.42 p vlow a m inv  xpb $P 1.68 p y m vlow drv  xpf1 $P 0.42 p vlow y d1 fdly \
+        xpf2 $P 0.84 p out d1 vlow fdly] {
+        if {$grp ni $used} { set nm dum$nm; set l [expr {$row eq "n" ? "vss" : "vlow"}]; set g $l; set r $l }
+        lappend devs [list $nm $t $w 0.15 $row $l $g $r]
+    }
+    set ports {a}
+    foreach {net grp} {m inv y drv out fdly} { if {$grp in $used} { lappend ports $net } }
+    ccell $name $devs [concat $ports vlow vss] {a m y d1 out}
+}
+sharp cedar_sharp_r {inv drv fdly}
+sharp cedar_sharp_0 {inv drv}
+sharp cedar_sharp_1 {inv}
 
 # the delay comparator (cells/cedar_dcomp.sch), symmetric about its axis: the a side left, the b side
 # mirrored right, the reset inverter, tail and output stage in the middle; tracks in a/b pairs.
-set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
-set N sky130_fd_pr__nfet_01v8_lvt
 ccell cedar_dcomp [list \
     [list xmna1 $N 0.84 0.15 n vss a a1] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
     [list xmna $N 1.68 0.15 n tail a2 sa1] [list xmnaf $N 0.84 0.15 n sa1 yb ya] \
@@ -303,5 +328,143 @@ ccell cedar_dcomp [list \
     [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
 ] {a b rst q vlow vss} {a b a1 b1 a2 b2 sa1 sb1 ya yb pua pub na nb tail rst rstb q}
 
-writeall force
+# --- the top cell
+proc place {cell inst x y} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1
+    load $::cur
+    box values [expr {[u $x] + $x1}] [expr {[u $y] + $y1}] [expr {[u $x] + $x1}] [expr {[u $y] + $y1}]
+    getcell $cell
+    identify $inst
+}
+# A metal-4 column from a track at y1 to one at y2 (vias where the track is named), at x.
+set ::cols {}
+proc M4 {x y1 y2 {v1 1} {v2 1}} {
+    foreach c $::cols {
+        lassign $c xc a b
+        if {abs($xc - $x) < 0.7 && min($b, max($y1,$y2)) > max($a, min($y1,$y2))} { error "metal-4 columns meet at $x" }
+    }
+    lappend ::cols [list $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+    R metal4 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
+    if {$v1} { V3 $x $y1 }
+    if {$v2} { V3 $x $y2 }
+}
+proc core {} {
+    cellname create cedar_core
+    set ::cur cedar_core
+    load cedar_core
+    lassign $::size(cedar_dcomp) wd hd yrd
+    lassign $::size(cedar_sharp_r) ws hs yrs
+    set H [expr {$hs + 0.6}]
+    # the comparators in one row, one orientation, abutted (rails shared); their end dummies outside
+    foreach inst {xdr xdf xdn} i {0 1 2} { place cedar_dcomp $inst [expr {$i * $wd}] 0 }
+    # the channel of the core's nets between the comparators and the slices
+    set k 0
+    foreach net {rst s0s rs s0i ri rd} { set yc($net) [expr {$hd + 1.0 + $k * 0.8}]; incr k }
+    set y0 [expr {$hd + 1.0 + $k * 0.8 + 0.8}]
+    # the slices as twins, one row each, stage under stage: dummy, 1, 2, 0, reference, 3, dummy
+    set x0 [expr {1.5 * $wd - ($::chainw + 1.6 + $ws) / 2.0}]
+    set xs [expr {$x0 + $::chainw + 1.6}]
+    set xr [expr {$xs + $ws + 1.0}]
+    set rows {dum s1 s2 s0 r s3 dum}
+    set ins {s0 in0 s1 in1 s2 in2 s3 in3 r inr}
+    set vcts {s0 vct0 s1 vct1 s2 vct2 s3 vct3}
+    set k 0
+    foreach row $rows {
+        set b [expr {$y0 + $k * $H}]
+        set base($row) $b
+        # VSS rail out to the left spine
+        R metal1 [expr {$x0-3.0}] $b $x0 [expr {$b+0.6}]
+        V1 [expr {$x0-2.7}] [expr {$b+0.3}]
+        if {$row eq "dum"} {
+            place cedar_chain_dummy xdum$k $x0 $b
+            incr k
+            continue
+        }
+        place cedar_chain xs$row $x0 $b
+        # supply strap: every slice's the same length, out to the left edge
+        R metal1 [expr {$x0-1.6}] [expr {$b+2.9}] $x0 [expr {$b+3.5}]
+        if {$row eq "r"} { V1 [expr {$x0-1.3}] [expr {$b+3.2}] }
+        # the sharpeners, with the slice's output into their first inverter
+        place [dict get {s0 cedar_sharp_0 r cedar_sharp_r s1 cedar_sharp_1 s2 cedar_sharp_1 s3 cedar_sharp_1} $row] xsh$row $xs $b
+        set ya [expr {$b + [lindex $::trk(cedar_sharp_r,a) 0]}]
+        set xg [expr {$x0 + $::chainw + 0.8}]
+        R metal1 [expr {$x0 + $::chainw}] [expr {$b+1.5}] [expr {$xg+0.13}] [expr {$b+1.88}]
+        V1 $xg [expr {$b+1.69}]
+        R metal2 [expr {$xg-0.07}] [expr {$b+1.69}] [expr {$xg+0.07}] $ya
+        V2 $xg $ya
+        R metal3 [expr {$xg-0.17}] [expr {$ya-0.17}] [expr {$xs+0.5}] [expr {$ya+0.17}]
+        R metal1 [expr {$x0 + $::chainw}] $b $xs [expr {$b+0.6}]
+        # VLOW rail of the sharpeners out to the right spine
+        R metal1 [expr {$xs+$ws}] [expr {$b+$yrs}] [expr {$xr+0.6}] [expr {$b+$hs}]
+        V1 [expr {$xr+0.3}] [expr {$b+$yrs+0.3}]
+        # input port
+        R metal1 [expr {$x0-0.5}] [expr {$b+1.5}] $x0 [expr {$b+1.88}]
+        incr k
+    }
+    set ytop [expr {$y0 + $k * $H}]
+    # spines: VSS on the left (down to the comparators' VSS rail around their row), VLOW left and right
+    R metal2 [expr {$x0-3.0}] [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$base(dum) + ($k-1)*$H + 0.6}]
+    V1 [expr {$x0-2.7}] [expr {$hd+0.5}]
+    R metal1 -1.0 [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$hd+0.7}]
+    V1 -0.7 [expr {$hd+0.5}]
+    R metal2 -1.0 0 -0.4 [expr {$hd+0.7}]
+    R metal1 -1.0 0 0 0.6
+    V1 -0.7 0.3
+    R metal2 [expr {$x0-1.6}] $yrd [expr {$x0-1.0}] [expr {$base(r)+3.5}]
+    V1 [expr {$x0-1.3}] [expr {$yrd+0.3}]
+    R metal2 $xr $yrd [expr {$xr+0.6}] [expr {$base(s3)+$hs}]
+    V1 [expr {$xr+0.3}] [expr {$yrd+0.3}]
+    # the core's nets: sharpener tracks down to the channel, the channel down to the comparators
+    set yt(m) [lindex $::trk(cedar_sharp_r,m) 0]
+    set yt(y) [lindex $::trk(cedar_sharp_r,y) 0]
+    set yt(out) [lindex $::trk(cedar_sharp_r,out) 0]
+    set xv [expr {$xs + 6.0}]
+    foreach {net row trk} {s0s s0 y s0i s0 m rs r y ri r m rd r out} {
+        M4 $xv [expr {$base($row) + $yt($trk)}] $yc($net)
+        set xl($net) [list $xv]
+        set xv [expr {$xv + 0.8}]
+    }
+    foreach {inst a b q} {xdr s0s rs ck1 xdf s0i ri ck2 xdn s0s rd fin} i {0 1 2} {
+        set ax [expr {($i + 0.5) * $wd}]
+        foreach net [list $a $b rst] port {a b rst} dx {-3.0 3.0 -1.0} {
+            M4 [expr {$ax + $dx}] $yc($net) [lindex $::trk(cedar_dcomp,$port) 0]
+            lappend xl($net) [expr {$ax + $dx}]
+        }
+        set yq [lindex $::trk(cedar_dcomp,q) 0]
+        M4 [expr {$ax + 1.0}] $yq -1.5 1 0
+        P $q [dict get {ck1 13 ck2 14 fin 15} $q] metal4 [expr {$ax+0.83}] -1.5 [expr {$ax+1.17}] -1.0
+    }
+    foreach net {rst s0s rs s0i ri rd} {
+        set l [lsort -real $xl($net)]
+        set x1 [expr {[lindex $l 0] - 0.4}]
+        if {$net in {rst s0s rs}} { set x1 -2.0 }
+        R metal3 $x1 [expr {$yc($net)-0.17}] [expr {[lindex $l end] + 0.4}] [expr {$yc($net)+0.17}]
+    }
+    # ports, in the schematic's order
+    set i 1
+    foreach {row net} {s0 in0 s1 in1 s2 in2 s3 in3 r inr} {
+        P $net $i metal1 [expr {$x0-0.5}] [expr {$base($row)+1.5}] $x0 [expr {$base($row)+1.88}]
+        incr i
+    }
+    foreach {row net} {s0 vct0 s1 vct1 s2 vct2 s3 vct3} {
+        P $net $i metal1 [expr {$x0-1.0}] [expr {$base($row)+2.9}] [expr {$x0-0.4}] [expr {$base($row)+3.5}]
+        incr i
+    }
+    foreach net {rst s0s rs} {
+        P $net $i metal3 -2.0 [expr {$yc($net)-0.17}] -1.2 [expr {$yc($net)+0.17}]
+        incr i
+    }
+    P vlow 16 metal2 [expr {$x0-1.6}] [expr {$base(r)+2.9}] [expr {$x0-1.0}] [expr {$base(r)+3.5}]
+    P vss 17 metal2 -1.0 0 -0.4 0.6
+    save cedar_core
+}
+core
+
+# Write every cell (the device generators' too) and the GDS that `make` builds.
+foreach c [cellname list allcells] { if {$c ne "(UNNAMED)"} { load $c; save $c } }
+load cedar_core
+gds write cedar_core.gds
+quit -noprompt
 
