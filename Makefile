@@ -32,7 +32,8 @@ build/cells/%.spice: cells/%.sch
 # removed once the core is drawn), with the xschem leaves it instantiates as subcircuits.
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LVS  := build/layout/cedar_core_lvs.spice
-layout: build/layout/cedar_core.gds $(CORE_LVS)
+CORE_DRV  := build/layout/cedar_core_drivers.spice
+layout: build/layout/cedar_core.gds $(CORE_LVS) $(CORE_DRV)
 
 build/layout/cedar_core.gds: layout/cedar_core.tcl
 	@mkdir -p $(@D)
@@ -46,6 +47,13 @@ $(CORE_LVS): spice/cedar_core.spice build/cells/cedar_chain.spice build/cells/ce
 	  grep -v '^xw[sr0-3] ' spice/cedar_core.spice; \
 	  for f in $(filter build/cells/%,$^); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
+
+# The real drivers and loads of the core's own bench (benches/core.sp), as subcircuits: the launch
+# shifters, the clear's down-shifter, the decisions' up-shifters and the edge generator.
+$(CORE_DRV): build/cells/cedar_lshi.spice build/cells/cedar_lsdn.spice build/cells/cedar_lsup.spice build/cells/cedar_edgegen.spice
+	@mkdir -p $(@D)
+	{ echo "* drivers and loads of benches/core.sp (made by make)"; \
+	  for f in $^; do sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
 
 logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_tb_cosim.so
 
