@@ -146,7 +146,7 @@ proc chain {name {dummy 0}} {
 # Devices: {name type w l row left gate right}, row n or p, listed left to right.
 set ::cp 2.1
 set ::tp 0.64
-proc ccell {name devs ports {order {}}} {
+proc ccell {name devs ports {order {}} {span {}}} {
     cellname create $name
     set ::cur $name
     load $name
@@ -245,12 +245,13 @@ proc ccell {name devs ports {order {}}} {
             }
         }
     }
-    # the tracks; a port's track runs the cell's width, so the level above reaches it anywhere
+    # the tracks, each over its own terminals, or the cell's width (span) where the level above
+    # reaches them from outside
     foreach net $nets {
         if {$xs($net) eq {}} continue
         set xl [lsort -real $xs($net)]
         set x1 [expr {[lindex $xl 0] - 0.17}]; set x2 [expr {[lindex $xl end] + 0.17}]
-        if {$net in $ports} { set x1 0.2; set x2 [expr {$width - 0.2}] }
+        if {$net in $span} { set x1 0.2; set x2 [expr {$width - 0.2}] }
         if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
         R metal3 $x1 [expr {$yt($net)-0.17}] $x2 [expr {$yt($net)+0.17}]
         # two columns of one net that land side by side share one via
@@ -299,33 +300,34 @@ proc sharp {name used} {
     }
     set ports {a}
     foreach {net grp} {m inv y drv out fdly} { if {$grp in $used} { lappend ports $net } }
-    ccell $name $devs [concat $ports vlow vss] {a m y d1 out}
+    ccell $name $devs [concat $ports vlow vss] {a m y d1 out} $ports
 }
 sharp cedar_sharp_r {inv drv fdly}
 sharp cedar_sharp_0 {inv drv}
 sharp cedar_sharp_1 {inv}
 
 # the delay comparator (cells/cedar_dcomp.sch), symmetric about its axis: the a side left, the b side
-# mirrored right, the reset inverter, tail and output stage in the middle; tracks in a/b pairs.
+# mirrored right; the input inverters next to the axis (short input wires, one place for both), the
+# latch outward; the reset inverter, tail and output stage on the axis; tracks in a/b pairs.
 set PL sky130_fd_pr__pfet_01v8_lvt
 ccell cedar_dcomp [list \
-    [list xmna1 $N 0.84 0.15 n vss a a1] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
-    [list xmna $N 1.68 0.15 n tail a2 sa1] [list xmnaf $N 0.84 0.15 n sa1 yb ya] \
-    [list xmnfa $N 0.42 0.15 n ya yb na] \
+    [list xmnfa $N 0.42 0.15 n na yb ya] [list xmnaf $N 0.84 0.15 n ya yb sa1] \
+    [list xmna $N 1.68 0.15 n sa1 a2 tail] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
+    [list xmna1 $N 0.84 0.15 n vss a a1] \
     [list xmnri $N 0.42 0.15 n vss rst rstb] [list xmnt $N 1.68 0.15 n vss rstb tail] \
     [list xmnq $N 0.42 0.15 n q nb vss] \
-    [list xmnfb $N 0.42 0.15 n nb ya yb] [list xmnbf $N 0.84 0.15 n yb ya sb1] \
-    [list xmnb $N 1.68 0.15 n sb1 b2 tail] [list xmnb2 $N 0.42 0.15 n b2 b1 vss] \
-    [list xmnb1 $N 0.84 0.15 n b1 b vss] \
-    [list xmpa1 $P 0.42 0.15 p vlow a a1] [list xmpa2 $PL 0.84 0.35 p vlow a1 a2] \
-    [list xmpah $PL 0.42 0.35 p vlow b2 pua] [list xmpa $PL 0.42 0.35 p pua a2 ya] \
-    [list xmpna $PL 0.42 0.35 p pua a2 na] [list xmpaf $PL 0.84 0.35 p vlow yb ya] \
-    [list xmpar $PL 0.42 0.35 p vlow rstb ya] [list xmpnar $PL 0.42 0.35 p vlow rstb na] \
+    [list xmnb1 $N 0.84 0.15 n b1 b vss] [list xmnb2 $N 0.42 0.15 n b2 b1 vss] \
+    [list xmnb $N 1.68 0.15 n tail b2 sb1] [list xmnbf $N 0.84 0.15 n sb1 ya yb] \
+    [list xmnfb $N 0.42 0.15 n yb ya nb] \
+    [list xmpnar $PL 0.42 0.35 p vlow rstb na] [list xmpar $PL 0.42 0.35 p vlow rstb ya] \
+    [list xmpaf $PL 0.84 0.35 p vlow yb ya] [list xmpna $PL 0.42 0.35 p pua a2 na] \
+    [list xmpa $PL 0.42 0.35 p pua a2 ya] [list xmpah $PL 0.42 0.35 p vlow b2 pua] \
+    [list xmpa2 $PL 0.84 0.35 p vlow a1 a2] [list xmpa1 $P 0.42 0.15 p vlow a a1] \
     [list xmpri $P 0.42 0.15 p vlow rst rstb] [list xmpq $PL 0.84 0.35 p q nb vlow] \
-    [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] [list xmpbr $PL 0.42 0.35 p yb rstb vlow] \
-    [list xmpbf $PL 0.84 0.35 p yb ya vlow] [list xmpnb $PL 0.42 0.35 p nb b2 pub] \
-    [list xmpb $PL 0.42 0.35 p yb b2 pub] [list xmpbh $PL 0.42 0.35 p pub a2 vlow] \
-    [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
+    [list xmpb1 $P 0.42 0.15 p b1 b vlow] [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] \
+    [list xmpbh $PL 0.42 0.35 p pub a2 vlow] [list xmpb $PL 0.42 0.35 p yb b2 pub] \
+    [list xmpnb $PL 0.42 0.35 p nb b2 pub] [list xmpbf $PL 0.84 0.35 p yb ya vlow] \
+    [list xmpbr $PL 0.42 0.35 p yb rstb vlow] [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] \
 ] {a b rst q vlow vss} {a b a1 b1 a2 b2 sa1 sb1 ya yb pua pub na nb tail rst rstb q}
 
 # --- the top cell
@@ -357,8 +359,9 @@ proc core {} {
     lassign $::size(cedar_dcomp) wd hd yrd
     lassign $::size(cedar_sharp_r) ws hs yrs
     set H [expr {$hs + 0.6}]
-    # the comparators in one row, one orientation, abutted (rails shared); their end dummies outside
-    foreach inst {xdr xdf xdn} i {0 1 2} { place cedar_dcomp $inst [expr {$i * $wd}] 0 }
+    # the comparators in one row, one orientation, abutted (rails shared); their end dummies outside.
+    # Rising, finish, falling: the finish comparator under the slices, s0s and rs both to its left.
+    foreach inst {xdr xdn xdf} i {0 1 2} { place cedar_dcomp $inst [expr {$i * $wd}] 0 }
     # the channel of the core's nets between the comparators and the slices
     set k 0
     foreach net {rst s0s rs s0i ri rd} { set yc($net) [expr {$hd + 1.0 + $k * 0.8}]; incr k }
@@ -405,7 +408,7 @@ proc core {} {
     }
     set ytop [expr {$y0 + $k * $H}]
     # spines: VSS on the left (down to the comparators' VSS rail around their row), VLOW left and right
-    R metal2 [expr {$x0-3.0}] [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$base(dum) + ($k-1)*$H + 0.6}]
+    R metal2 [expr {$x0-3.0}] [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$y0 + ($k-1)*$H + 0.6}]
     V1 [expr {$x0-2.7}] [expr {$hd+0.5}]
     R metal1 -1.0 [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$hd+0.7}]
     V1 -0.7 [expr {$hd+0.5}]
@@ -422,25 +425,35 @@ proc core {} {
     set yt(out) [lindex $::trk(cedar_sharp_r,out) 0]
     set xv [expr {$xs + 6.0}]
     foreach {net row trk} {s0s s0 y s0i s0 m rs r y ri r m rd r out} {
-        M4 $xv [expr {$base($row) + $yt($trk)}] $yc($net)
+        # slice 0's columns run on up to the reference row's height, so that both are of one length
+        M4 $xv [expr {$base(r) + $yt($trk)}] $yc($net) [expr {$row eq "r"}] 1
+        if {$row ne "r"} { V3 $xv [expr {$base($row) + $yt($trk)}] }
         set xl($net) [list $xv]
         set xv [expr {$xv + 0.8}]
     }
-    foreach {inst a b q} {xdr s0s rs ck1 xdf s0i ri ck2 xdn s0s rd fin} i {0 1 2} {
-        set ax [expr {($i + 0.5) * $wd}]
-        foreach net [list $a $b rst] port {a b rst} dx {-3.0 3.0 -1.0} {
-            M4 [expr {$ax + $dx}] $yc($net) [lindex $::trk(cedar_dcomp,$port) 0]
-            lappend xl($net) [expr {$ax + $dx}]
+    foreach {inst a b q} {xdr s0s rs ck1 xdn s0s rd fin xdf s0i ri ck2} i {0 1 2} {
+        set xo [expr {$i * $wd}]
+        foreach net [list $a $b rst] port {a b rst} {
+            lassign $::trk(cedar_dcomp,$port) yp x1 x2
+            set xp [expr {$xo + ($x1 + $x2) / 2.0}]
+            M4 $xp $yc($net) $yp
+            lappend xl($net) $xp
         }
-        set yq [lindex $::trk(cedar_dcomp,q) 0]
-        M4 [expr {$ax + 1.0}] $yq -1.5 1 0
-        P $q [dict get {ck1 13 ck2 14 fin 15} $q] metal4 [expr {$ax+0.83}] -1.5 [expr {$ax+1.17}] -1.0
+        lassign $::trk(cedar_dcomp,q) yq x1 x2
+        set xq [expr {$xo + ($x1 + $x2) / 2.0}]
+        M4 $xq $yq -1.5 1 0
+        P $q [dict get {ck1 13 ck2 14 fin 15} $q] metal4 [expr {$xq-0.17}] -1.5 [expr {$xq+0.17}] -1.0
+    }
+    # equal wires: s0s and rs on tracks of one extent, as s0i and ri
+    foreach {p q} {s0s rs s0i ri} {
+        set l [lsort -real [concat $xl($p) $xl($q)]]
+        set xl($p) $l
+        set xl($q) $l
     }
     foreach net {rst s0s rs s0i ri rd} {
         set l [lsort -real $xl($net)]
-        set x1 [expr {[lindex $l 0] - 0.4}]
-        if {$net in {rst s0s rs}} { set x1 -2.0 }
-        R metal3 $x1 [expr {$yc($net)-0.17}] [expr {[lindex $l end] + 0.4}] [expr {$yc($net)+0.17}]
+        R metal3 [expr {[lindex $l 0] - 0.4}] [expr {$yc($net)-0.17}] [expr {[lindex $l end] + 0.4}] [expr {$yc($net)+0.17}]
+        set xle($net) [expr {[lindex $l 0] - 0.4}]
     }
     # ports, in the schematic's order
     set i 1
@@ -453,7 +466,7 @@ proc core {} {
         incr i
     }
     foreach net {rst s0s rs} {
-        P $net $i metal3 -2.0 [expr {$yc($net)-0.17}] -1.2 [expr {$yc($net)+0.17}]
+        P $net $i metal3 $xle($net) [expr {$yc($net)-0.17}] [expr {$xle($net)+0.8}] [expr {$yc($net)+0.17}]
         incr i
     }
     P vlow 16 metal2 [expr {$x0-1.6}] [expr {$base(r)+2.9}] [expr {$x0-1.0}] [expr {$base(r)+3.5}]
