@@ -100,10 +100,10 @@ proc stage {i x ptype ntype wp wn {dummy 0}} {
 proc rails {x1 x2} {
     R metal1 $x1 0 $x2 0.6
     R metal1 $x1 2.9 $x2 3.5
-    R psd [expr {$x1+0.2}] 0.1 [expr {$x2-0.2}] 0.5
+    R psd [expr {$x1+0.2}] 0.155 [expr {$x2-0.2}] 0.445
     R psc [expr {$x1+0.32}] 0.215 [expr {$x2-0.32}] 0.385
     R nwell $x1 1.77 $x2 3.65
-    R nsd [expr {$x1+0.2}] 3.0 [expr {$x2-0.2}] 3.4
+    R nsd [expr {$x1+0.2}] 3.055 [expr {$x2-0.2}] 3.345
     R nsc [expr {$x1+0.32}] 3.115 [expr {$x2-0.32}] 3.285
     R locali [expr {$x1+0.22}] 0.17 [expr {$x2-0.22}] 0.43
     R locali [expr {$x1+0.22}] 3.07 [expr {$x2-0.22}] 3.33
@@ -125,14 +125,14 @@ proc chain {name {dummy 0}} {
         set x [expr {0.8 + $i * $::pitch}]
         stage $i $x sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt 0.42 0.42 $dummy
         if {$i < 15 && !$dummy} {
-            R metal1 [expr {$x+0.40}] 1.50 [expr {$x+$::pitch+0.145}] 1.88
+            R metal1 [expr {$x+0.40}] 1.655 [expr {$x+$::pitch+0.145}] 1.825
         }
     }
     if {!$dummy} {
-        R metal1 0 1.50 0.945 1.88
-        R metal1 [expr {$x+0.40}] 1.50 $w 1.88
-        P in 1 metal1 0 1.50 0.3 1.88
-        P out 2 metal1 [expr {$w-0.3}] 1.50 $w 1.88
+        R metal1 0 1.655 0.945 1.825
+        R metal1 [expr {$x+0.40}] 1.655 $w 1.825
+        P in 1 metal1 0 1.655 0.3 1.825
+        P out 2 metal1 [expr {$w-0.3}] 1.655 $w 1.825
     }
     P vsup 3 metal1 0 2.9 $w 3.5
     P vss 4 metal1 0 0 $w 0.6
@@ -281,35 +281,93 @@ proc ccell {name devs ports {order {}} {span {}}} {
 
 chain cedar_chain
 chain cedar_chain_dummy 1
-# --- the sharpeners at each slice's end, on VLOW. All five rows hold the same devices in the same
-# places: the first inverter (the slice's only load), the 2x driver and the finish delay's two
-# inverters (cells/cedar_fdly.sch). The reference row uses all of them; slice 0's row shorts the
-# finish delay as dummies, and slices 1-3 (whose one load is the first inverter) short the rest too.
-set P sky130_fd_pr__pfet_01v8
-set N sky130_fd_pr__nfet_01v8_lvt
+# --- the sharpeners at each slice's end, on VLOW, in the slice's own strip (same rails, same stage
+# geometry, a well of their own 1.3 um on): the first inverter (the slice's only load), the 2x driver
+# (four PMOS and two NMOS fingers of the slice's device) and the finish delay's two inverters
+# (cells/cedar_fdly.sch: 1 PMOS and 2 NMOS fingers, then 2 and 1). Every row holds the same fingers in
+# the same places; where a row has no such stage (slice 0: the finish delay; slices 1-3: the driver
+# and the finish delay) its fingers are shorted dummies. Each stage's output is a metal-2 bar over
+# its fingers (y 2.32-2.64), for the level above.
+set ::sharpw [expr {9 * $::pitch + 0.5}]
 proc sharp {name used} {
-    global P N
-    set devs {}
-    foreach {nm t w row l g r grp} [list \
-        xna $N 0.42 n vss a m inv  xnb $N 0.84 n vss m y drv  xnf1 $N 0.84 n vss y d1 fdly \
-        xnf2 $N 0.42 n vss d1 out fdly \
-        xpa $P 0.42 p vlow a m inv  xpb $P 1.68 p y m vlow drv  xpf1 $P 0.42 p vlow y d1 fdly \
-        xpf2 $P 0.84 p out d1 vlow fdly] {
-        if {$grp ni $used} { set nm dum$nm; set l [expr {$row eq "n" ? "vss" : "vlow"}]; set g $l; set r $l }
-        lappend devs [list $nm $t $w 0.15 $row $l $g $r]
+    cellname create $name
+    set ::cur $name
+    load $name
+    rails 0 $::sharpw
+    set x 0.8
+    set i 0
+    set prev {}
+    foreach {stage out fingers} {inv m {{1 1}} drv y {{1 1} {1 1} {1 0} {1 0}}
+                                 fdly1 d1 {{1 1} {0 1}} fdly2 out {{1 1} {1 0}}} {
+        set real [expr {[string match fdly* $stage] ? "fdly" in $used : $stage in $used}]
+        set xs {}
+        foreach f $fingers {
+            lassign $f hp hn
+            if {!$real} { set hp 1; set hn 1 }
+            if {!$real} {
+                # shorted dummies: the NMOS under a plate on VSS, the PMOS under one on VLOW; each
+                # 60 nm away from the middle, so that their gates' pads keep the poly spacing
+                D xn$i sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 $x [expr {$::yn - 0.06}] top
+                D xp$i sky130_fd_pr__pfet_01v8 0.42 0.15 $x [expr {$::yp + 0.06}] bot
+                R metal1 [expr {$x-0.335}] 0.5 [expr {$x+0.335}] 1.585
+                R metal1 [expr {$x-0.335}] 1.895 [expr {$x+0.335}] 3.0
+            } else {
+                if {$hn} { D xn$i sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 $x $::yn top }
+                if {$hp} { D xp$i sky130_fd_pr__pfet_01v8 0.42 0.15 $x $::yp bot }
+                R poly [expr {$x-0.165}] 1.6 [expr {$x+0.165}] 1.9
+                R metal1 [expr {$x-0.145}] 1.415 [expr {$x+0.145}] 2.065
+                if {$hn} { R metal1 [expr {$x-0.335}] 0.5 [expr {$x-0.105}] 0.9 }
+                if {$hp} { R metal1 [expr {$x-0.335}] 2.6 [expr {$x-0.105}] 3.0 }
+                R metal1 [expr {$x+0.105}] 0.835 [expr {$x+0.55}] 1.255
+                R metal1 [expr {$x+0.105}] 2.27 [expr {$x+0.55}] 2.69
+                R metal1 [expr {$x+0.40}] 0.835 [expr {$x+0.55}] 2.69
+                V1 [expr {$x+0.40}] 2.48
+                lappend xs $x
+            }
+            set x [expr {$x + $::pitch}]
+            incr i
+        }
+        if {$real} {
+            # the fingers' gates on one poly bar, their drains on one metal-2 bar
+            R poly [expr {[lindex $xs 0]-0.165}] 1.6 [expr {[lindex $xs end]+0.165}] 1.9
+            # (the first inverter's bar reaches 2 um back, where the level above takes it)
+            set xb1 [expr {[lindex $xs 0] + ($out eq "m" ? -1.73 : 0.27)}]
+            R metal2 $xb1 2.32 [expr {[lindex $xs end]+0.53}] 2.64
+            set bar($out) [list $xb1 [expr {[lindex $xs end]+0.53}]]
+            # input: from the left edge, or from the previous stage's last finger
+            set xg [lindex $xs 0]
+            if {$prev eq {}} {
+                R metal1 0 1.655 [expr {$xg+0.145}] 1.825
+            } else {
+                R metal1 [expr {$prev+0.40}] 1.655 [expr {$xg+0.145}] 1.825
+            }
+            set prev [lindex $xs end]
+        }
     }
-    set ports {a}
-    foreach {net grp} {m inv y drv out fdly} { if {$grp in $used} { lappend ports $net } }
-    ccell $name $devs [concat $ports vlow vss] {a m y d1 out} $ports
+    set ::bars($name) [array get bar]
+    set k 1
+    if {$used ne {}} { P a 1 metal1 0 1.655 0.3 1.825; set k 2 }
+    foreach net {m y out} {
+        if {[info exists bar($net)]} {
+            P $net $k metal2 [lindex $bar($net) 0] 2.32 [lindex $bar($net) 1] 2.64
+            incr k
+        }
+    }
+    P vlow $k metal1 0 2.9 $::sharpw 3.5
+    P vss [incr k] metal1 0 0 $::sharpw 0.6
+    save $name
 }
 sharp cedar_sharp_r {inv drv fdly}
 sharp cedar_sharp_0 {inv drv}
 sharp cedar_sharp_1 {inv}
+sharp cedar_sharp_d {}
 
 # the delay comparator (cells/cedar_dcomp.sch), symmetric about its axis: the a side left, the b side
 # mirrored right; the input inverters next to the axis (short input wires, one place for both), the
 # latch outward; the reset inverter, tail and output stage on the axis; tracks in a/b pairs.
+set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
+set N sky130_fd_pr__nfet_01v8_lvt
 ccell cedar_dcomp [list \
     [list xmnfa $N 0.42 0.15 n na yb ya] [list xmnaf $N 0.84 0.15 n ya yb sa1] \
     [list xmna $N 1.68 0.15 n sa1 a2 tail] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
@@ -342,12 +400,12 @@ proc place {cell inst x y} {
 }
 # A metal-4 column from a track at y1 to one at y2 (vias where the track is named), at x.
 set ::cols {}
-proc M4 {x y1 y2 {v1 1} {v2 1}} {
+proc M4 {net x y1 y2 {v1 1} {v2 1}} {
     foreach c $::cols {
-        lassign $c xc a b
-        if {abs($xc - $x) < 0.7 && min($b, max($y1,$y2)) > max($a, min($y1,$y2))} { error "metal-4 columns meet at $x" }
+        lassign $c xc a b n
+        if {$n ne $net && abs($xc - $x) < 0.7 && min($b, max($y1,$y2)) + 0.5 > max($a, min($y1,$y2))} { error "metal-4 columns meet at $x [list $y1 $y2] and $c" }
     }
-    lappend ::cols [list $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+    lappend ::cols [list $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}] $net]
     R metal4 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
     if {$v1} { V3 $x $y1 }
     if {$v2} { V3 $x $y2 }
@@ -357,8 +415,8 @@ proc core {} {
     set ::cur cedar_core
     load cedar_core
     lassign $::size(cedar_dcomp) wd hd yrd
-    lassign $::size(cedar_sharp_r) ws hs yrs
-    set H [expr {$hs + 0.6}]
+    set ws $::sharpw
+    set H 4.3
     # the comparators in one row, one orientation, abutted (rails shared); their end dummies outside.
     # Rising, finish, falling: the finish comparator under the slices, s0s and rs both to its left.
     foreach inst {xdr xdn xdf} i {0 1 2} { place cedar_dcomp $inst [expr {$i * $wd}] 0 }
@@ -366,47 +424,41 @@ proc core {} {
     set k 0
     foreach net {rst s0s rs s0i ri rd} { set yc($net) [expr {$hd + 1.0 + $k * 0.8}]; incr k }
     set y0 [expr {$hd + 1.0 + $k * 0.8 + 0.8}]
-    # the slices as twins, one row each, stage under stage: dummy, 1, 2, 0, reference, 3, dummy
-    set x0 [expr {1.5 * $wd - ($::chainw + 1.6 + $ws) / 2.0}]
-    set xs [expr {$x0 + $::chainw + 1.6}]
-    set xr [expr {$xs + $ws + 1.0}]
-    set rows {dum s1 s2 s0 r s3 dum}
-    set ins {s0 in0 s1 in1 s2 in2 s3 in3 r inr}
-    set vcts {s0 vct0 s1 vct1 s2 vct2 s3 vct3}
+    # the slices as twins, one strip each, stage over stage: dummy, reference, 0, 1, 2, 3, dummy (the
+    # reference and slice 0 nearest the comparators, each between two strips of the same devices);
+    # each strip goes on into its sharpeners on VLOW, 1.3 um on (the wells' spacing)
+    set x0 [expr {1.5 * $wd - ($::chainw + 1.3 + $ws / 2.0)}]
+    set xs [expr {$x0 + $::chainw + 1.3}]
+    set xr [expr {$xs + $ws + 0.6}]
+    set rows {dum r s0 s1 s2 s3 dum}
     set k 0
     foreach row $rows {
         set b [expr {$y0 + $k * $H}]
         set base($row) $b
-        # VSS rail out to the left spine
+        # VSS rail out to the left spine, and on into the sharpeners
         R metal1 [expr {$x0-3.0}] $b $x0 [expr {$b+0.6}]
         V1 [expr {$x0-2.7}] [expr {$b+0.3}]
+        R metal1 [expr {$x0 + $::chainw}] $b $xs [expr {$b+0.6}]
+        # VLOW rail of the sharpeners out to the right spine
+        R metal1 [expr {$xs+$ws}] [expr {$b+2.9}] [expr {$xr+0.6}] [expr {$b+3.5}]
+        V1 [expr {$xr+0.3}] [expr {$b+3.2}]
         if {$row eq "dum"} {
             place cedar_chain_dummy xdum$k $x0 $b
+            place cedar_sharp_d xshdum$k $xs $b
             incr k
             continue
         }
         place cedar_chain xs$row $x0 $b
+        place [dict get {s0 cedar_sharp_0 r cedar_sharp_r s1 cedar_sharp_1 s2 cedar_sharp_1 s3 cedar_sharp_1} $row] xsh$row $xs $b
+        # the slice's output straight on into the first inverter
+        R metal1 [expr {$x0 + $::chainw}] [expr {$b+1.655}] $xs [expr {$b+1.825}]
         # supply strap: every slice's the same length, out to the left edge
         R metal1 [expr {$x0-1.6}] [expr {$b+2.9}] $x0 [expr {$b+3.5}]
         if {$row eq "r"} { V1 [expr {$x0-1.3}] [expr {$b+3.2}] }
-        # the sharpeners, with the slice's output into their first inverter
-        place [dict get {s0 cedar_sharp_0 r cedar_sharp_r s1 cedar_sharp_1 s2 cedar_sharp_1 s3 cedar_sharp_1} $row] xsh$row $xs $b
-        set ya [expr {$b + [lindex $::trk(cedar_sharp_r,a) 0]}]
-        set xg [expr {$x0 + $::chainw + 0.8}]
-        R metal1 [expr {$x0 + $::chainw}] [expr {$b+1.5}] [expr {$xg+0.13}] [expr {$b+1.88}]
-        V1 $xg [expr {$b+1.69}]
-        R metal2 [expr {$xg-0.07}] [expr {$b+1.69}] [expr {$xg+0.07}] $ya
-        V2 $xg $ya
-        R metal3 [expr {$xg-0.17}] [expr {$ya-0.17}] [expr {$xs+0.5}] [expr {$ya+0.17}]
-        R metal1 [expr {$x0 + $::chainw}] $b $xs [expr {$b+0.6}]
-        # VLOW rail of the sharpeners out to the right spine
-        R metal1 [expr {$xs+$ws}] [expr {$b+$yrs}] [expr {$xr+0.6}] [expr {$b+$hs}]
-        V1 [expr {$xr+0.3}] [expr {$b+$yrs+0.3}]
         # input port
-        R metal1 [expr {$x0-0.5}] [expr {$b+1.5}] $x0 [expr {$b+1.88}]
+        R metal1 [expr {$x0-0.5}] [expr {$b+1.655}] $x0 [expr {$b+1.825}]
         incr k
     }
-    set ytop [expr {$y0 + $k * $H}]
     # spines: VSS on the left (down to the comparators' VSS rail around their row), VLOW left and right
     R metal2 [expr {$x0-3.0}] [expr {$hd+0.3}] [expr {$x0-2.4}] [expr {$y0 + ($k-1)*$H + 0.6}]
     V1 [expr {$x0-2.7}] [expr {$hd+0.5}]
@@ -417,31 +469,38 @@ proc core {} {
     V1 -0.7 0.3
     R metal2 [expr {$x0-1.6}] $yrd [expr {$x0-1.0}] [expr {$base(r)+3.5}]
     V1 [expr {$x0-1.3}] [expr {$yrd+0.3}]
-    R metal2 $xr $yrd [expr {$xr+0.6}] [expr {$base(s3)+$hs}]
+    R metal2 $xr $yrd [expr {$xr+0.6}] [expr {$y0 + ($k-1)*$H + 3.5}]
     V1 [expr {$xr+0.3}] [expr {$yrd+0.3}]
-    # the core's nets: sharpener tracks down to the channel, the channel down to the comparators
-    set yt(m) [lindex $::trk(cedar_sharp_r,m) 0]
-    set yt(y) [lindex $::trk(cedar_sharp_r,y) 0]
-    set yt(out) [lindex $::trk(cedar_sharp_r,out) 0]
-    set xv [expr {$xs + 6.0}]
-    foreach {net row trk} {s0s s0 y s0i s0 m rs r y ri r m rd r out} {
-        # slice 0's columns run on up to the reference row's height, so that both are of one length
-        M4 $xv [expr {$base(r) + $yt($trk)}] $yc($net) [expr {$row eq "r"}] 1
-        if {$row ne "r"} { V3 $xv [expr {$base($row) + $yt($trk)}] }
+    # the core's nets: from the sharpeners' metal-2 bars down to the channel, then to the comparators;
+    # the reference's columns run on up to slice 0's row, so that both are of one length
+    foreach {net row dx} {s0i s0 -0.6 ri r 0.6 s0s s0 3.0 rs r 4.4 rd r 9.4} {
+        set xv [expr {$xs + $dx}]
+        set yb [expr {$base($row) + 2.48}]
+        V2 $xv $yb
+        R metal3 [expr {$xv-0.25}] [expr {$yb-0.25}] [expr {$xv+0.25}] [expr {$yb+0.25}]
+        M4 $net $xv [expr {$base(s0) + 2.48}] $yc($net) 0 1
+        V3 $xv $yb
         set xl($net) [list $xv]
-        set xv [expr {$xv + 0.8}]
     }
+    set xl(rst) {}
     foreach {inst a b q} {xdr s0s rs ck1 xdn s0s rd fin xdf s0i ri ck2} i {0 1 2} {
         set xo [expr {$i * $wd}]
         foreach net [list $a $b rst] port {a b rst} {
             lassign $::trk(cedar_dcomp,$port) yp x1 x2
             set xp [expr {$xo + ($x1 + $x2) / 2.0}]
-            M4 $xp $yc($net) $yp
+            # where the net's column from the slices comes down close by, go on straight below it
+            foreach xc $xl($net) {
+                if {abs($xc - $xp) < 1.0} {
+                    R metal3 [expr {min($xc,$xp)-0.19}] [expr {$yp-0.17}] [expr {max($xc,$xp)+0.19}] [expr {$yp+0.17}]
+                    set xp $xc
+                }
+            }
+            M4 $net $xp $yc($net) $yp
             lappend xl($net) $xp
         }
         lassign $::trk(cedar_dcomp,q) yq x1 x2
         set xq [expr {$xo + ($x1 + $x2) / 2.0}]
-        M4 $xq $yq -1.5 1 0
+        M4 $q $xq $yq -1.5 1 0
         P $q [dict get {ck1 13 ck2 14 fin 15} $q] metal4 [expr {$xq-0.17}] -1.5 [expr {$xq+0.17}] -1.0
     }
     # equal wires: s0s and rs on tracks of one extent, as s0i and ri
@@ -458,7 +517,7 @@ proc core {} {
     # ports, in the schematic's order
     set i 1
     foreach {row net} {s0 in0 s1 in1 s2 in2 s3 in3 r inr} {
-        P $net $i metal1 [expr {$x0-0.5}] [expr {$base($row)+1.5}] $x0 [expr {$base($row)+1.88}]
+        P $net $i metal1 [expr {$x0-0.5}] [expr {$base($row)+1.655}] $x0 [expr {$base($row)+1.825}]
         incr i
     }
     foreach {row net} {s0 vct0 s1 vct1 s2 vct2 s3 vct3} {
@@ -479,5 +538,4 @@ core
 foreach c [cellname list allcells] { if {$c ne "(UNNAMED)"} { load $c; save $c } }
 load cedar_core
 gds write cedar_core.gds
-quit -noprompt
-
+if {![info exists ::keep_open]} { quit -noprompt }
