@@ -146,7 +146,85 @@ proc chain {name {dummy 0}} {
 # Devices: {name type w l row left gate right}, row n or p, listed left to right.
 set ::cp 2.1
 set ::tp 0.64
-proc ccell {name devs ports {order {}} {span {}}} {
+# --- packing for the comparator: its rows of 15 and 20 devices on one axis. The columns of the two
+# rows must not meet (0.35 um apart, unless one ends on its track before the other's begins); each
+# pair of mirrored devices is put as near the axis as that and its row's spacing allow.
+proc risers {d ytv} {
+    upvar $ytv yt
+    lassign $d nm t w l row left gate right
+    if {[string match dum* $nm]} { return {} }
+    set out {}
+    foreach net [list $left $gate $right] dx {-0.35 0 0.35} {
+        if {$net ni {vss vlow}} { lappend out [list $dx $yt($net)] }
+    }
+    return $out
+}
+proc rowpitch {a b} {
+    return [expr {max(1.1, [lindex $a 3] / 2.0 + [lindex $b 3] / 2.0 + 0.58 + 0.27)}]
+}
+proc pack {rowsv ytv} {
+    upvar $rowsv rows $ytv yt
+    set placed {}
+    foreach r {n p} {
+        set n [llength $rows($r)]
+        set c [expr {$n / 2}]
+        # pairs from the axis outward: {left right} indices (a lone middle device: both the same)
+        set pairs($r) [expr {$n % 2 ? [list [list $c $c]] : [list [list [expr {$c-1}] $c]]}]
+        for {set i 1} {$i <= ($n - 1) / 2} {incr i} {
+            set l [expr {$n % 2 ? $c - $i : $c - 1 - $i}]
+            set h [expr {$n % 2 ? $c + $i : $c + $i}]
+            if {$l >= 0} { lappend pairs($r) [list $l $h] }
+        }
+        set next($r) 0
+        set uin($r) {}
+    }
+    while {$next(n) < [llength $pairs(n)] || $next(p) < [llength $pairs(p)]} {
+        # lower bounds of each row's next pair; place the nearer one
+        foreach r {n p} {
+            set lb($r) 1e9
+            if {$next($r) >= [llength $pairs($r)]} continue
+            lassign [lindex $pairs($r) $next($r)] il ih
+            if {$uin($r) eq {}} {
+                set lb($r) [expr {$il == $ih ? 0 : [rowpitch [lindex $rows($r) $il] [lindex $rows($r) $ih]] / 2.0}]
+            } else {
+                lassign $uin($r) u0 i0
+                set lb($r) [expr {$u0 + [rowpitch [lindex $rows($r) $il] [lindex $rows($r) $i0]]}]
+            }
+        }
+        set r [expr {$lb(n) <= $lb(p) ? "n" : "p"}]
+        lassign [lindex $pairs($r) $next($r)] il ih
+        set u $lb($r)
+        while 1 {
+            set cand {}
+            foreach i [expr {$il == $ih ? [list $il] : [list $il $ih]}] sg [expr {$il == $ih ? {0} : {-1 1}}] {
+                foreach rz [risers [lindex $rows($r) $i] yt] {
+                    lappend cand [list [expr {$sg * $u + [lindex $rz 0]}] [lindex $rz 1]]
+                }
+            }
+            set ok 1
+            foreach c $cand {
+                lassign $c x y
+                foreach q $placed {
+                    lassign $q xo yo ro
+                    if {$ro eq $r || abs($x - $xo) >= 0.35} continue
+                    set ytn [expr {$r eq "n" ? $y : $yo}]; set ytp [expr {$r eq "p" ? $y : $yo}]
+                    if {$ytp < $ytn + 0.6} { set ok 0; break }
+                }
+                if {!$ok} break
+            }
+            if {$ok} break
+            set u [expr {$u + 0.05}]
+        }
+        foreach c $cand { lappend placed [list {*}$c $r] }
+        set pos($r,$il) [expr {-$u}]
+        set pos($r,$ih) [expr {$il == $ih ? 0 : $u}]
+        set uin($r) [list $u $il]
+        incr next($r)
+    }
+    return [array get pos]
+}
+
+proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
     cellname create $name
     set ::cur $name
     load $name
@@ -184,6 +262,18 @@ proc ccell {name devs ports {order {}} {span {}}} {
     set yGP [expr {$yT0 + ($k - 1) * $::tp + 0.55 + 0.32}]
     set yR [expr {$yGP + 0.13 + $hp + 0.3}]
     set top [expr {$yR + 0.6}]
+    # device positions: on the grid, or packed about the axis
+    foreach r {n p} k0 [list $kn $kp] off {0.2 1.25} {
+        for {set i 0} {$i < [llength $rows($r)]} {incr i} { set pos($r,$i) [expr {$off + $::cp/2 + ($k0 + $i) * $::cp}] }
+    }
+    if {$packed} {
+        array unset pos
+        array set pos [pack rows yt]
+        set xmin 1e9; set xmax -1e9
+        foreach k [array names pos] { set xmin [expr {min($xmin, $pos($k))}]; set xmax [expr {max($xmax, $pos($k))}] }
+        foreach k [array names pos] { set pos($k) [expr {$pos($k) - $xmin + 1.0}] }
+        set width [expr {$xmax - $xmin + 2.0}]
+    }
     # rails: VSS with substrate taps, VLOW with well taps, the n-well over the PMOS row
     R metal1 0 0 $width 0.6
     R psd 0.2 0.1 [expr {$width-0.2}] 0.5
@@ -196,11 +286,11 @@ proc ccell {name devs ports {order {}} {span {}}} {
     R nsc 0.32 [expr {$yR+0.215}] [expr {$width-0.32}] [expr {$yR+0.385}]
     R locali 0.22 [expr {$yR+0.17}] [expr {$width-0.22}] [expr {$yR+0.43}]
     R viali 0.32 [expr {$yR+0.215}] [expr {$width-0.32}] [expr {$yR+0.385}]
-    foreach r {n p} k0 [list $kn $kp] off {0.2 1.25} gc {top bot} rail {vss vlow} {
-        set i $k0
+    foreach r {n p} gc {top bot} rail {vss vlow} {
+        set i 0
         foreach d $rows($r) {
             lassign $d nm t w l row left gate right
-            set x [expr {$off + $::cp/2 + $i * $::cp}]
+            set x $pos($r,$i)
             incr i
             set dg [Dgeom $t $w $l $gc diff]; set pg [Dgeom $t $w $l $gc pc]
             if {$r eq "n"} {
@@ -386,7 +476,7 @@ ccell cedar_dcomp [list \
     [list xmpbh $PL 0.42 0.35 p pub a2 vlow] [list xmpb $PL 0.42 0.35 p yb b2 pub] \
     [list xmpnb $PL 0.42 0.35 p nb b2 pub] [list xmpbf $PL 0.84 0.35 p yb ya vlow] \
     [list xmpbr $PL 0.42 0.35 p yb rstb vlow] [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] \
-] {a b rst q vlow vss} {a b a1 b1 a2 b2 sa1 sb1 ya yb pua pub na nb tail rst rstb q}
+] {a b rst q vlow vss} {q tail sa1 sb1 na nb a1 b1 ya yb a2 b2 rstb pua pub rst a b} {} 1
 
 # --- the top cell
 proc place {cell inst x y} {
