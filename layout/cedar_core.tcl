@@ -187,8 +187,9 @@ proc pack {rowsv ytv} {
             if {$uin($r) eq {}} {
                 set lb($r) [expr {$il == $ih ? 0 : [rowpitch [lindex $rows($r) $il] [lindex $rows($r) $ih]] / 2.0}]
             } else {
-                lassign $uin($r) u0 i0
-                set lb($r) [expr {$u0 + [rowpitch [lindex $rows($r) $il] [lindex $rows($r) $i0]]}]
+                lassign $uin($r) u0 i0 i1
+                set lb($r) [expr {$u0 + max([rowpitch [lindex $rows($r) $il] [lindex $rows($r) $i0]],
+                                             [rowpitch [lindex $rows($r) $ih] [lindex $rows($r) $i1]])}]
             }
         }
         set r [expr {$lb(n) <= $lb(p) ? "n" : "p"}]
@@ -218,7 +219,7 @@ proc pack {rowsv ytv} {
         foreach c $cand { lappend placed [list {*}$c $r] }
         set pos($r,$il) [expr {-$u}]
         set pos($r,$ih) [expr {$il == $ih ? 0 : $u}]
-        set uin($r) [list $u $il]
+        set uin($r) [list $u $il $ih]
         incr next($r)
     }
     return [array get pos]
@@ -453,29 +454,29 @@ sharp cedar_sharp_1 {inv}
 sharp cedar_sharp_d {}
 
 # the delay comparator (cells/cedar_dcomp.sch), symmetric about its axis: the a side left, the b side
-# mirrored right; the input inverters next to the axis (short input wires, one place for both), the
-# latch outward; the reset inverter, tail and output stage on the axis; tracks in a/b pairs.
+# mirrored right; the input inverters outermost, the latch and its cross-coupled nets next to the
+# axis (its nodes' wires short); the reset inverter, tail and output stage on the axis.
 set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
 set N sky130_fd_pr__nfet_01v8_lvt
 ccell cedar_dcomp [list \
-    [list xmnfa $N 0.42 0.15 n na yb ya] [list xmnaf $N 0.84 0.15 n ya yb sa1] \
-    [list xmna $N 1.68 0.15 n sa1 a2 tail] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
-    [list xmna1 $N 0.84 0.15 n vss a a1] \
+    [list xmna1 $N 0.84 0.15 n vss a a1] [list xmna2 $N 0.42 0.15 n vss a1 a2] \
+    [list xmna $N 1.68 0.15 n tail a2 sa1] [list xmnaf $N 0.84 0.15 n sa1 yb ya] \
+    [list xmnfa $N 0.42 0.15 n ya yb na] \
     [list xmnri $N 0.42 0.15 n vss rst rstb] [list xmnt $N 1.68 0.15 n vss rstb tail] \
     [list xmnq $N 0.42 0.15 n q nb vss] \
-    [list xmnb1 $N 0.84 0.15 n b1 b vss] [list xmnb2 $N 0.42 0.15 n b2 b1 vss] \
-    [list xmnb $N 1.68 0.15 n tail b2 sb1] [list xmnbf $N 0.84 0.15 n sb1 ya yb] \
-    [list xmnfb $N 0.42 0.15 n yb ya nb] \
-    [list xmpnar $PL 0.42 0.35 p vlow rstb na] [list xmpar $PL 0.42 0.35 p vlow rstb ya] \
-    [list xmpaf $PL 0.84 0.35 p vlow yb ya] [list xmpna $PL 0.42 0.35 p pua a2 na] \
-    [list xmpa $PL 0.42 0.35 p pua a2 ya] [list xmpah $PL 0.42 0.35 p vlow b2 pua] \
-    [list xmpa2 $PL 0.84 0.35 p vlow a1 a2] [list xmpa1 $P 0.42 0.15 p vlow a a1] \
+    [list xmnfb $N 0.42 0.15 n nb ya yb] [list xmnbf $N 0.84 0.15 n yb ya sb1] \
+    [list xmnb $N 1.68 0.15 n sb1 b2 tail] [list xmnb2 $N 0.42 0.15 n b2 b1 vss] \
+    [list xmnb1 $N 0.84 0.15 n b1 b vss] \
+    [list xmpa1 $P 0.42 0.15 p vlow a a1] [list xmpa2 $PL 0.84 0.35 p vlow a1 a2] \
+    [list xmpna $PL 0.42 0.35 p na a2 pua] [list xmpa $PL 0.42 0.35 p ya a2 pua] \
+    [list xmpah $PL 0.42 0.35 p pua b2 vlow] [list xmpaf $PL 0.84 0.35 p vlow yb ya] \
+    [list xmpar $PL 0.42 0.35 p vlow rstb ya] [list xmpnar $PL 0.42 0.35 p vlow rstb na] \
     [list xmpri $P 0.42 0.15 p vlow rst rstb] [list xmpq $PL 0.84 0.35 p q nb vlow] \
-    [list xmpb1 $P 0.42 0.15 p b1 b vlow] [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] \
-    [list xmpbh $PL 0.42 0.35 p pub a2 vlow] [list xmpb $PL 0.42 0.35 p yb b2 pub] \
-    [list xmpnb $PL 0.42 0.35 p nb b2 pub] [list xmpbf $PL 0.84 0.35 p yb ya vlow] \
-    [list xmpbr $PL 0.42 0.35 p yb rstb vlow] [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] \
+    [list xmpnbr $PL 0.42 0.35 p nb rstb vlow] [list xmpbr $PL 0.42 0.35 p yb rstb vlow] \
+    [list xmpbf $PL 0.84 0.35 p yb ya vlow] [list xmpbh $PL 0.42 0.35 p vlow a2 pub] \
+    [list xmpb $PL 0.42 0.35 p pub b2 yb] [list xmpnb $PL 0.42 0.35 p pub b2 nb] \
+    [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
 ] {a b rst q vlow vss} {q tail sa1 sb1 na nb a1 b1 ya yb a2 b2 rstb pua pub rst a b} {} 1
 
 # --- the top cell
