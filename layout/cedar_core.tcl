@@ -242,9 +242,13 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
     set kp [expr {$kn + int(floor(($nn - $np - 1) / 2.0))}]
     if {$kp < 0} { incr kn [expr {-$kp}]; set kp 0 }
     set width [expr {max($kn + $nn, $kp + $np + 1) * $::cp + 0.4}]
-    set nets $order
+    # tracks: in the order given, where "x/y" puts two nets of disjoint extents on one track
+    set tracks $order
+    set nets [split [join $order /] /]
     foreach d [concat $rows(n) $rows(p)] {
-        foreach net [lrange $d 5 7] { if {$net ni {vss vlow} && $net ni $nets} { lappend nets $net } }
+        foreach net [lrange $d 5 7] {
+            if {$net ni {vss vlow} && $net ni $nets} { lappend nets $net; lappend tracks $net }
+        }
     }
     set hn 0
     foreach d $rows(n) {
@@ -259,7 +263,10 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
     set yGN [expr {0.85 + $hn + 0.13}]
     set yT0 [expr {$yGN + 0.32 + 0.55}]
     set k 0
-    foreach net $nets { set yt($net) [expr {$yT0 + $k * $::tp}]; set xs($net) {}; incr k }
+    foreach tr $tracks {
+        foreach net [split $tr /] { set yt($net) [expr {$yT0 + $k * $::tp}]; set xs($net) {} }
+        incr k
+    }
     set yGP [expr {$yT0 + ($k - 1) * $::tp + 0.55 + 0.32}]
     set yR [expr {$yGP + 0.13 + $hp + 0.3}]
     set top [expr {$yR + 0.6}]
@@ -344,6 +351,11 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
         set x1 [expr {[lindex $xl 0] - 0.17}]; set x2 [expr {[lindex $xl end] + 0.17}]
         if {$net in $span} { set x1 0.2; set x2 [expr {$width - 0.2}] }
         if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
+        foreach o [array names ext] {
+            lassign $ext($o) yo o1 o2
+            if {$yo == $yt($net) && $x1 < $o2 + 0.3 && $o1 < $x2 + 0.3} { error "$name: tracks $net and $o meet" }
+        }
+        set ext($net) [list $yt($net) $x1 $x2]
         R metal3 $x1 [expr {$yt($net)-0.17}] $x2 [expr {$yt($net)+0.17}]
         # two columns of one net that land side by side share one via
         foreach xa [lrange $xl 0 end-1] xb [lrange $xl 1 end] {
@@ -477,7 +489,7 @@ ccell cedar_dcomp [list \
     [list xmpbf $PL 0.84 0.35 p yb ya vlow] [list xmpbh $PL 0.42 0.35 p vlow a2 pub] \
     [list xmpb $PL 0.42 0.35 p pub b2 yb] [list xmpnb $PL 0.42 0.35 p pub b2 nb] \
     [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
-] {a b rst q vlow vss} {q tail sa1 sb1 na nb a1 b1 ya yb a2 b2 rstb pua pub rst a b} {} 1
+] {a b rst q vlow vss} {q tail sa1/sb1 na ya a1/b1 yb nb a2 rstb b2 pua/pub rst a/b} {} 1
 
 # --- the top cell
 proc place {cell inst x y} {
