@@ -2,15 +2,15 @@
 * Two copies of cedar_core (signoff supplies it: the extracted layout, or with --schematic the
 * schematic without its estimated wire loads), each driven as in spice/cedar_afe.spice: five
 * cedar_lshi launch shifters on VLOW and VHIGH (slices 1-3 disabled, the fine range), the clear
-* through a kit buffer and a cedar_lsdn from VDD, the decisions into cedar_lsup to VDD, and the
-* edge generator (disabled) on s0s and rs as their load. The launch is a VLOW square wave of
-* 2 x 4 ns through a kit inverter on VLOW, long enough for a slice's edge at VCT0 = 1.0 V.
+* and the enable each through a kit buffer and a cedar_lsdn from VDD, the decisions into cedar_lsup
+* to VDD, and its own cedar_edgegen: the loop of the converter, which launches the next edge once
+* both s0s and rs have arrived, and stops on the first Finish. The clear is high for the first 2 ns,
+* the enable rises at 3 ns.
 *   xc1: a 1 pF sensor node on VCT0, precharged to VHIGH, that slice 0 alone discharges, edge by
 *        edge, until the reference delayed by the finish delay still leads slice 0 and fin rises.
 *   xc2: VCT0 held at VLOW, as the reference's supply: the race's own skew.
 * Figures (name = number):
 *   vfinish_v       VCT0 of xc1 when its fin crosses VLOW/2 rising (row core_finish)
-*   edges           launch edges until then
 *   skew_rise_ps    xc2: s0s minus rs at VLOW/2, rising edges (first launch after the clear);
 *   skew_fall_ps    the same, falling edges. Positive: slice 0 late.
 .include ../spice/cedar_core.spice
@@ -21,51 +21,48 @@ vvhigh vhigh_s 0 {vhigh}
 rvhigh vhigh_s vhigh 1
 vvlow vlow_s 0 {vlow}
 rvlow vlow_s vlow 1
-* launch, VLOW level, from a kit inverter; first edge (rising launch) at 3 ns
-vl lsrc 0 PULSE({vlow} 0 3n 100p 100p 4n 8n)
-xil lsrc 0 0 vlow vlow launch sky130_fd_sc_hd__inv_2
-* the clear: high for the first 2 ns, from VDD through a kit buffer and the down-shifter
+* the clear and the enable, from VDD through kit buffers and the down-shifters
 vr rsrc 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
-xbr rsrc 0 0 vdd vdd rstb_d sky130_fd_sc_hd__buf_2
-xdr rstb_d rst vlow 0 cedar_lsdn
+xbrst rsrc 0 0 vdd vdd rst_d sky130_fd_sc_hd__buf_2
+xdrst rst_d rst vlow 0 cedar_lsdn
+ve esrc 0 PWL(0 0 3n 0 3.1n {vdd})
+xben esrc 0 0 vdd vdd en_d sky130_fd_sc_hd__buf_2
+xden en_d en vlow 0 cedar_lsdn
 * --- xc1: the sensor node on VCT0
 cs vct0a 0 1p
 .ic v(vct0a)={vhigh}
-xa0 launch vlow in0a vlow vhigh 0 cedar_lshi
-xa1 launch 0 in1a vlow vhigh 0 cedar_lshi
-xa2 launch 0 in2a vlow vhigh 0 cedar_lshi
-xa3 launch 0 in3a vlow vhigh 0 cedar_lshi
-xar launch vlow inra vlow vhigh 0 cedar_lshi
+xa0 launcha vlow in0a vlow vhigh 0 cedar_lshi
+xa1 launcha 0 in1a vlow vhigh 0 cedar_lshi
+xa2 launcha 0 in2a vlow vhigh 0 cedar_lshi
+xa3 launcha 0 in3a vlow vhigh 0 cedar_lshi
+xar launcha vlow inra vlow vhigh 0 cedar_lshi
 xc1 in0a in1a in2a in3a inra vct0a vhigh vhigh vhigh rst s0sa rsa ck1a ck2a fina vlow 0 cedar_core
-xega s0sa rsa 0 fina nla vlow 0 cedar_edgegen
+xega s0sa rsa en fina launcha vlow 0 cedar_edgegen
 xu1a ck1a ck1ha vlow vdd 0 cedar_lsup
 xu2a ck2a ck2ha vlow vdd 0 cedar_lsup
 xufa fina finha vlow vdd 0 cedar_lsup
 * --- xc2: VCT0 at VLOW
-xb0 launch vlow in0b vlow vhigh 0 cedar_lshi
-xb1 launch 0 in1b vlow vhigh 0 cedar_lshi
-xb2 launch 0 in2b vlow vhigh 0 cedar_lshi
-xb3 launch 0 in3b vlow vhigh 0 cedar_lshi
-xbr launch vlow inrb vlow vhigh 0 cedar_lshi
+xb0 launchb vlow in0b vlow vhigh 0 cedar_lshi
+xb1 launchb 0 in1b vlow vhigh 0 cedar_lshi
+xb2 launchb 0 in2b vlow vhigh 0 cedar_lshi
+xb3 launchb 0 in3b vlow vhigh 0 cedar_lshi
+xbr launchb vlow inrb vlow vhigh 0 cedar_lshi
 xc2 in0b in1b in2b in3b inrb vlow vhigh vhigh vhigh rst s0sb rsb ck1b ck2b finb vlow 0 cedar_core
-xegb s0sb rsb 0 finb nlb vlow 0 cedar_edgegen
+xegb s0sb rsb en finb launchb vlow 0 cedar_edgegen
 xu1b ck1b ck1hb vlow vdd 0 cedar_lsup
 xu2b ck2b ck2hb vlow vdd 0 cedar_lsup
 xufb finb finhb vlow vdd 0 cedar_lsup
 .control
 set num_threads=1
-save v(vct0a) v(fina) v(launch) v(s0sb) v(rsb) v(vlow_s)
+save v(vct0a) v(fina) v(launcha) v(s0sb) v(rsb) v(vlow_s)
 stop when v(fina) > 0.9
 tran 10p 600n 0 50p
 let vl2 = v(vlow_s)[0] / 2
-meas tran vfinish_v find v(vct0a) when v(fina)=vl2 rise=1
-meas tran tfin when v(fina)=vl2 rise=1
-let edges = floor((tfin - 3n) / 4n) + 1
-print edges
-meas tran t_s0_r when v(s0sb)=vl2 rise=1
-meas tran t_r_r when v(rsb)=vl2 rise=1
-meas tran t_s0_f when v(s0sb)=vl2 fall=1
-meas tran t_r_f when v(rsb)=vl2 fall=1
+meas tran vfinish_v find v(vct0a) when v(fina)=vl2 td=3n rise=1
+meas tran t_s0_r when v(s0sb)=vl2 td=3n rise=1
+meas tran t_r_r when v(rsb)=vl2 td=3n rise=1
+meas tran t_s0_f when v(s0sb)=vl2 td=3n fall=1
+meas tran t_r_f when v(rsb)=vl2 td=3n fall=1
 let skew_rise_ps = (t_s0_r - t_r_r) * 1e12
 let skew_fall_ps = (t_s0_f - t_r_f) * 1e12
 print skew_rise_ps skew_fall_ps
