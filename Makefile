@@ -15,7 +15,7 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists layout logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
+.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -40,6 +40,10 @@ build/layout/cedar_core.gds: layout/cedar_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cedar_core.tcl </dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# The committed picture of the core (docs/cedar_core_layout.png), from the GDS just built.
+layout-png: build/layout/cedar_core.gds
+	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=docs/cedar_core_layout.png
 
 $(CORE_LVS): spice/cedar_core.spice build/cells/cedar_chain.spice build/cells/cedar_dcomp.spice build/cells/cedar_fdly.spice
 	@mkdir -p $(@D)

@@ -1,4 +1,4 @@
-"""Render a GDS to a small PNG with KLayout (used by `make layout-png`).
+"""Render a GDS to a small PNG with KLayout (`make layout-png` draws docs/cedar_core_layout.png).
 
 Usage: klayout -b -r tools/layout_png.py -rd gds=build/layout/cedar_core.gds -rd png=docs/cedar_core_layout.png
 """
@@ -31,4 +31,6 @@ for (layer, dtype), colour in LAYERS:
     view.insert_layer(view.end_layers(), lp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 900)  # noqa: F821
+box = view.active_cellview().cell.dbbox()
+width = 900
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)  # noqa: F821
