@@ -2,6 +2,15 @@
 # Run from the repository root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cedar_core.tcl
 # It writes build/layout/*.mag and build/layout/cedar_core.gds. Coordinates are in um.
+#
+# Floorplan: the five slices (cedar_chain, 16 stages each) as twin strips, stage over stage, between
+# two shorted dummy strips: dummy, reference, slice 0, slices 1-3, dummy. Each strip runs on, after
+# its well's spacing, into its sharpeners on VLOW (first inverter, 2x driver, the finish delay in the
+# reference's strip; shorted dummies of the same devices elsewhere). Below, the three comparators in
+# one row, one orientation, each symmetric about its axis and closed by dummies. The core's nets run
+# from the sharpeners on metal-4 columns to a channel of metal-3 tracks and down into the comparators;
+# slice 0's and the reference's wires are of one extent. Every slice's supply strap runs the same
+# length out to the left edge (VCTk ports, and the reference's onto the VLOW spine).
 
 # Everything is written into build/layout, the working folder from here on.
 file mkdir build/layout
@@ -75,14 +84,15 @@ proc V3 {x y} {
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# --- the slice stage: PMOS over LVT NMOS, both 0.42/0.15, at x; rails VSS (y 0-0.6) and the supply
-# (y 2.9-3.5). The gates meet in the middle band (y 1.4-2.1), where the input arrives from the left
-# and the output leaves to the right: each stage's output is one L of metal 1, the same in every stage.
+# --- the slice stage: PMOS over LVT NMOS, both 0.42/0.15 (the slice's devices), at x; rails VSS
+# (y 0-0.6) and the supply (y 2.9-3.5). The gates meet in the middle, where the input arrives from the
+# left on a band of metal 1 (y 1.655-1.825) and the output leaves to the right: each stage's output
+# is one L of metal 1, the same in every stage.
 set ::yn 1.2
 set ::yp 2.3
-proc stage {i x ptype ntype wp wn {dummy 0}} {
-    D xn$i $ntype $wn 0.15 $x $::yn top
-    D xp$i $ptype $wp 0.15 $x $::yp bot
+proc stage {i x {dummy 0}} {
+    D xn$i sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 $x $::yn top
+    D xp$i sky130_fd_pr__pfet_01v8 0.42 0.15 $x $::yp bot
     R poly [expr {$x-0.165}] 1.6 [expr {$x+0.165}] 1.9
     if {$dummy} {
         # a shorted dummy stage: both devices and both rails under one plate of metal 1 (on VSS)
@@ -123,7 +133,7 @@ proc chain {name {dummy 0}} {
     rails 0 $w
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {0.8 + $i * $::pitch}]
-        stage $i $x sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt 0.42 0.42 $dummy
+        stage $i $x $dummy
         if {$i < 15 && !$dummy} {
             R metal1 [expr {$x+0.40}] 1.655 [expr {$x+$::pitch+0.145}] 1.825
         }
@@ -139,16 +149,13 @@ proc chain {name {dummy 0}} {
     save $name
 }
 
-# --- channel cells (sharpeners, finish delay, comparators): LVT NMOS in a row over VSS, PMOS in a row
-# under VLOW, their gates facing a channel in which every net has one horizontal metal-3 track; each
-# terminal rises on its own metal-2 column to its net's track. NMOS stand on a grid of 2.1 um, PMOS
-# on the same grid shifted by half, so that no two columns meet. Each row ends in a shorted dummy.
-# Devices: {name type w l row left gate right}, row n or p, listed left to right.
-set ::cp 2.1
+# --- the comparator's cell: LVT NMOS in a row over VSS, PMOS in a row under VLOW, their gates facing
+# a channel in which every net has one horizontal metal-3 track (0.64 um apart); each terminal rises
+# on its own metal-2 column to its net's track. Each row ends in a shorted dummy. The rows are packed
+# about one axis: the columns of the two rows must not meet (0.35 um apart, unless one ends on its
+# track before the other's begins), and each pair of mirrored devices is put as near the axis as that
+# and its row's spacing allow.
 set ::tp 0.64
-# --- packing for the comparator: its rows of 15 and 20 devices on one axis. The columns of the two
-# rows must not meet (0.35 um apart, unless one ends on its track before the other's begins); each
-# pair of mirrored devices is put as near the axis as that and its row's spacing allow.
 proc risers {d ytv} {
     upvar $ytv yt
     lassign $d nm t w l row left gate right
@@ -225,7 +232,8 @@ proc pack {rowsv ytv} {
     return [array get pos]
 }
 
-proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
+# Devices: {name type w l row left gate right}, row n or p, listed left to right.
+proc ccell {name devs ports order} {
     cellname create $name
     set ::cur $name
     load $name
@@ -235,13 +243,6 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
         set rows($r) [list [list dum${r}0 $t 0.42 0.15 $r $rail $rail $rail] {*}$rows($r) \
                            [list dum${r}1 $t 0.42 0.15 $r $rail $rail $rail]]
     }
-    set nn [llength $rows(n)]; set np [llength $rows(p)]
-    # grid origins: both rows centred on one axis where their counts differ by an odd number
-    # (the comparator), else half a pitch apart
-    set kn [expr {max(0, ($np - $nn + 1) / 2)}]
-    set kp [expr {$kn + int(floor(($nn - $np - 1) / 2.0))}]
-    if {$kp < 0} { incr kn [expr {-$kp}]; set kp 0 }
-    set width [expr {max($kn + $nn, $kp + $np + 1) * $::cp + 0.4}]
     # tracks: in the order given, where "x/y" puts two nets of disjoint extents on one track
     set tracks $order
     set nets [split [join $order /] /]
@@ -270,18 +271,12 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
     set yGP [expr {$yT0 + ($k - 1) * $::tp + 0.55 + 0.32}]
     set yR [expr {$yGP + 0.13 + $hp + 0.3}]
     set top [expr {$yR + 0.6}]
-    # device positions: on the grid, or packed about the axis
-    foreach r {n p} k0 [list $kn $kp] off {0.2 1.25} {
-        for {set i 0} {$i < [llength $rows($r)]} {incr i} { set pos($r,$i) [expr {$off + $::cp/2 + ($k0 + $i) * $::cp}] }
-    }
-    if {$packed} {
-        array unset pos
-        array set pos [pack rows yt]
-        set xmin 1e9; set xmax -1e9
-        foreach k [array names pos] { set xmin [expr {min($xmin, $pos($k))}]; set xmax [expr {max($xmax, $pos($k))}] }
-        foreach k [array names pos] { set pos($k) [expr {$pos($k) - $xmin + 1.0}] }
-        set width [expr {$xmax - $xmin + 2.0}]
-    }
+    # device positions, packed about the axis, 1 um in from the cell's sides
+    array set pos [pack rows yt]
+    set xmin 1e9; set xmax -1e9
+    foreach k [array names pos] { set xmin [expr {min($xmin, $pos($k))}]; set xmax [expr {max($xmax, $pos($k))}] }
+    foreach k [array names pos] { set pos($k) [expr {$pos($k) - $xmin + 1.0}] }
+    set width [expr {$xmax - $xmin + 2.0}]
     # rails: VSS with substrate taps, VLOW with well taps, the n-well over the PMOS row
     R metal1 0 0 $width 0.6
     R psd 0.2 0.1 [expr {$width-0.2}] 0.5
@@ -343,13 +338,11 @@ proc ccell {name devs ports {order {}} {span {}} {packed 0}} {
             }
         }
     }
-    # the tracks, each over its own terminals, or the cell's width (span) where the level above
-    # reaches them from outside
+    # the tracks, each over its own terminals
     foreach net $nets {
         if {$xs($net) eq {}} continue
         set xl [lsort -real $xs($net)]
         set x1 [expr {[lindex $xl 0] - 0.17}]; set x2 [expr {[lindex $xl end] + 0.17}]
-        if {$net in $span} { set x1 0.2; set x2 [expr {$width - 0.2}] }
         if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
         foreach o [array names ext] {
             lassign $ext($o) yo o1 o2
@@ -447,7 +440,6 @@ proc sharp {name used} {
             set prev [lindex $xs end]
         }
     }
-    set ::bars($name) [array get bar]
     set k 1
     if {$used ne {}} { P a 1 metal1 0 1.655 0.3 1.825; set k 2 }
     foreach net {m y out} {
@@ -489,7 +481,7 @@ ccell cedar_dcomp [list \
     [list xmpbf $PL 0.84 0.35 p yb ya vlow] [list xmpbh $PL 0.42 0.35 p vlow a2 pub] \
     [list xmpb $PL 0.42 0.35 p pub b2 yb] [list xmpnb $PL 0.42 0.35 p pub b2 nb] \
     [list xmpb2 $PL 0.84 0.35 p b2 b1 vlow] [list xmpb1 $P 0.42 0.15 p b1 b vlow] \
-] {a b rst q vlow vss} {q tail sa1/sb1 na ya a1/b1 yb nb a2 rstb b2 pua/pub rst a/b} {} 1
+] {a b rst q vlow vss} {q tail sa1/sb1 na ya a1/b1 yb nb a2 rstb b2 pua/pub rst a/b}
 
 # --- the top cell
 proc place {cell inst x y} {

@@ -108,6 +108,8 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 |---|---|
 | cells/*.sch | the xschem leaves: cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
+| layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, the core less its estimated wire loads); picture in docs/cedar_core_layout.png (`make layout-png`) |
+| benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple, ratio, float, energy, demo; benches/cedar_tb.inc holds the co-simulated logic |
 | benches/blocks/*.sp | block benches: slice 0's supply droop in both ranges, mux Ron and leg capacitance at 1.0 V, shifters, finish delay, comparator, reference capacitor (each a [[bench]] of signoff/cedar.toml that no row reads: `signoff sim signoff/cedar.toml mux_ron --corner slow`); loop.sp, logic_cosim.sp and logic_gl.sp run by hand from the root, the first with the netlists' top .subckt lines uncommented |
@@ -115,7 +117,7 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 | tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
 | tests/faults/*.patch | planted faults: deliberate test bugs that signoff applies to a copy |
-| signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met) |
+| signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met); cedar_core.toml with cedar_core.limits.toml, the drawn core's own sign-off (DRC, LVS, its row on the extracted core) |
 | docs/review.md, doc/design_review.rst | the design reviews' findings and how this build answers them |
 | docs/failures.md | each design failure met, with cause and fix |
 
