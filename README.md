@@ -108,6 +108,8 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 |---|---|
 | cells/*.sch | the xschem leaves: cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
+| layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, the core less its estimated wire loads); picture in docs/cedar_core_layout.png (`make layout-png`) |
+| benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple, ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
@@ -119,7 +121,7 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 | tools/ci_signoff.sh | `signoff run` on every configuration in signoff/, with each run's wall time |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
 | tests/faults/*.patch | planted faults: deliberate test bugs that signoff applies to a copy |
-| signoff/ | cedar.toml (the project's part), cedar.limits.toml and cedar_core.limits.toml (the lock's copies), pending (what is not met or not built) |
+| signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met or not built); cedar_core.toml with cedar_core.limits.toml (the lock's copy), the drawn core's own sign-off (DRC, LVS, its row on the extracted core) |
 | docs/review.md, docs/second-review.md | the design reviews' findings (DR1-DR11, RV1-RV15; the second review's cases) and how this build answers them |
 | docs/failures.md | each design failure met, with cause and fix |
 
