@@ -194,3 +194,16 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - The NMOS halves (LVT 10/0.5, gates at VHIGH) carry 0.3-0.8% of a leg's current at 1.0 V: with
     1 V of source-body bias their Vgs stays at or under 0.6 V, so the PMOS alone sets Ron; they
     conduct only below about 0.9 V (power-up) and cost 56 fF on VCT0 at slow.
+- Drawn race core (layout/cedar_core.tcl; signoff/cedar_core.toml, extracted, capacitance only):
+  - The first core bench launched an edge every 8 ns: at slow, on the extracted core, slice 0 and
+    the delayed reference arrived more than half a period apart, the comparator was never released,
+    and Finish fired at 0.82 V. Fix: the core runs in its own edge-generator loop, as in the converter.
+  - The first floorplan (comparators on a 2.1 um grid, 42 um wide each, sharpeners in cells of their
+    own) put 26 fF on s0i and ri and 15 fF on the latch nodes; the finish comparator's latch did not
+    recover between edges and Finish fired at 0.77 V. Fix: sharpeners inside the slice strips, the
+    comparator packed about its axis with the latch next to it, tracks shared by nets that do not
+    overlap, the two latch nodes' tracks apart: 1.004-1.031 V at the three corners.
+  - A dummy PMOS with drain and source on VLOW but its gate on VSS was not dropped by LVS (an extra
+    device). Fix: every dummy with all its terminals on one rail.
+  - A dead metal stub on rs to equal s0s's 17.7 fF (rs carries 14.1 fF) moved the fast corner's
+    Finish to 0.9997 V, under the row; taken out until the finish delay is re-centred.
