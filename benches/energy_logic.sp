@@ -1,8 +1,9 @@
 * energy_logic: the second of the energy bench's two simulations (tools/cedar_energy.py runs both; row energy)
 * cedar_ctrl as its synthesised kit-cell netlist (build/logic/cedar_ctrl_gl.spice), alone on VDD,
 * replaying the inputs that the first simulation (benches/energy_afe.sp) recorded at the logic's pins,
-* at that run's own time points, from 150 ns before the window and after a reset (logic_replay.txt,
-* written by tools/cedar_energy.py, through an XSPICE file source).
+* from 150 ns before the window and after a reset, as PWL sources at the record's corners
+* (logic_replay.inc, written by tools/cedar_energy.py; an XSPICE file source let the solver step over
+* recorded clock edges, docs/failures.md F13).
 * Loaded as in the front end: each control output drives a kit buf_2 (the AFE's buffer on it), and
 * DONE, OVF, ERR and CODE each a kit buf_2 of the SoC; the loads sit on their own rail vdd_l, so only
 * the charge into their inputs is the logic's. The up-shifters drive CKM, CK1, CK2 and FIN from VDD:
@@ -16,9 +17,8 @@
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vvl vdd_l 0 {vdd}
-afile %v([clk rst_n start range sel2 sel1 sel0 ckm_s ck1_s ck2_s fin_s]) cedar_logic_in
-.model cedar_logic_in filesource (file="logic_replay.txt" amploffset=[0 0 0 0 0 0 0 0 0 0 0]
-+ amplscale=[1 1 1 1 1 1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
+* The replay: a PWL source a pin at the record's corners (logic_replay.inc in the run folder, which
+* the command includes after this body).
 vmckm ckm_s ckm 0
 vmck1 ck1_s ck1 0
 vmck2 ck2_s ck2 0

@@ -68,3 +68,20 @@ def test_deck_puts_the_corner_parameters_after_the_body(tmp_path):
     assert text.index(".param vdd=1.62") > text.index(".param vdd=1.8")
     assert text[-1] == ".end" and text.count(".end") == 1
     assert ".include cells.spice" in text and ".csparam t_off=1e-6" in text
+
+
+def test_simplify_keeps_the_corners_of_an_edge_and_drops_the_flat():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.clip((t - 4e-9) / 0.1e-9, 0, 1) * 1.8       # a 100 ps rising edge at 4 ns
+    kt, kv = energy.simplify(t, v, 5e-3)
+    assert len(kt) <= 6
+    assert np.allclose(np.interp(t, kt, kv), v, atol=5e-3)
+    assert kt[0] == 0 and kt[-1] == t[-1]
+
+
+def test_pwl_sources_give_each_pin_its_own_source():
+    t = np.linspace(0, 100e-9, 11)
+    rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 11)
+    text = energy.pwl_sources(rows)
+    assert text.count("pwl(") == 11
+    assert "vr_clk clk 0 pwl(" in text and "vr_fin_s fin_s 0 pwl(" in text

@@ -97,6 +97,40 @@ def replay(rows, t_off):
     return kept, LEAD
 
 
+def simplify(t, v, tol):
+    """The corners of a waveform: the fewest of its points whose straight segments stay within tol
+    of every point between them (Ramer-Douglas-Peucker, iterative). Both ends are kept."""
+    keep = np.zeros(len(t), dtype=bool)
+    keep[[0, -1]] = True
+    stack = [(0, len(t) - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        worst = int(np.argmax(np.abs(v[a + 1:b] - line)))
+        if abs(v[a + 1 + worst] - line[worst]) > tol:
+            mid = a + 1 + worst
+            keep[mid] = True
+            stack += [(a, mid), (mid, b)]
+    return t[keep], v[keep]
+
+
+PINS = ["clk", "rst_n", "start", "range", "sel2", "sel1", "sel0", "ckm_s", "ck1_s", "ck2_s", "fin_s"]
+
+
+def pwl_sources(rows, tol=5e-3):
+    """The replay as one PWL voltage source a pin (node names of benches/energy_logic.sp), each with
+    the corners of its recorded waveform: a PWL source makes each corner a breakpoint of the
+    solver, so no recorded edge is stepped over."""
+    lines = []
+    for column, pin in enumerate(PINS, 1):
+        t, v = simplify(rows[:, 0], rows[:, column], tol)
+        pairs = " ".join(f"{a:.6e} {b:.5f}" for a, b in zip(t, v))
+        lines.append(f"vr_{pin} {pin} 0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
+
+
 def inline(path, root):
     """A deck's text with its .include lines replaced by the files' text (paths from the deck's
     folder) and $ROOT by the project's root, as signoff lays out a plain deck."""
@@ -162,9 +196,9 @@ def main():
         if not (folder / "logic_in.txt").is_file():
             raise EnergyError("the first simulation wrote no logic_in.txt")
         rows, t_from = replay(np.loadtxt(folder / "logic_in.txt", ndmin=2), afe["t_off"])
-        np.savetxt(folder / "logic_replay.txt", rows, fmt="%.10e")
+        (folder / "logic_replay.inc").write_text(pwl_sources(rows))
         t_to = afe["t_10p_done"] - afe["t_off"] + t_from
-        extra = [f".csparam t_off={t_from:.6e}", f".csparam t_end={t_to:.6e}",
+        extra = [f".include {folder / 'logic_replay.inc'}", f".csparam t_off={t_from:.6e}", f".csparam t_end={t_to:.6e}",
                  f".csparam t_stop={t_to + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
         logic_log = simulate(folder, "logic", deck(ROOT / "benches/energy_logic.sp", header,
                                                    [kit, ROOT / "build/logic/cedar_ctrl_gl.spice"], extra), 3000)

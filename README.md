@@ -8,8 +8,12 @@ ripple counters turn the race into a 13-bit code, 2 x DMAIN - (DSUB1 + DSUB2). T
 that of "A 0.7pF-to-10nF Fully Digital Capacitance-to-Digital Converter Using Iterative Delay-Chain
 Discharge" (ISSCC 2019, paper 27.6).
 
-This is a first cut: every block is transistors (xschem leaves, hand-written SPICE above them) and
-the logic is synthesisable SystemVerilog, co-simulated in ngspice; nothing is drawn yet.
+Every block is transistors (xschem leaves, hand-written SPICE above them) and the logic is
+synthesisable SystemVerilog, co-simulated in ngspice. The race core (five slices, three
+comparators, the finish delay, the sharpeners) is drawn in Magic Tcl and passes its own sign-off
+(DRC, LVS and its finish row on the extracted core); the converter's rows are still judged with the
+core's schematic. The behavioural model, the logic's OpenROAD flow and the datasheet come next
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -87,6 +91,40 @@ The SoC calibrates (datasheet arithmetic):
 
 CREF is the reference capacitor's value, trimmed once per part; RANGE_RATIO (rtl/cedar_pkg.sv)
 stitches coarse codes to the fine range (provisional: a raw typical ratio until the model exists).
+
+## Design notes
+
+- **The step.** Every stage of a slice, and the sharpener's first inverter that a slice output
+  drives, is the kit's smallest device pair (PMOS and LVT NMOS 0.42/0.15), and no wire estimate sits
+  on a slice output: the charge an edge is the stages' own. The cal bench then reads 25.9 codes a pF
+  at tt, 26.4 at slow and 24.9 at fast ((Dref - Doff) over that corner's measured CREF; signoff run
+  of commit 75edae8, schematic), against the architecture's at least 23 (one code is 0.39% of the
+  10 pF code at tt), and about 6.3 a pF in the coarse range (20 pF reads 141-151 coarse codes). The
+  step is 1-2.4 codes a pF finer than the 24 that the energy budget assumes (about 1.6 pJ each).
+- **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
+  logic through d_cosim, and the firmware's list of conversions (benches/tb/cedar_tb_seq.sv), which
+  starts each conversion 3 CLK after the last DONE and ends the transient after the last one.
+- **Mux.** Transmission-gate legs (standard-Vt PMOS 144/0.17 in 8 fingers, LVT NMOS 10/0.5) and
+  precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
+  tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
+  current (1 V of body bias): the PMOS sets Ron.
+- **Floating read.** SEL 2 closes the dummy leg beside A's, so DA + DB - DAB - Doff carries the
+  legs' capacitance in and out equally (review of the first cut, RV15).
+
+## Layout
+
+![The drawn race core](docs/cedar_core_layout.png)
+
+layout/cedar_core.tcl draws the core with the kit's device generators: five slices as twin strips,
+stage over stage (dummy, reference, slice 0, slices 1-3, dummy), each continuing into its sharpeners
+and, for the reference, the finish delay; under them the three comparators in one row, one
+orientation, each symmetric about its axis with dummies at its ends. `signoff run
+signoff/cedar_core.toml` (this session, commit 79cd12e): DRC 0 errors (KLayout and Magic), LVS
+match, 4,336 um2, 395 fF of extracted wiring, core_finish 1.020/1.031/1.004 V at tt/slow/fast on the
+extracted core (schematic: 1.058/1.078/1.034 V). Open: the race skew with VCT0 at VLOW is +16 to +48
+ps on the extracted core (s0s carries 17.7 fF, rs 14.1 fF), and the fast corner clears the row by
+4 mV: the finish delay and the loads on s0s and rs are to be re-centred before the converter's rows
+move to the extracted core.
 
 ## Signal interface
 

@@ -207,3 +207,20 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     device). Fix: every dummy with all its terminals on one rail.
   - A dead metal stub on rs to equal s0s's 17.7 fF (rs carries 14.1 fF) moved the fast corner's
     Finish to 0.9997 V, under the row; taken out until the finish delay is re-centred.
+- cedar_dcomp, a third cut that is not in this build (a helper's branch helper/dcomp2, commit
+  b36dfc1; block bench dcomp and the finish bench at the three corners, schematic): an idle NAND
+  (a1, b1) releases ya, yb and nb through one PMOS each (release 1032/1734/688 ps at tt/slow/fast,
+  from 1466/2226/1120), 0.63 um release PMOS give 2 ps at slow (from 3), and a static arming latch
+  keeps a comparator whose inputs are high when rst falls from pulsing until both inputs have been
+  low (the falling comparator's pulse at RSTC's release: 1 before, 0 after); but its charge rose to
+  22.6/21.2/27.9 fC an edge. It is not merged because the drawn core's comparator would no longer
+  match it (LVS). Failures met on the way:
+  - A ratioed arming latch: the keeper NMOS beat two LVT PMOS in series, en stuck at 0.19 V, about
+    47 fC an edge of crowbar current. Fix: a static complementary gate.
+  - Arming through two LVT PMOS in series took about 1.3 ns at tt, near the first edges. Fix: rst
+    disarms only while an input is high; idle arms through one PMOS.
+  - A buffered en put three stages and a weak PMOS before a large gate: the 0.4 ns first rst did not
+    clear at slow. Fix: en drives its loads directly.
+  - LVT PMOS in the idle NAND and keeper leaked about 0.5 uA at ff, 70 C. Fix: standard Vt there.
+  - With the tail on en alone, edges arriving from idle during rst left a 0.68 V runt on q. Fix: a
+    series tail NMOS on NOT rst (gating q as NOR(nb, rst) cost 345 ps of tcq90).
