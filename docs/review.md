@@ -42,4 +42,4 @@ signoff/cedar.toml -j 5` of commit 75edae8 on this machine while helpers' simula
 | RV12 | RANGE_RATIO moved after its row is met | RANGE_RATIO = 3.662, the typical ratio of the full run's ratio bench (542/148), set once in rtl/cedar_pkg.sv | set; slow +0.37%, fast +0.51% against it (full run) |
 | RV13 | a layout fault that no locked row sees | the drawn core's skew row and the planted wiring fault | not built yet (core_layout, fault_ref_wire_longer) |
 | RV14 | 5 pF reads +2.14% at ff, 70 C, VDD 1.62 V | benches/extra/crossings.toml, `make crossings` | improved, not explained: +1.29/+0.75/+0.88% at 5/15/20 pF at that crossing (signoff sim, before the transmission-gate mux); slow (VDD 1.62 V) reads +1.38/+0.62/+0.81% in the full run, fast (1.98 V) -0.43/-0.17/-0.03%: an error growing with C of about 0.8% at VDD 1.62 V remains (corner_crossings on signoff/pending) |
-| RV15 | the floating read near its limit | SEL 2 closes the dummy leg beside A's (rtl/cedar_ctrl.sv): DA + DB - DAB - Doff then carries the legs' capacitance in and out equally | built; not yet shown: the full run's A-and-B conversion overflowed against the first cut's OVF threshold, since raised to 836 (floating_fix on signoff/pending) |
+| RV15 | the floating read near its limit | SEL 2 closes the dummy leg beside A's (rtl/cedar_ctrl.sv): DA + DB - DAB - Doff then carries the legs' capacitance in and out equally | met: the float bench at tt reads 10.000 pF, err_pct 0.000% (codes 24, 283, 809, 803, 1070: 809 + 803 - 1070 - 24 = 2 x (283 - 24); `signoff sim signoff/cedar.toml float --corner tt` of commit e935b8b, schematic), against -1.74% in the first cut |
