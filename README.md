@@ -32,39 +32,71 @@ core's schematic. The behavioural model, the logic's OpenROAD flow and the datas
 
 ## Results
 
-The specification's rows as `signoff run signoff/cedar.toml` judged them in CI's fresh clone of commit
-7d1325e (2026-12-23): every analog block as transistors from its xschem netlist (schematic: nothing is
-drawn or extracted yet), the logic co-simulated through d_cosim, at the corners tt (27 C, VDD 1.8 V),
-slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW 1.1 V. "Worst" is the
-figure furthest from its limit; rows without a figure are not built yet. What is not met stands on
-`signoff/pending` with its reason and best figure. The whole run took 32 minutes on 8 cores.
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 5694389 with an
+empty HOME (2026-12-23, this machine, 8 cores, no other simulation running): `signoff run
+signoff/cedar.toml` ended SIGNOFF OPEN (everything failing is on `signoff/pending`), `signoff run
+signoff/cedar_core.toml` SIGNOFF PASS, pytest 53 passed; the two runs took 50 minutes. In the first
+table every analog block is transistors from its schematic (the core's too: "met on the schematic"),
+the logic co-simulated through d_cosim (the energy row: the logic as its kit-cell netlist), at tt
+(27 C, VDD 1.8 V), slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW
+1.1 V. "Worst" is the figure furthest from its limit; rows with no figure are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | -3.3307e-14 | % | tt | -3.3307e-14 | -3.3307e-14 | met on the schematic |
-| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.13718 | % | fast | -0.13718 | -3.3307e-14 | met on the schematic |
-| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.26068 | % | fast | -3.3307e-14 | 0.26068 | met on the schematic |
-| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.24989 | % | slow | -0.037714 | 0.24989 | met on the schematic |
-| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0633 | V | slow | 1.0546 | 1.0633 | met on the schematic |
-| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0759 | V | tt sample 14 | 1.0539 | 1.0759 | met on the schematic |
-| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0.57803 | % | fast | 0 | 0.57803 | missed on the schematic |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.72784 | % | fast | -0.54362 | 0.72784 | met on the schematic |
-| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -1.7442 | % | tt | -1.7442 | -1.7442 | met on the schematic |
-| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 |  | pJ |  |  |  | not measured |
+| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | 6.5743e-09 | % | tt | 6.5743e-09 | 6.5743e-09 | met on the schematic |
+| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 96.359 | pJ | tt | 96.359 | 96.359 | missed on the schematic |
 | model code against the transistor code at 10 pF | at least -1, at most 1 |  | % |  |  |  | not measured |
 | end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 |  | % |  |  |  | not measured |
 | rms resolution at 10 pF, estimated from .noise | at most 0.2 |  | % |  |  |  | not measured (stretch) |
-| 10 pF conversion time, precharge to Finish | at most 1.5 | 1.2589 | us | slow | 1.2589 | 1.2589 | met on the schematic (stretch) |
+| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.1287 | % | tt | 0.1287 | 0.1287 | met on the schematic |
+| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | 0.62235 | % | slow | -0.16612 | 0.62235 | met on the schematic |
+| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 1.3789 | % | slow | -0.43377 | 1.3789 | met on the schematic |
+| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.81149 | % | slow | -0.032289 | 0.81149 | met on the schematic |
+| 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0312 | us | slow | 2.0312 | 2.0312 | missed on the schematic (stretch) |
+| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0.73801 | % | fast | 0 | 0.73801 | missed on the schematic |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.51477 | % | fast | 0.0044282 | 0.51477 | met on the schematic |
+| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.076 | V | slow | 1.0589 | 1.076 | met on the schematic |
+| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0927 | V | tt sample 7 | 1.0592 | 1.0927 | met on the schematic |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| pin A shorted to ground: the run ends with ERR (1), so no code is taken for a reading | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-Beside the rows (same run, schematic): at typical the offset, reference, 5, 15 and 20 pF
-conversions read 8, 180, 94, 266 and 352 codes, about 17.2 codes a pF; the analog front end draws 53.2 pJ (VDD 9.0, VHIGH 16.9, VLOW 27.2) for
-the offset and 10 pF runs with the logic co-simulated (energy bench; the row needs the kit-cell
-logic, see `signoff/pending`).
+The drawn core alone, extracted (capacitance only), in its own loop on the project's shifters
+(benches/core.sp, same run):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| core alone, extracted: sensor node when Finish fires, past VLOW and never below 1.0 V | at least 1, at most 1.1 | 1.0047 | V | fast | 1.0047 | 1.0314 | met |
+
+Beside the rows (same run, schematic): at typical the offset, reference, 5, 15 and 20 pF conversions
+read 24, 283, 154, 413 and 543 codes (25.9 codes a pF); the 20 pF ratio reads 542 fine against 148
+coarse; the drawn core's race skew with VCT0 at VLOW is +26/+21 ps (rising/falling) at tt, +51/+36 at
+slow and +16/+16 at fast (extracted).
+
+### Energy at typical, one 10 pF conversion with its offset conversion
+
+By supply, measured (energy bench of the same run: the front end with the co-simulated logic, then
+the logic as kit cells replaying its inputs; schematic):
+
+| supply | pJ | what draws it |
+|---|---|---|
+| VDD, front end | 5.4 | kit buffers on the controls, four up-shifters |
+| VDD, logic | 34.1 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
+| VDD, up-shifters into the logic's pins | 1.0 | the charge into CKM, CK1, CK2 and FIN pins |
+| VHIGH | 15.6 | precharge, the five launch shifters, the mux's gate drivers |
+| VLOW | 40.2 | reference slice, sharpeners, three comparators, edge generator, down-shifters |
+| **all** | **96.4** | against the row's 60; cold start of the front end alone 79.7 |
+
+By block, estimated from the block benches' charge an event (signoff sim, tt, schematic) times the
+run's 165 loop cycles (330 edges): VLOW about 23 pJ in the three comparators (about 21 fC an edge
+each, benches/blocks/dcomp.sp), 5.3 pJ in the edge generator and its launch node (14.5 fC an edge,
+benches/blocks/edgegen.sp), about 6.6 pJ in the reference slice and 5 pJ in the sharpeners and
+wires (the rest); VHIGH about 9.2 pJ to recharge the 10 pF sensor and its node, 4.4 pJ in the two
+working launch shifters (4.2 fC an edge each, benches/blocks/lshi.sp) and about 1 pJ in the mux's
+gate drivers. The logic's 34.1 pJ is about 180 fJ a count, twice the architecture's 92 fJ.
 
 ## How it works
 
@@ -97,8 +129,8 @@ stitches coarse codes to the fine range (provisional: a raw typical ratio until 
 - **The step.** Every stage of a slice, and the sharpener's first inverter that a slice output
   drives, is the kit's smallest device pair (PMOS and LVT NMOS 0.42/0.15), and no wire estimate sits
   on a slice output: the charge an edge is the stages' own. The cal bench then reads 25.9 codes a pF
-  at tt, 26.4 at slow and 24.9 at fast ((Dref - Doff) over that corner's measured CREF; signoff run
-  of commit 75edae8, schematic), against the architecture's at least 23 (one code is 0.39% of the
+  at tt, 26.4 at slow and 24.9 at fast ((Dref - Doff) over that corner's measured CREF; CI run of
+  commit 5694389, schematic), against the architecture's at least 23 (one code is 0.39% of the
   10 pF code at tt), and about 6.3 a pF in the coarse range (20 pF reads 141-151 coarse codes). The
   step is 1-2.4 codes a pF finer than the 24 that the energy budget assumes (about 1.6 pJ each).
 - **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
@@ -119,9 +151,10 @@ layout/cedar_core.tcl draws the core with the kit's device generators: five slic
 stage over stage (dummy, reference, slice 0, slices 1-3, dummy), each continuing into its sharpeners
 and, for the reference, the finish delay; under them the three comparators in one row, one
 orientation, each symmetric about its axis with dummies at its ends. `signoff run
-signoff/cedar_core.toml` (this session, commit 79cd12e): DRC 0 errors (KLayout and Magic), LVS
-match, 4,336 um2, 395 fF of extracted wiring, core_finish 1.020/1.031/1.004 V at tt/slow/fast on the
-extracted core (schematic: 1.058/1.078/1.034 V). Open: the race skew with VCT0 at VLOW is +16 to +48
+signoff/cedar_core.toml` (CI run of commit 5694389): DRC 0 errors (KLayout and Magic), LVS match,
+4,336 um2, core_finish 1.020/1.031/1.005 V at tt/slow/fast on the extracted core (the layout's
+designer read 395 fF of extracted wiring, and 1.058/1.078/1.034 V on the core's schematic with
+`signoff sim --schematic`). Open: the race skew with VCT0 at VLOW is +16 to +48
 ps on the extracted core (s0s carries 17.7 fF, rs 14.1 fF), and the fast corner clears the row by
 4 mV: the finish delay and the loads on s0s and rs are to be re-centred before the converter's rows
 move to the extracted core.

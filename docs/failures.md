@@ -121,6 +121,16 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   edge: reltol 3e-4 still left 20 ps and 0.7 mV), which does not fit CI's time with today's edge
   counts; listed on signoff/pending.
 
+## F13: the kit-cell replay stepped over the recorded clock edges
+- Seen: the energy bench's second simulation (the kit-cell logic replaying the first one's inputs
+  through an XSPICE file source) raised EN and DONE together with PRE still high after 3 of the 6
+  precharge CLK, and never finished the run (tt); the same netlist with a START synchronous to CLK
+  from PWL sources read code 35 as its bench expects (benches/blocks/logic_gl.sp, changed by hand).
+- Cause: the file source gives the solver no breakpoints, so with a 2 ns step limit it stepped over
+  some 100 ps clock edges and the clock gate and state flops saw them late or halved.
+- Fix: one PWL source a pin at the record's corners (tools/cedar_energy.py simplifies each waveform
+  to within 5 mV), whose corners are breakpoints: the replay then ends on the first run's DONE.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
