@@ -122,11 +122,13 @@ test: all
 # Outside CI: the crossings the ranges allow (benches/extra/crossings.toml) and the 5 pF reading
 # over 10 mismatch samples at typical (benches/extra/mismatch.toml); figures go to docs/crossings.md
 # and docs/mismatch.md by hand, with the run that made them.
-CROSS_BLOCKS  := droop mux_ron mux_cap mux_leak lsup lsdn lshi fdly dcomp edgegen loop cref
+# (the block benches with a VDD supply: signoff refuses a deck that never uses the corner's {vdd};
+# fdly, loop, cref, mux_leak and lshi have none and are not in this list)
+CROSS_BLOCKS  := droop mux_ron mux_cap lsup lsdn dcomp edgegen
 CROSS_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_hot_vddlo,ss_rc_low,ff_rc_high
 crossings: all
 	signoff sim benches/extra/crossings.toml cal finish $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) \
-	  --out build/crossings | tee build/crossings.log
+	  --samples 0 --out build/crossings | tee build/crossings.log
 
 mismatch-5p: all
 	signoff sim benches/extra/mismatch.toml cal --corner tt --samples 10 --out build/mismatch \

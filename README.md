@@ -195,6 +195,7 @@ move to the extracted core.
 | signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met or not built); cedar_core.toml with cedar_core.limits.toml (the lock's copy), the drawn core's own sign-off (DRC, LVS, its row on the extracted core) |
 | docs/review.md, docs/second-review.md | the design reviews' findings (DR1-DR11, RV1-RV15; the second review's cases) and how this build answers them |
 | docs/failures.md | each design failure met, with cause and fix |
+| docs/mismatch.md, docs/crossings.md | the figures of `make mismatch-5p` and `make crossings`, with the run that made them |
 
 ## Commands
 

@@ -1,0 +1,26 @@
+# The 5 pF reading under mismatch
+
+`make mismatch-5p` (benches/extra/mismatch.toml): the cal bench at typical (tt, 27 C, VDD 1.8 V)
+over 10 fixed-seed mismatch samples, schematic, outside CI (second review, case 2). Run on this
+machine on 2026-12-23 with the design of commit 5694389 (`signoff sim benches/extra/mismatch.toml
+cal --corner tt --samples 10`).
+
+| sample | Doff | Dref | D 5 pF | 5 pF, % | 15 pF, % | 20 pF, % |
+|---|---|---|---|---|---|---|
+| 1 | 22 | 265 | 145 | +1.23 | +0.13 | -0.42 |
+| 2 | 23 | 288 | 156 | +0.38 | -0.62 | -0.37 |
+| 3 | 23 | 286 | 154 | -0.38 | +0.64 | +0.19 |
+| 4 | 22 | 283 | 153 | +0.39 | -0.38 | -0.57 |
+| 5 | 23 | 287 | 156 | +0.75 | +0.50 | -0.19 |
+| 6 | 24 | 285 | 155 | +0.38 | +0.38 | +0.58 |
+| 7 | 21 | 269 | 146 | +0.82 | +0.02 | +0.02 |
+| 8 | 23 | 283 | 154 | +0.77 | -0.51 | -0.96 |
+| 9 | 23 | 285 | 155 | +0.77 | +0.00 | +0.19 |
+| 10 | 22 | 279 | 151 | +0.39 | +0.91 | -0.19 |
+
+Every sample reads 5 pF within the specification's +-1.5%: from -0.38% to +1.23%, mean +0.55%. One
+code is 0.76% of the 5 pF code, and the readings sit on the steps of about half a code apart that
+the offset and reference codes allow, so the spread is quantisation more than a rising and falling
+balance point parted by a step: the case's remedy (a reading as the mean of two conversions started
+on opposite edges) is not built. Dref - Doff spreads from 243 to 265 codes (the slices' and
+comparators' mismatch moves the balance point); the calibration takes it out.
