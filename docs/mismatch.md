@@ -19,8 +19,8 @@ cal --corner tt --samples 10`).
 | 10 | 22 | 279 | 151 | +0.39 | +0.91 | -0.19 |
 
 Every sample reads 5 pF within the specification's +-1.5%: from -0.38% to +1.23%, mean +0.55%. One
-code is 0.76% of the 5 pF code, and the readings sit on the steps of about half a code apart that
-the offset and reference codes allow, so the spread is quantisation more than a rising and falling
-balance point parted by a step: the case's remedy (a reading as the mean of two conversions started
-on opposite edges) is not built. Dref - Doff spreads from 243 to 265 codes (the slices' and
-comparators' mismatch moves the balance point); the calibration takes it out.
+code is about 0.76% of the 5 pF code, so the spread is about two codes. Whether the rising and
+falling balance points part by about a step in any sample was not examined (the run saved no inner
+node), and the case's remedy (a reading as the mean of two conversions started on opposite edges)
+is not built. Dref - Doff spreads from 243 to 265 codes across the samples; the calibration takes
+it out.
