@@ -121,8 +121,10 @@ The SoC calibrates (datasheet arithmetic):
     C  = CREF * (D - Doff) / (Dref - Doff)
     Cs = CREF * (DA + DB - DAB - Doff) / (2 * (Dref - Doff))      floating sensor, SEL 2, 3, 4
 
-CREF is the reference capacitor's value, trimmed once per part; RANGE_RATIO (rtl/cedar_pkg.sv)
-stitches coarse codes to the fine range (provisional: a raw typical ratio until the model exists).
+CREF is the reference capacitor's value, trimmed once per part. RANGE_RATIO (rtl/cedar_pkg.sv,
+3.662) is the typical fine-to-coarse code ratio at 20 pF that the range_ratio row holds the corners
+to; the slope K that stitches coarse readings to the fine calibration comes with the model (next
+issue).
 
 ## Design notes
 
@@ -169,7 +171,7 @@ move to the extracted core.
 | RANGE | in | VDD | 0 fine (2-30 pF), 1 coarse (8-120 pF); latched at START |
 | SEL[2:0] | in | VDD | 0 offset, 1 reference, 2 A with B grounded, 3 B with A grounded, 4 A and B, 5 A alone; 6, 7 give ERR. Held by the SoC from START to DONE |
 | CODE[12:0] | out | VDD | valid while DONE; 8191 on OVF |
-| DONE, OVF, ERR | out | VDD | end of conversion; over range (60 pF fine, 180 pF coarse, provisional counts); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
+| DONE, OVF, ERR | out | VDD | end of conversion; over range (DMAIN past 836 fine, about 60 pF, or 631 coarse, about 180 pF, from the typical run); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
 | INA, INB | analog | 0-1.6 V | sensor pins |
 | VDD, VHIGH, VLOW, VSS | supply | 1.62-1.98, 1.6, 1.1, 0 V | logic; precharge and launch; race |
 
