@@ -41,5 +41,5 @@ signoff/cedar.toml -j 5` of commit 75edae8 on this machine while helpers' simula
 | RV11 | two ties in one code; the solver's grid flips them | ripple bench: the ripple source runs in every conversion, scaled by the list's K0 (0 in the clean runs); skew at the 40th cycle printed | **not met at slow and fast** (0.68%, 0.74%; tt 0). The 2 pF finish deck by hand at tt: with reltol 1e-3 the ripple moves the race skew by up to 36 ps and VCT0 by 1.6 mV after 30 cycles, and the same moves show with the ripple kept off the up-shifters or off the kit buffers; with reltol 1e-4 the same pair of runs differs by 3 ps and 0.08 mV, and the default-tolerance clean run differs from the tight one by 78 ps and 8 mV. So the code shifts are the solver's, not the circuit's (docs/failures.md F12) |
 | RV12 | RANGE_RATIO moved after its row is met | RANGE_RATIO = 3.662, the typical ratio of the full run's ratio bench (542/148), set once in rtl/cedar_pkg.sv | set; slow +0.37%, fast +0.51% against it (full run) |
 | RV13 | a layout fault that no locked row sees | the drawn core's skew row and the planted wiring fault | not built yet (core_layout, fault_ref_wire_longer) |
-| RV14 | 5 pF reads +2.14% at ff, 70 C, VDD 1.62 V | benches/extra/crossings.toml, `make crossings` | improved: +0.83/+0.02/+0.42% at 5/15/20 pF at that crossing with the design of commit 5694389 (docs/crossings.md); across the crossings the errors move by about a code with no common sign, the size of the solver's error at the default tolerance (F12); two crossings and the block benches not run yet (corner_crossings on signoff/pending) |
+| RV14 | 5 pF reads +2.14% at ff, 70 C, VDD 1.62 V | benches/extra/crossings.toml, `make crossings` | improved: +0.83/+0.02/+0.42% at 5/15/20 pF at that crossing with the design of commit 5694389 (docs/crossings.md); across the crossings the errors move by about a code with no common sign, the size of the solver's error at the default tolerance (F12); the comparator's bench at ss, 70 C, 1.62 V counts runts, not examined yet (corner_crossings on signoff/pending) |
 | RV15 | the floating read near its limit | SEL 2 closes the dummy leg beside A's (rtl/cedar_ctrl.sv): DA + DB - DAB - Doff then carries the legs' capacitance in and out equally | met: the float bench at tt reads 10.000 pF, err_pct 0.000% (codes 24, 283, 809, 803, 1070: 809 + 803 - 1070 - 24 = 2 x (283 - 24); `signoff sim signoff/cedar.toml float --corner tt` of commit e935b8b, schematic), against -1.74% in the first cut |
