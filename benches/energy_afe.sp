@@ -9,7 +9,7 @@
 * run after it) is printed beside it. Energy is the integral of each source's voltage times its
 * current from the offset run's START to the 10 pF run's DONE; the SoC's own buffers sit on vdd_tb.
 * Prints t_off, t_10p_done, vdd_afe_pj, vhigh_pj, vlow_pj and afe_cold_pj, and writes codes.txt for
-* the check that the three conversions ended cleanly (tools/cedar_post.py energy).
+* the check that the three conversions ended cleanly (tools/cedar_energy.py, with cedar_post's reader).
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
 .param vdd=1.8 vhigh=1.6 vlow=1.1

@@ -239,13 +239,7 @@ def bench_demo(table, vdd, args):
     show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
-def bench_energy(table, vdd, args):
-    # The deck integrates the supplies itself (at ngspice's own time points); here the three
-    # conversions must have ended cleanly, or its energies are not those of a conversion.
-    codes_line(expect(conversions(table, vdd), ["prime", "off", "10p"]))
-
-
-BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float, "energy": bench_energy,
+BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float,
            "short": bench_short}
 
 
