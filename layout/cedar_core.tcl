@@ -505,6 +505,7 @@ proc M4 {net x y1 y2 {v1 1} {v2 1}} {
     if {$v1} { V3 $x $y1 }
     if {$v2} { V3 $x $y2 }
 }
+set ::stub 12.0
 proc core {} {
     cellname create cedar_core
     set ::cur cedar_core
@@ -516,8 +517,14 @@ proc core {} {
     # Rising, finish, falling: the finish comparator under the slices, s0s and rs both to its left.
     foreach inst {xdr xdn xdf} i {0 1 2} { place cedar_dcomp $inst [expr {$i * $wd}] 0 }
     # the channel of the core's nets between the comparators and the slices
+    # (s0s and rs side by side, each with its own inverted copy as its other neighbour; a free track
+    # keeps the static rst and the later rd off s0i and ri, so the four race nets see the same
+    # neighbours)
     set k 0
-    foreach net {rst s0s rs s0i ri rd} { set yc($net) [expr {$hd + 1.0 + $k * 0.8}]; incr k }
+    foreach net {rst - s0i s0s rs ri - rd} {
+        if {$net ne "-"} { set yc($net) [expr {$hd + 1.0 + $k * 0.8}] }
+        incr k
+    }
     set y0 [expr {$hd + 1.0 + $k * 0.8 + 0.8}]
     # the slices as twins, one strip each, stage over stage: dummy, reference, 0, 1, 2, 3, dummy (the
     # reference and slice 0 nearest the comparators, each between two strips of the same devices);
@@ -592,12 +599,23 @@ proc core {} {
             }
             M4 $net $xp $yc($net) $yp
             lappend xl($net) $xp
+            set ::col($inst,$port) [list $xp $yp]
         }
         lassign $::trk(cedar_dcomp,q) yq x1 x2
         set xq [expr {$xo + ($x1 + $x2) / 2.0}]
         M4 $q $xq $yq -1.5 1 0
         P $q [dict get {ck1 13 ck2 14 fin 15} $q] metal4 [expr {$xq-0.17}] -1.5 [expr {$xq+0.17}] -1.0
     }
+    # rs matched to s0s: s0s reaches a second comparator (finish, xdn) where rs reaches the finish
+    # delay inside its own sharpener, so rs gets the same wire there, unconnected: a metal-4 column of
+    # the same length down into xdn and a metal-3 piece as long as a comparator's input track, on the
+    # input tracks' line between xdn's a track and its rst track (no net of the race under it).
+    lassign $::trk(cedar_dcomp,a) ya xa1 xa2
+    set xm [expr {$wd + 9.5}]
+    M4 rs $xm $yc(rs) $ya 1 0
+    R metal3 [expr {$xm - ($xa2 - $xa1) / 2.0 - 2.0}] [expr {$ya-0.17}] [expr {$xm + ($xa2 - $xa1) / 2.0 + $::stub - 2.0}] [expr {$ya+0.17}]
+    V3 $xm $ya
+    lappend xl(rs) $xm
     # equal wires: s0s and rs on tracks of one extent, as s0i and ri
     foreach {p q} {s0s rs s0i ri} {
         set l [lsort -real [concat $xl($p) $xl($q)]]
