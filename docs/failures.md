@@ -234,3 +234,33 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - LVT PMOS in the idle NAND and keeper leaked about 0.5 uA at ff, 70 C. Fix: standard Vt there.
   - With the tail on en alone, edges arriving from idle during rst left a 0.68 V runt on q. Fix: a
     series tail NMOS on NOT rst (gating q as NOR(nb, rst) cost 345 ps of tcq90).
+- Edge path, energy (helper branch helper/edge-energy; block benches edgegen, lshi, lsup, loop, tt
+  unless stated, schematic; sizing runs are plain ngspice of the same decks with the cell swapped):
+  - A one-stage C-element (launch = NOT C(s, r), stop in series with the pull-up) with three
+    standard PMOS in series (1.0, 1.0, 1.5 um) rose 1040 ps after s and r, against 824 ps for the
+    old three stages: at 1.1 V a standard PMOS carries 26 uA/um (Vds 0.55 V) and hardly conducts
+    with its gate at VLOW/2. Fix: the stop device as a 4 um header that is static while running
+    (two devices left in the stack), and LVT 1.0/0.35 PMOS on s and r (39 uA/um, earlier turn-on):
+    461 ps, with the same gate area on s and r as before.
+  - The new launch shifter drops the cross-coupled pair: VHIGH - VLOW is 0.5 V on the SoC's fixed
+    rails, so a high-Vt PMOS with VLOW on its gate is in weak inversion (2.4 nA tt, 110 nA ff 70 C
+    for 0.42/0.15). This holds only while the rails stay fixed: at 0.6 V apart the leak is 15 nA
+    (tt) and 430 nA (ff, 70 C) a device; a rail tolerance in the architecture would need a check.
+  - An up-shifter whose output was one side of the pair, with an HVT cut (MC2) and a minimum standard
+    VLOW inverter, fell in 554 ps at slow (inb rose late, and MNO fought MPO through a cut still on).
+    Fix: LVT 0.64/0.35 inverter PMOS and a standard-Vt cut: 278 ps worst at slow (1.57-2.03 V).
+  - Bench slips, edgegen: (1) fin was s AND a window; with the faster loop the window opened while s
+    was already high and launch low, so fin fired just before a rising launch (a runt of 0.14 V):
+    not a case the converter has, since FIN fires on a rising slice-0 edge. Fix: fin is a pulse on
+    a rising s inside the window (s AND window AND s delayed, inverted). (2) en fell at a fixed 110 ns,
+    which the new period put on a launch rise already under way (it completes by design, and
+    rises_after_en_low read 1). The converter drops EN from its overflow flag, clocked by CKM;
+    fix: en falls on the first CKM rise after 110 ns (the bench's counter flop). Both checks kept.
+    Old cells on the changed bench: the same figures to 0.6% (period 2.639 ns against 2.625).
+  - Not met: the edge generator with its launch node takes 8.2 fC an edge (target about 5): the five
+    shifters' inputs take 2.5 fC, CKM's up-shifter input 1.8, the generator itself 3.9. The
+    up-shifter takes 32.5 fJ a pulse at tt (target about 20): its load alone (the flop's clock pin,
+    1.8 fF, and 3 fF of wire) costs 15.5 fJ at 1.8 V, so 20 fJ leaves under 1 fF for all the rest.
+  - A hazard kept in view: an EN drop that CKM does not clock (the timeout) can still land on a
+    launch rise under way; the hold paths then take launch to a whole rise or back low, and a short
+    runt at the slice inputs is possible, as it was with the old OAI21 (not simulated).
