@@ -28,8 +28,8 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The drawn race core (layout/cedar_core.tcl, Magic and the kit's device generators) and the netlist
-# that LVS matches it to: spice/cedar_core.spice without its estimated wire loads (xws, xwr, xw0-xw3,
-# removed once the core is drawn), with the xschem leaves it instantiates as subcircuits.
+# that LVS matches it to: spice/cedar_core.spice without its drawn-wire estimates (the xw lines),
+# with the xschem leaves it instantiates as subcircuits (also the leaves' netlist for their block benches).
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LVS  := build/layout/cedar_core_lvs.spice
 CORE_DRV  := build/layout/cedar_core_drivers.spice
@@ -47,8 +47,8 @@ layout-png: build/layout/cedar_core.gds
 
 $(CORE_LVS): spice/cedar_core.spice build/cells/cedar_chain.spice build/cells/cedar_dcomp.spice build/cells/cedar_fdly.spice
 	@mkdir -p $(@D)
-	{ echo "* cedar_core for LVS: spice/cedar_core.spice less its estimated wire loads (made by make)"; \
-	  grep -v '^xw[sr0-3] ' spice/cedar_core.spice; \
+	{ echo "* cedar_core for LVS and the leaves' block benches: spice/cedar_core.spice less its wire estimates, and its leaves (made by make)"; \
+	  grep -v '^xw' spice/cedar_core.spice; \
 	  for f in $(filter build/cells/%,$^); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
 

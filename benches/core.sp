@@ -1,12 +1,12 @@
 * core: the drawn race core alone (row core_finish), VCT0 when Finish fires, and the race skew
 * Two copies of cedar_core (signoff supplies it: the extracted layout, or with --schematic the
-* schematic without its estimated wire loads), each driven as in spice/cedar_afe.spice: five
+* schematic spice/cedar_core.spice), each driven as in spice/cedar_afe.spice: five
 * cedar_lshi launch shifters on VLOW and VHIGH (slices 1-3 disabled, the fine range), the clear
 * and the enable each through a kit buffer and a cedar_lsdn from VDD, the decisions into cedar_lsup
 * to VDD, and its own cedar_edgegen: the loop of the converter, which launches the next edge once
 * both s0s and rs have arrived, and stops on the first Finish. The clear is high for the first 2 ns,
 * the enable rises at 3 ns.
-*   xc1: a 1 pF sensor node on VCT0, precharged to VHIGH, that slice 0 alone discharges, edge by
+*   xc1: a 4 pF sensor node (about 5 mV an edge, so the reading resolves the finish point) on VCT0, precharged to VHIGH, that slice 0 alone discharges, edge by
 *        edge, until the reference delayed by the finish delay still leads slice 0 and fin rises.
 *   xc2: VCT0 held at VLOW, as the reference's supply: the race's own skew.
 * Figures (name = number):
@@ -29,7 +29,7 @@ ve esrc 0 PWL(0 0 3n 0 3.1n {vdd})
 xben esrc 0 0 vdd vdd en_d sky130_fd_sc_hd__buf_2
 xden en_d en vlow 0 cedar_lsdn
 * --- xc1: the sensor node on VCT0
-cs vct0a 0 1p
+cs vct0a 0 4p
 .ic v(vct0a)={vhigh}
 xa0 launcha vlow in0a vlow vhigh 0 cedar_lshi
 xa1 launcha 0 in1a vlow vhigh 0 cedar_lshi

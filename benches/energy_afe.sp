@@ -34,7 +34,7 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 set num_threads=1
 save v(seqend) v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(vdd_s) v(vhigh_s) v(vlow_s) i(vvdd) i(vvhigh) i(vvlow) v(clk) v(xsoc.rst_n) v(xsoc.range) v(xsoc.sel2) v(xsoc.sel1) v(xsoc.sel0) v(ckm) v(ck1) v(ck2) v(fin)
 stop when v(seqend) > 0.7
-tran 0.2n 6u 0 2n
+tran 0.2n 8u 0 2n
 let evdd = integ(v(vdd_s)*(-i(vvdd)))
 let evhigh = integ(v(vhigh_s)*(-i(vvhigh)))
 let evlow = integ(v(vlow_s)*(-i(vvlow)))

@@ -51,6 +51,9 @@ xc9 c9 0 0 vdd_l vdd_l m9 sky130_fd_sc_hd__buf_2
 xc10 c10 0 0 vdd_l vdd_l m10 sky130_fd_sc_hd__buf_2
 xc11 c11 0 0 vdd_l vdd_l m11 sky130_fd_sc_hd__buf_2
 xc12 c12 0 0 vdd_l vdd_l m12 sky130_fd_sc_hd__buf_2
+* KLU as the matrix solver: the same energy to 5 digits over a 450 ns piece of the replay (5.80245 pJ
+* against 5.80247 pJ with the default solver) in about 20% less time, run by hand on CI's record.
+.option klu
 .control
 set num_threads=1
 save v(vdd_s) i(vvdd) i(vmckm) i(vmck1) i(vmck2) i(vmfin) v(done) v(start)

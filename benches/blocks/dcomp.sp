@@ -26,7 +26,7 @@ cedar_dcomp block bench: decision, runts, resolution, clock-to-q, offset and cha
 *   cin_a_ff, cin_b_ff   charge into a and b on their rising edge / VLOW (skew 20 ps, b wins)
 *   rst_clears           1 if rst high while q is high takes q below 10 % within 1 ns and q stays low
 *   rst_clear_ps         rst at VLOW/2 to q below 10 % of VLOW
-.include ../../spice/cedar_core.spice
+.include ../../build/layout/cedar_core_lvs.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1 skew=20p rston=30n rstw=2n
 
 VDD vdd 0 {vdd}
@@ -47,6 +47,7 @@ xs0a s0 s0i vlow 0 cedar_core_inv
 xs0b s0i s0s vlow 0 cedar_core_drv
 xsra r ri vlow 0 cedar_core_inv
 xsrb ri rs vlow 0 cedar_core_drv
+* wire on s0s and rs: 10 fF each here (the drawn core carries about 16.7 fF on each, extracted at tt)
 xws s0s 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 xwr rs 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 * the DUT: rising comparator, through zero-volt sources that give its input charge

@@ -4,7 +4,7 @@
 * (rng and the shifters' en low for slices 1-3), in the coarse copy all four. One rising edge from
 * identical cedar_lshi. Prints droop_fine_mv and droop_coarse_mv (VCT0's deepest dip below its
 * start during the edge) and droop_ratio = coarse / fine: 1 when each slice has its own leg.
-.include ../../spice/cedar_core.spice
+.include ../../build/layout/cedar_core_lvs.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1

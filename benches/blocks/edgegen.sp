@@ -16,7 +16,7 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * driving launch; a 0 V source in launch gives the launch node's share on its own, taken over each
 * rise from a quarter period before to a quarter after, and spread over both edges).
 * Models, corner, {vdd} {vhigh} {vlow} and the cells come from signoff.
-.include ../../spice/cedar_core.spice
+.include ../../build/layout/cedar_core_lvs.spice
 
 VEG veg 0 {vlow}
 VLL vll 0 {vlow}

@@ -5,10 +5,8 @@ cedar_fdly block bench: finish delay D against the slice's delay step for 40 mV
 * compares S with RD as in the core: both slices see one input of the same devices. Rising edges, timed where the comparators see them:
 * VLOW/2 on every net. d_ps = t(RD) - t(R); dt_slice_40mv_ps = t(S) - t(R).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/cells/cedar_chain.spice
+.include ../../build/layout/cedar_core_lvs.spice
 .include build/cells/cedar_lshi.spice
-.include build/cells/cedar_fdly.spice
-.include build/cells/cedar_dcomp.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 
 VHI vhi_s 0 {vhigh}

@@ -8,10 +8,8 @@ cedar_edgegen loop bench: oscillation period at VLOW and stop on the first FIN a
 * edge_period_ns (half a launch period) is taken on a second loop (XEG2 ...) with both slices on
 * VLOW and fin tied low, in the same run.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/cells/cedar_chain.spice
+.include ../../build/layout/cedar_core_lvs.spice
 .include build/cells/cedar_lshi.spice
-.include build/cells/cedar_dcomp.spice
-.include build/cells/cedar_fdly.spice
 .include build/cells/cedar_edgegen.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 

@@ -6,7 +6,9 @@ cedar_lshi block bench: delays into a slice input, and charge per edge from each
 * currents are the shifter's alone; a 0 V source in each input gives the charge the input draws from
 * the launch node. Delays at 50 %: in at VLOW/2, out at VHIGH/2.
 * Charge per edge: one whole cycle (rise at 10 ns, fall at 14 ns), 9-17 ns, halved.
-* Models, corner, {vdd} {vhigh} {vlow} and the cells come from signoff.
+* Models, corner, {vdd} {vhigh} {vlow} and the cells come from signoff; the slice (cedar_chain) from the
+* core's schematic netlist (build/layout/cedar_core_lvs.spice, made by make).
+.include ../../build/layout/cedar_core_lvs.spice
 
 VHI vhi 0 {vhigh}
 VLO vlo 0 {vlow}

@@ -142,6 +142,18 @@ issue).
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
   current (1 V of body bias): the PMOS sets Ron.
+- **Edge path.** The edge generator is one static stage, launch = NOT C(s, r), its stop a static
+  header in the pull-up; the launch shifter is a NAND(in, en) on VHIGH (a high-Vt PMOS takes VLOW on
+  its gate: VHIGH - VLOW is 0.5 V on the SoC's fixed rails) and one slice-stage inverter; the
+  up-shifter's output is one side of its pair. Block benches at tt (schematic, commit ef857ce of the
+  helper branch helper/edge-energy): edge generator with its launch node 8.2 fC an edge from VLOW
+  (was 14.5), launch shifter 2.9 fC from VHIGH (was 4.2), up-shifter 32.5 fJ a pulse (was 39.1),
+  loop period 2.0 ns (was 2.3).
+- **Finish delay.** In the drawn core the finish delay drives about 8 fF of wire to the finish
+  comparator and takes its input from the slow rs edge: with the stages of its block bench it took
+  447 ps, not 145, and the finish fell to about 1.02 V. Its stages now have four NMOS fingers
+  (first) and four PMOS fingers (second); the extra gate load on rs is balanced in the layout
+  (docs/failures.md, drawn core, second pass).
 - **Floating read.** SEL 2 closes the dummy leg beside A's, so DA + DB - DAB - Doff carries the
   legs' capacitance in and out equally (review of the first cut, RV15).
 
@@ -152,14 +164,20 @@ issue).
 layout/cedar_core.tcl draws the core with the kit's device generators: five slices as twin strips,
 stage over stage (dummy, reference, slice 0, slices 1-3, dummy), each continuing into its sharpeners
 and, for the reference, the finish delay; under them the three comparators in one row, one
-orientation, each symmetric about its axis with dummies at its ends. `signoff run
-signoff/cedar_core.toml` (CI run of commit 5694389): DRC 0 errors (KLayout and Magic), LVS match,
-4,336 um2, core_finish 1.020/1.031/1.005 V at tt/slow/fast on the extracted core (the layout's
-designer read 395 fF of extracted wiring, and 1.058/1.078/1.034 V on the core's schematic with
-`signoff sim --schematic`). Open: the race skew with VCT0 at VLOW is +16 to +48
-ps on the extracted core (s0s carries 17.7 fF, rs 14.1 fF), and the fast corner clears the row by
-4 mV: the finish delay and the loads on s0s and rs are to be re-centred before the converter's rows
-move to the extracted core.
+orientation, each symmetric about its axis with dummies at its ends. Between them a channel of
+metal-3 tracks in which each race net lies beside its own inverted copy and the other race net
+(rst and rd kept a free track away); rs, which reaches one comparator and the finish delay where
+s0s reaches two comparators, gets a dummy column and track of the same kind into the finish
+comparator. `signoff run signoff/cedar_core.toml`: DRC 0 errors (KLayout and Magic), LVS match,
+core_finish and the race skew with VCT0 at VLOW (rows core_skew_rise, core_skew_fall, at most 5 ps
+either way) on the extracted core at tt, slow and fast; the planted layout fault (the reference's
+column run on to slice 3's row) fails the skew row. Figures in Results below.
+
+Not yet: the converter's rows on the extracted core. Run by hand with it (before CI), the 5 pF
+reading missed at fast (+2.06%): each drawn stage node carries about 1.0 fF of wiring, so a slice
+draws about 35 fC an edge and the fine range reads about 15 codes a pF, not 26 (signoff/pending,
+step_drawn). signoff/cedar.toml judges the schematic core with the drawn wires' extracted
+capacitance as MIM estimates instead.
 
 ## Signal interface
 
@@ -181,7 +199,7 @@ move to the extracted core.
 |---|---|
 | cells/*.sch | the xschem leaves: cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core, and everything analog with a kit buffer on every control |
-| layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, the core less its estimated wire loads); picture in docs/cedar_core_layout.png (`make layout-png`) |
+| layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, spice/cedar_core.spice with its leaves); picture in docs/cedar_core_layout.png (`make layout-png`) |
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple, ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |

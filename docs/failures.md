@@ -264,3 +264,45 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - A hazard kept in view: an EN drop that CKM does not clock (the timeout) can still land on a
     launch rise under way; the hold paths then take launch to a whole rise or back low, and a short
     runt at the slice inputs is possible, as it was with the old OAI21 (not simulated).
+- Drawn core, second pass (layout/cedar_core.tcl; signoff/cedar_core.toml, extracted, capacitance only;
+  core bench at tt, slow, fast):
+  - Race skew +16 to +51 ps (slice 0 late). Seen: at the slices' outputs s0 and r the edges were
+    0.05 ps apart; the whole skew came at the 2x drivers, whose standard-Vt PMOS at 1.1 V hardly
+    conducts: s0s carried 17.7 fF of wire against 14.1 on rs, at about 7-8 ps a fF. Cause: s0s runs
+    to two comparators (rise and finish) where rs runs to one and to the finish delay inside its own
+    sharpener; in the channel s0s lay beside the static rst (2.6 fF to it) and rs beside s0s.
+    Fix: the channel reordered (rst, free, s0i, s0s, rs, ri, free, rd: each race net beside its own
+    inverted copy and the other race net), and rs given a dummy metal-4 column of the same length
+    down into the finish comparator with a metal-3 piece on its input tracks' line (no race net
+    under it). Skew -4.1 to +3.4 ps over the three corners, rising and falling.
+  - The finish delay in the drawn core took 447 ps rising, not the 145 ps of its block bench: rs
+    rises slowly out of its driver (707 ps from r) and the finish delay's output drives about 7 fF
+    of drawn wire to the finish comparator. The core alone read 1.020 / 1.031 / 1.005 V, at 0.999 V
+    at fast once the skew was gone. Fix: the finish delay's stages at twice their NMOS (first stage,
+    four fingers) and PMOS (second stage, four fingers); the first stage's extra gate load on rs is
+    balanced by the length of rs's dummy metal-3 piece (3 um past a comparator track's length).
+  - The core bench's 1 pF sensor fell about 20 mV an edge, so its reading moved only in 20 mV steps:
+    a change of D left it at 1.016 V. Fix: 4 pF (about 5 mV an edge). Core alone, extracted:
+    1.043 / 1.064 / 1.028 V at tt / slow / fast.
+  - The sharpener strip widened by two fingers and the reference's rd column, at a fixed offset,
+    landed on the first stage's output bar: LVS mismatch. Fix: rd's column over the second stage.
+  - The converter on the extracted core (cal bench by hand, tt and fast): Dref - Doff fell from
+    about 259 to 152 for 10 pF, and the 5 pF reading missed at fast (+2.06%). Cause: each drawn
+    stage node carries about 1.0 fF of wiring (the generator's metal 1 on the contacts, drain straps
+    beside the rails and the next stage's source straps), so a slice draws about 35 fC an edge, not
+    20. A stage in local interconnect only still carried 0.70 fF (one slice, by hand). Not fixed:
+    signoff/cedar.toml judges the schematic core with the drawn wires as estimates (step_drawn).
+- Not merged, from helpers' branches (their notes, shortened; the figures are theirs, run there):
+  - cedar_dcomp, fourth cut (helper/dcomp4, commit 634d1dc): 21 devices, the latch's NMOS sources
+    on the input NMOS drains, an idle NOR(a, b, rst) gating the release, q from ya through a PMOS,
+    rst holding the latch in "a won" until both inputs have been low (rst_release_pulses 0). 13.5 fC
+    an edge at tt (from 21.5; the q pulse into cedar_lsup alone is 2.9 fC an edge), but resolution
+    3 ps at tt and 10 ps at slow (budget 2), and cin_a 1.71 / cin_b 1.82 fF (the idle NOR's series
+    PMOS put b's inside the stack). Not merged: worse resolution than the cut in the build.
+  - Logic, energy per count (helper/logic-energy, commit 233a86a; benches/blocks/logic_count.sp
+    there): per cell, bit 0 of DMAIN takes 48 fJ a count and bits 1-9 another 53, so the DMAIN
+    ripple counter alone takes about 97 fJ a count, above the architecture's 92: a kit flop's clock
+    costs about 40 fJ a cycle whether its data moves or not. Kit flops with Q_N (dfrbp_1) in place
+    of dfrtn_1 and a clkinv: 102.5 fJ a count against 97.0. Clock only on state changes, OVF as an
+    AND of the bits of T+1, the arithmetic on DONE-gated copies: 135.3 fJ a count against 137.4,
+    but 265 kit cells against 245 (longer energy replay). Not merged: no real gain.
