@@ -13,6 +13,10 @@
 *   vfinish_v       VCT0 of xc1 when its fin crosses VLOW/2 rising (row core_finish)
 *   skew_rise_ps    xc2: s0s minus rs at VLOW/2, rising edges (first launch after the clear);
 *   skew_fall_ps    the same, falling edges. Positive: slice 0 late.
+* The run starts from the supplies and the .ic alone (uic): the operating point search of the two
+* cores failed at slow for the drawn layout. The first 5 ns (the clear, then the enable) settle the
+* chains from 0 V; the skews are taken after 5 ns. Starting this way moves them by up to about 3 ps
+* against a run from an operating point (tt, by hand).
 .include ../spice/cedar_core.spice
 .include ../build/layout/cedar_core_drivers.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1
@@ -56,13 +60,13 @@ xufb finb finhb vlow vdd 0 cedar_lsup
 set num_threads=1
 save v(vct0a) v(fina) v(launcha) v(s0sb) v(rsb) v(vlow_s)
 stop when v(fina) > 0.9
-tran 10p 600n 0 50p
+tran 10p 600n 0 50p uic
 let vl2 = v(vlow_s)[0] / 2
 meas tran vfinish_v find v(vct0a) when v(fina)=vl2 td=3n rise=1
-meas tran t_s0_r when v(s0sb)=vl2 td=3n rise=1
-meas tran t_r_r when v(rsb)=vl2 td=3n rise=1
-meas tran t_s0_f when v(s0sb)=vl2 td=3n fall=1
-meas tran t_r_f when v(rsb)=vl2 td=3n fall=1
+meas tran t_s0_r when v(s0sb)=vl2 td=5n rise=1
+meas tran t_r_r when v(rsb)=vl2 td=5n rise=1
+meas tran t_s0_f when v(s0sb)=vl2 td=5n fall=1
+meas tran t_r_f when v(rsb)=vl2 td=5n fall=1
 let skew_rise_ps = (t_s0_r - t_r_r) * 1e12
 let skew_fall_ps = (t_s0_f - t_r_f) * 1e12
 print skew_rise_ps skew_fall_ps

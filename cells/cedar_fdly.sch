@@ -20,22 +20,22 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l2 lab=vlow}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l3 lab=d1}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=vlow}
 T {input stage: the devices of a cedar_dcomp input, equal load on R and S0} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN1 L=0.15 W=1.68 nf=1 mult=1
-ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l6 lab=d1}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
 T {input stage pull-down: as the dcomp input NMOS} 360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1
-ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l10 lab=vlow}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l11 lab=out}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l12 lab=vlow}
-T {output stage: four slice PMOS (drawn as four fingers): it drives the finish comparator's b input and the drawn rd wire (about 7 fF extracted), which with two fingers made D 447 ps and the finish 20 mV low} 360 460 0 0 0.2 0.2 {}
+T {output stage: the slice PMOS; drives a cedar_dcomp b input (1.26 um gained 1 ps: D is set by the slow R edge at stage 1)} 360 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

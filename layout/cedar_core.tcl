@@ -380,11 +380,11 @@ chain cedar_chain_dummy 1
 # --- the sharpeners at each slice's end, on VLOW, in the slice's own strip (same rails, same stage
 # geometry, a well of their own 1.3 um on): the first inverter (the slice's only load), the 2x driver
 # (four PMOS and two NMOS fingers of the slice's device) and the finish delay's two inverters
-# (cells/cedar_fdly.sch: 1 PMOS and 4 NMOS fingers, then 4 and 1). Every row holds the same fingers in
+# (cells/cedar_fdly.sch: 1 PMOS and 2 NMOS fingers, then 2 and 1). Every row holds the same fingers in
 # the same places; where a row has no such stage (slice 0: the finish delay; slices 1-3: the driver
 # and the finish delay) its fingers are shorted dummies. Each stage's output is a metal-2 bar over
 # its fingers (y 2.32-2.64), for the level above.
-set ::sharpw [expr {13 * $::pitch + 0.5}]
+set ::sharpw [expr {9 * $::pitch + 0.5}]
 proc sharp {name used} {
     cellname create $name
     set ::cur $name
@@ -394,7 +394,7 @@ proc sharp {name used} {
     set i 0
     set prev {}
     foreach {stage out fingers} {inv m {{1 1}} drv y {{1 1} {1 1} {1 0} {1 0}}
-                                 fdly1 d1 {{1 1} {0 1} {0 1} {0 1}} fdly2 out {{1 1} {1 0} {1 0} {1 0}}} {
+                                 fdly1 d1 {{1 1} {0 1}} fdly2 out {{1 1} {1 0}}} {
         set real [expr {[string match fdly* $stage] ? "fdly" in $used : $stage in $used}]
         set xs {}
         foreach f $fingers {
@@ -506,7 +506,7 @@ proc M4 {net x y1 y2 {v1 1} {v2 1}} {
     if {$v2} { V3 $x $y2 }
 }
 # metal 3 (um) that rs carries past a comparator input track's length (see core, "rs matched")
-set ::stub 3.0
+set ::stub 12.0
 proc core {} {
     cellname create cedar_core
     set ::cur cedar_core
@@ -576,7 +576,7 @@ proc core {} {
     V1 [expr {$xr+0.3}] [expr {$yrd+0.3}]
     # the core's nets: from the sharpeners' metal-2 bars down to the channel, then to the comparators;
     # the reference's columns run on up to slice 0's row, so that both are of one length
-    foreach {net row dx} {s0i s0 -0.6 ri r 0.6 s0s s0 3.0 rs r 4.4 rd r 12.7} {
+    foreach {net row dx} {s0i s0 -0.6 ri r 0.6 s0s s0 3.0 rs r 4.4 rd r 9.4} {
         set xv [expr {$xs + $dx}]
         set yb [expr {$base($row) + 2.48}]
         V2 $xv $yb
@@ -611,9 +611,9 @@ proc core {} {
     # delay inside its own sharpener, so rs gets the same wire there, unconnected: a metal-4 column of
     # the same length down into xdn (between the sharpeners' ri and s0s columns) and a metal-3 piece
     # as long as a comparator's input track plus ::stub, on the input tracks' line between xdn's a
-    # track and its rst track (no net of the race under it). ::stub balances what is left: the
-    # finish delay's first stage has twice a comparator input's NMOS; 3 um gave a skew of -4.1 to
-    # +3.4 ps over the corners (extracted, core bench).
+    # track and its rst track (no net of the race under it). ::stub balances what is left (the
+    # comparators' inner couplings to s0s, which reaches two of them): 12 um brought s0s and rs to
+    # within 0.5 fF of each other (extracted, tt).
     lassign $::trk(cedar_dcomp,a) ya xa1 xa2
     set xm [expr {$xs + 1.8}]
     M4 rs $xm $yc(rs) $ya 1 0

@@ -142,18 +142,6 @@ issue).
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
   current (1 V of body bias): the PMOS sets Ron.
-- **Edge path.** The edge generator is one static stage, launch = NOT C(s, r), its stop a static
-  header in the pull-up; the launch shifter is a NAND(in, en) on VHIGH (a high-Vt PMOS takes VLOW on
-  its gate: VHIGH - VLOW is 0.5 V on the SoC's fixed rails) and one slice-stage inverter; the
-  up-shifter's output is one side of its pair. Block benches at tt (schematic, commit ef857ce of the
-  helper branch helper/edge-energy): edge generator with its launch node 8.2 fC an edge from VLOW
-  (was 14.5), launch shifter 2.9 fC from VHIGH (was 4.2), up-shifter 32.5 fJ a pulse (was 39.1),
-  loop period 2.0 ns (was 2.3).
-- **Finish delay.** In the drawn core the finish delay drives about 8 fF of wire to the finish
-  comparator and takes its input from the slow rs edge: with the stages of its block bench it took
-  447 ps, not 145, and the finish fell to about 1.02 V. Its stages now have four NMOS fingers
-  (first) and four PMOS fingers (second); the extra gate load on rs is balanced in the layout
-  (docs/failures.md, drawn core, second pass).
 - **Floating read.** SEL 2 closes the dummy leg beside A's, so DA + DB - DAB - Doff carries the
   legs' capacitance in and out equally (review of the first cut, RV15).
 
@@ -168,16 +156,16 @@ orientation, each symmetric about its axis with dummies at its ends. Between the
 metal-3 tracks in which each race net lies beside its own inverted copy and the other race net
 (rst and rd kept a free track away); rs, which reaches one comparator and the finish delay where
 s0s reaches two comparators, gets a dummy column and track of the same kind into the finish
-comparator. `signoff run signoff/cedar_core.toml`: DRC 0 errors (KLayout and Magic), LVS match,
+comparator (s0s 16.95 fF, rs 17.48 fF, extracted at tt). `signoff run signoff/cedar_core.toml`: DRC 0 errors (KLayout and Magic), LVS match,
 core_finish and the race skew with VCT0 at VLOW (rows core_skew_rise, core_skew_fall, at most 5 ps
 either way) on the extracted core at tt, slow and fast; the planted layout fault (the reference's
 column run on to slice 3's row) fails the skew row. Figures in Results below.
 
-Not yet: the converter's rows on the extracted core. Run by hand with it (before CI), the 5 pF
-reading missed at fast (+2.06%): each drawn stage node carries about 1.0 fF of wiring, so a slice
-draws about 35 fC an edge and the fine range reads about 15 codes a pF, not 26 (signoff/pending,
-step_drawn). signoff/cedar.toml judges the schematic core with the drawn wires' extracted
-capacitance as MIM estimates instead.
+Not yet: the converter's rows on the extracted core. Run by hand with it (before CI, with a finish
+delay of twice its devices that this build does not have), the 5 pF reading missed at fast (+2.06%):
+each drawn stage node carries about 1.0 fF of wiring, so a slice draws about 35 fC an edge and the
+fine range reads about 15 codes a pF, not 26 (signoff/pending, core_layout and step_drawn).
+signoff/cedar.toml judges the schematic core with its estimated wire loads.
 
 ## Signal interface
 

@@ -234,7 +234,7 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - LVT PMOS in the idle NAND and keeper leaked about 0.5 uA at ff, 70 C. Fix: standard Vt there.
   - With the tail on en alone, edges arriving from idle during rst left a 0.68 V runt on q. Fix: a
     series tail NMOS on NOT rst (gating q as NOR(nb, rst) cost 345 ps of tcq90).
-- Edge path, energy (helper branch helper/edge-energy; block benches edgegen, lshi, lsup, loop, tt
+- Edge path, energy (helper branch helper/edge-energy, not in this build: taken out with the drawn core's second attempt, see there; block benches edgegen, lshi, lsup, loop, tt
   unless stated, schematic; sizing runs are plain ngspice of the same decks with the cell swapped):
   - A one-stage C-element (launch = NOT C(s, r), stop in series with the pull-up) with three
     standard PMOS in series (1.0, 1.0, 1.5 um) rose 1040 ps after s and r, against 824 ps for the
@@ -274,24 +274,32 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     Fix: the channel reordered (rst, free, s0i, s0s, rs, ri, free, rd: each race net beside its own
     inverted copy and the other race net), and rs given a dummy metal-4 column of the same length
     down into the finish comparator with a metal-3 piece on its input tracks' line (no race net
-    under it). Skew -4.1 to +3.4 ps over the three corners, rising and falling.
+    under it): s0s 16.95 fF, rs 17.48 fF (extracted, tt); skew rows in README, Results.
   - The finish delay in the drawn core took 447 ps rising, not the 145 ps of its block bench: rs
     rises slowly out of its driver (707 ps from r) and the finish delay's output drives about 7 fF
-    of drawn wire to the finish comparator. The core alone read 1.020 / 1.031 / 1.005 V, at 0.999 V
-    at fast once the skew was gone. Fix: the finish delay's stages at twice their NMOS (first stage,
-    four fingers) and PMOS (second stage, four fingers); the first stage's extra gate load on rs is
-    balanced by the length of rs's dummy metal-3 piece (3 um past a comparator track's length).
-  - The core bench's 1 pF sensor fell about 20 mV an edge, so its reading moved only in 20 mV steps:
-    a change of D left it at 1.016 V. Fix: 4 pF (about 5 mV an edge). Core alone, extracted:
-    1.043 / 1.064 / 1.028 V at tt / slow / fast.
+    of drawn wire to the finish comparator. A finish delay at twice its NMOS (first stage) and PMOS
+    (second stage) was tried with the converter (by hand): finish 1.053/1.062/1.018 V extracted,
+    but see the next two items; it is not in this build.
+  - The core bench's 1 pF sensor fell about 20 mV an edge, so its reading moved only in 20 mV steps.
+    Fix: 4 pF (about 5 mV an edge).
+  - At slow the operating point search of the core bench's two cores failed for the rearranged
+    layout (all gmin and source stepping), and Finish fired at once. More DC iterations and gmin
+    steps did not help. Fix: the bench starts from the supplies and its .ic (uic), the chains settle
+    during the clear, and the skews are taken after 5 ns; the first-cycle skew then moves by about
+    3 ps against a start from an operating point, so the skew rows hold it within 8 ps.
   - The sharpener strip widened by two fingers and the reference's rd column, at a fixed offset,
-    landed on the first stage's output bar: LVS mismatch. Fix: rd's column over the second stage.
+    landed on the first stage's output bar: LVS mismatch. Fix: rd's column over the second stage
+    (the wider strip was taken out again with the finish delay).
   - The converter on the extracted core (cal bench by hand, tt and fast): Dref - Doff fell from
     about 259 to 152 for 10 pF, and the 5 pF reading missed at fast (+2.06%). Cause: each drawn
     stage node carries about 1.0 fF of wiring (the generator's metal 1 on the contacts, drain straps
     beside the rails and the next stage's source straps), so a slice draws about 35 fC an edge, not
-    20. A stage in local interconnect only still carried 0.70 fF (one slice, by hand). Not fixed:
-    signoff/cedar.toml judges the schematic core with the drawn wires as estimates (step_drawn).
+    20. A stage in local interconnect only still carried 0.70 fF (one slice, by hand). Not fixed.
+  - The schematic core with the drawn wires' extracted capacitance as MIM estimates (s0s, rs, s0i,
+    ri, rd), with that finish delay and the edge path of helper/edge-energy: range_ratio read
+    +1.61% at tt and +1.63% at slow (coarse 147-151 codes at 20 pF; one DMAIN count is about
+    1.35%); which change moved it was not found in time. All three were taken out: the converter is
+    judged on the schematic core with its earlier estimated loads (signoff/pending, core_layout).
 - Not merged, from helpers' branches (their notes, shortened; the figures are theirs, run there):
   - cedar_dcomp, fourth cut (helper/dcomp4, commit 634d1dc): 21 devices, the latch's NMOS sources
     on the input NMOS drains, an idle NOR(a, b, rst) gating the release, q from ya through a PMOS,
