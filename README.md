@@ -32,11 +32,14 @@ core's schematic. The behavioural model, the logic's OpenROAD flow and the datas
 
 ## Results
 
-The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 5694389 with an
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit a9892ef with an
 empty HOME (2026-12-23, this machine, 8 cores, no other simulation running): `signoff run
 signoff/cedar.toml` ended SIGNOFF OPEN (everything failing is on `signoff/pending`), `signoff run
-signoff/cedar_core.toml` SIGNOFF PASS, pytest 53 passed; the two runs took 50 minutes. In the first
-table every analog block is transistors from its schematic (the core's too: "met on the schematic"),
+signoff/cedar_core.toml` SIGNOFF PASS, pytest 53 passed; the two runs took 1850 s, the whole CI 31
+minutes (the longest runs: energy 1531 s, float 1446 s, ripple at slow 1018 s). The converter's
+circuits are those of commit 5694389, and its figures came out the same to the last digit. In the first
+table every analog block is transistors from its schematic (the core's too, with estimated wire
+loads: "met on the schematic"),
 the logic co-simulated through d_cosim (the energy row: the logic as its kit-cell netlist), at tt
 (27 C, VDD 1.8 V), slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW
 1.1 V. "Worst" is the figure furthest from its limit; rows with no figure are not built yet.
@@ -69,17 +72,20 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| core alone, extracted: sensor node when Finish fires, past VLOW and never below 1.0 V | at least 1, at most 1.1 | 1.0047 | V | fast | 1.0047 | 1.0314 | met |
+| core alone, extracted: sensor node when Finish fires, past VLOW and never below 1.0 V | at least 1, at most 1.1 | 1.0242 | V | fast | 1.0242 | 1.0596 | met |
+| race skew, rising edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | -3.362 | ps | tt | -3.362 | 2.78 | met |
+| race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 5.74 | ps | slow | -1.83 | 5.74 | met |
+
+The planted layout fault (tests/faults/ref_wire_longer.patch) failed core_skew_rise, as it must.
 
 Beside the rows (same run, schematic): at typical the offset, reference, 5, 15 and 20 pF conversions
 read 24, 283, 154, 413 and 543 codes (25.9 codes a pF); the 20 pF ratio reads 542 fine against 148
-coarse; the drawn core's race skew with VCT0 at VLOW is +26/+21 ps (rising/falling) at tt, +51/+36 at
-slow and +16/+16 at fast (extracted).
+coarse.
 
 ### Energy at typical, one 10 pF conversion with its offset conversion
 
-By supply, measured (energy bench of the same run: the front end with the co-simulated logic, then
-the logic as kit cells replaying its inputs; schematic):
+By supply, measured (energy bench of the same run, 1531 s: the front end with the co-simulated logic,
+then the logic as kit cells replaying its inputs on the KLU solver; schematic):
 
 | supply | pJ | what draws it |
 |---|---|---|
@@ -159,7 +165,7 @@ s0s reaches two comparators, gets a dummy column and track of the same kind into
 comparator (s0s 16.95 fF, rs 17.48 fF, extracted at tt). `signoff run signoff/cedar_core.toml`: DRC 0 errors (KLayout and Magic), LVS match,
 core_finish and the race skew with VCT0 at VLOW (rows core_skew_rise, core_skew_fall, at most 5 ps
 either way) on the extracted core at tt, slow and fast; the planted layout fault (the reference's
-column run on to slice 3's row) fails the skew row. Figures in Results below.
+column run on to slice 3's row) fails the skew row. Figures in Results above.
 
 Not yet: the converter's rows on the extracted core. Run by hand with it (before CI, with a finish
 delay of twice its devices that this build does not have), the 5 pF reading missed at fast (+2.06%):

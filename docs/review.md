@@ -29,7 +29,7 @@ signoff/cedar.toml -j 5` of commit 75edae8 on this machine while helpers' simula
 | id | finding (short) | shown by | status in this build |
 |---|---|---|---|
 | RV1 | one code too coarse for the ripple and ratio rows | slices and the sharpeners' first inverters of the kit's smallest devices (cells/cedar_chain.sch, spice/cedar_core.spice); cal bench; ripple bench on the same breakpoints with the race skew at the 40th cycle | step met: 25.9 codes a pF at tt, 26.4 at slow, 24.9 at fast (full run, cal: (Dref - Doff) over the corner's own CREF); coarse 20 pF reads 141-151 codes (0.66-0.71% a code), all on the schematic core. On the extracted core (by hand) the fine range reads about 15 codes a pF: the drawn stages carry about 1.0 fF of wiring a node (open: signoff/pending, step_drawn). Ripple: see RV11 |
-| RV2 | CI stops at the 30-minute time-out on a loaded machine | the SoC side's list starts each conversion 3 CLK after the last DONE (benches/tb/cedar_tb_seq.sv) and decks stop on it; profile of the finish bench at tt (plain ngspice, `rusage all`): 6,559 time points, 1,682 rejected (26%), 4.9 Newton iterations a point; solver options tried (see docs/failures.md F11) | no slot is sized for the slow corner any more; long runs set `minutes` (three times their time in the full run); CI took 50 minutes (RV10) |
+| RV2 | CI stops at the 30-minute time-out on a loaded machine | the SoC side's list starts each conversion 3 CLK after the last DONE (benches/tb/cedar_tb_seq.sv) and decks stop on it; profile of the finish bench at tt (plain ngspice, `rusage all`): 6,559 time points, 1,682 rejected (26%), 4.9 Newton iterations a point; solver options tried (see docs/failures.md F11) | no slot is sized for the slow corner any more; long runs set `minutes` (three times their time in the full run); CI took 31 minutes (RV10) |
 | RV3 | the mux is PMOS alone | transmission-gate legs and precharge (cells/cedar_mux.sch); block benches mux_ron, mux_cap, mux_leak at the three corners | met: Ron of a leg at 1.0 V 126/232/76 ohm at tt/slow/fast (budget 250 at slow); off leg at fast 30.7 nA at its worst bias (first cut 629 nA); F5 did not come back (fast reads -0.43/-0.17/-0.03% at 5/15/20 pF, full run) |
 | RV4 | the energy row is not measured | the energy bench as two simulations (tools/cedar_energy.py); launch shifter 4.2 fC an edge from VHIGH (was 10.4), up-shifter 39 fJ a pulse (was 75), edge generator 6.4 fC (was 9.4), block benches at tt | **not met**: 96.4 pJ at tt in CI's run of commit 5694389 (VDD 40.5, of it 34.1 in the kit-cell logic; VHIGH 15.6; VLOW 40.2, about 120 fJ an edge, most of it in the comparators); the bench took 48.5 minutes (energy_time, logic_energy, vlow_energy on signoff/pending) |
 | RV5 | the comparator can hand a runt to the counters | cells/cedar_dcomp.sch with a mutual-exclusion filter; benches/blocks/dcomp.sp at 0.1-10 ps both ways, three corners | no runt at any corner; resolution 2/3/1 ps at tt/slow/fast (slow over the 2 ps budget), tcq 603/931/441 ps; charge and the falling comparator's pulse at reset on signoff/pending (dcomp_budgets) |
@@ -37,7 +37,7 @@ signoff/cedar.toml -j 5` of commit 75edae8 on this machine while helpers' simula
 | RV7 | over-range, shorted pin and watchdog shown in the logic only | benches/short.sp, row short_pin_err of signoff/cedar.toml | met at every corner: ERR at DONE, code 0 (full run) |
 | RV8 | two document folders, repeated bench boilerplate, benches run by editing netlists | one docs/ (docs/second-review.md); the SoC side in benches/cedar_tb.inc; loop.sp a [[bench]] of signoff/cedar.toml | done |
 | RV9 | the energy split at the finer step | per-event figures from the block benches (RV4) | launch and up-shifters at half of the first cut's charge; VLOW per edge far over its 50 fJ |
-| RV10 | CI time at the finer step | as RV2; `minutes` on the long runs | `bash .ci/run` in a fresh clone of commit 5694389 on this idle 8-core machine: 50 minutes (signoff run 3005 s), over the 45-minute bound; the energy bench (48.5 min) is the critical path, float next (28 min) (ci_time on signoff/pending) |
+| RV10 | CI time at the finer step | as RV2; `minutes` on the long runs | `bash .ci/run` in a fresh clone of commit a9892ef on this idle 8-core machine: 31 minutes (signoff runs 1850 s), within the 45-minute bound; the energy bench's kit-cell replay on the KLU solver (1531 s, was 48.5 min in CI of 5694389) and float (1446 s) are the longest runs | met |
 | RV11 | two ties in one code; the solver's grid flips them | ripple bench: the ripple source runs in every conversion, scaled by the list's K0 (0 in the clean runs); skew at the 40th cycle printed | **not met at slow and fast** (0.68%, 0.74%; tt 0). The 2 pF finish deck by hand at tt: with reltol 1e-3 the ripple moves the race skew by up to 36 ps and VCT0 by 1.6 mV after 30 cycles, and the same moves show with the ripple kept off the up-shifters or off the kit buffers; with reltol 1e-4 the same pair of runs differs by 3 ps and 0.08 mV, and the default-tolerance clean run differs from the tight one by 78 ps and 8 mV. So the code shifts are the solver's, not the circuit's (docs/failures.md F12) |
 | RV12 | RANGE_RATIO moved after its row is met | RANGE_RATIO = 3.662, the typical ratio of the full run's ratio bench (542/148), set once in rtl/cedar_pkg.sv | set; slow +0.37%, fast +0.51% against it (full run) |
 | RV13 | a layout fault that no locked row sees | rows core_skew_rise and core_skew_fall (signoff/cedar_core.toml: race skew with VCT0 at VLOW within 5 ps, extracted, three corners) and the planted fault tests/faults/ref_wire_longer.patch (the reference's column run on to slice 3's row) | built: the fault fails core_skew_rise (signoff run of signoff/cedar_core.toml; README, Results) |
