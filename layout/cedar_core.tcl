@@ -600,7 +600,6 @@ proc core {} {
             }
             M4 $net $xp $yc($net) $yp
             lappend xl($net) $xp
-            set ::col($inst,$port) [list $xp $yp]
         }
         lassign $::trk(cedar_dcomp,q) yq x1 x2
         set xq [expr {$xo + ($x1 + $x2) / 2.0}]
