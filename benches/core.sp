@@ -13,10 +13,10 @@
 *   vfinish_v       VCT0 of xc1 when its fin crosses VLOW/2 rising (row core_finish)
 *   skew_rise_ps    xc2: s0s minus rs at VLOW/2, rising edges (first launch after the clear);
 *   skew_fall_ps    the same, falling edges. Positive: slice 0 late.
-* The run starts from the supplies and the .ic alone (uic): the operating point search of the two
-* cores failed at slow for the drawn layout. The first 5 ns (the clear, then the enable) settle the
-* chains from 0 V; the skews are taken after 5 ns. Starting this way moves them by up to about 3 ps
-* against a run from an operating point (tt, by hand).
+* The run starts from an operating point (at slow it needs gmin stepping). Started from the supplies
+* alone (uic, used while the operating point search failed at slow with the edge generator of
+* commit 5694389), the edge generator of this build fired Finish at once at fast. The skews are taken
+* after 5 ns (the clear, then the enable).
 .include ../spice/cedar_core.spice
 .include ../build/layout/cedar_core_drivers.spice
 .param vdd=1.8 vhigh=1.6 vlow=1.1
@@ -60,7 +60,7 @@ xufb finb finhb vlow vdd 0 cedar_lsup
 set num_threads=1
 save v(vct0a) v(fina) v(launcha) v(s0sb) v(rsb) v(vlow_s)
 stop when v(fina) > 0.9
-tran 10p 600n 0 50p uic
+tran 10p 600n 0 50p
 let vl2 = v(vlow_s)[0] / 2
 meas tran vfinish_v find v(vct0a) when v(fina)=vl2 td=3n rise=1
 meas tran t_s0_r when v(s0sb)=vl2 td=5n rise=1

@@ -2,6 +2,11 @@
 * 2 pF on pin A behind 10 ohm, SEL 5 (A alone), fine range. Prints vfinish_v, and
 * launch_end_v: the launch node at the end, low when the loop stopped on a whole cycle (second
 * review, case 1), and err_v, the ERR output at the end (0: a 2 pF reading is no shorted pin).
+* It also prints the counts of the run (rising edges of CKM, CK1 and CK2 past VDD/2 as the logic
+* gets them): dmain, dsub1, dsub2 and sub_split = dsub1 - dsub2. The rising and the falling
+* comparator each stop winning at their own balance point; a split of one or more says the two
+* balance points lie about a step or more apart (second review, case 2). CK2 carries one extra
+* pulse as the clear releases (signoff/pending, dcomp_budgets), which sub_split includes.
 * The SoC side (benches/cedar_tb.inc) starts the conversion and ends the run one DONE later.
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
@@ -24,7 +29,7 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 .ic v(pa)=0 v(pb)=0
 .control
 set num_threads=1
-save v(vct0) v(fin) v(done) v(xafe.launch) v(err) v(seqend)
+save v(vct0) v(fin) v(done) v(xafe.launch) v(err) v(seqend) v(ckm) v(ck1) v(ck2)
 stop when v(seqend) > 0.7
 tran 0.2n 3u 0 2n
 let tend = time[length(time)-1] - 1n
@@ -32,5 +37,19 @@ meas tran vfinish_v find v(vct0) when v(fin)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran launch_end_v find v(xafe.launch) at=$&tend
 meas tran err_v find v(err) at=$&tend
+* rising edges past VDD/2 of a logic-level signal: the count of 0-to-1 steps of its thresholded copy
+let hv = vecmax(v(done)) / 2
+let u = v(ckm) gt hv
+let n = length(u)
+let dmain = floor(mean(u[1,n-1] gt u[0,n-2]) * (n-1) + 0.5)
+let u = v(ck1) gt hv
+let dsub1 = floor(mean(u[1,n-1] gt u[0,n-2]) * (n-1) + 0.5)
+let u = v(ck2) gt hv
+let dsub2 = floor(mean(u[1,n-1] gt u[0,n-2]) * (n-1) + 0.5)
+let sub_split = dsub1 - dsub2
+echo "dmain = $&dmain"
+echo "dsub1 = $&dsub1"
+echo "dsub2 = $&dsub2"
+echo "sub_split = $&sub_split"
 .endc
 .end

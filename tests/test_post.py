@@ -152,19 +152,10 @@ def test_cal_command_prints_figures(tmp_path, capsys):
     assert out["code_ref"] == "227"
 
 
-def test_ripple_shift_takes_the_worst_phase(tmp_path, capsys):
-    times = [(100e-9 + k * 2e-6, 900e-9 + k * 2e-6) for k in range(6)]
-    table = table_with([(s, d, c, 0, 0) for (s, d), c in zip(times, [190, 200, 200, 199, 202, 200])])
-    path = write(table, tmp_path / "codes.txt")
-    assert post.main(["ripple", "--table", str(path), "--vdd", "1.8"]) == 0
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(out["shift_pct"]) == pytest.approx(1.0)
-
-
 def test_command_fails_without_vdd(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = write(table_with([(100e-9, 700e-9, 300, 0, 0)]), tmp_path / "codes.txt")
-    assert post.main(["ripple", "--table", str(path)]) == 1
+    assert post.main(["cal", "--table", str(path)]) == 1
 
 
 def test_short_reads_err_and_code_as_they_are(tmp_path, capsys):

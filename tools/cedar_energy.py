@@ -169,21 +169,31 @@ def simulate(folder, name, text, timeout):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0:
         raise EnergyError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    check_log(name, text)
+    return text
+
+
+def check_log(name, text):
+    """An ngspice log must hold no error line and no failed measure."""
     for line in text.splitlines():
         if re.match(r"^\s*(Error|error:)", line) or "measure failed" in line.lower() or "failed!" in line.lower():
             raise EnergyError(f"{name}: {line.strip()}")
-    return text
+
+
+def signoff_env():
+    """What signoff gives a command bench: its folder, header, netlist and VDD, and the kit's cells."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
+    except (KeyError, ValueError) as error:
+        raise EnergyError(f"the signoff environment is incomplete ({error})") from None
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    except (KeyError, ValueError) as error:
-        print(f"Error: energy: the signoff environment is incomplete ({error})")
+        folder, header, netlist, vdd, kit = signoff_env()
+    except EnergyError as error:
+        print(f"Error: energy: {error}")
         return 1
     try:
         for path in (header, netlist, kit, ROOT / "build/logic/cedar_ctrl_gl.spice", ROOT / "build/logic/cedar_tb_cosim.so"):

@@ -194,14 +194,6 @@ def bench_cal(table, vdd, args):
     show("tconv_10p_us", found["ref"].tconv_us)
 
 
-def bench_ripple(table, vdd, args):
-    found = expect(conversions(table, vdd), ["prime", "clean", "ph0", "ph1", "ph2", "ph3"])
-    codes_line(found)
-    clean = found["clean"].code
-    shifts = [100.0 * (found[f"ph{k}"].code - clean) / clean for k in range(4)]
-    show("shift_pct", abs(worst_abs(shifts)))
-
-
 def bench_short(table, vdd, args):
     """A shorted pin: one conversion that must end, with its flags read as they are (ERR expected)."""
     found = conversions(table, vdd)
@@ -239,7 +231,7 @@ def bench_demo(table, vdd, args):
     show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
-BENCHES = {"cal": bench_cal, "demo": bench_demo, "ripple": bench_ripple, "ratio": bench_ratio, "float": bench_float,
+BENCHES = {"cal": bench_cal, "demo": bench_demo, "ratio": bench_ratio, "float": bench_float,
            "short": bench_short}
 
 

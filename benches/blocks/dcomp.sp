@@ -184,13 +184,29 @@ foreach dd 10000 5000 3000 2000 1000 300 100 30 10 -50 -5
     alterparam skew = $sk
     reset
     tran 5p 14n
-    * pulses: rising crossings of 10 % of VLOW (each starts from below 10 %); full: q past 90 %.
+    * pulses: rises of q past 10 % of VLOW, each from below 5 % (a pulse ends only below 5 %: at ss,
+    * 70 C, VDD 1.62 V the up-shifter's output falling kicks q up by about 9 mV just as q falls
+    * through 10 %, which a single threshold counted as a second pulse); full: q past 90 %.
     * One pulse that reaches 90 % is a clean decision; a pulse that does not (a runt) or any further
     * pulse counts as a runt. (A notch on q near 90 % as cedar_lsup switches is no new pulse.)
-    let u1 = v(q) gt 0.1*$vl
-    let nn = length(u1)
-    let d1 = u1[1,nn-1] - u1[0,nn-2]
-    let n10 = floor(mean(d1 gt 0.5)*length(d1) + 0.5)
+    let qv = v(q)
+    let nn = length(qv)
+    let n10 = 0
+    let st = 0
+    let k = 0
+    while k < nn
+      if st = 0
+        if qv[k] > 0.1*$vl
+          let st = 1
+          let n10 = n10 + 1
+        end
+      else
+        if qv[k] < 0.05*$vl
+          let st = 0
+        end
+      end
+      let k = k + 1
+    end
     let qmx = vecmax(v(q))
     let full = qmx gt 0.9*$vl
     let rr = 0

@@ -3,11 +3,15 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * and the reference enabled, slices 1-3 held by en low) and the CKM cedar_lsup (into a kit flop's clock
 * and 3 fF of wire). The two enabled shifters drive a slice each (cedar_chain on VLOW), sharpened as in
 * cedar_core (cedar_core_inv, then cedar_core_drv with the core's 10 fF MIM wire estimate): those are s
-* and r, real edges. en comes through two VLOW inverters; fin is a comparator-like pulse, s AND a window
+* and r, real edges. en comes through two VLOW inverters; fin is a comparator-like pulse on a rising s inside a window
 * (60-66 ns), so it arrives while launch is high, as FIN does.
 * Run: en rises at 1 ns; cycles 2-5 give the period and the charge per edge; FIN at about 60 ns must
 * let one more falling launch out and no rising one; en low (80-82 ns) clears the latched FIN and the
-* loop runs again; en falls at 110 ns and no launch rises after it; launch ends low.
+* loop runs again; from 110 ns en falls on the next CKM rise (the counter flop's q, D high from 110 ns), as
+* the converter's EN drops from its overflow flag, which CKM clocks (q gated by a 110 ns step, as q has no
+* reset): no launch rises after it; launch ends low.
+* (A fixed 110 ns fall landed on whatever phase the loop had: once the period changed, it fell during a
+* launch rise already under way, which completes by design.)
 * Every supply has its own source: VEG feeds the edge generator alone (its charge per edge includes
 * driving launch; a 0 V source in launch gives the launch node's share on its own, taken over each
 * rise from a quarter period before to a quarter after, and spread over both edges).
@@ -21,7 +25,9 @@ VLC vlc 0 {vlow}
 VLB vlb 0 {vlow}
 VDD vdd 0 {vdd}
 VDF vdf 0 {vdd}
-VEN en_s 0 PWL(0 0 1n 0 1.15n {vlow} 80n {vlow} 80.15n 0 82n 0 82.15n {vlow} 110n {vlow} 110.15n 0)
+VEN en_s 0 PWL(0 0 1n 0 1.15n {vlow} 80n {vlow} 80.15n 0 82n 0 82.15n {vlow})
+VKL kill_d 0 PWL(0 0 110n 0 110.15n {vdd})
+VKV killv 0 PWL(0 0 110n 0 110.15n {vlow})
 VWN win_s 0 PWL(0 0 60n 0 60.1n {vlow} 66n {vlow} 66.1n 0)
 
 * bench logic of kit devices on its own VLOW (VLB)
@@ -35,11 +41,36 @@ XPB y b vs vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 
 XNA y a m vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB m b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
+.subckt eg_bnor a b y vs vss
+XPA m a vs vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB y b m vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB y b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+.subckt eg_bnand3 a b c y vs vss
+XPA y a vs vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB y b vs vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC y c vs vs sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA y a m1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB m1 b m2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC m2 c vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
 XE1 en_s en1 vlb 0 eg_binv
-XE2 en1 en vlb 0 eg_binv
+* the flop's q is not defined before CKM has clocked it: it acts only from 110 ns (killv)
+XK1 ckq killv kb vlb 0 eg_bnand
+XK2 kb k vlb 0 eg_binv
+XE2 en1 k en vlb 0 eg_bnor
 XW1 win_s w1 vlb 0 eg_binv
 XW2 w1 win vlb 0 eg_binv
-XF1 s0s win finb vlb 0 eg_bnand
+* fin pulses on a rising s0s inside the window only (s0s AND win AND s0s delayed and inverted), as the
+* finish comparator fires on a rising slice-0 edge: a window opening while s0s is already high, with
+* launch low, must not fire it (a plain s0s AND win did once the period had changed)
+XD1 s0s d1 vlb 0 eg_binv
+XD2 d1 d2 vlb 0 eg_binv
+XD3 d2 d3 vlb 0 eg_binv
+XD4 d3 d4 vlb 0 eg_binv
+XD5 d4 s0d vlb 0 eg_binv
+XF1 s0s win s0d finb vlb 0 eg_bnand3
 XF2 finb fin vlb 0 eg_binv
 
 XDUT s0s rs en fin launch_eg veg 0 cedar_edgegen
@@ -63,7 +94,7 @@ XWS s0s 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 XWR rs 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 * CKM: the up-shifter on launch, into a counter flop's clock
 XUM launch ckm vll vdd 0 cedar_lsup
-XFF ckm 0 0 0 vdf vdf q sky130_fd_sc_hd__dfxtp_1
+XFF ckm kill_d 0 0 vdf vdf ckq sky130_fd_sc_hd__dfxtp_1
 CW ckm 0 3f
 
 .control
@@ -94,6 +125,7 @@ let tf1 = -1
 let tf2 = -1
 let tr1 = -1
 let tlastr = -1
+let tenf = -1
 let tlastf = -1
 let vend = -1
 let vfinl = -1
@@ -132,11 +164,12 @@ meas tran tf2 WHEN v(launch)=$&vl2 FALL=2 TD=$&tfin
 meas tran tr1 WHEN v(launch)=$&vl2 RISE=1 TD=$&tfin
 meas tran vfinl FIND v(xdut.finl) AT=81.5n
 meas tran tlastr WHEN v(launch)=$&vl2 RISE=LAST
+meas tran tenf WHEN v(en)=$&vl2 FALL=LAST
 meas tran tlastf WHEN v(launch)=$&vl2 FALL=LAST
 meas tran vend FIND v(launch) AT=124n
 let nfail = (ta eq -1) + (tb eq -1) + (qeg eq 1) + (qal1 eq -1) + (qal2 eq -1) + (qal3 eq -1) + (tr3 eq -1) + (tr4 eq -1) + (qhi eq 1) + (qll eq 1) + (qdd eq 1)
 let nfail = nfail + (tsf eq -1) + (trf eq -1) + (tlr eq -1) + (tsr eq -1) + (trr eq -1) + (tlf eq -1)
-let nfail = nfail + (tfin eq -1) + (tf1 eq -1) + (tf2 eq -1) + (tr1 eq -1) + (vfinl eq -1) + (tlastr eq -1) + (tlastf eq -1) + (vend eq -1)
+let nfail = nfail + (tfin eq -1) + (tf1 eq -1) + (tf2 eq -1) + (tr1 eq -1) + (vfinl eq -1) + (tlastr eq -1) + (tenf eq -1) + (tlastf eq -1) + (vend eq -1)
 * the C-element waits for the later of s and r
 let tsl = tsf
 if trf > tsf
@@ -160,7 +193,8 @@ let falls_after_fin = (tf1 lt 80e-9) + (tf2 lt 80e-9)
 let rises_after_fin = tr1 lt 80e-9
 let fin_cleared = vfinl lt vl2
 let runs_after_clear = (tr1 gt 82e-9) * (tr1 lt 110e-9)
-let rises_after_en_low = tlastr gt 110.15e-9
+let rises_after_en_low = tlastr gt tenf
+let en_low_after_110 = tenf gt 110e-9
 let ends_on_fall = tlastf gt tlastr
 let launch_end_v = vend
 echo "edge_period_ns = $&edge_period_ns"
@@ -177,6 +211,7 @@ echo "rises_after_fin = $&rises_after_fin"
 echo "fin_cleared = $&fin_cleared"
 echo "runs_after_clear = $&runs_after_clear"
 echo "rises_after_en_low = $&rises_after_en_low"
+echo "en_low_after_110 = $&en_low_after_110"
 echo "ends_on_fall = $&ends_on_fall"
 echo "launch_end_v = $&launch_end_v"
 echo "meas_failed = $&nfail"

@@ -4,9 +4,7 @@
 // logic (benches/tb/cedar_tb_cosim.sv, subcircuit cedar_tb_soc of benches/cedar_tb.inc).
 //
 // Each bench picks its list by a 3-bit number ID. An entry sets SEL, RANGE and three lines K that
-// the bench uses for its own switches (a sensor capacitor, the ripple), and may hold its START
-// until the CLK count modulo 32 is 8 P: CLK is 31.25 ns and the ripple 40 ns, so 8 CLK move the
-// ripple's phase by 10 ns, and entries with P = 0..3 start at four phases 10 ns apart.
+// the bench uses for its own switches (a sensor capacitor).
 //
 // din  bit: 5..3 ID, 2 DONE, 1 RST_N, 0 CLK
 // dout bit: 9 END, 8..6 K[2:0], 5 RANGE, 4..2 SEL[2:0], 1 spare (0), 0 START
@@ -25,15 +23,15 @@ module cedar_tb_seq (
   assign done = din[2];
   assign id = din[5:3];
 
-  // One entry: {hold for phase, P[1:0], K[2:0], RANGE, SEL[2:0]}. SEL: 0 offset, 1 reference,
-  // 2 A with B grounded, 3 B with A grounded, 4 A and B, 5 A alone.
-  typedef logic [9:0] entry_t;
-  localparam entry_t OFFSET = {3'b000, 3'b000, 1'b0, 3'd0};
-  localparam entry_t REFER  = {3'b000, 3'b000, 1'b0, 3'd1};
-  localparam entry_t A_FINE = {3'b000, 3'b000, 1'b0, 3'd5};
+  // One entry: {K[2:0], RANGE, SEL[2:0]}. SEL: 0 offset, 1 reference, 2 A with B grounded,
+  // 3 B with A grounded, 4 A and B, 5 A alone.
+  typedef logic [6:0] entry_t;
+  localparam entry_t OFFSET = {3'b000, 1'b0, 3'd0};
+  localparam entry_t REFER  = {3'b000, 1'b0, 3'd1};
+  localparam entry_t A_FINE = {3'b000, 1'b0, 3'd5};
 
   logic [2:0] count;               // entries in the list
-  entry_t     list [6];
+  entry_t     list [5];
   always_comb begin
     list = '{default: A_FINE};
     count = 3'd1;
@@ -41,22 +39,22 @@ module cedar_tb_seq (
       3'd0: begin  // cal: offset, reference, then 5, 15 and 20 pF on A (K0, K1, K2)
         list[0] = OFFSET;
         list[1] = REFER;
-        list[2] = {3'b000, 3'b001, 1'b0, 3'd5};
-        list[3] = {3'b000, 3'b010, 1'b0, 3'd5};
-        list[4] = {3'b000, 3'b100, 1'b0, 3'd5};
+        list[2] = {3'b001, 1'b0, 3'd5};
+        list[3] = {3'b010, 1'b0, 3'd5};
+        list[4] = {3'b100, 1'b0, 3'd5};
         count = 3'd5;
       end
-      3'd1: count = 3'd1;  // finish: one conversion on A
+      3'd1: count = 3'd1;  // finish, ripple: one conversion on A
       3'd2: begin  // float: offset, reference, A, B, A and B
         list[0] = OFFSET;
         list[1] = REFER;
-        list[2] = {3'b000, 3'b000, 1'b0, 3'd2};
-        list[3] = {3'b000, 3'b000, 1'b0, 3'd3};
-        list[4] = {3'b000, 3'b000, 1'b0, 3'd4};
+        list[2] = {3'b000, 1'b0, 3'd2};
+        list[3] = {3'b000, 1'b0, 3'd3};
+        list[4] = {3'b000, 1'b0, 3'd4};
         count = 3'd5;
       end
       3'd3: begin  // ratio: A in the fine range, then in the coarse range
-        list[1] = {3'b000, 3'b000, 1'b1, 3'd5};
+        list[1] = {3'b000, 1'b1, 3'd5};
         count = 3'd2;
       end
       3'd4: begin  // energy: a priming conversion on A, the offset run, A again
@@ -68,14 +66,7 @@ module cedar_tb_seq (
         list[1] = REFER;
         count = 3'd3;
       end
-      3'd6: begin  // ripple: A twice clean, then with the ripple on (K0) at phases P = 0, 1, 2, 3
-        list[2] = {3'b100, 3'b001, 1'b0, 3'd5};
-        list[3] = {3'b101, 3'b001, 1'b0, 3'd5};
-        list[4] = {3'b110, 3'b001, 1'b0, 3'd5};
-        list[5] = {3'b111, 3'b001, 1'b0, 3'd5};
-        count = 3'd6;
-      end
-      default: count = 3'd1;  // 7: one conversion on A (a shorted pin)
+      default: count = 3'd1;  // 6, 7: one conversion on A (7: a shorted pin)
     endcase
   end
 
@@ -84,12 +75,9 @@ module cedar_tb_seq (
   logic [2:0] step;                // entry now applied
   logic [3:0] wait_q;              // CLK left in WAIT or PULSE
   logic       done_q;              // DONE one CLK ago
-  logic [4:0] tick;                // CLK count modulo 32
   entry_t     now;
-  logic       on_phase;            // the entry's START may go now
 
   assign now = list[step];
-  assign on_phase = !now[9] || (tick == {now[8:7], 3'b000});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -97,13 +85,11 @@ module cedar_tb_seq (
       step <= 3'd0;
       wait_q <= 4'(GAP);
       done_q <= 1'b0;
-      tick <= 5'd0;
     end else begin
       done_q <= done;
-      tick <= tick + 5'd1;
       case (phase)
         WAIT:  if (wait_q != 0) wait_q <= wait_q - 4'd1;
-               else if (on_phase) begin phase <= PULSE; wait_q <= 4'(START_LEN - 1); end
+               else begin phase <= PULSE; wait_q <= 4'(START_LEN - 1); end
         PULSE: if (wait_q == 0) phase <= BUSY;
                else wait_q <= wait_q - 4'd1;
         BUSY:  if (done && !done_q) begin             // DONE rose: next entry, or the end

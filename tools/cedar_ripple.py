@@ -1,0 +1,112 @@
+"""CEDAR's ripple bench (row ripple): five one-conversion runs of benches/ripple.sp, side by side.
+
+Each run is the 10 pF conversion of benches/ripple.sp in its own folder and its own ngspice (one
+thread each): "clean" with no ripple, and "ph0" to "ph3" with 100 mVpp 25 MHz square ripple on VDD
+delayed by 0, 10, 20 and 30 ns against the clock. The deck solves at reltol 1e-4 (docs/failures.md
+F12); five short runs at once take about the time of one, where six conversions one after another
+in one run took three times as long at that tolerance. It prints each run's code, shift_pct (the
+worst absolute shift of a rippled code from the clean one, % of the clean code), and the race skew
+at the 40th cycle: skew_clean_ps and skew_shift_ps (the rippled run's skew minus the clean one's,
+the largest in magnitude, with its sign).
+
+Signoff runs it as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD). A
+missing file, a failed run, a missing or garbled figure, or a run that is not one clean conversion
+stops it with an error and a non-zero exit.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cedar_energy  # noqa: E402  (deck layout, the log check and the figure reader)
+import cedar_post  # noqa: E402  (the converter benches' table reader and checks)
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = {"clean": (0, 0.0), "ph0": (1, 0.0), "ph1": (1, 10e-9), "ph2": (1, 20e-9), "ph3": (1, 30e-9)}
+TIMEOUT = 3000  # s a run
+
+
+class RippleError(Exception):
+    """The bench can't give its figures."""
+
+
+def shifts(codes, skews):
+    """The row's figures from each run's code and skew (ps); the clean run is the reference."""
+    for name in RUNS:
+        if name not in codes or name not in skews:
+            raise RippleError(f"no code or skew for run {name}")
+    clean = codes["clean"]
+    if clean <= 0:
+        raise RippleError(f"the clean code is {clean}")
+    rippled = [name for name in RUNS if name != "clean"]
+    shift = cedar_post.worst_abs(100.0 * (codes[name] - clean) / clean for name in rippled)
+    skew = cedar_post.worst_abs(skews[name] - skews["clean"] for name in rippled)
+    return {"shift_pct": abs(shift), "skew_clean_ps": skews["clean"], "skew_shift_ps": skew}
+
+
+def start(folder, name, text):
+    """Starts one deck in its own folder; returns the process and its log file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(folder, name, process, log):
+    """Waits for one run to end; returns its log."""
+    try:
+        code = process.wait(timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise RippleError(f"{name}: ngspice ran past {TIMEOUT} s") from None
+    finally:
+        log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise RippleError(f"{name}: ngspice exited with {code} (see {name}/{name}.log)")
+    return text
+
+
+def main():
+    try:
+        folder, header, netlist, vdd, kit = cedar_energy.signoff_env()
+    except cedar_energy.EnergyError as error:
+        print(f"Error: ripple: {error}")
+        return 1
+    running = {}
+    try:
+        for path in (header, netlist, kit, ROOT / "build/logic/cedar_tb_cosim.so"):
+            if not Path(path).is_file():
+                raise RippleError(f"{path} is missing (make builds the logic)")
+        for name, (amp, td) in RUNS.items():
+            text = cedar_energy.deck(ROOT / "benches/ripple.sp", header, [netlist, kit],
+                                     [f".param amp={amp} td={td:.3e}"])
+            running[name] = start(folder / name, name, text)
+        logs = {}
+        for name, (process, log) in list(running.items()):
+            logs[name] = finish(folder / name, name, process, log)
+            del running[name]
+        codes, skews = {}, {}
+        for name, text in logs.items():
+            cedar_energy.check_log(name, text)
+            skews[name] = cedar_energy.figures(text, ["skew_ps"])["skew_ps"]
+            table = cedar_post.read_table(folder / name / "codes.txt")
+            codes[name] = cedar_post.expect(cedar_post.conversions(table, vdd), [name])[name].code
+        out = shifts(codes, skews)
+    except (RippleError, cedar_energy.EnergyError, cedar_post.BenchError, OSError) as error:
+        for process, log in running.values():
+            process.kill()
+            log.close()
+        print(f"Error: ripple: {error}")
+        return 1
+    for name in RUNS:
+        print(f"code_{name} = {codes[name]}")
+        print(f"skew_{name}_ps = {skews[name]:.6g}")
+    for name in ("shift_pct", "skew_clean_ps", "skew_shift_ps"):
+        print(f"{name} = {out[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

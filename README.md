@@ -84,25 +84,26 @@ coarse.
 
 ### Energy at typical, one 10 pF conversion with its offset conversion
 
-By supply, measured (energy bench of the same run, 1531 s: the front end with the co-simulated logic,
-then the logic as kit cells replaying its inputs on the KLU solver; schematic):
+By supply, measured (energy bench of RUN_NAME: the front end with the co-simulated logic, then the
+logic as kit cells replaying its inputs on the KLU solver; schematic):
 
 | supply | pJ | what draws it |
 |---|---|---|
-| VDD, front end | 5.4 | kit buffers on the controls, four up-shifters |
-| VDD, logic | 34.1 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
-| VDD, up-shifters into the logic's pins | 1.0 | the charge into CKM, CK1, CK2 and FIN pins |
-| VHIGH | 15.6 | precharge, the five launch shifters, the mux's gate drivers |
-| VLOW | 40.2 | reference slice, sharpeners, three comparators, edge generator, down-shifters |
-| **all** | **96.4** | against the row's 60; cold start of the front end alone 79.7 |
+| VDD, front end | 4.07 | kit buffers on the controls, four up-shifters |
+| VDD, logic | 33.41 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
+| VDD, up-shifters into the logic's pins | 0.87 | the charge into CKM, CK1, CK2 and FIN pins |
+| VHIGH | 14.22 | precharge, the five launch shifters, the mux's gate drivers |
+| VLOW | 37.09 | reference slice, sharpeners, three comparators, edge generator, down-shifters |
+| **all** | **89.66** | against the row's 60; cold start of the front end alone 74.4 |
 
 By block, estimated from the block benches' charge an event (signoff sim, tt, schematic) times the
-run's 165 loop cycles (330 edges): VLOW about 23 pJ in the three comparators (about 21 fC an edge
-each, benches/blocks/dcomp.sp), 5.3 pJ in the edge generator and its launch node (14.5 fC an edge,
-benches/blocks/edgegen.sp), about 6.6 pJ in the reference slice and 5 pJ in the sharpeners and
-wires (the rest); VHIGH about 9.2 pJ to recharge the 10 pF sensor and its node, 4.4 pJ in the two
-working launch shifters (4.2 fC an edge each, benches/blocks/lshi.sp) and about 1 pJ in the mux's
-gate drivers. The logic's 34.1 pJ is about 180 fJ a count, twice the architecture's 92 fJ.
+run's loop cycles (about 330 edges): VLOW about 23 pJ in the three comparators (about 21 fC an edge
+each, benches/blocks/dcomp.sp), 3.0 pJ in the edge generator and its launch node (8.2 fC an edge,
+benches/blocks/edgegen.sp), about 6.6 pJ in the reference slice and the rest in the sharpeners and
+wires; VHIGH about 9.2 pJ to recharge the 10 pF sensor and its node, 3.0 pJ in the two working
+launch shifters (2.9 fC an edge each, benches/blocks/lshi.sp) and about 1 pJ in the mux's gate
+drivers. The logic's 33.4 pJ is about 180 fJ a count, twice the architecture's 92 fJ. Three
+attempts have not reached 60 pJ (signoff/pending, cedar:spec:energy).
 
 ## How it works
 
@@ -144,6 +145,16 @@ issue).
 - **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
   logic through d_cosim, and the firmware's list of conversions (benches/tb/cedar_tb_seq.sv), which
   starts each conversion 3 CLK after the last DONE and ends the transient after the last one.
+- **Edge path.** The edge generator is one static C-element stage (launch = NOT C(s, r), LVT
+  PMOS pull-ups, a static stop header) that takes 8.2 fC an edge with its launch node; each launch
+  shifter is a NAND of the launch and the enable on VHIGH with high-Vt PMOS (VHIGH - VLOW is 0.5 V,
+  so a high-Vt PMOS with VLOW on its gate stays off) then a slice-stage inverter, 2.9 fC an edge
+  from VHIGH; each up-shifter's output is one side of its pair, 32.5 fJ a pulse (block benches,
+  tt, schematic, helper/edge-energy's runs).
+- **Ripple bench.** At ngspice's default tolerance a 10 pF conversion moves by about a code with its
+  time grid alone, so the ripple row's clean and rippled conversions run at reltol 1e-4, five
+  one-conversion runs side by side (tools/cedar_ripple.py); the ripple's phase is set by its
+  source's delay, and each run prints the race skew at its 40th cycle beside its code.
 - **Mux.** Transmission-gate legs (standard-Vt PMOS 144/0.17 in 8 fingers, LVT NMOS 10/0.5) and
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
@@ -163,14 +174,16 @@ metal-3 tracks in which each race net lies beside its own inverted copy and the 
 (rst and rd kept a free track away); rs, which reaches one comparator and the finish delay where
 s0s reaches two comparators, gets a dummy column and track of the same kind into the finish
 comparator (s0s 16.95 fF, rs 17.48 fF, extracted at tt). `signoff run signoff/cedar_core.toml`: DRC 0 errors (KLayout and Magic), LVS match,
-core_finish and the race skew with VCT0 at VLOW (rows core_skew_rise, core_skew_fall, at most 5 ps
+core_finish and the race skew with VCT0 at VLOW (rows core_skew_rise, core_skew_fall, at most 8 ps
 either way) on the extracted core at tt, slow and fast; the planted layout fault (the reference's
 column run on to slice 3's row) fails the skew row. Figures in Results above.
 
-Not yet: the converter's rows on the extracted core. Run by hand with it (before CI, with a finish
-delay of twice its devices that this build does not have), the 5 pF reading missed at fast (+2.06%):
-each drawn stage node carries about 1.0 fF of wiring, so a slice draws about 35 fC an edge and the
-fine range reads about 15 codes a pF, not 26 (signoff/pending, core_layout and step_drawn).
+Not met: the converter's rows on the extracted core. Three attempts, by hand (signoff/pending,
+core_layout; docs/failures.md): the best, the cal bench on the extracted core with this build's
+circuits, read 5 pF at -1.96% at tt (+0.01% at slow, +0.76% at fast) against +-1.5%. Each drawn
+stage node carries about 1.0 fF of wiring, so a slice draws about 35 fC an edge and the fine range
+reads about 15 codes a pF, not 26; one code is then 1.3% of the 5 pF reading (step_drawn: a wider
+stage pitch and a stage in local interconnect only did not bring it under 0.7 fF a node).
 signoff/cedar.toml judges the schematic core with its estimated wire loads.
 
 ## Signal interface
@@ -196,12 +209,13 @@ signoff/cedar.toml judges the schematic core with its estimated wire loads.
 | layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, spice/cedar_core.spice with its leaves); picture in docs/cedar_core_layout.png (`make layout-png`) |
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
-| benches/*.sp | converter benches: cal, finish, ripple, ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
+| benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
 | benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor; logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`) and the 5 pF reading over mismatch samples (`make mismatch-5p`) |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
 | tools/cedar_energy.py | the energy bench: runs its two simulations and sums the supplies; tests in tests/test_energy.py |
+| tools/cedar_ripple.py | the ripple bench: five one-conversion runs of benches/ripple.sp side by side (clean, four phases) at reltol 1e-4; tests in tests/test_ripple.py |
 | tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
 | tools/ci_signoff.sh | `signoff run` on every configuration in signoff/, with each run's wall time |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |

@@ -18,8 +18,12 @@ finished whole; its figures are in build/crossings (not committed).
 The finish bench (2 pF) read VCT0 at Finish of 1.059-1.087 V at the five crossings (row 1.0-1.1 V;
 highest at ss_cold_vddhi). Block benches, the figures that stand out: the comparator (dcomp)
 resolves 3 ps at ss_cold_vddhi and ss_rc_low (budget 2 ps) and 1 ps at the two ff crossings; at
-ss_hot_vddlo its bench counts a runt at every skew where b leads (0.1 to 10 ps) and finds no
-resolution: not examined yet, listed on signoff/pending (corner_crossings). The up-shifter (lsup)
+ss_hot_vddlo its bench counted a runt at every skew where b leads (0.1 to 10 ps) and found no
+resolution. Examined afterwards (docs/failures.md F14): the bench's single 10 % threshold counted
+the up-shifter's 9 mV kick on q's falling edge as a second pulse. With a pulse counted from below
+5 % the bench reads, at that crossing alone (`signoff sim benches/extra/crossings.toml dcomp
+--corner ss_hot_vddlo`, schematic, the comparator of this build), runts 0, tie_runts 0 and
+resolution 3 ps (budget 2, as at slow: dcomp_budgets on signoff/pending). The up-shifter (lsup)
 stays within 117-263 ps; the down-shifter (lsdn) within 175-727 ps.
 
 Review of the first cut, RV14 (5 pF at +2.14% at ff, 70 C, VDD 1.62 V in the first cut): +0.83% now,

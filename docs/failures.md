@@ -117,9 +117,14 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   0.08 mV, while the default clean run differed from the tight clean run by 78 ps and 8 mV (about an
   edge). The ripple's own effect on the race is a tenth of an edge or less; the default tolerance's
   error, which any change of the time grid reshuffles, is about an edge.
-- Fix: not yet. The ripple row needs its conversions at reltol 1e-4 (about three times the time per
-  edge: reltol 3e-4 still left 20 ps and 0.7 mV), which does not fit CI's time with today's edge
-  counts; listed on signoff/pending.
+- Fix: the ripple bench's conversions at reltol 1e-4 (reltol 3e-4 still left 20 ps and 0.7 mV).
+  The old deck (six conversions one after another) at reltol 1e-4 read all six codes 277 at fast
+  and the skew at the 40th cycle the same to 0.001 ps, but took about 40 minutes. The bench is now
+  tools/cedar_ripple.py: five one-conversion runs (clean, four phases) side by side, each in its own
+  ngspice, the phase set by the ripple source's delay rather than by the start time. A first try,
+  five copies of the converter in one transient so that all share one time grid, crashed ngspice
+  at its first step (exit -11: five d_cosim instances of one Verilator library in one process; F9
+  saw the same with two libraries).
 
 ## F13: the kit-cell replay stepped over the recorded clock edges
 - Seen: the energy bench's second simulation (the kit-cell logic replaying the first one's inputs
@@ -130,6 +135,19 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   some 100 ps clock edges and the clock gate and state flops saw them late or halved.
 - Fix: one PWL source a pin at the record's corners (tools/cedar_energy.py simplifies each waveform
   to within 5 mV), whose corners are breakpoints: the replay then ends on the first run's DONE.
+
+## F14: the comparator's bench counted a runt that was its own single threshold
+- Seen: `make crossings` (design of commit 5694389) had the comparator's bench at ss, 70 C, VDD
+  1.62 V count a runt at every skew where b leads (0.1 to 10 ps) and find no resolution.
+- Cause: one cycle of that bench (b leading by 10 ps, by hand, q, b and the up-shifter's output
+  written out): q gives one full pulse and falls back clean, but as it falls through 10 % of VLOW
+  the up-shifter's output falls and kicks q up by about 9 mV (0.103 to 0.111 V); the bench counted
+  every rise of q past 10 % as a pulse, so the kick counted as a second one. The counters see the
+  up-shifter's output, which gave one clean pulse. Not a runt of the comparator.
+- Fix: the bench counts a pulse as a rise past 10 % from below 5 % (a pulse ends only below 5 %).
+  The same crossing then reads runts 0, tie_runts 0 and resolution 3 ps (`signoff sim
+  benches/extra/crossings.toml dcomp --corner ss_hot_vddlo`, schematic, this build); a runt that
+  starts from rest and passes 10 % is still counted.
 
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
@@ -300,6 +318,20 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     +1.61% at tt and +1.63% at slow (coarse 147-151 codes at 20 pF; one DMAIN count is about
     1.35%); which change moved it was not found in time. All three were taken out: the converter is
     judged on the schematic core with its earlier estimated loads (signoff/pending, core_layout).
+- Third attempts (by hand, this commit's circuits, schematic leaves unless said):
+  - The edge path of helper/edge-energy merged alone (no finish-delay or wire-estimate change): the
+    whole `signoff run signoff/cedar.toml` in a work tree met every row it had met before, read_5p
+    at worst +0.39% (was +1.38%), range_ratio at worst +0.84% at fast (was +0.51%); energy 96.4 to
+    89.7 pJ. Kept. Its edge generator made the core bench (started with uic) fire Finish at once at
+    fast; from an operating point, which now converges at slow with gmin stepping, the core rows
+    hold (README, Results).
+  - The converter on the extracted core with these circuits (cal bench at the three corners):
+    read_5p -1.96% at tt (offset 14, reference 167, 5 pF 89: 15.3 codes a pF), +0.01% at slow,
+    +0.76% at fast. Cause: the drawn slice's step (next item); one code is 1.3% of the 5 pF reading.
+    Not taken in.
+  - The slice stage at a pitch of 1.6 um in place of 1.1 (extracted, tt): 1.010 fF of wiring a
+    node against 1.018. The neighbour coupling fell (0.139 to 0.123 fF) but the longer input strap
+    added as much to the well and substrate. Not kept.
 - Not merged, from helpers' branches (their notes, shortened; the figures are theirs, run there):
   - cedar_dcomp, fourth cut (helper/dcomp4, commit 634d1dc): 21 devices, the latch's NMOS sources
     on the input NMOS drains, an idle NOR(a, b, rst) gating the release, q from ya through a PMOS,
