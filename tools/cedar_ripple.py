@@ -4,7 +4,8 @@ Each run is the 10 pF conversion of benches/ripple.sp in its own folder and its 
 thread each): "clean" with no ripple, and "ph0" to "ph3" with 100 mVpp 25 MHz square ripple on VDD
 delayed by 0, 10, 20 and 30 ns against the clock. The deck solves at reltol 1e-4 (docs/failures.md
 F12); five short runs at once take about the time of one, where six conversions one after another
-in one run took three times as long at that tolerance. It prints each run's code, shift_pct (the
+in one run took three times as long at that tolerance. They run niced (NICE), on the cores that
+the sign-off's other runs leave. It prints each run's code, shift_pct (the
 worst absolute shift of a rippled code from the clean one, % of the clean code), and the race skew
 at the 40th cycle: skew_clean_ps and skew_shift_ps (the rippled run's skew minus the clean one's,
 the largest in magnitude, with its sign).
@@ -25,6 +26,11 @@ import cedar_post  # noqa: E402  (the converter benches' table reader and checks
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = {"clean": (0, 0.0), "ph0": (1, 0.0), "ph1": (1, 10e-9), "ph2": (1, 20e-9), "ph3": (1, 30e-9)}
 TIMEOUT = 3000  # s a run
+# The five runs go at a lower priority: with three corners they are fifteen processes beside
+# signoff's other runs, and at equal priority they slowed the float and energy runs, the longest
+# of the sign-off, by 1.7 times (CI of ffc7213: 48 minutes in all); niced, they take the cores
+# those leave.
+NICE = 10
 
 
 class RippleError(Exception):
@@ -50,7 +56,8 @@ def start(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    command = ["nice", "-n", str(NICE), "ngspice", "-b", f"{name}.sp"]
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(folder, name, process, log):

@@ -252,8 +252,9 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   - LVT PMOS in the idle NAND and keeper leaked about 0.5 uA at ff, 70 C. Fix: standard Vt there.
   - With the tail on en alone, edges arriving from idle during rst left a 0.68 V runt on q. Fix: a
     series tail NMOS on NOT rst (gating q as NOR(nb, rst) cost 345 ps of tcq90).
-- Edge path, energy (helper branch helper/edge-energy, not in this build: taken out with the drawn core's second attempt, see there; block benches edgegen, lshi, lsup, loop, tt
-  unless stated, schematic; sizing runs are plain ngspice of the same decks with the cell swapped):
+- Edge path, energy (helper branch helper/edge-energy, commit ef857ce; taken out with the drawn core's
+  second attempt and merged again alone in ffc7213, see "Third attempts"; block benches edgegen,
+  lshi, lsup, loop, tt unless stated, schematic; sizing runs are plain ngspice of the same decks with the cell swapped):
   - A one-stage C-element (launch = NOT C(s, r), stop in series with the pull-up) with three
     standard PMOS in series (1.0, 1.0, 1.5 um) rose 1040 ps after s and r, against 824 ps for the
     old three stages: at 1.1 V a standard PMOS carries 26 uA/um (Vds 0.55 V) and hardly conducts

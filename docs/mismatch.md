@@ -24,3 +24,21 @@ falling balance points part by about a step in any sample was not examined (the 
 node), and the case's remedy (a reading as the mean of two conversions started on opposite edges)
 is not built. Dref - Doff spreads from 243 to 265 codes across the samples; the calibration takes
 it out.
+
+## Where the rising and falling balance points lie
+
+The finish bench (benches/finish.sp, 2 pF) prints the counts the logic gets in its run: DMAIN,
+DSUB1 (rising comparator won by the reference), DSUB2 (falling) and their difference. Over its 20
+fixed-seed mismatch samples at tt (`signoff sim signoff/cedar.toml finish --corner tt --samples 20`,
+schematic, design of commit ffc7213, run on this machine on 2026-12-23), DSUB1 - DSUB2 reads:
+
+| split | 1 | 0 | -1 | -2 | -3 | -4 | -5 |
+|---|---|---|---|---|---|---|---|
+| samples | 1 | 5 | 4 | 3 | 2 | 4 | 1 |
+
+The typical run reads 0 (DMAIN 41, DSUB1 3, DSUB2 3). So under mismatch the two comparators stop
+winning up to five cycles apart; four of the five samples with a split of -4 or -5 fire Finish at
+1.028-1.058 V (the fifth at 1.080 V), the other fifteen at 1.038-1.091 V. Where the split leaves both comparisons flipping
+in one cycle the code moves in steps of two near the end (second review, case 2); the remedy is not
+built (signoff/pending, mismatch_read_5p).
+

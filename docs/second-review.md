@@ -26,10 +26,14 @@ comparators and different devices; if their balance points differ by about one e
 flip in the same cycle and the code moves in steps of two, worth up to 1.76% at 5 pF. A bench
 without mismatch cannot show it.
 
-*Answer: still open, listed.* The mismatch run of the 5 pF reading and the suggested remedy (a
-reading as the mean of two conversions started on opposite edges) are not built yet; the case is on
-`signoff/pending` as `mismatch_read_5p`. The rule for that work: the 5 pF reading must be
-checked on mismatch samples, not on the typical run alone.
+*Answer: shown, remedy not built, listed.* The 5 pF reading over 10 mismatch samples at tt stays
+within -0.38% to +1.23% (docs/mismatch.md, `make mismatch-5p`). The balance points do part under
+mismatch: the finish bench prints its run's counts, and over its 20 mismatch samples at tt
+(finish_mc) DSUB1 - DSUB2 runs from +1 to -5, so in most samples the two comparators stop winning
+one to five cycles apart (docs/mismatch.md). The suggested remedy (a reading as the mean of two
+conversions started on opposite edges) is not built; the case is on `signoff/pending` as
+`mismatch_read_5p`. The rule for that work: the 5 pF reading must be checked on mismatch samples,
+not on the typical run alone.
 
 ## 3. RANGE_RATIO taken from raw codes is no stitching constant
 
