@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs CEDAR's sign-off whole: `signoff run` on every configuration in signoff/ (each *.toml but the
-# locked *.limits.toml), and prints each simulation's wall time from its run folder (the time from
+# locked *.limits.toml), all at once, and prints each simulation's wall time from its run folder (the time from
 # the deck being written to its last file). Each configuration's verdict and exit code are signoff's;
 # this script exits non-zero if any run did. Only SIGNOFF PASS is signed off.
 set -uo pipefail
@@ -15,10 +15,20 @@ if [ ${#configs[@]} -eq 0 ]; then
   echo "ci_signoff: no configuration in signoff/"
   exit 1
 fi
+# All configurations at once, each into its own log (printed whole afterwards, in order): the small
+# ones then run beside the large one rather than after it.
+mkdir -p build
+for cfg in "${configs[@]}"; do
+  name=$(basename "$cfg" .toml)
+  ( signoff run "$cfg" > "build/ci_signoff_$name.log" 2>&1; echo $? > "build/ci_signoff_$name.rc" ) &
+done
+wait
 for cfg in "${configs[@]}"; do
   name=$(basename "$cfg" .toml)
   echo "=== signoff run $cfg"
-  signoff run "$cfg" || status=$?
+  cat "build/ci_signoff_$name.log"
+  rc=$(cat "build/ci_signoff_$name.rc" 2>/dev/null || echo 1)
+  [ "$rc" -eq 0 ] || status=$rc
   echo "Wall time per run of $name (seconds, from the run folders under build/signoff/$name/spec):"
   if [ -d "build/signoff/$name/spec" ]; then
     for deck in build/signoff/"$name"/spec/*/*/run.sp build/signoff/"$name"/spec/*/*/header.spice; do

@@ -138,10 +138,11 @@ issue).
 - **The step.** Every stage of a slice, and the sharpener's first inverter that a slice output
   drives, is the kit's smallest device pair (PMOS and LVT NMOS 0.42/0.15), and no wire estimate sits
   on a slice output: the charge an edge is the stages' own. The cal bench then reads 25.9 codes a pF
-  at tt, 26.4 at slow and 24.9 at fast ((Dref - Doff) over that corner's measured CREF; CI run of
-  commit 5694389, schematic), against the architecture's at least 23 (one code is 0.39% of the
-  10 pF code at tt), and about 6.3 a pF in the coarse range (20 pF reads 141-151 coarse codes). The
-  step is 1-2.4 codes a pF finer than the 24 that the energy budget assumes (about 1.6 pJ each).
+  at tt, 26.5 at slow and 24.8 at fast ((Dref - Doff) over that corner's measured CREF; CI of
+  8423ede, schematic), against the architecture's at least 23 (one code is 0.39% of the 10 pF code
+  at tt); in the coarse range 20 pF reads 140-151 codes (0.66-0.71% a code). The step is up
+  to 2.5 codes a pF finer than the 24 that the energy budget assumes (about 1.6 pJ each). The drawn
+  slice is coarser (Layout).
 - **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
   logic through d_cosim, and the firmware's list of conversions (benches/tb/cedar_tb_seq.sv), which
   starts each conversion 3 CLK after the last DONE and ends the transient after the last one.
