@@ -32,34 +32,34 @@ core's schematic. The behavioural model, the logic's OpenROAD flow and the datas
 
 ## Results
 
-The specification's rows as `bash .ci/run` judged them in a fresh clone of commit a9892ef with an
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 9e70e96 with an
 empty HOME (2026-12-23, this machine, 8 cores, no other simulation running): `signoff run
 signoff/cedar.toml` ended SIGNOFF OPEN (everything failing is on `signoff/pending`), `signoff run
-signoff/cedar_core.toml` SIGNOFF PASS, pytest 53 passed; the two runs took 1850 s, the whole CI 31
-minutes (the longest runs: energy 1531 s, float 1446 s, ripple at slow 1018 s). The converter's
-circuits are those of commit 5694389, and its figures came out the same to the last digit. In the first
-table every analog block is transistors from its schematic (the core's too, with estimated wire
-loads: "met on the schematic"),
-the logic co-simulated through d_cosim (the energy row: the logic as its kit-cell netlist), at tt
-(27 C, VDD 1.8 V), slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW
-1.1 V. "Worst" is the figure furthest from its limit; rows with no figure are not built yet.
+signoff/cedar_core.toml` SIGNOFF PASS, pytest 56 passed; the two runs took 2438 s, the whole CI
+41 minutes (the longest runs: float 1800 s, energy 1771 s, the ripple runs at slow 2398 s, niced). In the first table every analog block is transistors
+from its schematic (the core's too, with estimated wire loads: "met on the schematic"), the logic
+co-simulated through d_cosim (the energy row: the logic as its kit-cell netlist), at tt (27 C, VDD
+1.8 V), slow (ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW 1.1 V. "Worst"
+is the figure furthest from its limit; rows with no figure are not built yet. The rows named
+"extracted core" by the specification are met here on the schematic core only: on the extracted
+core read_5p missed after three attempts (Layout, below; signoff/pending, core_layout).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | 6.5743e-09 | % | tt | 6.5743e-09 | 6.5743e-09 | met on the schematic |
-| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 96.359 | pJ | tt | 96.359 | 96.359 | missed on the schematic |
+| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -0.38314 | % | tt | -0.38314 | -0.38314 | met on the schematic |
+| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 89.66 | pJ | tt | 89.66 | 89.66 | missed on the schematic |
 | model code against the transistor code at 10 pF | at least -1, at most 1 |  | % |  |  |  | not measured |
 | end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 |  | % |  |  |  | not measured |
 | rms resolution at 10 pF, estimated from .noise | at most 0.2 |  | % |  |  |  | not measured (stretch) |
-| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.1287 | % | tt | 0.1287 | 0.1287 | met on the schematic |
-| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | 0.62235 | % | slow | -0.16612 | 0.62235 | met on the schematic |
-| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 1.3789 | % | slow | -0.43377 | 1.3789 | met on the schematic |
-| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.81149 | % | slow | -0.032289 | 0.81149 | met on the schematic |
-| 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0312 | us | slow | 2.0312 | 2.0312 | missed on the schematic (stretch) |
-| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0.73801 | % | fast | 0 | 0.73801 | missed on the schematic |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.51477 | % | fast | 0.0044282 | 0.51477 | met on the schematic |
-| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.076 | V | slow | 1.0589 | 1.076 | met on the schematic |
-| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0927 | V | tt sample 7 | 1.0592 | 1.0927 | met on the schematic |
+| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.3861 | % | tt | 0.3861 | 0.3861 | met on the schematic |
+| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | 0.55862 | % | fast | 0.3861 | 0.55862 | met on the schematic |
+| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.3861 | % | tt | 0.020875 | 0.3861 | met on the schematic |
+| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.57915 | % | tt | 0.28469 | 0.57915 | met on the schematic |
+| 10 pF conversion time, precharge to Finish | at most 1.5 | 1.7812 | us | slow | 1.7812 | 1.7812 | missed on the schematic (stretch) |
+| 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0 | % | tt | 0 | 0 | met on the schematic |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.84263 | % | fast | 0.18894 | 0.84263 | met on the schematic |
+| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0746 | V | slow | 1.0472 | 1.0746 | met on the schematic |
+| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.091 | V | tt sample 5 | 1.0284 | 1.091 | met on the schematic |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -72,19 +72,22 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| core alone, extracted: sensor node when Finish fires, past VLOW and never below 1.0 V | at least 1, at most 1.1 | 1.0242 | V | fast | 1.0242 | 1.0596 | met |
-| race skew, rising edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | -3.362 | ps | tt | -3.362 | 2.78 | met |
-| race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 5.74 | ps | slow | -1.83 | 5.74 | met |
+| core alone, extracted: sensor node when Finish fires, past VLOW and never below 1.0 V | at least 1, at most 1.1 | 1.0185 | V | fast | 1.0185 | 1.0608 | met |
+| race skew, rising edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | -5.91 | ps | slow | -5.91 | 1.779 | met |
+| race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 0.997 | ps | fast | -0.94 | 0.997 | met |
 
 The planted layout fault (tests/faults/ref_wire_longer.patch) failed core_skew_rise, as it must.
 
 Beside the rows (same run, schematic): at typical the offset, reference, 5, 15 and 20 pF conversions
-read 24, 283, 154, 413 and 543 codes (25.9 codes a pF); the 20 pF ratio reads 542 fine against 148
-coarse.
+read 24, 283, 154, 414 and 545 codes (25.9 codes a pF; 26.5 at slow and 24.8 at fast, each over its
+corner's measured CREF); the 20 pF ratio reads 543 fine against 148 coarse (3.669; 3.689 at slow,
+3.693 at fast, against RANGE_RATIO 3.662). The ripple bench read the same code clean and at all four
+phases at every corner (288, 298, 277 at tt, slow, fast), the race skew at the 40th cycle moving by
+at most 0.5, 4.2 and 1.4 ps. The floating read gives 9.962 pF for 10 pF.
 
 ### Energy at typical, one 10 pF conversion with its offset conversion
 
-By supply, measured (energy bench of RUN_NAME: the front end with the co-simulated logic, then the
+By supply, measured (energy bench of the same run, CI of 9e70e96: the front end with the co-simulated logic, then the
 logic as kit cells replaying its inputs on the KLU solver; schematic):
 
 | supply | pJ | what draws it |

@@ -124,7 +124,9 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   ngspice, the phase set by the ripple source's delay rather than by the start time. A first try,
   five copies of the converter in one transient so that all share one time grid, crashed ngspice
   at its first step (exit -11: five d_cosim instances of one Verilator library in one process; F9
-  saw the same with two libraries).
+  saw the same with two libraries). In CI the fifteen runs (three corners) at equal priority slowed
+  the float and energy runs 1.7 times and CI took 48 minutes (ffc7213); niced, they take the cores
+  left over, and CI took 41 (9e70e96; ci_time on signoff/pending).
 
 ## F13: the kit-cell replay stepped over the recorded clock edges
 - Seen: the energy bench's second simulation (the kit-cell logic replaying the first one's inputs
