@@ -157,20 +157,35 @@ def deck(body_path, header, includes, extra=()):
     return "\n".join(parts + rest + params + list(extra) + [".end", ""])
 
 
-def simulate(folder, name, text, timeout):
-    """Runs one deck in folder with ngspice; its log must show no error."""
+def start(folder, name, text, nice=0):
+    """Writes one deck into folder and starts ngspice on it (at a lower priority if nice > 0);
+    returns the process and its open log."""
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise EnergyError(f"{name}: ngspice ran past {timeout} s") from None
+    log = open(folder / f"{name}.log", "w")
+    command = (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", f"{name}.sp"]
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(name, folder, process, log, timeout):
+    """Waits for a run that start() began; its exit must be clean and its log show no error."""
+    try:
+        code = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise EnergyError(f"{name}: ngspice ran past {timeout} s") from None
+    finally:
+        log.close()
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise EnergyError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    if code != 0:
+        raise EnergyError(f"{name}: ngspice exited with {code} (see {folder / name}.log)")
     check_log(name, text)
     return text
+
+
+def simulate(folder, name, text, timeout):
+    """Runs one deck in folder with ngspice; its log must show no error."""
+    return finish(name, folder, *start(folder, name, text), timeout)
 
 
 def check_log(name, text):

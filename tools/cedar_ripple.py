@@ -15,12 +15,11 @@ missing file, a failed run, a missing or garbled figure, or a run that is not on
 stops it with an error and a non-zero exit.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cedar_energy  # noqa: E402  (deck layout, the log check and the figure reader)
+import cedar_energy  # noqa: E402  (deck layout, running ngspice, the figure reader)
 import cedar_post  # noqa: E402  (the converter benches' table reader and checks)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,30 +50,6 @@ def shifts(codes, skews):
     return {"shift_pct": abs(shift), "skew_clean_ps": skews["clean"], "skew_shift_ps": skew}
 
 
-def start(folder, name, text):
-    """Starts one deck in its own folder; returns the process and its log file."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    command = ["nice", "-n", str(NICE), "ngspice", "-b", f"{name}.sp"]
-    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(folder, name, process, log):
-    """Waits for one run to end; returns its log."""
-    try:
-        code = process.wait(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise RippleError(f"{name}: ngspice ran past {TIMEOUT} s") from None
-    finally:
-        log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise RippleError(f"{name}: ngspice exited with {code} (see {name}/{name}.log)")
-    return text
-
-
 def main():
     try:
         folder, header, netlist, vdd, kit = cedar_energy.signoff_env()
@@ -89,14 +64,13 @@ def main():
         for name, (amp, td) in RUNS.items():
             text = cedar_energy.deck(ROOT / "benches/ripple.sp", header, [netlist, kit],
                                      [f".param amp={amp} td={td:.3e}"])
-            running[name] = start(folder / name, name, text)
+            running[name] = cedar_energy.start(folder / name, name, text, nice=NICE)
         logs = {}
         for name, (process, log) in list(running.items()):
-            logs[name] = finish(folder / name, name, process, log)
+            logs[name] = cedar_energy.finish(name, folder / name, process, log, TIMEOUT)
             del running[name]
         codes, skews = {}, {}
         for name, text in logs.items():
-            cedar_energy.check_log(name, text)
             skews[name] = cedar_energy.figures(text, ["skew_ps"])["skew_ps"]
             table = cedar_post.read_table(folder / name / "codes.txt")
             codes[name] = cedar_post.expect(cedar_post.conversions(table, vdd), [name])[name].code
