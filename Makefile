@@ -15,7 +15,7 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p
+.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p ripple-phases
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -28,8 +28,8 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The drawn race core (layout/cedar_core.tcl, Magic and the kit's device generators) and the netlist
-# that LVS matches it to: spice/cedar_core.spice without its drawn-wire estimates (the xw lines),
-# with the xschem leaves it instantiates as subcircuits (also the leaves' netlist for their block benches).
+# that LVS matches it to: spice/cedar_core.spice with the xschem leaves it instantiates as
+# subcircuits (also the leaves' netlist for their block benches).
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LVS  := build/layout/cedar_core_lvs.spice
 CORE_DRV  := build/layout/cedar_core_drivers.spice
@@ -41,14 +41,14 @@ build/layout/cedar_core.gds: layout/cedar_core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
-# The committed picture of the core (docs/cedar_core_layout.png), from the GDS just built.
+# The committed picture of the core (doc/cedar_core_layout.png), from the GDS just built.
 layout-png: build/layout/cedar_core.gds
-	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=docs/cedar_core_layout.png
+	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=doc/cedar_core_layout.png
 
 $(CORE_LVS): spice/cedar_core.spice build/cells/cedar_chain.spice build/cells/cedar_dcomp.spice build/cells/cedar_fdly.spice
 	@mkdir -p $(@D)
-	{ echo "* cedar_core for LVS and the leaves' block benches: spice/cedar_core.spice less its wire estimates, and its leaves (made by make)"; \
-	  grep -v '^xw' spice/cedar_core.spice; \
+	{ echo "* cedar_core for LVS and the leaves' block benches: spice/cedar_core.spice and its leaves (made by make)"; \
+	  cat spice/cedar_core.spice; \
 	  for f in $(filter build/cells/%,$^); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
 
@@ -62,7 +62,9 @@ $(CORE_DRV): build/cells/cedar_lshi.spice build/cells/cedar_lsdn.spice build/cel
 logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_tb_cosim.so
 
 # d_cosim library (ngspice's vlnggen and Verilator). vlnggen names the library after its first
-# *.v argument, so a link cedar_cosim.v -> rtl/cedar_cosim.sv gives cedar_cosim.so.
+# *.v argument, so a link cedar_cosim.v -> rtl/cedar_cosim.sv gives cedar_cosim.so. The libraries
+# are replaced by a rename, never written over in place: a simulation that has one loaded crashed
+# when a rebuild wrote over it (doc/failures.md F19).
 $(LOGIC_BUILD)/cedar_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv
 	rm -rf $(LOGIC_BUILD)/cosim
 	mkdir -p $(LOGIC_BUILD)/cosim
@@ -71,7 +73,7 @@ $(LOGIC_BUILD)/cedar_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv
 	  cedar_cosim.v $(addprefix $(CURDIR)/,$(LOGIC_RTL) $(LOGIC_CG)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $(LOGIC_BUILD)/cosim/cedar_cosim.so || { tail -20 $(LOGIC_BUILD)/cosim/vlnggen.log; exit 1; }
-	cp $(LOGIC_BUILD)/cosim/cedar_cosim.so $@
+	cp $(LOGIC_BUILD)/cosim/cedar_cosim.so $@.new && mv $@.new $@
 
 # What the converter benches co-simulate: the same logic beside the bench's SoC sequencer, in one
 # library (benches/tb/cedar_tb_cosim.sv: two Verilator libraries in one ngspice process crash it).
@@ -86,7 +88,7 @@ $(LOGIC_BUILD)/cedar_tb_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv $(
 	@test -f $(LOGIC_BUILD)/tb/cedar_tb_cosim.so || { tail -20 $(LOGIC_BUILD)/tb/vlnggen.log; exit 1; }
 	@grep -o 'dseq,9,0\|dout,25,0' $(LOGIC_BUILD)/tb/cedar_tb_cosim_obj_dir/outputs.h | tr '\n' ' ' \
 	  | grep -qx 'dseq,9,0 dout,25,0 ' || { echo "vlnggen's output order is not dseq, dout (benches/cedar_tb.inc)"; exit 1; }
-	cp $(LOGIC_BUILD)/tb/cedar_tb_cosim.so $@
+	cp $(LOGIC_BUILD)/tb/cedar_tb_cosim.so $@.new && mv $@.new $@
 
 # Kit-cell netlist for the energy bench: Yosys writes Verilog and JSON, tools/gl2spice.py the SPICE.
 $(LOGIC_BUILD)/cedar_ctrl_gl.json: rtl/synth.ys $(LOGIC_RTL)
@@ -119,9 +121,10 @@ test: all
 	tools/ci_signoff.sh
 	$(PYTHON) -m pytest -q tests
 
-# Outside CI: the crossings the ranges allow (benches/extra/crossings.toml) and the 5 pF reading
-# over 10 mismatch samples at typical (benches/extra/mismatch.toml); figures go to docs/crossings.md
-# and docs/mismatch.md by hand, with the run that made them.
+# Outside CI: the crossings the ranges allow (benches/extra/crossings.toml), the 5 pF reading over
+# 10 mismatch samples at typical (benches/extra/mismatch.toml) and the ripple row at four phases
+# (benches/extra/ripple_phases.toml); figures go to doc/crossings.md, doc/mismatch.md and
+# doc/failures.md by hand, with the run that made them.
 # (the block benches with a VDD supply: signoff refuses a deck that never uses the corner's {vdd};
 # fdly, loop, cref, mux_leak and lshi have none and are not in this list)
 CROSS_BLOCKS  := droop mux_ron mux_cap lsup lsdn dcomp edgegen
@@ -133,6 +136,12 @@ crossings: all
 mismatch-5p: all
 	signoff sim benches/extra/mismatch.toml cal --corner tt --samples 10 --out build/mismatch \
 	  | tee build/mismatch.log
+
+# The ripple row at four phases of the square at typical (benches/extra/ripple_phases.toml): the
+# record that CI's two opposite phases bracket the rest (doc/failures.md F15).
+ripple-phases: all
+	signoff sim benches/extra/ripple_phases.toml ripple4 --corner tt --out build/ripple_phases \
+	  | tee build/ripple_phases.log
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 * replaying the inputs that the first simulation (benches/energy_afe.sp) recorded at the logic's pins,
 * from 150 ns before the window and after a reset, as PWL sources at the record's corners
 * (logic_replay.inc, written by tools/cedar_energy.py; an XSPICE file source let the solver step over
-* recorded clock edges, docs/failures.md F13).
+* recorded clock edges, doc/failures.md F13).
 * Loaded as in the front end: each control output drives a kit buf_2 (the AFE's buffer on it), and
 * DONE, OVF, ERR and CODE each a kit buf_2 of the SoC; the loads sit on their own rail vdd_l, so only
 * the charge into their inputs is the logic's. The up-shifters drive CKM, CK1, CK2 and FIN from VDD:

@@ -10,7 +10,7 @@ Input: one inverter a -> a1 (the devices of the cedar_fdly input, so every chain
 load, and the latch's decision never kicks back onto the chain nets), then a2 = NOT a1, the same for b.
 Latch: ya = NAND(a2, yb), yb = NAND(b2, ya) on a shared tail (rstb): the input that rises first pulls
 its side low and holds the other side high. Each side's release pull-up is in series with a PMOS on
-the other input, so the latch returns to idle only once both inputs are low (docs: F3).
+the other input, so the latch returns to idle only once both inputs are low (doc/failures.md, F3).
 Filter (mutual-exclusion element): nb = low only when ya is above yb by more than an NMOS threshold
 (MNFB, gate ya, source yb). At a tie ya = yb, MNFB is off and nb stays high, so q does not move until
 the latch has left the metastable point by a threshold, after which it cannot come back: q rises

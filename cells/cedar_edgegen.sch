@@ -13,6 +13,9 @@ stop = NAND(en, finlb) = NOT en OR finl; finl is an SR latch set by the first fi
 en is low (finlb falls during the pulse itself, so stop rises at once). stop only opens the pull-up
 (MPT); it holds launch low through MNTH only once launch is low, so a falling launch already due
 still goes out, no rising one follows, and every run ends on a whole cycle with launch low.
+MNEL pulls launch low while en is low, so every run starts from launch low, whatever the state at
+power-up (a launch left high with EN low was held by MPH and cleared only at the first precharge:
+review of the drawn core, RV21).
 The old cut (C-element node m, an OAI21 and a driver, three stages) is gone: the loop's edge
 waits on one stage and the launch node carries only the shifters and one inverter.
 s and r see identical devices (one series and one hold device of each type).} 0 -450 0 0 0.3 0.3 {}
@@ -247,3 +250,11 @@ C {devices/lab_pin.sym} 2420 670 0 1 {name=l110 lab=t1}
 C {devices/lab_pin.sym} 2420 730 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2420 700 0 1 {name=l112 lab=vss}
 T {stop NAND pull-down, finlb} 2460 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1700 0 0 {name=MNEL L=0.15 W=0.42 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1700 0 0 {name=l113 lab=enb}
+C {devices/lab_pin.sym} 1020 1670 0 1 {name=l114 lab=launch}
+C {devices/lab_pin.sym} 1020 1730 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1020 1700 0 1 {name=l116 lab=vss}
+T {launch cleared while en is low (RV21): minimum LVT, gate on enb, static during the run (enb low), so it costs only its drain's 0.1 fF an edge; it beats the minimum hold pull-up MPH in series with MPSH or MPRH} 1060 1660 0 0 0.2 0.2 {}

@@ -54,7 +54,7 @@ outer and the other inner ones (shorted to the well): an off leg's bus-to-well j
 couples VCT0 to an idle bus, is half what separate fingers give (ad, pd as drawn that way). At the run's end (1.0 V, gate at 0) it alone sets Ron: 33.7 kohm um at
 slow, so 144 um gives 232 ohm <= 250 (mux_ron). L = 0.17, not 0.15: off with its gate at VHIGH
 and VCT at 1.6 V over an idle bus at 0 V, L = 0.15 leaks 10 nA/um at ff, 70 C (the 64 um first
-cut 630 nA a leg) and L = 0.17 0.23 nA/um: 31 nA a leg (mux_leak; docs/failures.md F5).
+cut 630 nA a leg) and L = 0.17 0.23 nA/um: 31 nA a leg (mux_leak; doc/failures.md F5).
 Not longer: an off leg's gate accumulates its well, so VCT0's local C grows as W x L and Ron x
 local C as L x (Ron um): 0.16 ns at slow for L = 0.17 against the 0.2 ns budget (mux_cap).
 LVT (min L 0.35) leaks 100 nA/um there; HVT would need 340 um.} 260 -470 0 0 0.2 0.2 {}

@@ -8,12 +8,14 @@ package cedar_pkg;
   localparam int CODE_MAX = (1 << CODE_W) - 1;   // saturated value, also the OVF code
 
   // Over-range: OVF when DMAIN passes (exceeds) the threshold of the range.
-  // From the typical transistor run at the finer step (energy bench, tt, schematic, signoff run of
-  // the commit that set them): DMAIN counted 14 loop cycles in the offset run and 151 for 10 pF on
-  // pin A, 13.7 a pF fine; the coarse range draws four slices' charge, 3.43 a pF. Fine 60 pF:
-  // 14 + 13.7 x 60 = 836; coarse 180 pF: 14 + 3.43 x 180 = 631. The model (next issue) revises them.
-  localparam int OVF_FINE   = 836;
-  localparam int OVF_COARSE = 631;
+  // From the typical run of the converter as drawn (energy bench, tt, the race core extracted from
+  // its layout, the leaves around it schematic; `signoff sim signoff/cedar.toml energy --corner tt`
+  // of the commit that set them, CKM counted in its record): DMAIN counted 9 loop cycles in the
+  // offset run and 94 for 10 pF on pin A, 8.5 a pF fine; the coarse range draws four slices'
+  // charge, 2.125 a pF. Fine 60 pF: 9 + 8.5 x 60 = 519; coarse 180 pF: 9 + 2.125 x 180 = 392.
+  // (On the schematic core they were 836 and 631.) The model (next issue) revises them.
+  localparam int OVF_FINE   = 519;
+  localparam int OVF_COARSE = 392;
 
   // Shorted pin: FIN with DMAIN below this is an error.
   localparam int DMAIN_MIN = 4;
@@ -31,14 +33,16 @@ package cedar_pkg;
   // Fine-to-coarse stitching constant, published for the SoC only (the logic does not use it,
   // hence the lint waiver).
   /* verilator lint_off UNUSEDPARAM */
-  // The typical transistor ratio at 20 pF, set once at the finer step and not moved after (review of
-  // the first cut, RV12): the ratio bench at tt (20 pF on pin A, SEL 5, schematic; signoff run of
-  // commit 75edae8 on this machine) read 542 fine and 148 coarse: 542 / 148 = 3.662. Raw codes
-  // include each range's offset, so this is the ratio the range_ratio row reads, not a slope for
-  // stitching (second review, case 3); the slope ratio K comes from the model (next issue).
-  localparam real RANGE_RATIO = 3.662;
+  // The typical transistor ratio at 20 pF of the converter as drawn, set once on the extracted core
+  // and not moved after (review of the drawn core, RV17; it was 3.662 on the schematic core): the
+  // ratio bench at tt (20 pF on pin A, SEL 5; the race core extracted from its layout, the leaves
+  // around it schematic; `signoff sim signoff/cedar.toml ratio --corner tt` of the commit that set
+  // it, on this machine) read 318 fine and 87 coarse: 318 / 87 = 3.655. Raw codes include each
+  // range's offset, so this is the ratio the range_ratio row reads, not a slope for stitching
+  // (second review, case 3); the slope ratio K comes from the model (next issue).
+  localparam real RANGE_RATIO = 3.655;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
-  localparam int  RANGE_RATIO_Q16 = 239993;      // round(3.662 * 65536)
+  localparam int  RANGE_RATIO_Q16 = 239534;      // round(3.655 * 65536)
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage

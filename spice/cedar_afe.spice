@@ -5,7 +5,8 @@
 *   pre sa sb sr sd ga gb rng en rstc   controls from cedar_ctrl, VDD level
 *   ckm ck1 ck2 fin        loop cycle, rising and falling decisions, finish: to cedar_ctrl, VDD level
 *   vct0                   slice 0's supply, brought out for the benches' probes only
-.include cedar_core.spice
+* cedar_core, the drawn race core, is not included here: every bench gets it from signoff, extracted
+* from its layout (capacitance only; signoff/cedar.toml), or includes its schematic itself.
 .subckt cedar_afe vdd vhigh vlow vss ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0
 * A kit buffer on every control from the logic: the logic's own output stage, as placed.
 xbpre pre vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
@@ -42,6 +43,15 @@ xdec0 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xdec1 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xdec2 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xdec3 vlow vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-* Estimated wire load on the dummy node (its legs only reach it): 10 fF.
+* Estimated wire loads of this level (the drawn core carries its own wiring, extracted):
+* each VCTk from the core's edge to its mux legs, about 65 um at 0.2 fF/um: 13 fF (2.5 x 2.5 um MIM,
+* 12.5 fF); s0s and rs from the core's edge to the edge generator beside it, about 30 um at
+* 0.16 fF/um: 5 fF (1.6 x 1.6 um MIM); the dummy node (its legs only reach it): 10 fF.
+xw0 vct0 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xw1 vct1 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xw2 vct2 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xw3 vct3 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+xws s0s vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
+xwr rs vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 xwdum dum vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 .ends cedar_afe

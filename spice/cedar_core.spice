@@ -30,19 +30,6 @@ xdn s0s rd rst fin vlow vss cedar_dcomp
 xd1 s1 nc1 vlow vss cedar_core_inv
 xd2 s2 nc2 vlow vss cedar_core_inv
 xd3 s3 nc3 vlow vss cedar_core_inv
-* Estimated wire loads (the converter's rows are judged on this schematic; LVS matches the layout to
-* it without them: the Makefile drops the xw lines). On the comparators' inputs: about 60 um from
-* the sharpeners to three comparators and the edge generator, 0.16 fF/um: 10 fF (2.2 x 2.2 um MIM);
-* the drawn core carries 16.7 fF on each of s0s and rs (extracted, tt), not yet taken in here: the
-* converter with the drawn core's values is open (signoff/pending, core_layout).
-xws s0s vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
-xwr rs vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
-* Each VCTk runs about 120 um along its slice and to its mux legs, 0.2 fF/um: 25 fF, as a 3.5 x 3.5 um
-* MIM (24.5 fF); 12 fF of it is in the drawn core (extracted).
-xw0 vct0 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
-xw1 vct1 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
-xw2 vct2 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
-xw3 vct3 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 .ends cedar_core
 
 * The sharpener's first inverter, on VLOW: the one gate that a slice output drives.

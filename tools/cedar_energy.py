@@ -20,6 +20,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,12 @@ REPLAY_TOLERANCE = 10e-9  # s: the kit-cell logic must raise the last DONE withi
 LEAD = 150e-9             # s of the record replayed before the window (the logic is reset in it)
 RESET = 40e-9             # s: RST_N held low at the start of the replay
 RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN
+SECONDS = {}              # wall time of each simulation of this process, by name (s)
+# Time-outs of the two simulations (s), each at least three times its run alone: in the whole
+# sign-off run of this build (bench energy, eight to nine simulations at once on 8 cores, which is
+# no faster than a run alone) the front end took 335 s and the kit-cell replay 1,114 s.
+AFE_TIMEOUT = 3000
+LOGIC_TIMEOUT = 4000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -157,35 +164,26 @@ def deck(body_path, header, includes, extra=()):
     return "\n".join(parts + rest + params + list(extra) + [".end", ""])
 
 
-def start(folder, name, text, nice=0):
-    """Writes one deck into folder and starts ngspice on it (at a lower priority if nice > 0);
-    returns the process and its open log."""
+def simulate(folder, name, text, timeout):
+    """Runs one deck in folder with ngspice (one run at a time); its exit must be clean and its log
+    show no error. Returns the log's text; the run's wall time goes to SECONDS[name]."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    command = (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", f"{name}.sp"]
-    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(name, folder, process, log, timeout):
-    """Waits for a run that start() began; its exit must be clean and its log show no error."""
-    try:
-        code = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise EnergyError(f"{name}: ngspice ran past {timeout} s") from None
-    finally:
-        log.close()
+    began = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            code = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise EnergyError(f"{name}: ngspice ran past {timeout} s") from None
+    SECONDS[name] = time.monotonic() - began
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0:
         raise EnergyError(f"{name}: ngspice exited with {code} (see {folder / name}.log)")
     check_log(name, text)
     return text
-
-
-def simulate(folder, name, text, timeout):
-    """Runs one deck in folder with ngspice; its log must show no error."""
-    return finish(name, folder, *start(folder, name, text), timeout)
 
 
 def check_log(name, text):
@@ -214,7 +212,7 @@ def main():
         for path in (header, netlist, kit, ROOT / "build/logic/cedar_ctrl_gl.spice", ROOT / "build/logic/cedar_tb_cosim.so"):
             if not Path(path).is_file():
                 raise EnergyError(f"{path} is missing (make builds the logic)")
-        afe_log = simulate(folder, "afe", deck(ROOT / "benches/energy_afe.sp", header, [netlist, kit]), 3000)
+        afe_log = simulate(folder, "afe", deck(ROOT / "benches/energy_afe.sp", header, [netlist, kit]), AFE_TIMEOUT)
         afe = figures(afe_log, ["t_off", "t_10p_done", "vdd_afe_pj", "vhigh_pj", "vlow_pj", "afe_cold_pj"])
         codes = cedar_post.expect(cedar_post.conversions(cedar_post.read_table(folder / "codes.txt"), vdd),
                                   ["prime", "off", "10p"])
@@ -226,7 +224,7 @@ def main():
         extra = [f".include {folder / 'logic_replay.inc'}", f".csparam t_off={t_from:.6e}", f".csparam t_end={t_to:.6e}",
                  f".csparam t_stop={t_to + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
         logic_log = simulate(folder, "logic", deck(ROOT / "benches/energy_logic.sp", header,
-                                                   [kit, ROOT / "build/logic/cedar_ctrl_gl.spice"], extra), 3000)
+                                                   [kit, ROOT / "build/logic/cedar_ctrl_gl.spice"], extra), LOGIC_TIMEOUT)
         logic = figures(logic_log, ["logic_pj", "drive_pj", "t_end_logic"])
         out = combine(afe, logic, t_to)
     except (EnergyError, cedar_post.BenchError, OSError) as error:
@@ -237,6 +235,8 @@ def main():
     for name in ("vdd_afe_pj", "logic_pj", "drive_pj", "vdd_pj", "vhigh_pj", "vlow_pj", "total_pj"):
         print(f"{name} = {out[name]:.6g}")
     print(f"afe_cold_pj = {afe['afe_cold_pj']:.6g}")
+    for name, seconds in SECONDS.items():
+        print(f"run_{name}_s = {seconds:.0f}")
     return 0
 
 

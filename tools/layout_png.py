@@ -1,6 +1,6 @@
-"""Render a GDS to a small PNG with KLayout (`make layout-png` draws docs/cedar_core_layout.png).
+"""Render a GDS to a small PNG with KLayout (`make layout-png` draws doc/cedar_core_layout.png).
 
-Usage: klayout -b -r tools/layout_png.py -rd gds=build/layout/cedar_core.gds -rd png=docs/cedar_core_layout.png
+Usage: klayout -b -r tools/layout_png.py -rd gds=build/layout/cedar_core.gds -rd png=doc/cedar_core_layout.png
 """
 import pya
 

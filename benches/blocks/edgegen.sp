@@ -5,6 +5,9 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * cedar_core (cedar_core_inv, then cedar_core_drv with the core's 10 fF MIM wire estimate): those are s
 * and r, real edges. en comes through two VLOW inverters; fin is a comparator-like pulse on a rising s inside a window
 * (60-66 ns), so it arrives while launch is high, as FIN does.
+* Power-up (review of the drawn core, RV21): the operating point holds launch high (.ic), as a
+* power-up may leave it, with en low; launch_powerup_v is launch at 1 ns, before en rises, and must be
+* low (EN low clears the launch node).
 * Run: en rises at 1 ns; cycles 2-5 give the period and the charge per edge; FIN at about 60 ns must
 * let one more falling launch out and no rising one; en low (80-82 ns) clears the latched FIN and the
 * loop runs again; from 110 ns en falls on the next CKM rise (the counter flop's q, D high from 110 ns), as
@@ -16,7 +19,7 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * driving launch; a 0 V source in launch gives the launch node's share on its own, taken over each
 * rise from a quarter period before to a quarter after, and spread over both edges).
 * Models, corner, {vdd} {vhigh} {vlow} and the cells come from signoff.
-.include ../../spice/cedar_core.spice
+.include ../../build/layout/cedar_core_lvs.spice
 
 VEG veg 0 {vlow}
 VLL vll 0 {vlow}
@@ -74,6 +77,7 @@ XF1 s0s win s0d finb vlb 0 eg_bnand3
 XF2 finb fin vlb 0 eg_binv
 
 XDUT s0s rs en fin launch_eg veg 0 cedar_edgegen
+.ic v(launch_eg)={vlow}
 VAL launch_eg launch 0
 * five launch shifters, fine range: slice 0 and the reference enabled, slices 1-3 held
 XL0 launch vll in0 vll vhi 0 cedar_lshi
@@ -129,6 +133,7 @@ let tenf = -1
 let tlastf = -1
 let vend = -1
 let vfinl = -1
+let vpu = -1
 meas tran ta WHEN v(launch)=$&vl2 RISE=2
 meas tran tb WHEN v(launch)=$&vl2 RISE=5
 meas tran qeg INTEG i(VEG) FROM=$&ta TO=$&tb
@@ -163,13 +168,14 @@ meas tran tf1 WHEN v(launch)=$&vl2 FALL=1 TD=$&tfin
 meas tran tf2 WHEN v(launch)=$&vl2 FALL=2 TD=$&tfin
 meas tran tr1 WHEN v(launch)=$&vl2 RISE=1 TD=$&tfin
 meas tran vfinl FIND v(xdut.finl) AT=81.5n
+meas tran vpu FIND v(launch) AT=1n
 meas tran tlastr WHEN v(launch)=$&vl2 RISE=LAST
 meas tran tenf WHEN v(en)=$&vl2 FALL=LAST
 meas tran tlastf WHEN v(launch)=$&vl2 FALL=LAST
 meas tran vend FIND v(launch) AT=124n
 let nfail = (ta eq -1) + (tb eq -1) + (qeg eq 1) + (qal1 eq -1) + (qal2 eq -1) + (qal3 eq -1) + (tr3 eq -1) + (tr4 eq -1) + (qhi eq 1) + (qll eq 1) + (qdd eq 1)
 let nfail = nfail + (tsf eq -1) + (trf eq -1) + (tlr eq -1) + (tsr eq -1) + (trr eq -1) + (tlf eq -1)
-let nfail = nfail + (tfin eq -1) + (tf1 eq -1) + (tf2 eq -1) + (tr1 eq -1) + (vfinl eq -1) + (tlastr eq -1) + (tenf eq -1) + (tlastf eq -1) + (vend eq -1)
+let nfail = nfail + (tfin eq -1) + (tf1 eq -1) + (tf2 eq -1) + (tr1 eq -1) + (vfinl eq -1) + (tlastr eq -1) + (tenf eq -1) + (tlastf eq -1) + (vend eq -1) + (vpu eq -1)
 * the C-element waits for the later of s and r
 let tsl = tsf
 if trf > tsf
@@ -197,6 +203,7 @@ let rises_after_en_low = tlastr gt tenf
 let en_low_after_110 = tenf gt 110e-9
 let ends_on_fall = tlastf gt tlastr
 let launch_end_v = vend
+let launch_powerup_v = vpu
 echo "edge_period_ns = $&edge_period_ns"
 echo "launch_rise_ps = $&launch_rise_ps"
 echo "launch_fall_ps = $&launch_fall_ps"
@@ -214,6 +221,7 @@ echo "rises_after_en_low = $&rises_after_en_low"
 echo "en_low_after_110 = $&en_low_after_110"
 echo "ends_on_fall = $&ends_on_fall"
 echo "launch_end_v = $&launch_end_v"
+echo "launch_powerup_v = $&launch_powerup_v"
 echo "meas_failed = $&nfail"
 .endc
 .end

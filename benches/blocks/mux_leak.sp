@@ -1,5 +1,5 @@
 * mux_leak: off leakage of cedar_mux legs (transmission gates) and of VCT0, at every corner
-* Failure F5 (docs/failures.md): off legs leaked from VCT0 into whatever idle bus sat lower and made
+* Failure F5 (doc/failures.md): off legs leaked from VCT0 into whatever idle bus sat lower and made
 * the fast corner read low. Here every control is low (every switch open), vhigh at the corner's VHIGH, and
 * signoff's corner sets process and temperature (ff, 70 C is the one that matters).
 * 1) One leg of slice 0 (to ina) over a grid: VCT0 at 1.0, 1.3, 1.6 V against the ina bus at 0 V

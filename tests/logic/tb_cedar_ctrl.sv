@@ -68,7 +68,7 @@ module tb_cedar_ctrl;
   function automatic exp_t model(input bit rng, input int sel, input int n_ckm, input int n1,
                                  input int n2, input bit fin);
     exp_t e;
-    int thr = rng ? 631 : 836;
+    int thr = rng ? OVF_COARSE : OVF_FINE;
     int cycles = (n_ckm > n1) ? n_ckm : n1;
     if (n2 > cycles) cycles = n2;
     // The edge generator stops when EN drops: on the loop cycle that takes DMAIN past thr.
@@ -240,16 +240,16 @@ module tb_cedar_ctrl;
     convert("reference coarse",     1, 1, 260, 130, 125, 1);
     convert("A, B grounded, coarse",1, 2,  77,  20,  30, 1);
     convert("B, A grounded, coarse",1, 3,  78,  21,  31, 1);
-    convert("A and B, coarse",      1, 4, 400, 200, 199, 1);
+    convert("A and B, coarse",      1, 4, 300, 150, 149, 1);
     convert("A alone, coarse",      1, 5,  50,   0,   0, 1);
     convert("SEL 6 coarse",         1, 6,  30,  10,  10, 1);
     convert("SEL 7 coarse",         1, 7,  30,  10,  10, 1);
 
     // Over-range: at and past both thresholds; DONE through the reopened clock gate, no FIN.
-    convert("fine at threshold",    0, 5, 836, 100, 100, 1);
-    convert("fine over-range",      0, 5, 1000, 300, 300, 1);
-    convert("coarse at threshold",  1, 5, 631, 100, 100, 1);
-    convert("coarse over-range",    1, 5, 700, 200, 200, 1);
+    convert("fine at threshold",    0, 5, OVF_FINE, 100, 100, 1);
+    convert("fine over-range",      0, 5, OVF_FINE + 164, 300, 300, 1);
+    convert("coarse at threshold",  1, 5, OVF_COARSE, 100, 100, 1);
+    convert("coarse over-range",    1, 5, OVF_COARSE + 69, 200, 200, 1);
     // Counters cleared between conversions: a small run right after the over-range one.
     convert("small after overflow", 0, 1,  10,   2,   3, 1);
 

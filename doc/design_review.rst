@@ -1,0 +1,248 @@
+CEDAR design review table
+=========================
+
+Every finding of CEDAR's reviews, each with its failing case, its severity, the fix (or the reason
+for none), and the test or run that covers it:
+
+- DR1-DR11: "CEDAR design review of the architecture" (three reviewers, by reading, before any
+  circuit);
+- SR1-SR4: the second review of the plan (cases found by reading the plan and the specification);
+- RV1-RV15: "CEDAR: review of the first cut of the whole converter";
+- RV16-RV21: "CEDAR: review of the closed corners and the drawn core".
+
+Severity: **critical**, a binding row or the converter's function fails, or CI fails; **major**,
+a row holds with no margin, a budget is missed, or a figure is judged on another view than its own;
+**minor**, a document or process is not where or what it should be.
+
+Unless a row says otherwise, figures come from the whole CI run named in the README (Results):
+the converter on its drawn race core, extracted from the layout (capacitance only), with the
+schematic leaves around it (xschem, with estimated wire loads at the level above the core), and the
+logic co-simulated. "Schematic" marks the figures of earlier builds with the core's schematic.
+What is not met or not built stands on ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 22 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - status
+   * - DR1
+     - offset run + 10 pF at tt: a synchronous counter and an ungated controller cost about 130 pJ
+     - critical
+     - ripple counters on CKM, CK1, CK2 (two flop clocks a count, rtl/cedar_ripple.sv); CLK gated by the kit clock gate in RUN (rtl/cedar_ctrl.sv)
+     - energy bench (tools/cedar_energy.py: the front end with the co-simulated logic, then the logic as kit cells replaying its inputs), row energy
+     - logic built as planned; the energy row is missed after three attempts (signoff/pending, cedar:spec:energy, logic_energy; README, Energy)
+   * - DR2
+     - 10 pF with ripple, 5 pF reading, 20 pF coarse: one flipped code is 0.5-0.57% at 10 pF
+     - critical
+     - a finer step (RV1); clean and rippled runs on the same breakpoints at reltol 1e-4 (RV11); RANGE_RATIO the typical ratio, set once (RV12)
+     - ripple, cal and ratio benches at the three corners
+     - on the schematic core every row was met; on the drawn core the step is coarser (step_drawn) and the rows that miss stand on signoff/pending with their figures (README, Results)
+   * - DR3
+     - any ripple phase, fast corner: mux gates driven from VDD put VDD ripple on VCT
+     - major
+     - every leg and PRE gate driven 0-VHIGH by VHIGH inverters and NANDs (cells/cedar_mux.sch); no VDD device on VCT, VLOW or a slice
+     - ripple bench (clean and two opposite phases, three corners, race skew at the 40th race cycle)
+     - see the ripple row in README, Results
+   * - DR4
+     - 20 pF coarse: slices 1-3 behind slice 0's leg droop 4 I Ron
+     - major
+     - each slice on its own VCTk and its own leg; legs 1-3 close only with RNG (cells/cedar_mux.sch, spice/cedar_core.spice)
+     - ratio bench (row range_ratio); benches/blocks/droop.sp (signoff sim ... droop, schematic)
+     - droop 6.6 mV fine and 12.0 mV coarse at tt (schematic core); not mended in the circuit; see range_ratio in README, Results
+   * - DR5
+     - 5 pF at slow: the offset run has every switch open, readings close one
+     - major
+     - the offset run closes the dummy leg SD; SR and SD are copies of SA (cells/cedar_mux.sch)
+     - cal bench at 5 pF (row read_5p); benches/blocks/mux_cap.sp (leg capacitance, schematic)
+     - fixed in the circuit; read_5p on the extracted core in README, Results
+   * - DR6
+     - 250 pF on the fine range: CODE wraps near 180 pF with no OVF
+     - major
+     - 13-bit saturating CODE; OVF by range at about 60 pF fine and 180 pF coarse (rtl/cedar_pkg.sv, from the typical run on the extracted core)
+     - logic bench cases at and over both thresholds (tests/logic/tb_cedar_ctrl.sv); float bench in the fine range
+     - built; logic bench 0 failures
+   * - DR7
+     - INA shorted to ground, SEL 5: a plausible code and no ERR
+     - critical
+     - ERR when FIN comes with DMAIN < 4 or RUN outlasts 512 CLK; CODE clamped at 0
+     - logic bench cases; benches/short.sp on transistors (row short_pin_err of signoff/cedar.toml, three corners)
+     - met (README, Results)
+   * - DR8
+     - energy bench from rest: about 64 pJ, the start state not stated
+     - minor
+     - the row is steady operation (a priming conversion first); the cold start of the front end printed beside it
+     - energy bench (afe_cold_pj)
+     - built; the row is missed as DR1
+   * - DR9
+     - 10 pF at slow: 16 CLK of precharge is over 1.5 us
+     - minor
+     - precharge by range, 6 CLK fine and 16 coarse (rtl/cedar_pkg.sv)
+     - cal bench, tconv_10p_us (stretch row conv_time at slow)
+     - built; conv_time is printed as a stretch row (README, Results)
+   * - DR10
+     - 10 pF noise: comparator noise of 3 ps is 0.43% rms; single noisy draws scatter the INL
+     - major
+     - comparator noise budget 0.3 ps; INL on expected, unquantised model codes
+     - the model and its .noise estimate (next issue)
+     - not built yet (signoff/pending, model)
+   * - DR11
+     - whole CI at about 0.5 s an edge is too long
+     - critical
+     - see RV2, RV10 and RV16
+     - tools/ci_signoff.sh prints each run's wall time and the total CPU
+     - see RV16
+   * - SR1
+     - Finish stops the loop in a race with the next launch: the last cycle may end with one or two comparisons
+     - major
+     - cedar_edgegen latches the first Finish pulse and blocks only the next rising launch: every run ends on a whole cycle with launch low
+     - finish bench, launch_end_v, three corners
+     - fixed
+   * - SR2
+     - rising and falling decisions that flip in the same cycle double the step (mismatch)
+     - major
+     - remedy suggested (a reading as the mean of two conversions started on opposite edges); not built
+     - finish bench prints DSUB1 - DSUB2 (finish_mc, 20 samples at tt); make mismatch-5p (10 samples, outside CI; doc/mismatch.md)
+     - shown on the schematic core, remedy not built (signoff/pending, mismatch_read_5p); not rerun on the extracted core
+   * - SR3
+     - RANGE_RATIO taken from raw codes is no stitching constant
+     - major
+     - RANGE_RATIO stays the raw typical ratio the range_ratio row reads; the slope ratio K comes from the model's offset-free, unquantised codes
+     - make range-ratio (next issue)
+     - not built yet (signoff/pending, slope_ratio_k)
+   * - SR4
+     - after an overflow or without VHIGH, RUN never ends (the clock is gated in RUN)
+     - critical
+     - Finish and overflow latched on their own edges; a ripple watchdog on CLK through a second clock gate open in RUN; any of the three reopens the clock (ERR after 512 CLK)
+     - logic bench (tests/logic/tb_cedar_ctrl.sv): over-range at and past both thresholds, watchdog in both ranges
+     - fixed; logic bench 0 failures
+   * - RV1
+     - one code too coarse for the ripple and ratio rows (0.56% of the 10 pF code)
+     - critical
+     - slices and the sharpeners' first inverters of the kit's smallest devices (cells/cedar_chain.sch, spice/cedar_core.spice)
+     - cal bench: (Dref - Doff) over the corner's own CREF
+     - met on the schematic core (25.9/26.5/24.8 codes a pF at tt/slow/fast, CI of 9e70e96); the drawn slice reads about 15 codes a pF: out of reach after three attempts (signoff/pending, step_drawn)
+   * - RV2
+     - CI stops at signoff's 30-minute time-out on a loaded machine
+     - critical
+     - conversions start 3 CLK after the last DONE; ``minutes`` with its reason on every long run; see RV16
+     - tools/ci_signoff.sh (wall time of every run, CPU of every configuration)
+     - see RV16
+   * - RV3
+     - the mux is PMOS alone (393 ohm at 1.0 V slow)
+     - major
+     - transmission-gate legs and precharge, NMOS halves gated 0-VHIGH (cells/cedar_mux.sch)
+     - block benches mux_ron, mux_cap, mux_leak at the three corners (signoff sim, schematic)
+     - met: Ron of a leg at 1.0 V 126/232/76 ohm at tt/slow/fast (budget 250); off leg at fast 30.7 nA (first cut 629 nA)
+   * - RV4
+     - the energy row is not measured
+     - critical
+     - the energy bench as two simulations, the kit-cell replay on KLU; lower-charge edge path
+     - energy bench (row energy), per supply; README, Energy
+     - measured in CI; missed after three attempts (signoff/pending, cedar:spec:energy)
+   * - RV5
+     - the comparator can hand a runt to the counters
+     - critical
+     - cedar_dcomp with a mutual-exclusion filter after the latch
+     - benches/blocks/dcomp.sp at 0.1-10 ps both ways, three corners, a pulse counted from below 5 % of VLOW (doc/failures.md F14)
+     - no runt at any corner; resolution 3 ps at slow against 2 (signoff/pending, dcomp_budgets)
+   * - RV6
+     - readings checked only at the calibration points
+     - major
+     - the model covers the whole range; no constant is fitted to a bench's reading
+     - the model and make sweep (next issue)
+     - open until the model (signoff/pending, model)
+   * - RV7
+     - over-range, shorted pin and watchdog shown in the logic alone
+     - critical
+     - a shorted-pin bench on transistors
+     - benches/short.sp, row short_pin_err of signoff/cedar.toml (three corners)
+     - met (README, Results)
+   * - RV8
+     - two document folders, repeated bench boilerplate, benches run by editing netlists
+     - minor
+     - the SoC side as one subcircuit in benches/cedar_tb.inc; every block bench a [[bench]] of signoff/cedar.toml; one document folder (RV18)
+     - benches/cedar_tb.inc; signoff sim ... BENCH
+     - done; the folder is doc/ (RV18)
+   * - RV9
+     - the energy split at the finer step
+     - major
+     - a per-event budget: launch and up-shifters at half of the first cut's charge
+     - block benches lshi, lsup, edgegen, dcomp (charge an edge, tt, schematic)
+     - launch and up-shifters at or under half; VLOW about 110 fJ an edge and the logic about 180 fJ a count against 50 and 92 (signoff/pending, vlow_energy, logic_energy)
+   * - RV10
+     - CI time at the finer step
+     - critical
+     - see RV16
+     - tools/ci_signoff.sh
+     - see RV16
+   * - RV11
+     - two ties in one code: the solver's grid alone flips them
+     - critical
+     - clean and rippled runs on the same breakpoints (the ripple source present at zero amplitude) at reltol 1e-4; the race skew at the 40th race cycle beside the codes
+     - ripple bench (tools/cedar_ripple.py, benches/ripple.sp); doc/failures.md F12
+     - see the ripple row in README, Results
+   * - RV12
+     - RANGE_RATIO moved after its row is met
+     - major
+     - RANGE_RATIO set once from the typical transistor run; set once more for the drawn core (RV17) and not moved after
+     - ratio bench (row range_ratio)
+     - 3.655 from the extracted core at tt (rtl/cedar_pkg.sv; 3.662 on the schematic core)
+   * - RV13
+     - a layout fault that no locked row sees
+     - major
+     - rows core_skew_rise and core_skew_fall: the race skew with VCT0 at VLOW within 8 ps, extracted, three corners
+     - signoff/cedar_core.toml, planted fault tests/faults/ref_wire_longer.patch
+     - built: the fault fails core_skew_rise
+   * - RV14
+     - 5 pF reads +2.14% at ff, 70 C, VDD 1.62 V
+     - critical
+     - the comparator's pulse counted from below 5 % (F14); see doc/crossings.md
+     - make crossings (benches/extra/crossings.toml), outside CI
+     - +0.83% at that crossing with the design of 5694389 (schematic core); not rerun on the extracted core (signoff/pending, corner_crossings)
+   * - RV15
+     - the floating read near its limit (-1.74%)
+     - critical
+     - SEL 2 closes the dummy leg beside A's, so DA + DB - DAB - Doff carries the legs' capacitance in and out equally (rtl/cedar_ctrl.sv)
+     - float bench (row floating)
+     - see the floating row in README, Results
+   * - RV16
+     - CI fails on a machine of the same kind: twenty simulations at once on 8 cores, every run three times slower
+     - critical
+     - configurations one after the other, each ``signoff run -j $(nproc)``; the ripple row's runs one after another in its worker, two opposite phases; every time limit at least three times its run; total CPU printed
+     - tools/ci_signoff.sh (wall time of every run, CPU of every configuration and in all); doc/failures.md F15
+     - see README, Results (CI time) and signoff/pending, ci_time
+   * - RV17
+     - the readings are held on the schematic core, not the extracted one
+     - critical
+     - cedar_core listed with its layout in signoff/cedar.toml (extracted, capacitance only); its leaves leave the cell list; spice/cedar_afe.spice no longer includes the core's schematic; the core's estimated wires gone; RANGE_RATIO and the OVF thresholds set once more from the typical extracted run
+     - every converter bench of signoff/cedar.toml
+     - done; the rows that miss on the extracted core stand on signoff/pending with figures and attempts (README, Results)
+   * - RV18
+     - the design review is not where the specification keeps it
+     - minor
+     - one folder doc/, with this table as doc/design_review.rst (every finding with its severity)
+     - this file
+     - done
+   * - RV19
+     - a leaky sensor (20 kOhm to ground) reads below the offset code with no flag
+     - major
+     - no change to the circuit; the datasheet tells the firmware to treat a code below its offset code as a fault (leaky or shorted sensor)
+     - the datasheet (next issue: signoff/pending, datasheet)
+     - not built yet
+   * - RV20
+     - energy and the drawn step: about 220 fJ an edge beside the race's own charge; 1.0 fF of wiring a drawn stage node
+     - major
+     - none now: held until the specification stands (the issue's own words); direction noted (finish comparator held until the first reference win, a slower watchdog count, a hand-drawn stage)
+     - energy bench; extracted core
+     - open (signoff/pending, cedar:spec:energy, step_drawn)
+   * - RV21
+     - the edge generator has no defined state before the first run: a launch left high at power-up
+     - major
+     - MNEL pulls launch low while EN is low (cells/cedar_edgegen.sch); the ripple bench counts race cycles from EN's rise, and its clean and rippled runs start from the same operating point (the ripple is 0 V at t = 0)
+     - benches/blocks/edgegen.sp (launch_powerup_v: launch held high at the operating point, read at 1 ns with EN low); ripple bench
+     - fixed: launch_powerup_v 4.7 uV at tt (signoff sim ... edgegen --corner tt, schematic)

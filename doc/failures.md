@@ -151,6 +151,93 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   benches/extra/crossings.toml dcomp --corner ss_hot_vddlo`, schematic, this build); a runt that
   starts from rest and passes 10 % is still counted.
 
+## F15: CI failed on a machine of the same kind (review of the drawn core, RV16)
+- Seen (the review's `.ci/run` of 4cfbdc0 in a fresh clone, 8 cores, nothing else running): SIGNOFF
+  FAIL after 84 minutes. The ripple runner's own 3000 s limit stopped the ripple runs at all three
+  corners; twenty simulations ran at once (both configurations side by side, fifteen niced ripple
+  runs) and each went about three times slower than with eight at once.
+- Cause: tools/ci_signoff.sh started every configuration at once, and the ripple bench started its
+  five runs side by side: nice keeps the CPU share, not the cache and the memory bus.
+- Fix: the configurations run one after the other, each `signoff run -j $(nproc)`; the ripple bench
+  runs its conversions one after another, clean and the square's two opposite phases (0 and 20
+  ns); every time limit is at least three times its run as measured in a whole sign-off run with as
+  many simulations as cores (no faster than a run alone); CI prints each run's wall time, each
+  configuration's CPU time and the total. The two phases: `make ripple-phases` read code 169 clean
+  and at 0, 10, 20 and 30 ns at tt on the extracted core (run with xtrtol 3, the lever below; the
+  race skew at the 40th race cycle moved by 0.7, 1.6, 2.1 and 10.6 ps), and CI of 9e70e96 read the
+  same code at all four phases at every corner on the schematic core.
+- Levers weighed, each against a tenth of its row's limit (by hand, this build): xtrtol 3 in the
+  ripple deck at reltol 1e-4 took about 60 % of the time and read the same codes at tt (169) and
+  fast (169), but at slow ph20 read 172 against a clean 171 (0.58%, the row's limit 0.5%) where
+  the deck without it reads 171 at both: not taken. KLU and the replay's tolerance: F18. The float
+  run's five conversions and the energy run's window are what their rows measure: not cut.
+
+## F16: with the converter on the extracted core, the planted circuit fault moved nothing
+- Seen: the planted fault finish_inputs_swapped patched the core's schematic (spice/cedar_core.spice);
+  once signoff/cedar.toml simulates the core extracted from its layout (review of the drawn core,
+  RV17), that schematic reaches only LVS, and the converter's finish row could no longer see it.
+  A first circuit slip outside the core, the mux's select lines for pin A and the dummy leg
+  exchanged in the instance line of spice/cedar_afe.spice, read Finish at 1.005 V at tt (2 pF on
+  A, now reading the dummy leg: DMAIN 9), inside the row's 1.0-1.1 V: not caught.
+- Cause: the finish comparator is in the drawn core now, so its inputs exchanged is a layout slip;
+  and a slip that only changes which capacitance VCT0 sees still ends past VLOW, as the finish
+  delay means it to.
+  A second, the reference's launch shifter on VLOW in place of VHIGH (the reference runs on VLOW),
+  moved Finish from 1.036 to 1.020 V at tt and not at all at fast (1.0023 V): not caught either.
+- Fix: the finish fault is a patch to layout/cedar_core.tcl (the finish comparator's input tracks
+  exchanged; Finish at 1.591 V at tt by hand, caught), and the circuit fault is a slip that a row
+  must see: the mux's fourth leg wired to vct2 (tests/faults/mux_leg3_on_vct2.patch), coarse 20 pF
+  115 codes against 87 at tt, range_ratio -24.5 % (by hand, `signoff sim ... ratio --corner tt` in
+  a patched copy). Signoff can't show that catch while range_ratio misses at fast without the
+  fault (signoff/pending, cedar:faults:mux_leg3_on_vct2).
+
+## F17: a launch left high at power-up (review of the drawn core, RV21)
+- Seen (the review's run): a 10 pF conversion from power-up under VDD ripple started with the launch
+  node high and EN low; the loop cleared itself only at the first precharge, 210 ns before the race,
+  and the ripple bench, counting rises from START, read the 40th race edge one cycle early.
+- Cause: with EN low the edge generator only held launch (its hold paths keep whichever level it
+  has while s and r differ), which is low after a run but undefined at power-up.
+- Fix: MNEL (minimum LVT NMOS, gate on enb) pulls launch low while EN is low (cells/cedar_edgegen.sch).
+  The edge generator's bench holds launch high at its operating point and reads it at 1 ns with EN
+  low: 4.7 uV at tt (launch_powerup_v; `signoff sim signoff/cedar.toml edgegen --corner tt`,
+  schematic); charge an edge 8.39 fC against 8.2, loop period 2.31 ns (unchanged). The ripple
+  bench counts the 40th rise of slice 0's output after EN rises, and its ripple is 0 V at t = 0, so
+  the clean and rippled runs start from the same operating point.
+
+## F18: solver options for CI time, on the extracted core (finish deck, 2 pF, tt, by hand)
+- Seen (ngspice `rusage all` after the finish deck's tran, from its signoff run folder, this
+  build): 4,382 time points, 1,030 rejected (24 %), 20,853 Newton iterations; 40.0 s of analysis,
+  of it 28.5 s loading devices, 7.1 s factoring and 2.1 s solving; 46 s in all; Finish at
+  1.0364 V, DMAIN 26, DSUB1 4, DSUB2 4. With `.options klu`: 40 s in all, Finish 1.0371 V, the
+  same counts. With xtrtol 3 (the default tolerance): 33 s, but Finish 1.0523 V and DMAIN 24, two
+  cycles off (F11 saw the same).
+- Cause: device load is most of the time; xtrtol loosens the step control that resolves the race's
+  last decisions.
+- Then the whole converter configuration with KLU on every simulation and xtrtol 3 in the ripple
+  deck (`signoff run signoff/cedar.toml --only spec` in a copy, this build, stopped after cal and
+  ratio): cal at fast read offset 13, reference 146, 5 pF 90 against 14, 150, 90 with the default
+  solver, so read_5p went from -1.28% to +2.27%; at slow the reference read 187 against 185 (read_5p
+  +0.01% against +1.18%); tt and the ratio runs at tt and slow read within a code of the default.
+  The energy bench's kit-cell replay at reltol 5e-3 took 1,138 s against 1,114 s at the default and
+  moved logic_pj from 27.90 to 27.82 pJ.
+- Cause: at ngspice's default tolerance a conversion carries a numerical error of a few codes at
+  the fast corner (F12 had put it at about one at typical): the linear solver's rounding alone moves
+  the race's ties. The replay's steps are set by its inputs' corners, not by the tolerance.
+- Fix: none of these in CI: the decks keep the default solver and tolerance (xtrtol only in the
+  ripple deck at reltol 1e-4: F15), and the replay keeps its tolerance. The few codes of numerical
+  error at fast are the same size as the drawn step's quantisation (step_drawn); the readings' rows
+  hold at fast by 0.2% (README, Results).
+
+## F19: a simulation crashed when a rebuild wrote over its d_cosim library
+- Seen: one run of the ripple bench at tt (by hand, `signoff sim ... ripple`) ended with ngspice
+  killed by a segmentation fault (exit -11, a jump to an unrelocated address) in its third
+  conversion, at the very second that `make logic` copied a new build/logic/cedar_tb_cosim.so into
+  place (the kernel's log and the file's time agree). The same deck run again read its code.
+- Cause: the Makefile copied each d_cosim library over the old file in place, and a running ngspice
+  maps that file: its pages changed under it.
+- Fix: the Makefile writes each library beside the old one and renames it into place, so a running
+  simulation keeps the file it loaded.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the

@@ -19,7 +19,7 @@ The finish bench (2 pF) read VCT0 at Finish of 1.059-1.087 V at the five crossin
 highest at ss_cold_vddhi). Block benches, the figures that stand out: the comparator (dcomp)
 resolves 3 ps at ss_cold_vddhi and ss_rc_low (budget 2 ps) and 1 ps at the two ff crossings; at
 ss_hot_vddlo its bench counted a runt at every skew where b leads (0.1 to 10 ps) and found no
-resolution. Examined afterwards (docs/failures.md F14): the bench's single 10 % threshold counted
+resolution. Examined afterwards (doc/failures.md F14): the bench's single 10 % threshold counted
 the up-shifter's 9 mV kick on q's falling edge as a second pulse. With a pulse counted from below
 5 % the bench reads, at that crossing alone (`signoff sim benches/extra/crossings.toml dcomp
 --corner ss_hot_vddlo`, schematic, the comparator of this build), runts 0, tie_runts 0 and
@@ -30,6 +30,6 @@ Review of the first cut, RV14 (5 pF at +2.14% at ff, 70 C, VDD 1.62 V in the fir
 against -0.43% at the fast corner (ff, 70 C, 1.98 V) in CI's run. Between the crossings the errors
 move by about a code either way with VDD, with no common sign (ss at 0 C reads +1.38% at 1.62 V and
 +0.70% at 1.98 V; ss at 70 C and 1.62 V reads -0.48%), which is the size of the solver's own error
-on a conversion at the default tolerance (docs/failures.md F12). Not run at the crossings: fdly,
+on a conversion at the default tolerance (doc/failures.md F12). Not run at the crossings: fdly,
 loop, cref, mux_leak and lshi, which have no VDD supply (signoff refuses a deck that never uses the
 corner's {vdd}).
