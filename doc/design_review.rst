@@ -215,7 +215,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - critical
      - configurations one after the other, each ``signoff run -j $(nproc)``; the ripple row's runs one after another in its worker, two opposite phases; every time limit at least three times its run; total CPU printed
      - tools/ci_signoff.sh (wall time of every run, CPU of every configuration and in all); doc/failures.md F15
-     - see README, Results (CI time) and signoff/pending, ci_time
+     - done: CI of 40c50f3 green in 47 minutes on 8 cores, never more simulations than cores; 241 CPU-minutes against about 200 (signoff/pending, ci_time)
    * - RV17
      - the readings are held on the schematic core, not the extracted one
      - critical

@@ -35,11 +35,12 @@ LEAD = 150e-9             # s of the record replayed before the window (the logi
 RESET = 40e-9             # s: RST_N held low at the start of the replay
 RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN
 SECONDS = {}              # wall time of each simulation of this process, by name (s)
-# Time-outs of the two simulations (s), each at least three times its run alone: in the whole
-# sign-off run of this build (bench energy, eight to nine simulations at once on 8 cores, which is
-# no faster than a run alone) the front end took 335 s and the kit-cell replay 1,114 s.
+# Time-outs of the two simulations (s), each at least three times its run alone: the longest of two
+# whole sign-off runs of this build (bench energy: by hand, and CI of 40c50f3, each with eight or
+# more simulations at once on 8 cores, which is no faster than a run alone) took 335 s for the front
+# end and 1,301 s for the kit-cell replay.
 AFE_TIMEOUT = 3000
-LOGIC_TIMEOUT = 4000
+LOGIC_TIMEOUT = 4500
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 

@@ -3,8 +3,8 @@
 Each run is the 10 pF conversion of benches/ripple.sp in its own folder and its own ngspice (one
 thread): "clean" with the ripple source at zero amplitude, and one run for each phase of the
 100 mVpp 25 MHz square ripple on VDD, delayed by that many ns against the clock: by default 0 and
-20 ns, the square's two opposite phases (the four phases 0, 10, 20 and 30 ns are run outside CI
-with --phases 0,10,20,30, and the two opposite ones bracket the rest: doc/failures.md F15). The
+20 ns, the square's two opposite phases (the four phases 0, 10, 20 and 30 ns run outside CI with
+--phases 0,10,20,30, `make ripple-phases`; doc/failures.md F15 has what they read). The
 runs go one after another, so the bench never runs more than one simulation at a time (review of
 the drawn core, RV16). The deck solves at reltol 1e-4 (doc/failures.md F12). It prints each run's
 code, shift_pct (the worst absolute shift of a rippled code from the clean one, % of the clean
@@ -25,8 +25,8 @@ import cedar_post  # noqa: E402  (the converter benches' table reader and checks
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES_NS = (0, 20)  # the square's two opposite phases (period 40 ns)
-# s a run: at least three times a run alone (513 s at worst, at slow, in the whole sign-off run of
-# this build, with eight to nine simulations at once on 8 cores: signoff/cedar.toml, bench ripple)
+# s a run: at least three times a run alone (577 s at worst, at slow, in CI of 40c50f3, with eight
+# simulations at once on 8 cores: signoff/cedar.toml, bench ripple)
 TIMEOUT = 2400
 
 

@@ -32,12 +32,16 @@ model, the logic's OpenROAD flow and the datasheet come next (`signoff/pending`)
 
 ## Results
 
-The specification's rows of this build, from its whole sign-off runs by hand on this machine
-(2026-12-24, 8 cores): `signoff run signoff/cedar.toml -j 6` with two or three other simulations
-beside it, 3,048 s wall and 12,883 CPU-s, ended SIGNOFF FAIL only on what stands on
-`signoff/pending` (range_ratio at fast, energy, the model and flow rows not built, and the circuit
-fault that range_ratio's miss hides); `signoff run signoff/cedar_core.toml -j 2` SIGNOFF PASS, 544 s
-wall and 957 CPU-s.
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 40c50f3 with an
+empty HOME (2026-12-24, this machine, 8 cores, nothing else running; the whole CI 47 minutes):
+`signoff run signoff/cedar.toml -j 8` ended SIGNOFF OPEN (everything failing is on
+`signoff/pending`: range_ratio at fast, energy, the model and flow rows not built, and the circuit
+fault that range_ratio's miss hides) in 2,323 s and 13,785 CPU-s; `signoff run
+signoff/cedar_core.toml -j 8` SIGNOFF PASS in 381 s and 702 CPU-s; 241 CPU-minutes in all (user plus
+system), over the 200 aimed at (signoff/pending, ci_time); pytest 58 passed. The longest runs: float
+1,649 s, ripple at slow 1,657 s (three conversions one after another), energy 1,613 s, cal at slow
+995 s. The figures are the same to the last digit printed as a whole run of the same build by hand
+before it.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around

@@ -1,5 +1,9 @@
 # Crossings
 
+These figures are of the schematic core, from before the converter was judged on its extracted
+core; benches/extra/ now takes the extracted core, and the run has not been repeated with it
+(signoff/pending).
+
 `make crossings` (benches/extra/crossings.toml): the cal bench, the finish bench and the block
 benches that have a VDD supply, once, outside CI, at the crossings that the ranges allow beyond the
 specification's three corners (VHIGH 1.6 V and VLOW 1.1 V at each), schematic. Run on this machine

@@ -171,6 +171,9 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   fast (169), but at slow ph20 read 172 against a clean 171 (0.58%, the row's limit 0.5%) where
   the deck without it reads 171 at both: not taken. KLU and the replay's tolerance: F18. The float
   run's five conversions and the energy run's window are what their rows measure: not cut.
+- Result: `bash .ci/run` in a fresh clone of 40c50f3 (8 cores, nothing else running) passed in 47
+  minutes; the signoff runs took 2,705 s and 241 CPU-minutes, over the 200 aimed at
+  (signoff/pending, ci_time), with never more simulations than cores.
 
 ## F16: with the converter on the extracted core, the planted circuit fault moved nothing
 - Seen: the planted fault finish_inputs_swapped patched the core's schematic (spice/cedar_core.spice);

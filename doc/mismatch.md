@@ -1,5 +1,9 @@
 # The 5 pF reading under mismatch
 
+These figures are of the schematic core, from before the converter was judged on its extracted
+core; benches/extra/ now takes the extracted core, and the run has not been repeated with it
+(signoff/pending).
+
 `make mismatch-5p` (benches/extra/mismatch.toml): the cal bench at typical (tt, 27 C, VDD 1.8 V)
 over 10 fixed-seed mismatch samples, schematic, outside CI (second review, case 2). Run on this
 machine on 2026-12-23 with the design of commit 5694389 (`signoff sim benches/extra/mismatch.toml
