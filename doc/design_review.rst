@@ -245,4 +245,4 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - MNEL pulls launch low while EN is low (cells/cedar_edgegen.sch); the ripple bench counts race cycles from EN's rise, and its clean and rippled runs start from the same operating point (the ripple is 0 V at t = 0)
      - benches/blocks/edgegen.sp (launch_powerup_v: launch held high at the operating point, read at 1 ns with EN low); ripple bench
-     - fixed: launch_powerup_v 4.7 uV at tt (signoff sim ... edgegen --corner tt, schematic)
+     - fixed: launch_powerup_v 4.7 uV, 7.4 uV and -0.8 mV at tt, slow and fast (signoff sim ... edgegen, schematic leaves)

@@ -2,9 +2,9 @@ cedar_edgegen block bench: the loop's edge period, s/r-to-launch delays, charge 
 * The fine range's loop, closed: cedar_edgegen drives launch into its real load, five cedar_lshi (slice 0
 * and the reference enabled, slices 1-3 held by en low) and the CKM cedar_lsup (into a kit flop's clock
 * and 3 fF of wire). The two enabled shifters drive a slice each (cedar_chain on VLOW), sharpened as in
-* cedar_core (cedar_core_inv, then cedar_core_drv with the core's 10 fF MIM wire estimate): those are s
+* cedar_core (cedar_core_inv, then cedar_core_drv into a 10 fF MIM as its wire): those are s
 * and r, real edges. en comes through two VLOW inverters; fin is a comparator-like pulse on a rising s inside a window
-* (60-66 ns), so it arrives while launch is high, as FIN does.
+* (60-68 ns, about two loop periods at slow), so it arrives while launch is high, as FIN does.
 * Power-up (review of the drawn core, RV21): the operating point holds launch high (.ic), as a
 * power-up may leave it, with en low; launch_powerup_v is launch at 1 ns, before en rises, and must be
 * low (EN low clears the launch node).
@@ -31,7 +31,7 @@ VDF vdf 0 {vdd}
 VEN en_s 0 PWL(0 0 1n 0 1.15n {vlow} 80n {vlow} 80.15n 0 82n 0 82.15n {vlow})
 VKL kill_d 0 PWL(0 0 110n 0 110.15n {vdd})
 VKV killv 0 PWL(0 0 110n 0 110.15n {vlow})
-VWN win_s 0 PWL(0 0 60n 0 60.1n {vlow} 66n {vlow} 66.1n 0)
+VWN win_s 0 PWL(0 0 60n 0 60.1n {vlow} 68n {vlow} 68.1n 0)
 
 * bench logic of kit devices on its own VLOW (VLB)
 .subckt eg_binv a y vs vss

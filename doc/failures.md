@@ -202,8 +202,8 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   has while s and r differ), which is low after a run but undefined at power-up.
 - Fix: MNEL (minimum LVT NMOS, gate on enb) pulls launch low while EN is low (cells/cedar_edgegen.sch).
   The edge generator's bench holds launch high at its operating point and reads it at 1 ns with EN
-  low: 4.7 uV at tt (launch_powerup_v; `signoff sim signoff/cedar.toml edgegen --corner tt`,
-  schematic); charge an edge 8.39 fC against 8.2, loop period 2.31 ns (unchanged). The ripple
+  low: 4.7 uV at tt, 7.4 uV at slow, -0.8 mV at fast (launch_powerup_v; `signoff sim
+  signoff/cedar.toml edgegen --corner tt,slow,fast`, schematic leaves; F20); charge an edge 8.39 fC against 8.2, loop period 2.31 ns (unchanged). The ripple
   bench counts the 40th rise of slice 0's output after EN rises, and its ripple is 0 V at t = 0, so
   the clean and rippled runs start from the same operating point.
 
@@ -240,6 +240,17 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   maps that file: its pages changed under it.
 - Fix: the Makefile writes each library beside the old one and renames it into place, so a running
   simulation keeps the file it loaded.
+
+## F20: the edge generator's bench lost its FIN pulse at slow once it started from a launch held high
+- Seen: `signoff sim signoff/cedar.toml edgegen --corner slow` with the power-up check (launch held
+  high at the operating point, RV21): "the measure tfin found nothing"; tt and fast ran. The same
+  cell with the bench's old start ran at slow.
+- Cause: the chains settle from the held-high launch before the loop starts, which moves the loop's
+  phase by about 1.3 ns; at slow (period 4.16 ns) no rising s then fell whole inside the bench's
+  6 ns FIN window (60-66 ns).
+- Fix: the window is 60-68 ns, about two loop periods at slow. With it every check of the bench
+  holds at tt, slow and fast (one falling launch after FIN and no rising one, FIN cleared, the loop
+  runs again, ends on a fall), and launch at 1 ns with EN low reads 4.7 uV, 7.4 uV and -0.8 mV.
 
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
