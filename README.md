@@ -41,7 +41,8 @@ signoff/cedar_core.toml -j 8` SIGNOFF PASS in 381 s and 702 CPU-s; 241 CPU-minut
 system), over the 200 aimed at (signoff/pending, ci_time); pytest 58 passed. The longest runs: float
 1,649 s, ripple at slow 1,657 s (three conversions one after another), energy 1,613 s, cal at slow
 995 s. The figures are the same to the last digit printed as a whole run of the same build by hand
-before it.
+before it, and as CI of 2be402e (the time limits raised to three times these runs), which passed
+too in 56 minutes with two by-hand simulations beside it (249 CPU-minutes).
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
@@ -96,7 +97,8 @@ each (Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF); one code
 the 5 pF reading and 0.6% of the 10 pF code. The 20 pF ratio reads 318 fine against 87 coarse
 (3.655 = RANGE_RATIO; 320/87 at slow, 320/86 at fast). The ripple bench read code 169, 171 and 169
 clean and at both phases at tt, slow and fast, the race skew at the 40th race cycle moving by at
-most 2.1, 8 and 0.2 ps. The floating read's codes are 14, 166, 473, 470 and 629 (9.868 pF for 10).
+most 2.1, 8 and 0.2 ps; outside CI, `make ripple-phases` read 169 at all four phases at tt (skew
+moving by 0 to 2.1 ps; doc/failures.md F15). The floating read's codes are 14, 166, 473, 470 and 629 (9.868 pF for 10).
 At the default tolerance these codes carry a numerical error of a few codes at the fast corner:
 the same decks on the KLU solver read the fast reference at 146 against 150 (doc/failures.md F18),
 the size of the read rows' margin there.

@@ -162,10 +162,11 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   runs its conversions one after another, clean and the square's two opposite phases (0 and 20
   ns); every time limit is at least three times its run as measured in a whole sign-off run with as
   many simulations as cores (no faster than a run alone); CI prints each run's wall time, each
-  configuration's CPU time and the total. The two phases: `make ripple-phases` read code 169 clean
-  and at 0, 10, 20 and 30 ns at tt on the extracted core (run with xtrtol 3, the lever below; the
-  race skew at the 40th race cycle moved by 0.7, 1.6, 2.1 and 10.6 ps), and CI of 9e70e96 read the
-  same code at all four phases at every corner on the schematic core.
+  configuration's CPU time and the total. The two phases: `make ripple-phases` (by hand, this build,
+  extracted core, beside a CI run) read code 169 clean and at 0, 10, 20 and 30 ns at tt, the race
+  skew at the 40th race cycle moving by 0, +2.1, +2.1 and -0.3 ps: the two phases CI runs (0 and
+  20 ns) see the largest of those shifts; CI of 9e70e96 read the same code at all four phases at
+  every corner on the schematic core.
 - Levers weighed, each against a tenth of its row's limit (by hand, this build): xtrtol 3 in the
   ripple deck at reltol 1e-4 took about 60 % of the time and read the same codes at tt (169) and
   fast (169), but at slow ph20 read 172 against a clean 171 (0.58%, the row's limit 0.5%) where
