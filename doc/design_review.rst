@@ -173,7 +173,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - a per-event budget: launch and up-shifters at half of the first cut's charge
      - block benches lshi, lsup, edgegen, dcomp (charge an edge, tt, schematic)
-     - launch and up-shifters at or under half; VLOW about 110 fJ an edge and the logic about 180 fJ a count against 50 and 92 (signoff/pending, vlow_energy, logic_energy)
+     - launch and up-shifters at or under half; on the schematic core VLOW took about 110 fJ an edge and the logic about 180 fJ a count (CI of 9e70e96), on the extracted core about 245 fJ and 215 fJ (CI of 40c50f3), against 50 and 92 (signoff/pending, vlow_energy, logic_energy)
    * - RV10
      - CI time at the finer step
      - critical
