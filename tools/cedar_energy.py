@@ -35,10 +35,10 @@ LEAD = 150e-9             # s of the record replayed before the window (the logi
 RESET = 40e-9             # s: RST_N held low at the start of the replay
 RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN
 SECONDS = {}              # wall time of each simulation of this process, by name (s)
-# Time-outs of the two simulations (s), each at least three times its run alone: the longest of two
-# whole sign-off runs of this build (bench energy: by hand, and CI of 40c50f3, each with eight or
-# more simulations at once on 8 cores, which is no faster than a run alone) took 335 s for the front
-# end and 1,301 s for the kit-cell replay.
+# Time-outs of the two simulations (s), each at least three times its run alone: the longest of the
+# whole sign-off runs of this build (bench energy: by hand, CI of 40c50f3 and of ef79431, each with
+# eight or more simulations at once on 8 cores, which is no faster than a run alone) took 433 s for
+# the front end and 1,463 s for the kit-cell replay.
 AFE_TIMEOUT = 3000
 LOGIC_TIMEOUT = 4500
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")

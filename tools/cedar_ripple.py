@@ -25,7 +25,7 @@ import cedar_post  # noqa: E402  (the converter benches' table reader and checks
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES_NS = (0, 20)  # the square's two opposite phases (period 40 ns)
-# s a run: at least three times a run alone (577 s at worst, at slow, in CI of 40c50f3, with eight
+# s a run: at least three times a run alone (760 s at worst, at slow, in CI of ef79431, with eight
 # simulations at once on 8 cores: signoff/cedar.toml, bench ripple)
 TIMEOUT = 2400
 
