@@ -41,8 +41,9 @@ signoff/cedar_core.toml -j 8` SIGNOFF PASS in 381 s and 702 CPU-s; 241 CPU-minut
 system), over the 200 aimed at (signoff/pending, ci_time); pytest 58 passed. The longest runs: float
 1,649 s, ripple at slow 1,657 s (three conversions one after another), energy 1,613 s, cal at slow
 995 s. The figures are the same to the last digit printed as a whole run of the same build by hand
-before it, and as CI of 2be402e (the time limits raised to three times these runs), which passed
-too in 56 minutes with two by-hand simulations beside it (249 CPU-minutes).
+before it, and as CI of 2be402e and of ef79431, which passed too (56 and 58 minutes; 249 and 304
+CPU-minutes, the first with two by-hand simulations beside it, the second with every run about 30 %
+slower on the same machine); the time limits are three times the slowest of these runs.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
