@@ -138,7 +138,7 @@ mismatch-5p: all
 	  | tee build/mismatch.log
 
 # The ripple row at four phases of the square at typical (benches/extra/ripple_phases.toml): the
-# record that CI's two opposite phases bracket the rest (doc/failures.md F15).
+# record of the two phases CI does not run beside the two it does (doc/failures.md F15).
 ripple-phases: all
 	signoff sim benches/extra/ripple_phases.toml ripple4 --corner tt --out build/ripple_phases \
 	  | tee build/ripple_phases.log
