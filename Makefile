@@ -15,7 +15,7 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p ripple-phases range-ratio
+.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p ripple-phases range-ratio sweep
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -150,6 +150,12 @@ ripple-phases: all
 range-ratio: all
 	signoff sim signoff/cedar.toml model_coarse --corner tt --out build/range_ratio \
 	  | tee build/range_ratio.log
+
+# Transistor readings at 2, 4, 8, 16, 20 and 30 pF fine and 8, 32 and 120 pF coarse (stitched with K)
+# at typical, the model's beside them (bench sweep: tools/cedar_sweep.py, benches/sweep.sp); recorded
+# in doc/sweep.md.
+sweep: all
+	signoff sim signoff/cedar.toml sweep --corner tt --out build/sweep | tee build/sweep.log
 
 clean:
 	rm -rf build

@@ -1,9 +1,13 @@
 * ratio: 20 pF in the fine range, then in the coarse range (row range_ratio)
 * 20 pF on pin A behind 10 ohm, SEL 5 (A alone). tools/cedar_post.py ratio prints the codes, code_ratio and
 * dev_pct = 100 (code_ratio / RANGE_RATIO - 1), with RANGE_RATIO read from rtl/cedar_pkg.sv.
+* Solved at reltol 1e-4, as the ripple and model benches: at ngspice's default (1e-3) each of the two
+* conversions carries a numerical error of a few codes (doc/failures.md F12, F29), and one coarse code
+* is about 1.1 % of the ratio (fast read 320/86, +1.8 %, at the default; 323/88, +0.4 %, at 1e-4).
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
 .param vdd=1.8 vhigh=1.6 vlow=1.1
+.option reltol=1e-4
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1

@@ -53,7 +53,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - each slice on its own VCTk and its own leg; legs 1-3 close only with RNG (cells/cedar_mux.sch, spice/cedar_core.spice)
      - ratio bench (row range_ratio); benches/blocks/droop.sp (signoff sim ... droop, schematic)
-     - droop 6.6 mV fine and 12.0 mV coarse at tt (schematic core); not mended in the circuit; see range_ratio in README, Results
+     - droop 6.6 mV fine and 12.0 mV coarse at tt (schematic core); not mended in the circuit; the ratio row is met at every corner on the extracted core with the ratio bench at reltol 1e-4 (worst -0.71 % at tt, doc/failures.md F30; README, Results)
    * - DR5
      - 5 pF at slow: the offset run has every switch open, readings close one
      - major
@@ -107,13 +107,13 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - remedy suggested (a reading as the mean of two conversions started on opposite edges); not built
      - finish bench prints DSUB1 - DSUB2 (finish_mc, 20 samples at tt); make mismatch-5p (10 samples, outside CI; doc/mismatch.md)
-     - shown on the schematic core, remedy not built (signoff/pending, mismatch_read_5p); not rerun on the extracted core
+     - on the extracted core (make mismatch-5p, by hand) two of ten samples read 5 pF outside +-1.5 % (+2.09 %, +2.71 %; doc/mismatch.md); remedy not built (signoff/pending, mismatch_read_5p)
    * - SR3
      - RANGE_RATIO taken from raw codes is no stitching constant
      - major
      - RANGE_RATIO stays the raw typical ratio the range_ratio row reads; the slope ratio K comes from the model's offset-free, unquantised codes
      - make range-ratio: K from the model's offset-free, unquantised codes at 8 and 32 pF
-     - built: K = 3.98931 at tt (rtl/cedar_pkg.sv, K_SLOPE; the datasheet's arithmetic); the model's 20 pF codes sit 2.2 % above the ratio bench's default-tolerance codes (signoff/pending, model_ratio_codes)
+     - built: K = 3.98931 at tt (rtl/cedar_pkg.sv, K_SLOPE; the datasheet's arithmetic); the model's 20 pF codes sit within a code of the ratio bench's at reltol 1e-4 at every corner, above the architecture's 0.2 % where a code differs (signoff/pending, model_ratio_codes)
    * - SR4
      - after an overflow or without VHIGH, RUN never ends (the clock is gated in RUN)
      - critical
@@ -191,7 +191,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - RANGE_RATIO set once from the typical transistor run; set once more for the drawn core (RV17) and not moved after
      - ratio bench (row range_ratio)
-     - 3.655 from the extracted core at tt (rtl/cedar_pkg.sv; 3.662 on the schematic core)
+     - 3.655 from the extracted core at tt (rtl/cedar_pkg.sv; 3.662 on the schematic core), not moved when the ratio bench went to reltol 1e-4 (the typical run there reads 3.629, -0.71 %; doc/failures.md F30)
    * - RV13
      - a layout fault that no locked row sees
      - major

@@ -37,7 +37,9 @@ package cedar_pkg;
   // around it schematic; `signoff sim signoff/cedar.toml ratio --corner tt` of the commit that set
   // it, on this machine) read 318 fine and 87 coarse: 318 / 87 = 3.655. Raw codes include each
   // range's offset, so this is the ratio the range_ratio row reads, not a slope for stitching
-  // (second review, case 3); the slope ratio K below comes from the model.
+  // (second review, case 3); the slope ratio K below comes from the model. That run solved at
+  // ngspice's default tolerance; the ratio bench now solves at reltol 1e-4 (doc/failures.md F30),
+  // where the typical run reads 323 / 89 = 3.629, 0.71 % below this value, which stays as set.
   localparam real RANGE_RATIO = 3.655;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
   localparam int  RANGE_RATIO_Q16 = 239534;      // round(3.655 * 65536)

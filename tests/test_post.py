@@ -115,13 +115,18 @@ def test_cref_from_step_known_answer():
         post.cref_from_step(t, v * 0.5, 10e-6, low=1.1, high=1.6)  # never reaches 1.6 V
 
 
-def test_range_ratio_read(tmp_path):
+def test_package_constants_read_by_name(tmp_path):
+    # RANGE_RATIO and K_SLOPE side by side: each name gets its own value, a missing one fails
     pkg = tmp_path / "pkg.sv"
-    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.31;\nendpackage\n")
+    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.31;\n  localparam real K_SLOPE = 3.912;\nendpackage\n")
     assert post.range_ratio(pkg) == pytest.approx(3.31)
-    pkg.write_text("package p;\nendpackage\n")
+    assert post.package_real(pkg, "K_SLOPE") == pytest.approx(3.912)
+    pkg.write_text("package p;\n  localparam real K_SLOPE = 3.912;\nendpackage\n")
     with pytest.raises(post.BenchError):
         post.range_ratio(pkg)
+    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.31;\nendpackage\n")
+    with pytest.raises(post.BenchError):
+        post.package_real(pkg, "K_SLOPE")
 
 
 def test_read_table_round_trip_and_garble(tmp_path):

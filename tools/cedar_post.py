@@ -158,13 +158,18 @@ def cref_from_step(t, v, current, low=1.1, high=1.6):
     return current * (rising[1][0] - rising[0][0]) / (high - low)
 
 
+def package_real(pkg, name):
+    """A real constant (RANGE_RATIO, K_SLOPE) as the logic's package states it."""
+    text = Path(pkg).read_text()
+    match = re.search(rf"\b{name}\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*;", text)
+    if not match:
+        raise BenchError(f"{pkg} states no {name}")
+    return float(match[1])
+
+
 def range_ratio(pkg):
     """RANGE_RATIO as the logic's package states it."""
-    text = Path(pkg).read_text()
-    match = re.search(r"\bRANGE_RATIO\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*;", text)
-    if not match:
-        raise BenchError(f"{pkg} states no RANGE_RATIO")
-    return float(match[1])
+    return package_real(pkg, "RANGE_RATIO")
 
 
 def measured_cref(table, args):

@@ -66,7 +66,14 @@ module cedar_tb_seq (
         list[1] = REFER;
         count = 3'd3;
       end
-      default: count = 3'd1;  // 6, 7: one conversion on A (7: a shorted pin)
+      3'd6: begin  // sweep, coarse: offset and reference (fine), the coarse offset, A coarse
+        list[0] = OFFSET;
+        list[1] = REFER;
+        list[2] = {3'b000, 1'b1, 3'd0};
+        list[3] = {3'b000, 1'b1, 3'd5};
+        count = 3'd4;
+      end
+      default: count = 3'd1;  // 7: one conversion on A (a shorted pin)
     endcase
   end
 

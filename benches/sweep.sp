@@ -1,0 +1,44 @@
+* sweep: one reading away from the calibration points, for `make sweep` (outside CI; no row reads it)
+* Review of the first cut, RV6: no reading is checked only at the calibration points.
+* tools/cedar_sweep.py runs this deck once a capacitance, side by side: the sensor (param csens) sits
+* on pin A behind its 10 ohm for the whole run, as in the ratio bench, and the SoC side's list is the
+* demo's (list 5: offset, reference, A in the fine range) or the coarse one (list 6: offset,
+* reference, the coarse offset, A in the coarse range). A switched sensor, as in the cal bench, does
+* not converge at reltol 1e-4 where a discharged capacitor meets the pin (doc/failures.md F31), and
+* the cal bench keeps its own deck: at the default tolerance a change of a deck's text moves a
+* conversion by a few codes (F29), so this deck solves at reltol 1e-4, as the ratio bench does.
+* CREF is measured in the same deck, as the cal bench does.
+.include ../spice/cedar_afe.spice
+.include cedar_tb.inc
+.param vdd=1.8 vhigh=1.6 vlow=1.1
+.param csens=8p list=5
+.option reltol=1e-4
+* Supplies through 1 ohm from their sources.
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+vvhigh vhigh_s 0 {vhigh}
+rvhigh vhigh_s vhigh 1
+vvlow vlow_s 0 {vlow}
+rvlow vlow_s vlow 1
+rpa ina pa 10
+ca pa 0 {csens}
+rpb inb pb 10
+cb pb 0 1p
+* The second reference capacitor and its current step.
+xcm crefm 0 cedar_cref
+icm 0 crefm pwl(0 0 1n 10u 2.2u 10u 2.201u 0)
+xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err
++ cedar_tb_soc id={list}
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+.ic v(pa)=0 v(pb)=0 v(crefm)=0
+.control
+set num_threads=1
+save v(seqend) v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(crefm)
+stop when v(seqend) > 0.7
+tran 0.2n 20u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(crefm)
+.endc
+.end

@@ -186,6 +186,12 @@ issue).
   opposite phases (0 and 20 ns; `make ripple-phases` runs all four at tt outside CI). The ripple is
   0 V at t = 0, so every run starts from the same operating point, and each run prints the race
   skew at the 40th race cycle after EN rises beside its code.
+- **Ratio bench and sweep.** The range_ratio row reads two conversions of 20 pF, one fine and one
+  coarse, where one coarse code is about 1.1 % of the ratio; at the default tolerance the fast
+  corner read 320/86 (+1.8 %), at reltol 1e-4 323/88 (+0.4 %), so the ratio bench runs at reltol
+  1e-4 (doc/failures.md F30). `make sweep` reads 2 to 30 pF fine and 8 to 120 pF coarse on its own
+  deck (benches/sweep.sp: one sensor held on pin A a run, as in the ratio bench, at reltol 1e-4;
+  F31), the model's readings beside (doc/sweep.md).
 - **Mux.** Transmission-gate legs (standard-Vt PMOS 144/0.17 in 8 fingers, LVT NMOS 10/0.5) and
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
@@ -263,6 +269,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
+| benches/sweep.sp, tools/cedar_sweep.py | `make sweep`: a run of the sweep deck for each capacitance, side by side (fine 2, 4, 8, 16, 20 and 30 pF, coarse 8, 32 and 120 pF stitched with K, each run with its own offset and reference conversions), the model's readings beside; tests in tests/test_sweep.py; figures in doc/sweep.md |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
 | benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor; logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
@@ -282,7 +289,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met or not built); cedar_core.toml with cedar_core.limits.toml (the lock's copy), the drawn core's own sign-off (DRC, LVS, its row on the extracted core) |
 | doc/design_review.rst | every review finding (DR1-DR11, the second review's SR1-SR4, RV1-RV21) with its failing case, severity, fix and the test or run that covers it |
 | doc/failures.md | each design failure met, with cause and fix |
-| doc/mismatch.md, doc/crossings.md | the figures of `make mismatch-5p` and `make crossings`, with the run that made them (both of the schematic core) |
+| doc/mismatch.md, doc/crossings.md, doc/sweep.md | the figures of `make mismatch-5p`, `make crossings` and `make sweep`, with the runs that made them |
 
 ## Commands
 
@@ -300,5 +307,5 @@ runs `signoff run` whole on every configuration in signoff/ (tools/ci_signoff.sh
 is signed off; SIGNOFF OPEN means that everything failing is on `signoff/pending`. While designing,
 one bench at one corner: `signoff sim signoff/cedar.toml BENCH --corner tt` (add `--samples 0` to
 the finish bench, which otherwise runs its 20 mismatch samples too). Outside CI: `make crossings`,
-`make mismatch-5p` and `make range-ratio` (the slope ratio K, the model's 20 pF codes and the OVF
-thresholds).
+`make mismatch-5p`, `make range-ratio` (the slope ratio K, the model's 20 pF codes and the OVF
+thresholds) and `make sweep` (readings across both ranges, the model's beside).

@@ -85,7 +85,7 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 | energy, cold start (front end alone) | | 86.58 | | pJ | sensor from 0 V | same |
 | VCT0 at Finish | 1.002 | 1.036 | 1.048 | V | 2 pF | extracted, finish bench, CI of 74e3c15 |
 | VCT0 at Finish, mismatch | 1.018 | | 1.055 | V | 20 samples at tt | extracted, finish bench, CI of 74e3c15 |
-| 5 pF reading under mismatch | -0.38 | | +1.23 | % | 10 samples at tt | schematic core, doc/mismatch.md (not rerun on the extracted core) |
+| 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
 | model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of 74e3c15 |
 | INL, 2-30 pF, 57 points | 0.0037 | 0.0043 | 0.0060 | % FS | expected codes | model, CI of 74e3c15 |
 | rms resolution, 10 pF | 0.054 | 0.163 | 0.163 | % | estimate from .noise (race 1.4-5.4 ps, comparator 0.7-1.8 ps rms a comparison) | model, CI of 74e3c15 |

@@ -358,6 +358,41 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   -1.28 % again. The lasting fix is a tolerance at which a conversion's code no
   longer moves with its netlist's wording (reltol 1e-4, as the ripple bench runs), at about twice
   the cal bench's time.
+- Later test (by hand, 2026-12-24): the sequencer's coarse list for `make sweep` alone (list 6 in
+  benches/tb/cedar_tb_seq.sv, the cal deck untouched) left the cal bench at fast on the same codes
+  (14, 150, 90, 244, 318; `signoff sim signoff/cedar.toml cal --corner fast` in a work tree of
+  cdb3b91 with that change). So the sequencer keeps the list, and the sweep runs its own deck
+  (benches/sweep.sp, at reltol 1e-4); the cal deck keeps its text.
+
+## F30: the range ratio missed at fast by a numerical error of the ratio bench
+- Seen: range_ratio at fast +1.80 % (320 fine, 86 coarse at 20 pF) on the extracted core in every CI
+  since the core was drawn, against +-1 % (tt +0.005 %, slow +0.63 %); signoff/pending held it as
+  the drawn step's (one coarse code is about 1.15 % of the ratio). The model bench model_coarse
+  read 324 and 89 at fast (`signoff sim signoff/cedar.toml model_coarse --corner fast`, by hand):
+  3.4 % more coarse codes than the ratio bench, where at 10 pF it meets a reltol 1e-4 conversion to
+  the code.
+- Cause: the ratio bench solved at ngspice's default reltol (1e-3), at which a conversion carries a
+  numerical error of a few codes (F12, F29); at 20 pF coarse a few codes are several per cent. The
+  same deck at reltol 1e-4 (by hand, `signoff sim signoff/cedar.toml ratio` at each corner, in a
+  work tree of cdb3b91 with that one line) read 323/89 at tt (-0.71 %), 327/89 at slow (+0.52 %) and
+  323/88 at fast (+0.42 %) against RANGE_RATIO 3.655: met at every corner. The model reads 324/89,
+  327/89 and 324/89: within a code of each.
+- Fix: the ratio bench at reltol 1e-4 (its limit 70 minutes, three times its slowest run by hand).
+  RANGE_RATIO stays 3.655, the value set once from the typical extracted run at the default
+  tolerance; at reltol 1e-4 the typical run reads 0.71 % below it. Attempt 2 of the row, met; the
+  planted fault mux_leg3_on_vct2, which could show no catch while the row missed, now can.
+
+## F31: the sweep's first deck stopped at reltol 1e-4 where a sensor was switched in
+- Seen: `make sweep` with the cal bench's three switched sensors (each an ideal switch of 1 mOhm
+  on, benches/sweep.sp's first cut) at reltol 1e-4: all three runs ended early with "Too many
+  iterations without convergence" (at 2.1, 2.9 and 4.0 us), each at the moment a discharged sensor
+  capacitor was switched onto the pin left near 1 V by the conversion before.
+- Cause: a discharged capacitor meeting a charged node through 1 mOhm shares its charge in
+  femtoseconds; at the default tolerance the cal bench steps over it, at reltol 1e-4 the solver
+  does not.
+- Fix: the sweep's deck holds one sensor on pin A for the whole run, as the ratio bench does, and
+  runs once a capacitance, each run with its own offset and reference conversions (lists 5 and 6
+  of the SoC side's sequencer). The cal bench, at the default tolerance, keeps its switches.
 
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their

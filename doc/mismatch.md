@@ -1,8 +1,40 @@
 # The 5 pF reading under mismatch
 
+## On the extracted core
+
+`make mismatch-5p` (benches/extra/mismatch.toml: the cal bench at typical over 10 fixed-seed
+mismatch samples, the race core extracted from its layout with the schematic leaves around it,
+outside CI; second review, case 2), run on this machine on 2026-12-24 with the circuits and layout
+of commit cdb3b91 (`signoff sim benches/extra/mismatch.toml cal --corner tt --samples 10 -j 3`; the
+cal bench at ngspice's default tolerance, as in CI).
+
+| sample | Doff | Dref | D 5 pF | 5 pF, % | 15 pF, % | 20 pF, % |
+|---|---|---|---|---|---|---|
+| 1 | 13 | 156 | 86 | +2.09 | -0.24 | -0.00 |
+| 2 | 13 | 167 | 90 | +0.00 | -0.43 | -0.64 |
+| 3 | 13 | 169 | 92 | +1.29 | +0.86 | +0.32 |
+| 4 | 14 | 162 | 90 | +2.71 | +0.91 | +1.36 |
+| 5 | 14 | 169 | 92 | +0.64 | -0.65 | -0.65 |
+| 6 | 14 | 167 | 91 | +0.65 | +0.22 | +0.65 |
+| 7 | 14 | 161 | 87 | -0.66 | -0.66 | -0.32 |
+| 8 | 14 | 162 | 88 | +0.01 | -0.90 | -0.67 |
+| 9 | 13 | 160 | 87 | +0.68 | +0.23 | +0.34 |
+| 10 | 15 | 174 | 95 | +0.63 | +0.63 | -0.31 |
+
+Two samples of ten read 5 pF outside the specification's +-1.5 %: +2.09 % (sample 1) and +2.71 %
+(sample 4); the others read -0.66 % to +1.29 %, mean of all ten +0.80 %. On the drawn step one code
+is about 1.3 % of the 5 pF reading (73-80 codes above the offset), so +-1.5 % is about one code
+either way, and the two misses are 1.5 and 2 codes high. The 15 and 20 pF readings stay within
+-0.90 % to +1.36 %. Dref - Doff spreads from 143 to 159 codes; the calibration takes it out. Not
+examined: how much of the spread is the rising and falling balance points parting (the run saved
+no inner node) and how much the default tolerance's numerical error of a code or two (doc/failures.md
+F29). The case's remedy (a reading as the mean of two conversions started on opposite edges) is
+not built (signoff/pending, mismatch_read_5p).
+
+## On the schematic core (earlier)
+
 These figures are of the schematic core, from before the converter was judged on its extracted
-core; benches/extra/ now takes the extracted core, and the run has not been repeated with it
-(signoff/pending).
+core.
 
 `make mismatch-5p` (benches/extra/mismatch.toml): the cal bench at typical (tt, 27 C, VDD 1.8 V)
 over 10 fixed-seed mismatch samples, schematic, outside CI (second review, case 2). Run on this
