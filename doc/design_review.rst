@@ -154,8 +154,8 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - readings checked only at the calibration points
      - major
      - the model covers the whole range; no constant is fitted to a bench's reading
-     - the model bench (row model_agree at every corner, 57-point INL); make sweep (transistor readings across both ranges beside the model's) not built (signoff/pending, sweep)
-     - the model is built and meets the transistor code at 10 pF at every corner; the sweep is open
+     - the model bench (row model_agree at every corner, 57-point INL); make sweep (transistor readings at 2-30 pF fine and 8-120 pF coarse beside the model's, at tt, outside CI; doc/sweep.md)
+     - the model meets the transistor code at 10 pF at every corner; the sweep read every point within -0.81 % to 0.00 % at tt (by hand, doc/sweep.md), the model's codes within two codes of the transistors'; the sweep was not run at slow and fast
    * - RV7
      - over-range, shorted pin and watchdog shown in the logic alone
      - critical
@@ -215,7 +215,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - critical
      - configurations one after the other, each ``signoff run -j $(nproc)``; the ripple row's runs one after another in its worker, two opposite phases; every time limit at least three times its run; total CPU printed
      - tools/ci_signoff.sh (wall time of every run, CPU of every configuration and in all); doc/failures.md F15
-     - done: CI of 40c50f3 green in 47 minutes on 8 cores, never more simulations than cores; 241 CPU-minutes against about 200 (signoff/pending, ci_time)
+     - CI of 40c50f3 green in 47 minutes on 8 cores, never more simulations than cores; 241 CPU-minutes against about 200; a fresh-clone CI of 89ca099 (by hand) green in 92 minutes of signoff runs at 463 CPU-minutes, grown with the model bench and the ratio bench at reltol 1e-4 (F30); not run on 2 cores (signoff/pending, ci_time)
    * - RV17
      - the readings are held on the schematic core, not the extracted one
      - critical

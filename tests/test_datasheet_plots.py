@@ -27,3 +27,16 @@ def test_log_figures_reads_each_and_fails_on_a_missing_one(tmp_path):
     assert dp.log_figures(tmp_path, ["code_off", "code_ref"]) == {"code_off": 14.0, "code_ref": 166.0}
     with pytest.raises(dp.PlotError):
         dp.log_figures(tmp_path, ["code_off", "code_5p"])
+
+
+def test_sweep_codes_known_answer_and_a_missing_point(tmp_path):
+    # the sweep's command.log as it prints: each point's code beside its run's other figures
+    lines = [f"code_fine_{c}p_off = 14\ncode_fine_{c}p = {10 + c}" for c in (2, 4, 8, 16, 20, 30)]
+    lines += [f"code_coarse_{c}p = {100 + c}" for c in (8, 32, 120)]
+    (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
+    codes = dp.sweep_codes(tmp_path)
+    assert codes[("fine", 30)] == 40 and codes[("coarse", 120)] == 220 and codes[("coarse", 8)] == 108
+    assert len(codes) == 9
+    (tmp_path / "command.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(dp.PlotError):
+        dp.sweep_codes(tmp_path)

@@ -30,7 +30,7 @@ import cedar_model  # noqa: E402
 import cedar_post  # noqa: E402
 
 ROOT = cedar_model.ROOT
-TIMEOUT = 7200   # s a run: the longest (30 pF fine, about 640 codes at reltol 1e-4) took about @@ s by hand
+TIMEOUT = 7800   # s a run: the longest (120 pF coarse) took 2,516 s by hand with eight runs at once; three times that
 FINE = (2, 4, 8, 16, 20, 30)
 COARSE = (8, 32, 120)
 RUNS = {**{f"fine_{c}p": (5, c, ["off", "ref", "a"]) for c in FINE},

@@ -1,13 +1,15 @@
 """The datasheet's curves (doc/plots/*.png), from a signoff run's folder and the model's tables.
 
-    python3 tools/datasheet_plots.py --run build/signoff/cedar --ratio build/range_ratio/spec/model_coarse/tt
+    python3 tools/datasheet_plots.py --run build/signoff/cedar --ratio build/range_ratio/spec/model_coarse/tt \
+        --sweep build/sweep/spec/sweep/tt
 
 Reads, and fails if any is missing or garbled:
 - RUN/spec/values.csv: the rows' figures at each corner (signoff's own table);
 - RUN/spec/cal/CORNER/*.log: the cal bench's codes and CREF at each corner (transistor points);
 - RUN/spec/energy/tt/*.log: the energy bench's figure for each supply;
 - RUN/spec/model/CORNER/model_tables.json: the model's fine-range tables at each corner, and
-  RATIO/model_tables.json: both ranges at typical (`make range-ratio`).
+  RATIO/model_tables.json: both ranges at typical (`make range-ratio`);
+- with --sweep, SWEEP/*.log: `make sweep`'s transistor codes in both ranges at typical.
 Writes code_vs_c.png (code against capacitance, both ranges, model curves and transistor points),
 error_vs_c.png (calibrated error against capacitance at the three corners: the model's curve and the
 transistor rows' points), inl.png (the model's end-point nonlinearity, fine range) and energy.png
@@ -30,7 +32,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 import cedar  # noqa: E402
+import cedar_sweep  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -103,7 +107,15 @@ def finish(fig, ax, out, name, xlabel, ylabel, title, legend=7):
     plt.close(fig)
 
 
-def plot_codes(out, tables_tt, ratio_tables, cal):
+def sweep_codes(folder):
+    """`make sweep`'s transistor codes: {(range, C in pF): code}, every point of tools/cedar_sweep.py."""
+    names = {(rng, c): f"code_{rng}_{c}p" for rng, caps in (("fine", cedar_sweep.FINE), ("coarse", cedar_sweep.COARSE))
+             for c in caps}
+    found = log_figures(folder, list(names.values()))
+    return {key: found[name] for key, name in names.items()}
+
+
+def plot_codes(out, tables_tt, ratio_tables, cal, sweep=None):
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     caps = np.arange(0.0, 30.01, 0.5)
     ax.plot(caps, [cedar.convert(tables_tt, c * 1e-12, "a" if c else "off")["code"] for c in caps], "-",
@@ -116,6 +128,11 @@ def plot_codes(out, tables_tt, ratio_tables, cal):
         points = cal[corner]
         ax.plot([0, 5, 15, 20], [points["code_off"], points["code_5p"], points["code_15p"], points["code_20p"]],
                 marker, fillstyle="none", label=f"transistors, fine ({corner})")
+    if sweep is not None:
+        for rng, marker in (("fine", "x"), ("coarse", "+")):
+            points = sorted((c, code) for (r, c), code in sweep.items() if r == rng)
+            ax.plot([c for c, _ in points], [code for _, code in points], marker, color="k",
+                    label=f"transistors, {rng} (tt, make sweep)")
     finish(fig, ax, out, "code_vs_c", "sensor capacitance (pF)", "CODE",
            "Code against C (model; transistors with the extracted core)")
 
@@ -166,6 +183,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="a signoff run's folder (build/signoff/cedar)")
     parser.add_argument("--ratio", help="the model_coarse run folder of `make range-ratio`")
+    parser.add_argument("--sweep", help="the sweep bench's run folder of `make sweep`")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
     args = parser.parse_args(argv)
     run = Path(args.run)
@@ -176,9 +194,10 @@ def main(argv=None):
                for c in CORNERS}
         tables = {c: load_tables(run / "spec/model" / c / "model_tables.json") for c in CORNERS}
         ratio_tables = load_tables(Path(args.ratio) / "model_tables.json") if args.ratio else None
+        sweep = sweep_codes(args.sweep) if args.sweep else None
         energy = log_figures(run / "spec/energy/tt", ["vdd_afe_pj", "logic_pj", "drive_pj", "vhigh_pj", "vlow_pj", "total_pj"])
         out.mkdir(parents=True, exist_ok=True)
-        plot_codes(out, tables["tt"], ratio_tables, cal)
+        plot_codes(out, tables["tt"], ratio_tables, cal, sweep)
         plot_errors(out, tables, values, {c: cal[c]["cref_pf"] for c in CORNERS})
         plot_inl(out, tables)
         plot_energy(out, energy)

@@ -34,19 +34,14 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ## Results
 
-The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 74e3c15 with an
-empty HOME (2026-12-24, this machine, 8 cores, nothing else running but a by-hand simulation or
-two): `signoff run signoff/cedar.toml -j 8` in 3,384 s and 19,626 CPU-s, `signoff run
-signoff/cedar_core.toml -j 8` SIGNOFF PASS in 447 s and 797 CPU-s; 340 CPU-minutes in all (user
-plus system, over the 200 aimed at: signoff/pending, ci_time). That CI failed: its cal bench,
-whose deck 74e3c15 had reworded for a sweep, read a code or two off at each corner and missed
-read_5p, read_20p and function at fast (-2.6 %, -2.3 %, -2.1 %; doc/failures.md F29), and the
-model's planted fault made the model bench stop instead of failing its row. Commit bee8ea2 put the
-cal deck back (the cal bench at fast by hand then read -1.28 %, -0.42 % and -1.28 % again, the
-figures of CI of 40c50f3, which ran the same deck and circuits) and lets the fault's run finish
-(by hand at slow: model_agree +13.2 % under the fault); the whole CI did not run again on it or
-on the documents after it. The cal rows in the table are therefore CI of 40c50f3's; every other
-row is CI of 74e3c15's, where the model, INL, noise and flow rows ran for the first time.
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 89ca099 with an
+empty HOME (2026-12-24, this machine, 8 cores; a by-hand `make sweep` of eight simulations ran
+beside it for its first half hour): `signoff run signoff/cedar.toml -j 8` SIGNOFF OPEN (only the energy row failing, on signoff/pending) in 5,121 s
+and 27,068 CPU-s, `signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 400 s and 726
+CPU-s; 463 CPU-minutes in all (user plus system, over the 200 aimed at: signoff/pending,
+ci_time); pytest 84 passed (one test of the datasheet generator was added after), `.ci/run` exit 0. The commits after 89ca099 change documents, plots, a comment and
+the datasheet generator only. The range_ratio row is met at every corner for the first time on the
+extracted core: the ratio bench now solves at reltol 1e-4 (doc/failures.md F30).
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
@@ -60,24 +55,24 @@ opens with "cedar_core, extracted by Magic".)
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status (view) |
 |---|---|---|---|---|---|---|---|
 | floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -1.3158 | % | tt | -1.3158 | -1.3158 | met (extracted core) |
-| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 96.570 | pJ | tt | 96.570 | 96.570 | missed (extracted core), pending |
+| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 96.57 | pJ | tt | 96.57 | 96.57 | missed (extracted core), pending |
 | model code against the transistor code at 10 pF | at least -1, at most 1 | 0 | % | tt | 0 | 0 | met (model; extracted core) |
-| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0060 | % | slow | 0.0037 | 0.0060 | met (model) |
-| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.163 | % | tt | 0.054 | 0.163 | met (model, estimate from .noise; stretch) |
+| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0059477 | % | slow | 0.0036224 | 0.0059477 | met (model) |
+| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.15913 | % | tt | 0.054254 | 0.15913 | met (model, estimate from .noise; stretch) |
 | 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.000 | % | tt | 0.000 | 0.000 | met (extracted core) |
 | 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.41802 | % | fast | -0.41802 | 0.30379 | met (extracted core) |
 | 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -1.2839 | % | fast | -1.2839 | 1.1798 | met (extracted core) |
 | 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -1.2839 | % | fast | -1.2839 | 0.8513 | met (extracted core) |
 | 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0624 | us | slow | 2.0624 | 2.0624 | missed (extracted core; stretch) |
 | 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0 | % | tt | 0 | 0 | met (extracted core) |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 1.8038 | % | fast | 0.0047 | 1.8038 | missed at fast (extracted core), pending |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | -0.70551 | % | tt | -0.70551 | 0.52414 | met (extracted core) |
 | sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0024 | V | fast | 1.0024 | 1.0479 | met (extracted core) |
 | sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0184 | V | tt sample 18 | 1.0184 | 1.0552 | met (extracted core) |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
 | routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 | 0 |  | flow | 0 | 0 | met (stock flow) |
-| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.833 | ns | slow | 1.833 | 1.833 | met (stock flow) |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.180 | ns | fast | 0.180 | 0.180 | met (stock flow) |
+| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.8326 | ns | slow (flow) | 1.8326 | 1.8326 | met (stock flow) |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1803 | ns | fast (flow) | 0.1803 | 0.1803 | met (stock flow) |
 | pin A shorted to ground: the run ends with ERR (1), so no code is taken for a reading | at least 1 | 1 |  | tt | 1 | 1 | met (extracted core) |
 
 The drawn core alone, extracted (capacitance only), in its own loop on the project's shifters
@@ -89,17 +84,20 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 | race skew, rising edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | -5.48 | ps | slow | -5.48 | 1.756 | met (extracted core) |
 | race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 1.053 | ps | fast | -1 | 1.053 | met (extracted core) |
 
-Planted faults (each a patch to a copy): the layout slips tests/faults/ref_wire_longer.patch and
-tests/faults/finish_inputs_swapped.patch failed core_skew_rise and finish, and the logic slip
-tests/faults/counters_not_cleared.patch failed logic_bench, as they must; the circuit slip
-tests/faults/mux_leg3_on_vct2.patch fails range_ratio by hand (coarse 20 pF 115 codes against 87
-at tt), but signoff can't show it while range_ratio misses at fast without it (signoff/pending). The model's circuit slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the schematic symbol's default size) stopped the model bench in CI of 74e3c15 (its node table's ramp check); with the check read to 1.50 V it fails model_agree (by hand at slow: +13.2 %, the transistor code 151 against the model's 171).
+Planted faults (each a patch to a copy, same run): every one failed its row, as it must. In signoff/cedar.toml:
+the layout slip tests/faults/finish_inputs_swapped.patch failed finish (1.585-1.591 V at the three
+corners), the logic slip tests/faults/counters_not_cleared.patch failed logic_bench (1517
+mismatches), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed range_ratio (-24.5 % to
+-24.8 %; shown for the first time now that the row is met without it), and the model's circuit
+slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the schematic symbol's
+default size) failed model_agree (+2.4 % to +13.2 %). In signoff/cedar_core.toml the layout slip
+tests/faults/ref_wire_longer.patch was caught too (faults 1 of 1).
 
 Beside the rows (same run, extracted core): at typical the offset, reference, 5, 15 and 20 pF
 conversions read 14, 166, 90, 242 and 317 codes (15.2 codes a pF; 15.2 at slow and 15.4 at fast,
-each (Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF); one code is about 1.1% of
-the 5 pF reading and 0.6% of the 10 pF code. The 20 pF ratio reads 318 fine against 87 coarse
-(3.655 = RANGE_RATIO; 320/87 at slow, 320/86 at fast). The ripple bench read code 169, 171 and 169
+each (Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF); one code is about 1.3% of
+the 5 pF reading and 0.66% of the 10 pF code. The 20 pF ratio, at reltol 1e-4, reads 323 fine
+against 89 coarse at tt (3.629, -0.71 % from RANGE_RATIO 3.655), 327/89 at slow and 323/88 at fast. The ripple bench read code 169, 171 and 169
 clean and at both phases at tt, slow and fast, the race skew at the 40th race cycle moving by at
 most 2.1, 8 and 0.2 ps; outside CI, `make ripple-phases` read 169 at all four phases at tt (skew
 moving by 0 to 2.1 ps; doc/failures.md F15). The floating read's codes are 14, 166, 473, 470 and 629 (9.868 pF for 10).
@@ -115,11 +113,11 @@ extracted core, then the logic as kit cells replaying its inputs on the KLU solv
 | supply | pJ | what draws it |
 |---|---|---|
 | VDD, front end | 3.10 | kit buffers on the controls, four up-shifters |
-| VDD, logic | 27.90 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
+| VDD, logic | 27.68 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
 | VDD, up-shifters into the logic's pins | 0.64 | the charge into CKM, CK1, CK2 and FIN pins |
 | VHIGH | 14.07 | precharge, the five launch shifters, the mux's gate drivers |
 | VLOW | 51.08 | reference slice, sharpeners, three comparators, edge generator, down-shifters, with the drawn core's wiring |
-| **all** | **96.79** | against the row's 60; cold start of the front end alone 86.6 |
+| **all** | **96.57** | against the row's 60; cold start of the front end alone 86.6 |
 
 On the schematic core the same bench read 89.66 pJ (CI of 9e70e96: VLOW 37.09, logic 33.41 over
 more counts). By block, estimated from the block benches' charge an event (signoff sim, tt,

@@ -15,14 +15,13 @@ schematic leaves around it), **schematic**, or **model** (model/cedar.py on tabl
 benches at the same corner). Corners: tt (27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V, res and cap
 high), fast (ff, 70 C, VDD 1.98 V, res and cap low); VHIGH 1.6 V and VLOW 1.1 V at every corner.
 
-Runs named below: **CI of 74e3c15** is `bash .ci/run` in a fresh clone of commit 74e3c15 (this
-machine, 8 cores, 2026-12-24: `signoff run signoff/cedar.toml` 3,384 s, 327 CPU-minutes). Its cal
-bench read a code or two off at each corner with a wording of the cal deck that was taken out again
-(doc/failures.md F29), so the calibrated readings below are of **CI of 40c50f3** (the same cal deck,
-circuits and layout as this datasheet's commit) and of the cal bench at fast by hand on this
-datasheet's commit, which read the same codes as that CI. The model's figures are the model bench's
-in CI of 74e3c15 (tools/cedar_model.py: tables from the extracted race at each corner); K and the
-OVF thresholds are `make range-ratio`'s at tt, by hand on commit 74e3c15.
+Runs named below: **CI of 89ca099** is `bash .ci/run` in a fresh clone of commit 89ca099 (this
+machine, 8 cores, 2026-12-24: `signoff run signoff/cedar.toml` 5,121 s, 451 CPU-minutes; a
+`make sweep` ran beside it for its first half hour). The circuits, layout and cal deck are the same
+as this datasheet's commit, which changes documents only. The model's figures are the model bench's
+in that run (tools/cedar_model.py: tables from the extracted race at each corner); K and the OVF
+thresholds are `make range-ratio`'s at tt, by hand on commit 74e3c15 (the same circuits); the
+readings across both ranges are `make sweep`'s at tt, by hand on commit 89ca099 (doc/sweep.md).
 
 ## Pins
 
@@ -64,32 +63,33 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 |---|---|---|---|---|---|---|
 | range, fine | 2 | | 30 | pF | RANGE 0 | specification |
 | range, coarse | 8 | | 120 | pF | RANGE 1 | specification |
-| codes a pF, fine | 15.2 | 15.2 | 15.4 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of 74e3c15 (offset and reference codes as in CI of 40c50f3) |
-| codes a pF, coarse | | 3.8 | | 1/pF | fine / K | model, `make range-ratio` |
-| offset code Doff, fine | 14 | 14 | 14 | | SEL 0 | extracted, cal bench, CI of 74e3c15 |
+| codes a pF, fine | 15.2 | 15.2 | 15.4 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of 89ca099 |
+| codes a pF, coarse | | 3.88 | | 1/pF | (D120 - D32) / 88 pF | extracted, `make sweep` at tt by hand (doc/sweep.md; the model's fine / K: 3.8) |
+| offset code Doff, fine | 14 | 14 | 14 | | SEL 0 | extracted, cal bench, CI of 89ca099 |
 | offset code, coarse | | 11 | | | SEL 0, RANGE 1 | model, `make range-ratio` |
-| reference code Dref | 150 | 166 | 185 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of 74e3c15 |
-| calibrated error, 5 pF | -1.28 | | +1.18 | % | fine, pin A | extracted, CI of 40c50f3; fast by hand on this commit (-1.28) |
+| reference code Dref | 150 | 166 | 185 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of 89ca099 |
+| calibrated error, 5 pF | -1.28 | | +1.18 | % | fine, pin A | extracted, cal bench, CI of 89ca099 |
 | calibrated error, 10 pF | | 0 | | % | the reference itself | by construction |
-| calibrated error, 15 pF | -0.42 | 0.00 | +0.30 | % | fine | extracted, CI of 40c50f3 |
-| calibrated error, 20 pF | -1.28 | | +0.85 | % | fine | extracted, CI of 40c50f3 |
-| calibrated error, 30 pF | +0.23 | +0.43 | +0.94 | % | fine, CREF as measured at the corner | model, CI of 74e3c15 |
-| floating 10 pF, 20 pF from each node to ground | | -1.32 | | % | SEL 2, 3, 4 | extracted, float bench, CI of 74e3c15 |
-| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases | extracted, ripple bench, CI of 74e3c15 |
-| range ratio at 20 pF against RANGE_RATIO 3.655 | +0.005 | +0.005 | +1.80 | % | 318/87, 320/87, 320/86 | extracted, ratio bench, CI of 74e3c15; fast misses the +-1 % row |
+| calibrated error, 15 pF | -0.42 | 0.00 | +0.30 | % | fine | extracted, cal bench, CI of 89ca099 |
+| calibrated error, 20 pF | -1.28 | | +0.85 | % | fine | extracted, cal bench, CI of 89ca099 |
+| calibrated error, 30 pF | +0.23 | +0.43 | +0.94 | % | fine, CREF as measured at the corner | model, CI of 89ca099 |
+| calibrated error, 2-30 pF fine and 8-120 pF coarse | | -0.81 to 0.00 | | % | tt only, over nine points (30 pF -0.22), coarse stitched with K, reltol 1e-4 | extracted, `make sweep` by hand on 89ca099 (doc/sweep.md) |
+| floating 10 pF, 20 pF from each node to ground | | -1.32 | | % | SEL 2, 3, 4 | extracted, float bench, CI of 89ca099 |
+| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases | extracted, ripple bench, CI of 89ca099 |
+| range ratio at 20 pF against RANGE_RATIO 3.655 | -0.71 | -0.71 | +0.52 | % | 323/89 (tt), 327/89 (slow), 323/88 (fast); reltol 1e-4 | extracted, ratio bench, CI of 89ca099 |
 | slope ratio K | | 3.989 | | | codes a pF fine over coarse | model, `make range-ratio` at tt |
-| conversion time, 10 pF | 0.78 | 1.16 | 2.06 | us | START to DONE of the reference run | extracted, cal bench, CI of 74e3c15 (stretch row: 1.5 us at slow, missed) |
-| energy, 10 pF with its offset run | | 96.57 | | pJ | tt, steady | extracted, energy bench, CI of 74e3c15 (row: 60, missed) |
+| conversion time, 10 pF | 0.78 | 1.16 | 2.06 | us | START to DONE of the reference run | extracted, cal bench, CI of 89ca099 (stretch row: 1.5 us at slow, missed) |
+| energy, 10 pF with its offset run | | 96.57 | | pJ | tt, steady | extracted, energy bench, CI of 89ca099 (row: 60, missed) |
 | of it VDD: front end / logic / into logic pins | | 3.10 / 27.68 / 0.64 | | pJ | | same |
 | of it VHIGH / VLOW | | 14.07 / 51.08 | | pJ | | same |
 | energy, cold start (front end alone) | | 86.58 | | pJ | sensor from 0 V | same |
-| VCT0 at Finish | 1.002 | 1.036 | 1.048 | V | 2 pF | extracted, finish bench, CI of 74e3c15 |
-| VCT0 at Finish, mismatch | 1.018 | | 1.055 | V | 20 samples at tt | extracted, finish bench, CI of 74e3c15 |
+| VCT0 at Finish | 1.002 | 1.036 | 1.048 | V | 2 pF | extracted, finish bench, CI of 89ca099 |
+| VCT0 at Finish, mismatch | 1.018 | | 1.055 | V | 20 samples at tt | extracted, finish bench, CI of 89ca099 |
 | 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
-| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of 74e3c15 |
-| INL, 2-30 pF, 57 points | 0.0037 | 0.0043 | 0.0060 | % FS | expected codes | model, CI of 74e3c15 |
-| rms resolution, 10 pF | 0.054 | 0.163 | 0.163 | % | estimate from .noise (race 1.4-5.4 ps, comparator 0.7-1.8 ps rms a comparison) | model, CI of 74e3c15 |
-| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.83 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow, CI of 74e3c15 |
+| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of 89ca099 |
+| INL, 2-30 pF, 57 points | 0.0036 | 0.0043 | 0.0059 | % FS | expected codes | model, CI of 89ca099 |
+| rms resolution, 10 pF | 0.054 | 0.159 | 0.159 | % | estimate from .noise (race 1.4-5.4 ps, comparator 0.7-1.8 ps rms a comparison) | model, CI of 89ca099 |
+| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.83 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow, CI of 89ca099 |
 
 
 ## Calibration arithmetic (the SoC's firmware)
@@ -109,13 +109,14 @@ K_SLOPE and K_SLOPE_Q16). RANGE_RATIO in the same package is something else: the
 ratio at 20 pF, offsets included, that the range_ratio row holds the corners to; it is no
 stitching constant.
 
-### Worked example (tt, CI of 40c50f3 codes)
+### Worked example (tt, CI of 89ca099 codes)
 
 Offset 14, reference 166, CREF 10.00 pF, a sensor on pin A reading 90:
 C = 10.00 x (90 - 14) / (166 - 14) = 5.00 pF. A floating sensor read as DA = 473, DB = 470,
-DAB = 629 (float bench, CI of 74e3c15): Cs = 10.00 x (473 + 470 - 629 - 14) / (2 x 152) = 9.87 pF
-(-1.3 %). A coarse reading Dcoarse = 89 with the model's coarse offset 11 (a part takes its own
-offset run in the coarse range): C = 10.00 x 3.989 x (89 - 11) / 152 = 20.5 pF.
+DAB = 629 (float bench, CI of 89ca099): Cs = 10.00 x (473 + 470 - 629 - 14) / (2 x 152) = 9.87 pF
+(-1.3 %). A coarse reading (`make sweep` at tt, reltol 1e-4, doc/sweep.md: offset 14, reference
+169, coarse offset 11, a 32 pF sensor reading 135 in the coarse range):
+C = 10.00 x 3.989 x (135 - 11) / (169 - 14) = 31.9 pF (-0.27 %).
 
 
 ## What the flags say
@@ -136,11 +137,11 @@ above; no bench of the project runs an open or a leaky sensor).
 
 ## Curves
 
-Made by tools/datasheet_plots.py from the run folder of CI of 74e3c15, with its cal bench at fast
-replaced by the by-hand run on this commit (F29), and from `make range-ratio`'s tables
-(`python3 tools/datasheet_plots.py --run RUN --ratio RATIO`; generated files, committed with their
-generator). The transistor points at tt and slow are CI of 74e3c15's, a code or two off the cal
-deck of this commit.
+Made by tools/datasheet_plots.py from the run folder of CI of 89ca099, `make range-ratio`'s tables
+and `make sweep`'s codes (`python3 tools/datasheet_plots.py --run RUN --ratio RATIO --sweep SWEEP`;
+generated files, committed with their generator). The code curve's crosses are the sweep's
+transistor codes at tt, at reltol 1e-4; its circles, squares and diamonds the cal bench's, at the
+default tolerance.
 
 ![code against capacitance](plots/code_vs_c.png)
 ![calibrated error against capacitance](plots/error_vs_c.png)
@@ -154,12 +155,15 @@ deck of this commit.
 - Energy, 96.6 pJ against 60: the kit-cell counters take about 215 fJ a count and VLOW about
   245 fJ an edge on the drawn core (signoff/pending: energy, logic_energy, vlow_energy; three
   attempts recorded).
-- Range ratio at fast, +1.80 % against +-1 %: one coarse code is 1.15 % of the ratio on the drawn
-  step (about 15 codes a pF fine, not the 23 the architecture asks: step_drawn).
+- The step: about 15 codes a pF fine on the drawn core, not the 23 the architecture asks
+  (step_drawn); one code is about 1.3 % of the 5 pF reading.
+- The 5 pF reading under mismatch: two of ten samples at tt read +2.09 % and +2.71 % against
+  +-1.5 % (doc/mismatch.md; the remedy, a reading as the mean of two conversions started on
+  opposite edges, is not built: mismatch_read_5p).
 - Conversion time at slow (stretch), 2.06 us against 1.5.
 - The race's timing noise from .noise is over its budgets (race 2.5 ps at tt against 0.7), though
   the code's rms spread meets the stretch row.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
-- The low-VHIGH sleep mode follows later; `make sweep` is not built (signoff/pending).
+- The low-VHIGH sleep mode follows later (signoff/pending).
 

@@ -380,7 +380,9 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix: the ratio bench at reltol 1e-4 (its limit 70 minutes, three times its slowest run by hand).
   RANGE_RATIO stays 3.655, the value set once from the typical extracted run at the default
   tolerance; at reltol 1e-4 the typical run reads 0.71 % below it. Attempt 2 of the row, met; the
-  planted fault mux_leg3_on_vct2, which could show no catch while the row missed, now can.
+  planted fault mux_leg3_on_vct2, which could show no catch while the row missed, now can. A
+  fresh-clone `bash .ci/run` of 89ca099 (by hand) read the same codes at the three corners and
+  failed the fault's range_ratio at -24.5 % to -24.8 %.
 
 ## F31: the sweep's first deck stopped at reltol 1e-4 where a sensor was switched in
 - Seen: `make sweep` with the cal bench's three switched sensors (each an ideal switch of 1 mOhm
