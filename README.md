@@ -87,7 +87,7 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 Planted faults (each a patch to a copy, same run): every one failed its row, as it must. In signoff/cedar.toml:
 the layout slip tests/faults/finish_inputs_swapped.patch failed finish (1.585-1.591 V at the three
 corners), the logic slip tests/faults/counters_not_cleared.patch failed logic_bench (1517
-mismatches), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed range_ratio (-24.5 % to
+failures), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed range_ratio (-24.5 % to
 -24.8 %; shown for the first time now that the row is met without it), and the model's circuit
 slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the schematic symbol's
 default size) failed model_agree (+2.4 % to +13.2 %). In signoff/cedar_core.toml the layout slip
