@@ -337,6 +337,24 @@ def block_figures(folder, header, name, body, names, extra=()):
     return cedar_energy.figures(log, names)
 
 
+def corner_tables(folder, header, includes, vdd, params, coarse=False, sigma_t=0.0):
+    """The model's tables at the run's corner from its block benches: the fine range (and the
+    coarse one), the node's capacitance for each setting, the comparators' flips and the finish
+    delay. Returns the tables and the fine range's race points."""
+    fine, fine_rows, flips = race_tables(folder, header, includes, vdd, params["vlow"], "fine")
+    ranges = {"fine": fine}
+    levels = [v for v in fine.v if v <= CPAR_TOP]
+    nodes = node_tables(folder, header, includes, params["vhigh"], levels, "fine")
+    if coarse:
+        ranges["coarse"], _, _ = race_tables(folder, header, includes, vdd, params["vlow"], "coarse")
+        nodes.update(node_tables(folder, header, includes, params["vhigh"], levels, "coarse"))
+    fdly = block_figures(folder, header, "fdly", ROOT / "benches/blocks/fdly.sp", ["d_ps"])
+    rise, fall = flips["rise"], flips["fall"]
+    tables = cedar.Tables(vhigh=params["vhigh"], ranges=ranges, nodes=nodes, offset_rise=rise, offset_fall=fall,
+                          delay_fin=fdly["d_ps"] * 1e-12 + rise, sigma_t=sigma_t).check()
+    return tables, fine_rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--coarse", action="store_true", help="also the coarse range: K, 20 pF codes, OVF")
@@ -345,28 +363,19 @@ def main(argv=None):
     try:
         folder, header, netlist, vdd, kit = cedar_energy.signoff_env()
         params = header_params(header)
-        vhigh, vlow = params["vhigh"], params["vlow"]
         for path in (header, netlist, kit, CORE_DRV, ROOT / "build/logic/cedar_tb_cosim.so"):
             if not Path(path).is_file():
                 raise ModelBenchError(f"{path} is missing (make builds it)")
         includes = [netlist, kit]
-        fine, fine_rows, flips = race_tables(folder, header, includes, vdd, vlow, "fine")
-        ranges = {"fine": fine}
-        levels = [v for v in fine.v if v <= CPAR_TOP]
-        nodes = node_tables(folder, header, includes, vhigh, levels, "fine")
-        if args.coarse:
-            ranges["coarse"], _, _ = race_tables(folder, header, includes, vdd, vlow, "coarse")
-            nodes.update(node_tables(folder, header, includes, vhigh, levels, "coarse"))
-        fdly = block_figures(folder, header, "fdly", ROOT / "benches/blocks/fdly.sp", ["d_ps"])
         noise = block_figures(folder, header, "noise", ROOT / "benches/blocks/noise.sp",
                               ["race_sigma_fs", "race_sigma_fall_fs", "dcomp_sigma_fs"])
         # one comparison's timing noise: the race's (the rising and falling comparisons' in power)
         # and a comparator's input stage
         race = math.sqrt((noise["race_sigma_fs"] ** 2 + noise["race_sigma_fall_fs"] ** 2) / 2)
         sigma = math.hypot(race, noise["dcomp_sigma_fs"]) * 1e-15
-        rise, fall = flips["rise"], flips["fall"]
-        tables = cedar.Tables(vhigh=vhigh, ranges=ranges, nodes=nodes, offset_rise=rise, offset_fall=fall,
-                              delay_fin=fdly["d_ps"] * 1e-12 + rise, sigma_t=sigma).check()
+        tables, fine_rows = corner_tables(folder, header, includes, vdd, params, args.coarse, sigma)
+        fine, nodes = tables.ranges["fine"], tables.nodes
+        rise, fall = tables.offset_rise, tables.offset_fall
         model10 = cedar.convert(tables, C_AGREE)
         off = cedar.convert(tables, 0.0, "off")
         ref = cedar.convert(tables, 0.0, "ref")
@@ -393,7 +402,7 @@ def main(argv=None):
     show("qinj_a_fc", nodes[("a", "fine")].qinj * 1e15)
     show("offset_rise_ps", rise * 1e12)
     show("offset_fall_ps", fall * 1e12)
-    show("d_ps", fdly["d_ps"])
+    show("d_ps", (tables.delay_fin - rise) * 1e12)
     show("sigma_t_fs", sigma * 1e15)
     show("inl_fs_pct", inl)
     show("inl_worst_pf", inl_at * 1e12)

@@ -12,8 +12,8 @@ first cut, RV6: no reading is checked only at the calibration points):
 Fine readings are calibrated on their run's offset and reference and its measured CREF; coarse
 readings are stitched to their run's fine calibration with the slope ratio K of rtl/cedar_pkg.sv,
 C = CREF K (D - Doff,coarse) / (Dref - Doff). The model (model/cedar.py) gets its tables from the
-same block benches as the model bench (tools/cedar_model.py, both ranges) and reads the same
-capacitances through the same arithmetic. Prints, for each point, the transistor code and reading,
+same block benches as the model bench (corner_tables of tools/cedar_model.py, both ranges) and reads
+the same capacitances through the same arithmetic. Prints, for each point, the transistor code and reading,
 the model's, and their errors in %.
 """
 
@@ -54,7 +54,7 @@ def readings(tables, vdd, k):
     and conversions."""
     out, found, crefs = [], {}, {}
     for name, table in tables.items():
-        listing, cap, keys = RUNS[name]
+        _, cap, keys = RUNS[name]
         f = found[name] = cedar_post.expect(cedar_post.conversions(table, vdd), keys)
         cref = crefs[name] = cedar_post.cref_from_step(cedar_post.column(table, "time"),
                                                        cedar_post.column(table, "crefm"), 10e-6) * 1e12
@@ -66,19 +66,6 @@ def readings(tables, vdd, k):
     return out, crefs, found
 
 
-def model_tables(folder, header, includes, vdd, params):
-    """The model's tables in both ranges, from the model bench's block benches at this corner."""
-    fine, _, flips = cedar_model.race_tables(folder, header, includes, vdd, params["vlow"], "fine")
-    coarse, _, _ = cedar_model.race_tables(folder, header, includes, vdd, params["vlow"], "coarse")
-    levels = [v for v in fine.v if v <= cedar_model.CPAR_TOP]
-    nodes = cedar_model.node_tables(folder, header, includes, params["vhigh"], levels, "fine")
-    nodes.update(cedar_model.node_tables(folder, header, includes, params["vhigh"], levels, "coarse"))
-    fdly = cedar_model.block_figures(folder, header, "fdly", ROOT / "benches/blocks/fdly.sp", ["d_ps"])
-    rise, fall = flips["rise"], flips["fall"]
-    return cedar.Tables(vhigh=params["vhigh"], ranges={"fine": fine, "coarse": coarse}, nodes=nodes,
-                        offset_rise=rise, offset_fall=fall, delay_fin=fdly["d_ps"] * 1e-12 + rise).check()
-
-
 def main():
     try:
         folder, header, netlist, vdd, kit = cedar_energy.signoff_env()
@@ -87,10 +74,10 @@ def main():
         k = package_k()
         workers = max(1, min(len(RUNS) + 1, os.cpu_count() or 1))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            model_job = pool.submit(model_tables, folder, header, includes, vdd, params)
+            model_job = pool.submit(cedar_model.corner_tables, folder, header, includes, vdd, params, True)
             jobs = {name: pool.submit(run_one, folder, header, includes, name) for name in RUNS}
             tables = {name: job.result() for name, job in jobs.items()}
-            model = model_job.result()
+            model, _ = model_job.result()
         points, crefs, found = readings(tables, vdd, k)
         m_off = cedar.convert(model, 0.0, "off")["code"]
         m_ref = cedar.convert(model, 0.0, "ref")["code"]
