@@ -44,10 +44,14 @@ import cedar_post  # noqa: E402  (table reader, crossings, the conversions of a 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_DRV = ROOT / "build/layout/cedar_core_drivers.spice"
 # Time-outs (s), each at least three times its run (by hand, four simulations at once on 8 cores:
-# the race deck at most 220 s, its ramp 186 s, the 10 pF conversion 348 s, the ratio bench 235 s).
+# the race deck at most 220 s, its ramp 186 s, the 10 pF conversion 348 s; in the by-hand CI of
+# 89ca099, eight at once with a by-hand sweep beside them for a while: the race deck 281 s, its ramp
+# 326 s, the 10 pF conversion 801 s; the ratio bench, at reltol 1e-4 since doc/failures.md F30,
+# 1,468 s at slow in that CI).
 TIMEOUT_RACE = 1800
 TIMEOUT_BLOCK = 900
-TIMEOUT_TRAN = 2400
+TIMEOUT_TRAN = 2700
+TIMEOUT_RATIO = 4500
 INL_CAPS = np.arange(2.0, 30.0 + 1e-9, 0.5) * 1e-12   # 57 points, 2 to 30 pF
 C_AGREE = 10e-12
 # The node's mux settings: name -> (legs sa, sr, sd; the model's setting; the sink's current (A) and
@@ -431,7 +435,7 @@ def transistor_code(folder, header, includes, vdd):
 
 def ratio_codes(folder, header, includes, vdd):
     """The ratio bench's two conversions (20 pF on pin A, fine then coarse), as the row reads them."""
-    sub, _ = run_deck(folder, "ratio", ROOT / "benches/ratio.sp", header, includes, (), TIMEOUT_TRAN)
+    sub, _ = run_deck(folder, "ratio", ROOT / "benches/ratio.sp", header, includes, (), TIMEOUT_RATIO)
     found = cedar_post.expect(cedar_post.conversions(cedar_post.read_table(sub / "codes.txt"), vdd), ["fine", "coarse"])
     return {name: one.code for name, one in found.items()}
 
