@@ -396,6 +396,21 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   runs once a capacitance, each run with its own offset and reference conversions (lists 5 and 6
   of the SoC side's sequencer). The cal bench, at the default tolerance, keeps its switches.
 
+## F32: the 5 pF reading left +-1.5 % in two of ten mismatch samples on the extracted core
+- Seen: `make mismatch-5p` on the extracted core (by hand, circuits and layout of cdb3b91; the cal
+  bench at typical over 10 fixed-seed samples, doc/mismatch.md): 5 pF read +2.09 % (sample 1) and
+  +2.71 % (sample 4); the others -0.66 % to +1.29 %. On the schematic core the same run had read
+  -0.38 % to +1.23 %.
+- Cause, as far as known: the drawn step makes one code about 1.3 % of the 5 pF reading (about 76
+  codes above the offset, against about 130 on the schematic core: step_drawn), so +-1.5 % is about
+  one code either way, and mismatch moves the reading by one or two codes. Not separated: how much
+  is the rising and falling balance points parting (second review, case 2; finish_mc shows them
+  parting by up to five cycles) and how much the cal bench's default-tolerance numerical error
+  (F29).
+- Fix: none yet. The case's remedy (a reading as the mean of two conversions started on opposite
+  edges) is not built (signoff/pending, mismatch_read_5p); no CI row reads the 5 pF reading under
+  mismatch.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
