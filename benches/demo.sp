@@ -32,6 +32,8 @@ stop when v(seqend) > 0.7
 tran 0.2n 10u 0 2n
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time rises from row to row at any tolerance (review of the energy work, RV24)
+set numdgt=12
 wrdata codes.txt v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(crefm)
 .endc
 .end

@@ -39,6 +39,8 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time rises from row to row at any tolerance (review of the energy work, RV24)
+set numdgt=12
 save v(vct0) v(pre)
 tran 0.1n $&tstop 0 0.5n
 wrdata cpar.txt v(vct0) v(pre)

@@ -48,6 +48,8 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that time rises from row to row at any tolerance (review of the energy work, RV24)
+set numdgt=12
 save i(vpa) v(en) v(xafe.launch) v(xafe.s0s) v(xafe.rs) v(vct0) v(ck1) v(ck2)
 let k = 0
 foreach v 1.65 1.60 1.55 1.50 1.45 1.40 1.35 1.30 1.25 1.20 1.15 1.10 1.05 1.00 0.95
