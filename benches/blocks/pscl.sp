@@ -1,7 +1,9 @@
 cedar_pscl block bench: counts and reads after 0-7 cycles, clears from every state, charge a loop cycle at 3 and 20 ns
-* Two copies of one test bench (subcircuit pscl_tb) side by side, each with its own supplies: the loop's
-* fastest cycle (T = 3 ns, launch high and low 1.5 ns each, as at fast) and its slowest (T = 20 ns, as at
-* slow). In each, ck is a real launch edge: an ideal pulse gated by a window (bench NAND on VLOW) drives a
+* Three copies of one test bench (subcircuit pscl_tb) side by side, each with its own supplies: the
+* loop's fastest cycle (T = 3 ns, launch high and low 1.5 ns each, as at fast and about as at tt), the
+* slow corner's fastest (T = 7 ns: an edge period of at most 3.5 ns there, architecture's budgets) and
+* the loop's slowest (T = 20 ns, as at slow). 3 ns at slow is beyond the loop there (its launch
+* edges alone take about 1 ns), so reads_wrong_t3 at slow is printed but is no operating point. In each, ck is a real launch edge: an ideal pulse gated by a window (bench NAND on VLOW) drives a
 * copy of the edge generator's output stack (pull-up: a 4 um header and two LVT 1.0/0.35 PMOS in
 * series; pull-down: two LVT 0.64 NMOS in series) into the launch node's other loads: the edge
 * generator's own launchn inverter and five cedar_lshi (slice 0 and the reference enabled, slices 1-3
@@ -19,8 +21,8 @@ cedar_pscl block bench: counts and reads after 0-7 cycles, clears from every sta
 *   slot 24: clr from state 3; 25: read; 26: a cycle; 27: clr from state 1; 28: read; 29-30: two
 *   cycles; 31: clr from state 2; 32: read; 33-34: two cycles, with clr pulsed while launch is high in
 *   slot 34 (state 2, released while launch is still high); 35: read. Every read after a clear is 0.
-* Printed for each rate (suffix _t3 for 3 ns, _t20 for 20 ns): the reads, co's rising edges in the 0-7 cycle steps
-* (one) and in the eight cycles (two), the charge and energy a loop cycle from the prescaler's own
+* Printed for each rate (suffix _t3, _t7, _t20 for 3, 7 and 20 ns): the reads and how many are
+* wrong, co's rising edges in the 0-7 cycle steps (one) and in the eight cycles (two), the charge and energy a loop cycle from the prescaler's own
 * VLOW (slots 15-22, eight cycles, so co's one rise in four cycles is averaged) with co's, q0's and
 * q1's up-shifter inputs as its loads, the charge into ck from its driver a cycle (taken over each rise,
 * from T/4 before to T/4 after), ck's 10-90 % rise, the delay from ck rising to co rising (at the wrap
@@ -110,20 +112,24 @@ CB u1 0 3f
 VPS3 vps3 0 {vlow}
 VCK3 ckd3 ck3 0
 X3 ckd3 ck3 q03 q13 co3 vps3 pscl_tb T=3n
+VPS7 vps7 0 {vlow}
+VCK7 ckd7 ck7 0
+X7 ckd7 ck7 q07 q17 co7 vps7 pscl_tb T=7n
 VPS20 vps20 0 {vlow}
 VCK20 ckd20 ck20 0
 X20 ckd20 ck20 q020 q120 co20 vps20 pscl_tb T=20n
 
 .control
 set num_threads=1
-save ck3 co3 q03 q13 ck20 co20 q020 q120 i(VPS3) i(VCK3) i(VPS20) i(VCK20) v(vps3)
+save ck3 co3 q03 q13 ck7 co7 q07 q17 ck20 co20 q020 q120 i(VPS3) i(VCK3) i(VPS7) i(VCK7) i(VPS20) i(VCK20) v(vps3)
 tran 20p 745n
 let vl = v(vps3)[0]
 let vl2 = vl/2
 let nfail = 0
 let nwrong = 0
 let ninvalid = 0
-foreach n 3 20
+foreach n 3 7 20
+  let nwr = 0
   let T = $n * 1e-9
   let t0 = 3e-9 + T
   let tq = T/4
@@ -168,7 +174,7 @@ foreach n 3 20
     let nfail = nfail + (va eq -1) + (vb eq -1)
     let ninvalid = ninvalid + ((va gt 0.1*vl) and (va lt 0.9*vl)) + ((vb gt 0.1*vl) and (vb lt 0.9*vl))
     let rgot[i] = 2*(vb gt vl2) + (va gt vl2)
-    let nwrong = nwrong + (rgot[i] ne rwant[i])
+    let nwr = nwr + (rgot[i] ne rwant[i])
     let i = i + 1
   end
   let r = rgot[0]
@@ -197,6 +203,8 @@ foreach n 3 20
   echo "read_after_clr_from_2_t$n = $&r"
   let r = rgot[12]
   echo "read_after_clr_launch_high_t$n = $&r"
+  let nwrong = nwrong + nwr
+  echo "reads_wrong_t$n = $&nwr"
   * co's rising edges in the steps (slots 0-14) and in the eight cycles (slots 15-22), up to four each
   let wa = t0 - tq
   let wb = t0 + 15*T - tq
@@ -251,13 +259,14 @@ foreach n 3 20
   let tdco = (tco - tck)*1e12
   echo "ck_rise_ps_t$n = $&trise"
   echo "t_ck_to_co_ps_t$n = $&tdco"
-  * q0 and q1 while rd is low: each window slot's first launch rise to its end
+  * q0 and q1 while rd is low: from T/4 after each window's first launch rise (rd has fallen through
+  * its down-shifter and the gates by then, even at slow with 3 ns cycles) to the window's end
   let qmax = 0
   let j = 1
   while j < 35
     let isw = (j eq 1) + (j eq 3) + (j eq 5) + (j eq 7) + (j eq 9) + (j eq 11) + (j eq 13) + (j eq 15) + (j eq 26) + (j eq 29) + (j eq 33)
     if isw > 0
-      let ta = t0 + j*T
+      let ta = t0 + j*T + tq
       let lst = j
       if j eq 15
         let lst = 22

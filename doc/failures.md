@@ -411,6 +411,25 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   edges) is not built (signoff/pending, mismatch_read_5p); no CI row reads the 5 pF reading under
   mismatch.
 
+## F33: the prescaler's first cut took 13.8 fC a loop cycle against about 11
+- Seen: cedar_pscl as a ripple counter (stage 2 a C2MOS toggle flop clocked by stage 1's slave nodes,
+  its master static through its own inverter and keeper) counted, read and cleared right at the three
+  corners but took 13.8 fC (15.1 fJ) a loop cycle from VLOW at tt, 3 ns cycles (pscl bench; 12.0
+  at slow, 14.7 at fast); a split-supply copy of the bench gave ckb 1.8 fC, stage 1 6.3, stage 2
+  3.9, the rest 1.7.
+- Cause: stage 1's slave nodes switch every cycle and carried stage 2's eight clocked gates and q0's
+  two (ten gates on one node); stage 2's master had to be static, since it holds for as long as bit0
+  is 0, which cost a node and a keeper. (A keeper taken from the slave's output in place of that
+  inverter fought the slave at the edge: at the rising edge mb equals the old x, and NOT x pulls mb
+  over before the slave has switched; the bits stuck at 0.)
+- Fix: a twisted ring of two flops on ck (a takes NOT b, b takes a; bit1 = b, bit0 = a XOR b in the
+  read gate, which switches nothing while rd is low): one flop switches a cycle, and both masters
+  are driven whenever ck is low, so neither needs a keeper. 10.6 fC (11.7 fJ) a cycle at tt, 3 ns;
+  launch carries eight gates instead of five (3.1 fC a cycle into ck against 2.0).
+- Seen with it: at slow with 3 ns cycles the ring lost a count (launch rises in about 1 ns there, so
+  a 3 ns launch is a triangle); the loop at slow runs no faster than about 7 ns a cycle, which the
+  bench now runs too and which counts right.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
