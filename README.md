@@ -129,6 +129,41 @@ slice (about 35 fC) and the wiring of the drawn core take the part the schematic
 Three attempts have not reached 60 pJ (signoff/pending, cedar:spec:energy); the work on it waits
 until the specification stands (review of the drawn core, RV20).
 
+By block, measured (the energy bench's table by block, review RV22 and ER5; one run by hand at tt
+on the extracted core, `signoff sim signoff/cedar.toml energy --corner tt`, on the commit that added
+it). Both simulations run on probed copies that tools/cedar_energy.py writes into the run folder: a
+zero-volt source on each instance's supply nodes in a copy of spice/cedar_afe.spice (the mux's
+VHIGH split inside a copy of the mux between PRE's recharge switches and the gate drivers) and one
+on each group's VPWR in a copy of the kit-cell logic; spice/cedar_afe.spice and the other benches
+carry none. The blocks add up to each supply within 0.03% (the bench fails past 1%; blocks.txt in
+the run folder holds the table by instance). The probes moved the run's time grid: total 97.36 pJ
+against 96.57 in CI of 89ca099 (VLOW 51.62 against 51.08), with the same codes (offset 14, 10 pF 166).
+
+| supply | block (printed figure) | pJ |
+|---|---|---|
+| VDD | kit buffers on the controls (vdd_buffers_pj) | 0.26 |
+| VDD | four up-shifters, VDD side (vdd_upshifters_pj) | 2.88 |
+| VDD | up-shifters into the logic's pins (drive_pj) | 0.66 |
+| VDD | logic: DMAIN counter (logic_dmain_pj) | 11.14 |
+| VDD | logic: DSUB1, DSUB2 counters (logic_dsub1_pj, logic_dsub2_pj) | 1.27, 1.46 |
+| VDD | logic: watchdog and the two clock gates (logic_watchdog_gates_pj) | 6.40 |
+| VDD | logic: controller (logic_controller_pj) | 6.42 |
+| VDD | logic: CODE, OVF, ERR (logic_outputs_pj) | 1.17 |
+| VHIGH | mux: PRE's recharge of the sensor and Cpar (vhigh_mux_recharge_pj) | 10.57 |
+| VHIGH | mux: gate drivers (vhigh_mux_drivers_pj) | 1.18 |
+| VHIGH | five launch shifters (vhigh_launch_pj) | 2.35 |
+| VLOW | drawn core, as one (vlow_core_pj) | 49.01 |
+| VLOW | edge generator (vlow_edgegen_pj) | 1.95 |
+| VLOW | four up-shifters, VLOW side (vlow_upshifters_pj) | 0.61 |
+| VLOW | three down-shifters (vlow_downshifters_pj) | 0.04 |
+| VLOW | launch shifters, decoupling (vlow_launch_pj, vlow_decoupling_pj) | 0.00 |
+
+The core's 49.0 pJ is about 216 fC an edge over about 206 edges (the review's 2 pF run: 210); its
+own split comes from the core bench or from VLOW straps drawn apart (architecture, "Energy, second
+design"). The logic's groups come from the nets Yosys keeps (it keeps the names of the two clock
+gates only): a flop by its clock, any other cell by the net it drives (tools/cedar_energy.py,
+LOGIC_NETS).
+
 ## How it works
 
 1. **Precharge** (6 CLK fine, 16 coarse): PRE ties VHIGH (1.6 V) to each slice supply VCTk, and the
@@ -272,7 +307,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor; logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
-| tools/cedar_energy.py | the energy bench: runs its two simulations and sums the supplies; tests in tests/test_energy.py |
+| tools/cedar_energy.py | the energy bench: runs its two simulations on probed copies in the run folder, sums the supplies and prints the table by block (CELLS: one entry a leaf of the level above; LOGIC_NETS: the logic's groups); tests in tests/test_energy.py |
 | tools/cedar_ripple.py | the ripple bench: one-conversion runs of benches/ripple.sp one after another (clean, two opposite phases) at reltol 1e-4; tests in tests/test_ripple.py |
 | model/cedar.py | the behavioural model: the sensor node discharged edge by edge from the tables, the comparisons, Finish, the code, the calibration arithmetic, INL, K and the noise spread; tests in tests/test_model.py |
 | benches/model/race.sp, benches/model/cpar.sp | the model's block benches: the front end on the extracted race with pin A held at 15 levels (charge an edge, slice 0's and the reference's delays), and the node's capacitance and start level for each mux setting |
