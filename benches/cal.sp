@@ -9,6 +9,10 @@
 * err_20p_pct and tconv_10p_us (START to DONE of the reference conversion).
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
+* reltol 3e-4: the convergence study at tt (doc/failures.md F34) read the same codes at 3e-4 and 2e-4,
+* each within a code of the review's reltol 1e-4 run, where the default tolerance read up to 7 codes
+* fewer (review of the energy work, RV24); about twice the default's CPU.
+.option reltol=3e-4
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}

@@ -430,6 +430,36 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   a 3 ns launch is a triangle); the loop at slow runs no faster than about 7 ns a cycle, which the
   bench now runs too and which counts right.
 
+## F34: the cal bench carried up to 7 codes of solver error at the default tolerance (review of the energy work, RV24)
+- Seen: the review's cal run at reltol 1e-4 at tt on the extracted core read 14, 169, 91, 246 and
+  324 (offset, reference, 5, 15, 20 pF) where CI at the default tolerance reads 14, 166, 90, 242 and
+  317; its table held repeated time stamps (wrdata's default eight digits).
+- Study (by hand, 2026-12-25, the cal deck of 469c9d7 with twelve digits in its table and one
+  `.option` line, `signoff sim signoff/cedar.toml cal_X --corner tt` in a scratch work tree, five to
+  seven simulations at once on 8 cores; CPU user plus system of each whole run):
+
+  | setting | offset | reference | 5 pF | 15 pF | 20 pF | 5 / 15 / 20 pF error | CPU-s |
+  |---|---|---|---|---|---|---|---|
+  | default (reltol 1e-3) | 14 | 166 | 90 | 242 | 317 | 0.00 / 0.00 / -0.33 % | 750 |
+  | reltol 5e-4 | 14 | 170 | 92 | 248 | 325 | 0.00 / 0.00 / -0.32 % | 1,155 |
+  | reltol 3e-4 | 14 | 169 | 91 | 247 | 324 | -0.65 / +0.22 / 0.00 % | 1,455 |
+  | reltol 2e-4 | 14 | 169 | 91 | 247 | 324 | -0.65 / +0.22 / 0.00 % | 1,730 |
+  | reltol 1e-4 | stopped at 4.92 us: "Timestep too small", trouble at the SoC side's reset source | | | | | | 1,346 |
+  | reltol 1e-4, method gear | stopped at 3.14 us, the same message | | | | | | 1,139 |
+  | review's run, reltol 1e-4 | 14 | 169 | 91 | 246 | 324 | -0.65 / -0.22 / 0.00 % | 5,850 |
+
+  The default run read CI's codes to the code with the twelve-digit table, so the digits (a line
+  after the transient) move nothing. At 3e-4 and 2e-4 every code is within one of the review's 1e-4
+  run (15 pF one more) and the two agree to the code; 5e-4 still reads the reference one high.
+- Fix: the cal bench at reltol 3e-4, the cheapest setting that matches, about twice the default's
+  CPU. The same deck at slow and fast (by hand, same work tree): 15/191/93/250/329 at slow (5, 15,
+  20 pF -0.42 %, +0.01 %, +0.22 %; 1,852 CPU-s) and 14/151/91/246/323 at fast (-0.72 %, -0.29 %,
+  -0.39 %; 1,295 CPU-s), where the default read -1.28 %, -0.42 % and -1.28 % at fast. Every
+  converter and model deck now writes its table with twelve digits (`set numdgt=12`).
+- Not run: reltol 1e-4 to its end on this machine (both tries stopped); the other converter benches
+  stay at their own settings (ratio, ripple and sweep at 1e-4, float, finish, short and energy at the
+  default).
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
