@@ -15,7 +15,7 @@ LOGIC_RTL   := rtl/cedar_pkg.sv rtl/cedar_ripple.sv rtl/cedar_ctrl.sv
 LOGIC_CG    := rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim demo test clean crossings mismatch-5p ripple-phases range-ratio sweep
+.PHONY: all netlists layout layout-png logic logic-test logic-smoke logic-gl-sim logic-cells demo test clean crossings mismatch-5p ripple-phases range-ratio sweep
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -59,7 +59,8 @@ $(CORE_DRV): build/cells/cedar_lshi.spice build/cells/cedar_lsdn.spice build/cel
 	{ echo "* drivers and loads of benches/core.sp (made by make)"; \
 	  for f in $^; do sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$f; done; } > $@
 
-logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_tb_cosim.so
+logic: $(LOGIC_BUILD)/cedar_cosim.so $(LOGIC_BUILD)/cedar_ctrl_gl.spice $(LOGIC_BUILD)/cedar_ctrl_glp.spice \
+  $(LOGIC_BUILD)/cedar_tb_cosim.so
 
 # d_cosim library (ngspice's vlnggen and Verilator). vlnggen names the library after its first
 # *.v argument, so a link cedar_cosim.v -> rtl/cedar_cosim.sv gives cedar_cosim.so. The libraries
@@ -88,6 +89,8 @@ $(LOGIC_BUILD)/cedar_tb_cosim.so: $(LOGIC_RTL) $(LOGIC_CG) rtl/cedar_cosim.sv $(
 	@test -f $(LOGIC_BUILD)/tb/cedar_tb_cosim.so || { tail -20 $(LOGIC_BUILD)/tb/vlnggen.log; exit 1; }
 	@grep -o 'dseq,9,0\|dout,25,0' $(LOGIC_BUILD)/tb/cedar_tb_cosim_obj_dir/outputs.h | tr '\n' ' ' \
 	  | grep -qx 'dseq,9,0 dout,25,0 ' || { echo "vlnggen's output order is not dseq, dout (benches/cedar_tb.inc)"; exit 1; }
+	@grep -o 'din,[0-9]*,0' $(LOGIC_BUILD)/tb/cedar_tb_cosim_obj_dir/inputs.h | grep -qx 'din,18,0' \
+	  || { echo "vlnggen's input is not din[18:0] (benches/cedar_tb.inc's 19 adc_bridges)"; exit 1; }
 	cp $(LOGIC_BUILD)/tb/cedar_tb_cosim.so $@.new && mv $@.new $@
 
 # Kit-cell netlist for the energy bench: Yosys writes Verilog and JSON, tools/gl2spice.py the SPICE.
@@ -98,6 +101,10 @@ $(LOGIC_BUILD)/cedar_ctrl_gl.json: rtl/synth.ys $(LOGIC_RTL)
 $(LOGIC_BUILD)/cedar_ctrl_gl.spice: $(LOGIC_BUILD)/cedar_ctrl_gl.json tools/gl2spice.py
 	$(PYTHON) tools/gl2spice.py $< $@
 
+# The same netlist with each cell group on its own probed rail (benches/blocks/logic_cells.sp).
+$(LOGIC_BUILD)/cedar_ctrl_glp.spice: $(LOGIC_BUILD)/cedar_ctrl_gl.json tools/gl2spice.py
+	$(PYTHON) tools/gl2spice.py --probe --name cedar_ctrl_glp $< $@
+
 # The logic's bench (also run by signoff as the command bench `logic`).
 logic-test:
 	sh tests/logic/run.sh
@@ -106,6 +113,18 @@ logic-test:
 logic-smoke: $(LOGIC_BUILD)/cedar_cosim.so
 	ngspice -b benches/blocks/logic_cosim.sp 2>&1 | tee $(LOGIC_BUILD)/logic_cosim.log | grep -E '^(code|done_t|ovf) ='
 	@grep -q '^code = 35$$' $(LOGIC_BUILD)/logic_cosim.log
+
+# The kit-cell logic's energy by cell group over an offset run and a 10 pF run (lever E5). Fails
+# unless both codes read right and every figure is there.
+LOGIC_CELLS_FIGURES := e_cg_ctrl_pj e_cg_wd_pj e_ctrl_ff_pj e_wd_pj e_count_pj e_outputs_pj \
+  e_ctrl_comb_pj e_groups_pj e_total_pj e_fixed_pj e_fixed_conv_pj
+logic-cells: $(LOGIC_BUILD)/cedar_ctrl_glp.spice
+	ngspice -b benches/blocks/logic_cells.sp > $(LOGIC_BUILD)/logic_cells.log 2>&1
+	@grep -E '^(code[12]|done[12]|e_[a-z_]+_pj) =' $(LOGIC_BUILD)/logic_cells.log
+	@grep -q '^code1 = 14$$' $(LOGIC_BUILD)/logic_cells.log || { echo "logic-cells: code1 is not 14"; exit 1; }
+	@grep -q '^code2 = 165$$' $(LOGIC_BUILD)/logic_cells.log || { echo "logic-cells: code2 is not 165"; exit 1; }
+	@for f in $(LOGIC_CELLS_FIGURES); do \
+	  grep -qE "^$$f = -?[0-9][0-9.e+-]*$$" $(LOGIC_BUILD)/logic_cells.log || { echo "logic-cells: no figure $$f"; exit 1; }; done
 
 logic-gl-sim: $(LOGIC_BUILD)/cedar_ctrl_gl.spice
 	ngspice -b benches/blocks/logic_gl.sp > $(LOGIC_BUILD)/logic_gl.log 2>&1

@@ -15,7 +15,9 @@
 *   for the slow corner (review of the first cut, RV2). It drives START, RANGE
 *   and SEL, the bench's own switches k0-k2 (0 to VDD), and seqend, which rises 3 CLK after the last
 *   DONE: decks stop their transient on it (`stop when v(seqend) > 0.7`).
-.subckt cedar_tb_soc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
+* - p0 p1: the prescaler's two bits (architecture, Energy, second design, lever E1), VDD level from
+*   the level above, read by the logic like CKM, CK1, CK2 and FIN.
+.subckt cedar_tb_soc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin p0 p1 pre sa sb sr sd ga gb rng en rstc
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err id=7
 vtb vdd_tb 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 15n 100p 100p 15.525n 31.25n)
@@ -31,11 +33,11 @@ xbsel2 sel2_s 0 0 vdd_tb vdd_tb sel2 sky130_fd_sc_hd__buf_2
 vid0 id0 0 {vdd*(id-2*floor(id/2))}
 vid1 id1 0 {vdd*(floor(id/2)-2*floor(id/4))}
 vid2 id2 0 {vdd*floor(id/4)}
-aadc [id2 id1 id0 done rst_n clk 0 fin ck2 ck1 ckm sel2 sel1 sel0 range start rst_n clk]
+aadc [id2 id1 id0 done rst_n clk p1 p0 fin ck2 ck1 ckm sel2 sel1 sel0 range start rst_n clk]
 + [d_id2 d_id1 d_id0 d_qdone d_qrstn d_qclk
-+ d_sp d_fin d_ck2 d_ck1 d_ckm d_sel2 d_sel1 d_sel0 d_range d_start d_rstn d_clk] cedar_tb_adc
++ d_p1 d_p0 d_fin d_ck2 d_ck1 d_ckm d_sel2 d_sel1 d_sel0 d_range d_start d_rstn d_clk] cedar_tb_adc
 alogic [d_id2 d_id1 d_id0 d_qdone d_qrstn d_qclk
-+ d_sp d_fin d_ck2 d_ck1 d_ckm d_sel2 d_sel1 d_sel0 d_range d_start d_rstn d_clk]
++ d_p1 d_p0 d_fin d_ck2 d_ck1 d_ckm d_sel2 d_sel1 d_sel0 d_range d_start d_rstn d_clk]
 + [d_end d_k2 d_k1 d_k0 d_qrange d_qsel2 d_qsel1 d_qsel0 d_qspare d_qstart
 + d_err d_ovf d_done d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_rstc d_en d_rng d_gb d_ga d_sd d_sr d_sb d_sa d_pre] cedar_tb_cosim

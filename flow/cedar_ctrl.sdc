@@ -6,7 +6,15 @@
 #   gclk, tclk CLK behind the kit clock gates u_cg and u_cg_to.
 #   ckm, ck1, ck2, fin   the race's CKM, CK1, CK2 and FIN, asynchronous to CLK. One loop cycle is
 #              about 4.6 ns at typical, 8.2 ns at slow and 3 ns at fast; the shortest, 3 ns, is
-#              used at every corner. FIN is a pulse of about 1 ns, given the same period.
+#              used at every corner for CK1, CK2 and FIN. CKM is the prescaler's carry (lever E1,
+#              NOT bit1 of a divide-by-four): one cycle every four loop cycles, high for two and low
+#              for two, so 12 ns with a 50 % duty. FIN is a pulse of about 1 ns, given 3 ns.
+#   P0, P1     the prescaler's bits: quasi-static while read. They are 0 while RSTC is low and
+#              change only a few ns (at most about 3 ns at slow) after RSTC rises, which a gclk edge
+#              raises one CLK before DONE; they feed only the CODE and ERR arithmetic, gated by
+#              DONE. Timed as inputs launched by that CLK edge with a third of a period of delay
+#              (RSTC's clock-to-output, the down-shifter, the read gate and the up-shifters, with
+#              room), so each path from them to CODE and ERR fits in the CLK that follows.
 #   ripple bits  each bit of a ripple counter clocks the next bit: a generated clock on each bit's
 #              output, so that its toggle loop, the next bit and what the bits feed are timed.
 #              Only where ::cedar_ripple_clocks is 1 (flow/cedar_sta.tcl, one corner loaded):
@@ -18,6 +26,7 @@
 
 set cedar_period      31.25   ;# CLK, 32 MHz
 set cedar_race_period 3.0     ;# one loop cycle at the fast corner, the shortest of the three
+set cedar_ckm_period  12.0    ;# CKM: the prescaler's carry, a fourth of the loop's rate
 set cedar_fin_width   1.0     ;# FIN pulse
 set cedar_io_pct      0.2     ;# the SoC's share of a CLK period at each port
 # (Names start with cedar_: this file is sourced at the top level of the flow's scripts.)
@@ -42,7 +51,9 @@ create_clock -name clk -period $cedar_period [get_ports CLK]
 create_generated_clock -name gclk -source [get_ports CLK] -combinational [get_pins u_cg/GCLK]
 create_generated_clock -name tclk -source [get_ports CLK] -combinational [get_pins u_cg_to/GCLK]
 
-foreach {cedar_clk cedar_port} {ckm CKM ck1 CK1 ck2 CK2} {
+create_clock -name ckm -period $cedar_ckm_period \
+  -waveform [list 0 [expr {$cedar_ckm_period / 2}]] [get_ports CKM]
+foreach {cedar_clk cedar_port} {ck1 CK1 ck2 CK2} {
   create_clock -name $cedar_clk -period $cedar_race_period \
     -waveform [list 0 [expr {$cedar_race_period / 2}]] [get_ports $cedar_port]
 }
@@ -77,7 +88,7 @@ set cedar_family(ck1) {ck1}
 set cedar_family(ck2) {ck2}
 set cedar_family(fin) {fin}
 if { [info exists ::cedar_ripple_clocks] && $::cedar_ripple_clocks } {
-  lappend cedar_family(ckm) {*}[cedar_make_ripple_clocks u_dmain [get_ports CKM] 10]
+  lappend cedar_family(ckm) {*}[cedar_make_ripple_clocks u_dmain [get_ports CKM] 8]
   lappend cedar_family(ck1) {*}[cedar_make_ripple_clocks u_dsub1 [get_ports CK1] 10]
   lappend cedar_family(ck2) {*}[cedar_make_ripple_clocks u_dsub2 [get_ports CK2] 10]
   lappend cedar_family(clk) {*}[cedar_make_ripple_clocks u_pc [get_pins u_cg/GCLK] 4]
@@ -95,6 +106,8 @@ set_load 0.01 [all_outputs]
 set_input_delay  -clock clk -max [expr {$cedar_io_pct * $cedar_period}] \
   [get_ports {RST_N START RANGE SEL[*]}]
 set_input_delay  -clock clk -min 0 [get_ports {RST_N START RANGE SEL[*]}]
+set_input_delay  -clock clk -max [expr {$cedar_period / 3}] [get_ports {P0 P1}]
+set_input_delay  -clock clk -min 0 [get_ports {P0 P1}]
 set_output_delay -clock clk -max [expr {$cedar_io_pct * $cedar_period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 

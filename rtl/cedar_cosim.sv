@@ -1,23 +1,17 @@
 // cedar_cosim: cedar_ctrl with one input vector and one output vector, for ngspice's d_cosim
 // (ngspice's vlnggen script builds it with Verilator). No logic of its own.
 //
-// din  bit: 11    10   9    8    7    6      5      4      3      2      1      0
-//           spare FIN  CK2  CK1  CKM  SEL[2] SEL[1] SEL[0] RANGE  START  RST_N  CLK
+// din  bit: 12  11  10   9    8    7    6      5      4      3      2      1      0
+//           P1  P0  FIN  CK2  CK1  CKM  SEL[2] SEL[1] SEL[0] RANGE  START  RST_N  CLK
 // dout bit: 25  24  23    22..10     9    8   7    6   5   4   3   2   1   0
 //           ERR OVF DONE  CODE[12:0] RSTC EN  RNG  GB  GA  SD  SR  SB  SA  PRE
 //
 // In a d_cosim instance the node lists go most significant bit first:
-//   [din11 din10 ... din0] [dout25 dout24 ... dout0]
+//   [din12 din11 ... din0] [dout25 dout24 ... dout0]
 module cedar_cosim (
-  input  logic [11:0] din,
+  input  logic [12:0] din,
   output logic [25:0] dout
 );
-  // din[11] is a spare input (tie it low in the deck): unused here, hence the waiver.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic spare;
-  assign spare = din[11];
-  /* verilator lint_on UNUSEDSIGNAL */
-
   cedar_ctrl u_ctrl (
     .CLK  (din[0]),
     .RST_N(din[1]),
@@ -28,6 +22,8 @@ module cedar_cosim (
     .CK1  (din[8]),
     .CK2  (din[9]),
     .FIN  (din[10]),
+    .P0   (din[11]),
+    .P1   (din[12]),
     .PRE  (dout[0]),
     .SA   (dout[1]),
     .SB   (dout[2]),

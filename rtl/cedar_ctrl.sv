@@ -8,10 +8,21 @@
 //         controller sees about 11 edges a fine conversion and none while idle.
 //   tclk  CLK through a second kit clock gate, open in RUN only, until the timeout trips. It
 //         clocks the ripple watchdog, which therefore needs no gated clock to end RUN.
-//   CKM, CK1, CK2 clock the ripple counters DMAIN, DSUB1, DSUB2 (two flop clocks a count).
+//   CKM, CK1, CK2 clock the ripple counters DMAIN_hi, DSUB1, DSUB2 (two flop clocks a count).
+//         CKM is the carry of the prescaler cedar_pscl at VLOW (architecture, Energy, second
+//         design, E1): one rising edge a fourth loop cycle. The prescaler's two bits come in on P1,
+//         P0 and are read in DONE only: DMAIN = 4 DMAIN_hi + {P1, P0}.
 //   FIN clocks the flop fin_q (D = 1), and the overflow comparator clocks ovf_q (D = 1).
 //   wake = fin_q | ovf_q | timeout reopens u_cg; two flops on gclk synchronise it before the
 //   state machine leaves RUN for DONE.
+//
+// RSTC and the prescaler's bits: the prescaler shows its count on P1:P0 only while RSTC is high
+// (its read gate is RSTC at VLOW), a few ns (at most about 3 ns at slow) after RSTC rises. RSTC
+// therefore rises one CLK before DONE, as soon as the wake is synchronised (s2_q), and P1:P0 have
+// settled a CLK before DONE raises the arithmetic. The loop has stopped by then: FIN stops the
+// edge generator at once (its latched FIN is cleared by EN only, not by RSTC), OVF drops EN, and
+// a watchdog trip means the loop stalled. In RUN before the wake RSTC is low, so P1:P0 read 0
+// and their up-shifters do not switch while the loop counts.
 //
 // State encoding: four flops, one a signal, so that every control and every asynchronous
 // clear is a single flop output or a function that cannot glitch on a state change:
@@ -20,7 +31,8 @@
 //
 // Interface rules: START is a pulse of one or a few CLK, synchronous to CLK, low again before
 // DONE (a START held high restarts the conversion at DONE). SEL is held from START to DONE.
-// CODE, OVF and ERR are valid while DONE is high and read zero otherwise.
+// CODE, OVF and ERR are valid while DONE is high and read zero otherwise. P1:P0 are 0 while RSTC
+// is low and hold the prescaler's count from RSTC's rise through DONE.
 module cedar_ctrl
   import cedar_pkg::*;
 (
@@ -33,6 +45,8 @@ module cedar_ctrl
   input  logic              CK1,    // rising comparisons won by the reference
   input  logic              CK2,    // falling comparisons won by the reference
   input  logic              FIN,    // finish pulse, about 1 ns, asynchronous
+  input  logic              P0,     // prescaler bit 0 (loop cycles mod 4), read in DONE only
+  input  logic              P1,     // prescaler bit 1
   output logic              PRE,
   output logic              SA,
   output logic              SB,
@@ -113,8 +127,11 @@ module cedar_ctrl
   assign pre_last = rng_q ? (pc == PRE_W'(PRE_COARSE - 1)) : (pc == PRE_W'(PRE_FINE - 1));
 
   // ---------------------------------------------------------------- counters
-  logic [CNT_W-1:0] dmain, dsub1, dsub2;
-  cedar_ripple #(.W(CNT_W)) u_dmain (.clk(CKM), .clr_n(clr_n), .q(dmain));
+  // DMAIN_hi counts the prescaler's carries (CKM); a carry that comes while the prescaler is
+  // cleared in PRECHARGE finds the counter held clear too.
+  logic [DMAIN_HI_W-1:0] dmain_hi;
+  logic [CNT_W-1:0]      dsub1, dsub2;
+  cedar_ripple #(.W(DMAIN_HI_W)) u_dmain (.clk(CKM), .clr_n(clr_n), .q(dmain_hi));
   cedar_ripple #(.W(CNT_W)) u_dsub1 (.clk(CK1), .clr_n(clr_n), .q(dsub1));
   cedar_ripple #(.W(CNT_W)) u_dsub2 (.clk(CK2), .clr_n(clr_n), .q(dsub2));
 
@@ -128,11 +145,17 @@ module cedar_ctrl
     else        fin_q <= 1'b1;
   end
 
-  // Overflow: DMAIN passes the threshold of the range, in RUN. A ripple counter only clears
-  // bits (lowest first) before it sets the one new bit, and "DMAIN > T" is monotone in the bits,
-  // so the comparator cannot pulse high on the way to a value at or below T. ovf_hit clocks
-  // ovf_q, which drops EN at once (no clock involved).
-  assign ovf_hit = u_q & (rng_q ? (dmain > CNT_W'(OVF_COARSE)) : (dmain > CNT_W'(OVF_FINE)));
+  // Overflow: DMAIN reaches the threshold of the range, in RUN, seen on DMAIN_hi (the thresholds
+  // are multiples of four: cedar_pkg). A ripple counter only clears bits (lowest first) before it
+  // sets the one new bit, and "DMAIN_hi >= T" is monotone in the bits, so the comparator cannot
+  // pulse high on the way to a value below T. ovf_hit clocks ovf_q, which drops EN at once (no
+  // clock involved).
+  if (OVF_FINE_DM % PSCL_DIV != 0 || OVF_COARSE_DM % PSCL_DIV != 0 || DMAIN_MIN % PSCL_DIV != 0)
+  begin : g_thresholds_not_multiples
+    $error("cedar_pkg: OVF and DMAIN_MIN thresholds must be multiples of PSCL_DIV");
+  end
+  assign ovf_hit = u_q & (rng_q ? (dmain_hi >= DMAIN_HI_W'(OVF_COARSE_HI))
+                                : (dmain_hi >= DMAIN_HI_W'(OVF_FINE_HI)));
 
   always_ff @(posedge ovf_hit or negedge clr_n) begin
     if (!clr_n) ovf_q <= 1'b0;
@@ -172,18 +195,26 @@ module cedar_ctrl
   assign PRE  = p_q;
   assign RNG  = rng_q;
   assign EN   = u_q & ~ovf_q;              // drops with ovf_q, asynchronously
-  assign RSTC = ~u_q;                      // comparators held clear except in RUN
+  // Comparators held clear except in RUN, and again from the synchronised wake (s2_q, one CLK
+  // before DONE), so that the prescaler's bits are settled when DONE rises. Glitch-free: u_q and
+  // s2_q never change on the same edge where the other one matters (s2_q is 0 through HOLD and
+  // on into RUN, and stays 1 when u_q falls at DONE).
+  assign RSTC = ~u_q | s2_q;
   assign DONE = d_q;
   assign OVF  = d_q & ovf_q;
-  assign ERR  = d_q & (to_trip | (fin_q & (dmain < CNT_W'(DMAIN_MIN))) | sel_bad);
+  assign ERR  = d_q & (to_trip | (fin_q & (dmain_hi < DMAIN_HI_W'(DMAIN_MIN_HI))) | sel_bad);
 
-  // CODE = 2*DMAIN - (DSUB1 + DSUB2), clamped at 0, saturated at CODE_MAX, CODE_MAX on OVF.
-  // The counters enter the arithmetic through AND gates on d_q, so the subtractor does not
-  // toggle with every count during RUN.
-  logic [CNT_W-1:0]  dm_i, ds1_i, ds2_i;
+  // CODE = 2*DMAIN - (DSUB1 + DSUB2), clamped at 0, saturated at CODE_MAX, CODE_MAX on OVF, with
+  // DMAIN = 4 DMAIN_hi + {P1, P0}. The counters and the prescaler's bits enter the arithmetic
+  // through AND gates on d_q, so the subtractor does not toggle with every count during RUN.
+  logic [CNT_W-1:0]  dmain, dm_i, ds1_i, ds2_i;
   logic [CODE_W:0]   pos, neg;             // 2*DMAIN and DSUB1 + DSUB2, one bit over CODE
   logic [CODE_W-1:0] code_c;
 
+  if (DMAIN_HI_W + PSCL_W != CNT_W) begin : g_dmain_width
+    $error("cedar_pkg: DMAIN_HI_W + PSCL_W must be CNT_W");
+  end
+  assign dmain = {dmain_hi, P1, P0};
   assign dm_i  = dmain & {CNT_W{d_q}};
   assign ds1_i = dsub1 & {CNT_W{d_q}};
   assign ds2_i = dsub2 & {CNT_W{d_q}};

@@ -1,22 +1,41 @@
 // cedar_pkg: the constants of cedar_ctrl, kept once.
 package cedar_pkg;
 
-  // Counter widths. DMAIN stops near its OVF threshold (EN drops), and DSUB1, DSUB2 count
-  // at most one comparison a loop cycle, so 10 bits (1023) hold every count.
+  // Counter widths. DSUB1 and DSUB2 count at most one comparison a loop cycle, and the loop stops
+  // near DMAIN's OVF threshold (EN drops), so 10 bits (1023) hold every count.
   localparam int CNT_W  = 10;
   localparam int CODE_W = 13;                    // CODE = 2*DMAIN - (DSUB1 + DSUB2), 0..8191
   localparam int CODE_MAX = (1 << CODE_W) - 1;   // saturated value, also the OVF code
 
-  // Over-range: OVF when DMAIN passes (exceeds) the threshold of the range: the loop cycles the
-  // behavioural model counts at 60 pF in the fine range and at 180 pF in the coarse range, at
-  // typical, on the tables of the race core extracted from its layout (`make range-ratio`, model
-  // bench model_coarse at tt: ovf_fine = 495, ovf_coarse = 372; model/cedar.py, ovf_threshold).
-  // (From the typical transistor run's DMAIN, extrapolated, they were 519 and 392.)
-  localparam int OVF_FINE   = 495;
-  localparam int OVF_COARSE = 372;
+  // DMAIN in two parts (architecture, Energy, second design, lever E1): the prescaler cedar_pscl at
+  // VLOW counts loop cycles modulo 4 and shows them on P1:P0 while RSTC is high; its carry comes
+  // in on CKM (one rising edge a fourth loop cycle, at its wrap 3 -> 0) and clocks DMAIN_hi here:
+  //   DMAIN = PSCL_DIV * DMAIN_hi + {P1, P0}.
+  // DMAIN_hi stops at its OVF threshold (at most 124, fine), so 8 bits (255) hold it.
+  localparam int PSCL_W    = 2;
+  localparam int PSCL_DIV  = 1 << PSCL_W;        // 4
+  localparam int DMAIN_HI_W = 8;
 
-  // Shorted pin: FIN with DMAIN below this is an error.
-  localparam int DMAIN_MIN = 4;
+  // Over-range: OVF when DMAIN reaches the threshold of the range. The thresholds are the loop
+  // cycles the behavioural model counts at 60 pF in the fine range and at 180 pF in the coarse
+  // range, at typical, on the tables of the race core extracted from its layout (`make
+  // range-ratio`, model bench model_coarse at tt: ovf_fine = 495, ovf_coarse = 372; model/cedar.py,
+  // ovf_threshold), and OVF came when DMAIN passed (exceeded) them. With the prescaler (E1) only
+  // DMAIN_hi is seen during the race, so the threshold is a multiple of PSCL_DIV, within a loop
+  // cycle of the old one:
+  //   fine:   DMAIN > 495, i.e. DMAIN >= 496 = 4 x 124: the same threshold, exactly.
+  //   coarse: DMAIN > 372, i.e. DMAIN >= 373; the nearest multiple of four is 372 = 4 x 93: OVF
+  //           one loop cycle sooner (at 372 in place of 373, 0.27 % of the range's top).
+  // (From the typical transistor run's DMAIN, extrapolated, they were 519 and 392.)
+  localparam int OVF_FINE_DM   = 496;            // OVF when DMAIN >= this, fine range
+  localparam int OVF_COARSE_DM = 372;            // OVF when DMAIN >= this, coarse range
+  localparam int OVF_FINE_HI   = OVF_FINE_DM / PSCL_DIV;     // 124: DMAIN_hi >= this
+  localparam int OVF_COARSE_HI = OVF_COARSE_DM / PSCL_DIV;   // 93
+
+  // Shorted pin: FIN with DMAIN below this is an error. A multiple of PSCL_DIV, so the test is
+  // exact on DMAIN_hi alone: DMAIN < 4 is DMAIN_hi == 0.
+  localparam int DMAIN_MIN    = 4;
+  localparam int DMAIN_MIN_HI = DMAIN_MIN / PSCL_DIV;        // 1: DMAIN_hi < this
 
   // Precharge length in CLK periods (precharge settling: 40 pF in 6 CLK, 120 pF in 16 CLK).
   localparam int PRE_FINE   = 6;

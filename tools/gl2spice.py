@@ -9,6 +9,18 @@ kit's SPICE library; VGND and VNB go on VGND, VPWR and VPB on VPWR. Vector ports
 as NAME_<bit>, most significant bit first, and the subcircuit's ports are those of cedar_ctrl in
 the architecture's order followed by VPWR VGND. Constant 0/1 connections go to VGND/VPWR and
 unconnected cell pins get their own node.
+
+With --probe, every cell's VPWR and VPB go instead to its group's rail vg_<group>, fed from VPWR
+through a zero-volt source Vg_<group> inside the subcircuit, so that a bench can take each group's
+charge (ngspice: i(v.<instance>.vg_<group>), positive into the cells). The groups (cell_groups):
+    cg_ctrl    the controller's clock gate u_cg (its CLK load, its latch, gclk into the flops' pins)
+    cg_wd      the watchdog's clock gate u_cg_to
+    ctrl_ff    flops of the controller: state, synchroniser, range, precharge counter, FIN and OVF
+    wd         the watchdog's flops, and cells that feed only them
+    count      DMAIN (DMAIN_hi), DSUB1 and DSUB2's flops, and cells that feed any of them
+    outputs    other cells whose fan-out reaches an output port (decode, arithmetic, output drive)
+    ctrl_comb  the rest (next state, clock enables, clears, the OVF comparator)
+A flop is named by the register nets on its Q; a flop that matches no group is an error.
 """
 import argparse
 import json
@@ -19,8 +31,9 @@ import sys
 KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-# cedar_ctrl's ports in the architecture's order (inputs, then outputs).
-CEDAR_CTRL_PORTS = ["CLK", "RST_N", "START", "RANGE", "SEL", "CKM", "CK1", "CK2", "FIN",
+# cedar_ctrl's ports in the architecture's order (inputs, then outputs); P0, P1 (the prescaler's
+# bits, lever E1) after FIN.
+CEDAR_CTRL_PORTS = ["CLK", "RST_N", "START", "RANGE", "SEL", "CKM", "CK1", "CK2", "FIN", "P0", "P1",
                     "PRE", "SA", "SB", "SR", "SD", "GA", "GB", "RNG", "EN", "RSTC",
                     "CODE", "DONE", "OVF", "ERR"]
 
@@ -49,9 +62,85 @@ def node_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "n"
 
 
-def convert(netlist, kit_pins, top, port_order=None, subckt_name=None):
-    """Return the SPICE text of module `top` of a Yosys JSON netlist (a dict)."""
+GROUPS = ("cg_ctrl", "cg_wd", "ctrl_ff", "wd", "count", "outputs", "ctrl_comb")
+# Flops by the register nets on their Q (prefixes of Yosys's flattened names).
+FLOP_GROUPS = (("count", ("u_dmain.", "u_dsub1.", "u_dsub2.")),
+               ("wd", ("u_to.", "to_trip")),
+               ("ctrl_ff", ("u_pc.", "p_q", "a_q", "u_q", "d_q", "rng_q", "s1_q", "s2_q", "fin_q",
+                            "ovf_q", "PRE", "DONE", "RNG")))
+CLOCK_GATES = {"u_cg": "cg_ctrl", "u_cg_to": "cg_wd"}
+OUTPUT_PINS = ("Q", "Q_N", "X", "Y", "GCLK", "HI", "LO", "COUT", "SUM")
+
+
+def cell_groups(mod):
+    """Map each cell name of a flattened Yosys module to one of GROUPS (see the module's text)."""
+    cells = mod["cells"]
+    names_of = {}                                   # bit -> public net names on it
+    for net, info in mod.get("netnames", {}).items():
+        if info.get("hide_name", 0):
+            continue
+        for b in info["bits"]:
+            names_of.setdefault(b, []).append(net)
+    out_ports = {b for p in mod["ports"].values() if p["direction"] == "output" for b in p["bits"]}
+    driver = {}                                     # bit -> cell that drives it
+    loads = {}                                      # bit -> cells with an input on it
+    for cname, cell in cells.items():
+        for pin, bits in cell["connections"].items():
+            for b in bits:
+                if isinstance(b, str):
+                    continue
+                if pin in OUTPUT_PINS:
+                    driver[b] = cname
+                else:
+                    loads.setdefault(b, []).append(cname)
+    group = {}
+    for cname, cell in cells.items():
+        if cname in CLOCK_GATES:
+            group[cname] = CLOCK_GATES[cname]
+        elif "__df" in cell["type"]:
+            q = cell["connections"].get("Q", [None])[0]
+            nets = names_of.get(q, [])
+            for g, prefixes in FLOP_GROUPS:
+                if any(n.startswith(pre) for n in nets for pre in prefixes):
+                    group[cname] = g
+                    break
+            else:
+                raise ValueError(f"flop {cname} (Q on {nets or 'no named net'}) is in no group")
+    # Combinational cells: by what they feed, through other combinational cells.
+    for cname in cells:
+        if cname in group:
+            continue
+        sinks, seen, todo = set(), {cname}, [cname]
+        while todo:
+            c = todo.pop()
+            for pin, bits in cells[c]["connections"].items():
+                if pin not in OUTPUT_PINS:
+                    continue
+                for b in bits:
+                    if b in out_ports:
+                        sinks.add("outputs")
+                    for load in loads.get(b, []):
+                        if load in group:
+                            sinks.add(group[load])
+                        elif load not in seen:
+                            seen.add(load)
+                            todo.append(load)
+        if "count" in sinks:
+            group[cname] = "count"
+        elif sinks == {"wd"}:
+            group[cname] = "wd"
+        elif "outputs" in sinks:
+            group[cname] = "outputs"
+        else:
+            group[cname] = "ctrl_comb"
+    return group
+
+
+def convert(netlist, kit_pins, top, port_order=None, subckt_name=None, probe=False):
+    """Return the SPICE text of module `top` of a Yosys JSON netlist (a dict). With probe, each
+    cell's VPWR and VPB go on its group's rail vg_<group> behind a zero-volt source (cell_groups)."""
     mod = netlist["modules"][top]
+    groups = cell_groups(mod) if probe else {}
     ports = mod["ports"]
     order = port_order if port_order else list(ports)
     if set(order) != set(ports):
@@ -100,7 +189,8 @@ def convert(netlist, kit_pins, top, port_order=None, subckt_name=None):
         nodes = []
         for pin in kit_pins[ctype]:
             if pin in RAILS:
-                nodes.append(RAILS[pin])
+                rail = RAILS[pin]
+                nodes.append(f"vg_{groups[cname]}" if probe and rail == "VPWR" else rail)
                 continue
             bits = cell["connections"].get(pin)
             if not bits:
@@ -121,6 +211,12 @@ def convert(netlist, kit_pins, top, port_order=None, subckt_name=None):
         out.append(f"X{iname} {' '.join(nodes)} {ctype}")
     for k, (a, b) in enumerate(aliases):
         out.append(f"Vtie{k} {a} {b} 0")
+    if probe:
+        for g in GROUPS:
+            n = sum(1 for v in groups.values() if v == g)
+            out.append(f"Vg_{g} VPWR vg_{g} 0" if n else f"* group {g}: no cells")
+            if n:
+                out.insert(2, f"* group {g}: {n} cells")
     out.append(f".ends {subckt_name or top}")
     return "\n".join(out) + "\n"
 
@@ -136,13 +232,15 @@ def main(argv=None):
     ap.add_argument("--top", default="cedar_ctrl")
     ap.add_argument("--name", default="cedar_ctrl_gl", help="subcircuit name")
     ap.add_argument("--kit", default=KIT_SPICE, help="the kit's standard-cell SPICE library")
+    ap.add_argument("--probe", action="store_true",
+                    help="each cell group on its own rail behind a zero-volt source")
     args = ap.parse_args(argv)
     with open(args.json_in) as f:
         netlist = json.load(f)
     with open(args.kit) as f:
         kit_pins = read_subckt_pins(f.read())
     order = CEDAR_CTRL_PORTS if args.top == "cedar_ctrl" else None
-    text = convert(netlist, kit_pins, args.top, order, args.name)
+    text = convert(netlist, kit_pins, args.top, order, args.name, args.probe)
     with open(args.spice_out, "w") as f:
         f.write(text)
     return 0

@@ -1,8 +1,10 @@
 * logic_gl: the synthesised kit-cell netlist of cedar_ctrl in ngspice, one short sequence at tt.
 * Run from the repository root after `make logic` (or run it with `make logic-gl-sim`):
 *     ngspice -b benches/blocks/logic_gl.sp
-* One fine conversion, SEL 1: START, 20 loop cycles on CKM (3 on CK1, 2 on CK2), then FIN.
-* Prints code (expected 35), done_t and e_vdd_pj, the energy drawn from VDD over the whole run
+* One fine conversion, SEL 1: START, 23 loop cycles (5 comparisons won on CK1, 6 on CK2), then FIN,
+* with the prescaler modelled at the pins (lever E1): CKM its carry (DMAIN_hi 5), P1:P0 its count
+* (3) while RSTC is high.
+* Prints code (expected 2*23 - (5 + 6) = 35), done_t and e_vdd_pj, the energy drawn from VDD over the whole run
 * (reset, one conversion and idle; a check of the netlist, not the energy row).
 
 .param vdd=1.8
@@ -13,7 +15,7 @@
 
 vvdd vpwr 0 {vdd}
 
-xlogic clk rstn start range sel2 sel1 sel0 ckm ck1 ck2 fin
+xlogic clk rstn start range sel2 sel1 sel0 ckm ck1 ck2 fin p0 p1
 +      pre sa sb sr sd ga gb rng en rstc
 +      c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done ovf err vpwr 0 cedar_ctrl_gl
 
@@ -36,6 +38,7 @@ xl12 ovf load5f
 xl13 err load5f
 
 * ---- stimulus (the same as logic_cosim) ---------------------------------------------------
+
 vclk   clk   0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
 vrstn  rstn  0 pwl(0 0 20n 0 20.1n {vdd})
 vstart start 0 pwl(0 0 35n 0 35.1n {vdd} 66n {vdd} 66.1n 0)
@@ -43,12 +46,18 @@ vrange range 0 0
 vsel2  sel2  0 0
 vsel1  sel1  0 0
 vsel0  sel0  0 {vdd}
-vckr  ckr 0 pulse(0 {vdd} 320n 100p 100p 1.4n 3n)
-vc1r  c1r 0 pulse(0 {vdd} 320.5n 100p 100p 1.4n 3n)
-vc2r  c2r 0 pulse(0 {vdd} 321n 100p 100p 1.4n 3n)
-bckm  ckm 0 v = (time < 379n) ? v(ckr) : 0
-bck1  ck1 0 v = (time < 329n) ? v(c1r) : 0
-bck2  ck2 0 v = (time < 326n) ? v(c2r) : 0
+* Loop cycle k launches at 320 + 3 (k-1) ns (RUN begins at 281 ns), 23 cycles. The prescaler's
+* carry CKM = NOT bit1 is low from the 2nd to the 4th cycle of every four; after the 23rd (count 3)
+* it stays low. CK1 wins 5, CK2 6 comparisons (the first cycles).
+vlp   lp   0 pulse(0 {vdd} 323n 100p 100p 5.9n 12n 5)
+vhold hold 0 pwl(0 0 383n 0 383.1n {vdd})
+bckm  ckm  0 v = {vdd} - v(lp) - v(hold)
+vck1  ck1  0 pulse(0 {vdd} 320.5n 100p 100p 1.4n 3n 5)
+vck2  ck2  0 pulse(0 {vdd} 321n 100p 100p 1.4n 3n 6)
+* The prescaler's count 3 (both bits) from the last cycle on, read through RSTC.
+vpc   pc   0 pwl(0 0 389n 0 389.1n 1)
+bp0   p0   0 v = v(pc) * v(rstc)
+bp1   p1   0 v = v(pc) * v(rstc)
 vfin  fin 0 pwl(0 0 400n 0 400.1n {vdd} 401n {vdd} 401.1n 0)
 
 bcode code 0 v = (v(c0) > vdd/2 ? 1 : 0) + (v(c1) > vdd/2 ? 2 : 0) + (v(c2) > vdd/2 ? 4 : 0)

@@ -1,32 +1,65 @@
 // Self-checking bench of cedar_ctrl (Verilator --binary --timing).
 //
 // The reference is written from the architecture's words, not from the RTL: a table of mux legs
-// by SEL, the code formula with its clamp and saturation, the OVF thresholds, the precharge
-// lengths and the watchdog, and an edge generator that, like cedar_edgegen, sends loop cycles
-// only while EN is high. Each conversion is checked phase by phase (PRECHARGE length and
-// controls, HOLD, RUN with CLK gated off, the way RUN ends, DONE outputs and their hold).
-// Prints `failures = N` and exits non-zero on any failure.
+// by SEL, the code formula with its clamp and saturation, the OVF thresholds (multiples of four,
+// lever E1), the precharge lengths and the watchdog, an edge generator that, like cedar_edgegen,
+// sends loop cycles only while EN is high, and the prescaler cedar_pscl: it counts loop cycles
+// modulo 4, is held clear while PRE is high, sends its carry NOT bit1 on CKM (a rising edge at
+// each wrap 3 -> 0, and one when it is cleared from 2 or 3), and shows its bits on P1:P0 only
+// while RSTC is high, TP after RSTC rises (the read gate and the up-shifters). Each conversion
+// is checked phase by phase (PRECHARGE length and controls, HOLD, RUN with CLK gated off and
+// RSTC low, the way RUN ends, RSTC high a CLK before DONE, DONE outputs just after DONE rises and
+// their hold). Fixed cases first, then random runs from a fixed seed that cover every DMAIN mod
+// 4, both OVF thresholds and the shorted pin. Prints `failures = N` and exits non-zero on any
+// failure.
 `timescale 1ns / 1ps
 module tb_cedar_ctrl;
   import cedar_pkg::*;
 
   localparam real TCLK = 31.25;            // 32 MHz
+  localparam real TP   = 3.0;              // RSTC rising to P1:P0 (at most about 3 ns at slow)
 
   logic CLK, RST_N, START, RANGE;
   logic [2:0] SEL;
-  logic CKM, CK1, CK2, FIN;
+  logic CKM, CK1, CK2, FIN, P0, P1;
   logic PRE, SA, SB, SR, SD, GA, GB, RNG, EN, RSTC, DONE, OVF, ERR;
   logic [CODE_W-1:0] CODE;
 
   cedar_ctrl dut (.*);
 
   initial begin
-    {CLK, RST_N, START, RANGE, SEL, CKM, CK1, CK2, FIN} = '0;
+    {CLK, RST_N, START, RANGE, SEL, CK1, CK2, FIN} = '0;
     forever #(TCLK / 2) CLK = ~CLK;
   end
 
+  // ------------------------------------------------------------------ prescaler (cedar_pscl)
+  // pscl: its two bits; starts at 3 (an unknown power-up state that is not 0). pscl_step() is one
+  // loop cycle (the launch edge it counts); PRE holds it clear. CKM = NOT bit1.
+  logic [1:0] pscl = 2'd3;
+  logic       rd_q;                        // the read gate, RSTC delayed by TP
+  always @(posedge PRE) pscl = 2'd0;
+  assign CKM = ~pscl[1];
+  always @(RSTC) begin
+    if (!RSTC) rd_q = 1'b0;                // the gate closes at once
+    else       rd_q <= #(TP) 1'b1;
+  end
+  assign {P1, P0} = rd_q ? pscl : 2'b00;
+  task automatic pscl_step();
+    if (!PRE) pscl = pscl + 2'd1;
+  endtask
+
+  // A fixed-seed generator for the random runs (xorshift32), the same in any simulator.
+  int unsigned rng_state = 32'h2545_f491;
+  function automatic int unsigned rnd(input int unsigned n);   // 0 .. n-1
+    rng_state ^= rng_state << 13;
+    rng_state ^= rng_state >> 17;
+    rng_state ^= rng_state << 5;
+    return rng_state % n;
+  endfunction
+
   int failures;
   int checks;
+  localparam int N_RANDOM = 400;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -65,22 +98,24 @@ module tb_cedar_ctrl;
     int  end_kind;        // 0 FIN, 1 OVF, 2 watchdog
   } exp_t;
 
-  function automatic exp_t model(input bit rng, input int sel, input int n_ckm, input int n1,
+  // OVF when DMAIN reaches 496 (fine) or 372 (coarse): the architecture's thresholds, multiples
+  // of four within a loop cycle of the first design's DMAIN > 495 and > 372.
+  function automatic exp_t model(input bit rng, input int sel, input int n_loop, input int n1,
                                  input int n2, input bit fin);
     exp_t e;
-    int thr = rng ? OVF_COARSE : OVF_FINE;
-    int cycles = (n_ckm > n1) ? n_ckm : n1;
+    int thr = rng ? 372 : 496;
+    int cycles = (n_loop > n1) ? n_loop : n1;
     if (n2 > cycles) cycles = n2;
-    // The edge generator stops when EN drops: on the loop cycle that takes DMAIN past thr.
-    if (n_ckm > thr) begin
-      e.dm = thr + 1;
-      cycles = thr + 1;
+    // The edge generator stops when EN drops: on the loop cycle that takes DMAIN to thr.
+    if (n_loop >= thr) begin
+      e.dm = thr;
+      cycles = thr;
     end else begin
-      e.dm = n_ckm;
+      e.dm = n_loop;
     end
     e.n1  = (n1 < cycles) ? n1 : cycles;
     e.n2  = (n2 < cycles) ? n2 : cycles;
-    e.ovf = (n_ckm > thr);
+    e.ovf = (n_loop >= thr);
     e.fin = fin && !e.ovf;
     e.end_kind = e.ovf ? 1 : (e.fin ? 0 : 2);
     e.code = e.ovf ? 8191 : code_ref(e.dm, e.n1, e.n2);
@@ -92,6 +127,17 @@ module tb_cedar_ctrl;
   // Controller clock edges (the gated clock inside the DUT) while RUN has not been woken.
   int  gclk_edges;
   always @(posedge dut.gclk) gclk_edges <= gclk_edges + 1;
+
+  realtime t_rstc_m = -1;
+  logic [CODE_W-1:0] code_m;
+  logic ovf_m, err_m;
+  always @(posedge RSTC) t_rstc_m = $realtime;
+  always @(posedge DONE) begin
+    #0.1;
+    code_m = CODE;
+    ovf_m = OVF;
+    err_m = ERR;
+  end
 
   // ------------------------------------------------------------------ stimulus
   task automatic do_reset();
@@ -106,13 +152,15 @@ module tb_cedar_ctrl;
   endtask
 
   // One conversion: START, PRECHARGE and HOLD checks, RUN with an edge generator that obeys
-  // EN, FIN (or none), DONE checks and the hold of the result.
-  task automatic convert(input string name, input bit rng, input int sel, input int n_ckm,
+  // EN, FIN (or none), DONE checks and the hold of the result. n_loop loop cycles are asked for
+  // (each counted by the prescaler), n1 and n2 comparisons won on the rising and falling edges.
+  task automatic convert(input string name, input bit rng, input int sel, input int n_loop,
                          input int n1, input int n2, input bit fin);
-    exp_t e = model(rng, sel, n_ckm, n1, n2, fin);
+    exp_t e = model(rng, sel, n_loop, n1, n2, fin);
     logic [5:0] legs = legs_ref(sel);
     int npre = 0, nhold = 0, ncyc, dm = 0, c1 = 0, c2 = 0, gclk0, wait_clk;
-    realtime t_run, t_wake, t_done;
+    int rstc_run = 0;
+    realtime t_run, t_wake, t_done, t_rstc;
     bit tripped = 0;
 
     // START for one CLK, driven just after a rising edge as a synchronous SoC does.
@@ -148,12 +196,15 @@ module tb_cedar_ctrl;
     t_run = $realtime;
     gclk0 = gclk_edges;
 
-    // RUN: loop cycles of 3 ns while EN is high (the edge generator stops when EN drops).
-    ncyc = (n_ckm > n1) ? n_ckm : n1;
+    // RUN: loop cycles of 3 ns while EN is high (the edge generator stops when EN drops). A
+    // loop cycle the prescaler counts only where n_loop asks for one (the comparators' counts may
+    // be asked for beyond it, to test the clamp).
+    ncyc = (n_loop > n1) ? n_loop : n1;
     if (n2 > ncyc) ncyc = n2;
     for (int i = 0; i < ncyc; i++) begin
       if (!EN) break;
-      if (i < n_ckm) begin CKM = 1'b1; dm++; end
+      if (RSTC || P0 || P1) rstc_run++;
+      if (i < n_loop) begin pscl_step(); dm++; end
       #0.5;
       if (i < n1) begin CK1 = 1'b1; c1++; end
       #0.5;
@@ -163,11 +214,12 @@ module tb_cedar_ctrl;
         tripped = 1;
         t_wake = $realtime;
       end
-      #0.4 CKM = 1'b0;
-      #0.5 CK1 = 1'b0;
+      #0.9 CK1 = 1'b0;
       #0.5 CK2 = 1'b0;
       #0.5;
     end
+    check(rstc_run == 0, $sformatf("%s: RSTC or P1:P0 high in %0d loop cycles of RUN", name,
+          rstc_run));
     check(gclk_edges == gclk0, $sformatf("%s: %0d controller clock edges in RUN before wake",
           name, gclk_edges - gclk0));
     check(dm == e.dm && c1 == e.n1 && c2 == e.n2,
@@ -183,7 +235,8 @@ module tb_cedar_ctrl;
     end
     if (e.end_kind == 2) t_wake = t_run;
 
-    // Wait for DONE.
+    // Wait for DONE. The monitors below note when RSTC last rose (the prescaler's read) and take
+    // CODE and the flags 0.1 ns after DONE rises: they must be valid when it rises.
     wait_clk = 0;
     while (!DONE && wait_clk < 700) begin
       @(negedge CLK);
@@ -191,6 +244,14 @@ module tb_cedar_ctrl;
     end
     t_done = $realtime;
     check(DONE, {name, ": DONE reached"});
+    t_rstc = t_rstc_m;
+    // DONE is seen half a CLK after it rose: RSTC must have risen at least 0.9 CLK before DONE.
+    check(t_rstc > t_run && t_done - t_rstc >= 1.4 * TCLK,
+          $sformatf("%s: RSTC rose %0.2f CLK before DONE, want at least 0.9", name,
+          (t_done - t_rstc) / TCLK - 0.5));
+    check(int'(code_m) == e.code && ovf_m == e.ovf && err_m == e.err,
+          $sformatf("%s: CODE %0d OVF %0d ERR %0d just after DONE rose, want %0d %0d %0d", name,
+          code_m, ovf_m, err_m, e.code, e.ovf, e.err));
     if (e.end_kind == 2) begin
       // Watchdog: WATCHDOG CLK of RUN, then the synchroniser and one edge.
       check(t_done - t_run >= 512 * TCLK && t_done - t_run <= 518 * TCLK,
@@ -245,11 +306,14 @@ module tb_cedar_ctrl;
     convert("SEL 6 coarse",         1, 6,  30,  10,  10, 1);
     convert("SEL 7 coarse",         1, 7,  30,  10,  10, 1);
 
-    // Over-range: at and past both thresholds; DONE through the reopened clock gate, no FIN.
-    convert("fine at threshold",    0, 5, OVF_FINE, 100, 100, 1);
-    convert("fine over-range",      0, 5, OVF_FINE + 164, 300, 300, 1);
-    convert("coarse at threshold",  1, 5, OVF_COARSE, 100, 100, 1);
-    convert("coarse over-range",    1, 5, OVF_COARSE + 69, 200, 200, 1);
+    // Over-range: just below, at and past both thresholds; DONE through the reopened clock gate,
+    // no FIN.
+    convert("fine below threshold", 0, 5, 495, 100, 100, 1);
+    convert("fine at threshold",    0, 5, 496, 100, 100, 1);
+    convert("fine over-range",      0, 5, 660, 300, 300, 1);
+    convert("coarse below threshold",1, 5, 371, 100, 100, 1);
+    convert("coarse at threshold",  1, 5, 372, 100, 100, 1);
+    convert("coarse over-range",    1, 5, 441, 200, 200, 1);
     // Counters cleared between conversions: a small run right after the over-range one.
     convert("small after overflow", 0, 1,  10,   2,   3, 1);
 
@@ -280,6 +344,44 @@ module tb_cedar_ctrl;
     do_reset();
     convert("after mid-run reset",  0, 4,  64,  30,  31, 1);
 
+    // Random runs from the fixed seed: every DMAIN mod 4 with and without carries, near both
+    // thresholds, the shorted pin, the clamp, a few watchdogs. Each kind must have come up.
+    begin
+      int n_mod[4] = '{default: 0};
+      int n_ovf[2] = '{default: 0};
+      int n_short = 0, n_wd = 0, n_clamp = 0;
+      for (int k = 0; k < N_RANDOM; k++) begin
+        // (assigned, not initialised: a declaration's initialiser runs once in a static block)
+        bit r, f;
+        int sel, thr, kind, nl, a, b;
+        r = 1'(rnd(2));
+        sel = (rnd(8) == 0) ? 6 + int'(rnd(2)) : int'(rnd(6));
+        thr = r ? 372 : 496;
+        kind = int'(rnd(20));
+        f = 1'b1;
+        if (kind < 3)       nl = int'(rnd(9));                       // 0..8: the shorted pin
+        else if (kind < 6)  nl = thr - 6 + int'(rnd(13));            // near the threshold
+        else if (kind < 7)  nl = thr + int'(rnd(200));               // over the range
+        else                nl = int'(rnd(thr));                     // in range
+        a = int'(rnd(nl + 1));
+        b = int'(rnd(nl + 1));
+        if (kind == 19) begin a = nl + int'(rnd(20)); b = nl + int'(rnd(20)); end   // clamp
+        if (k % 97 == 50) f = 1'b0;                                  // watchdog
+        convert($sformatf("random %0d", k), r, sel, nl, a, b, f);
+        if (f && nl < thr) begin
+          n_mod[nl % 4]++;
+          if (nl < 4) n_short++;
+          if (2 * nl < a + b) n_clamp++;
+        end
+        if (nl >= thr) n_ovf[r]++;
+        if (!f) n_wd++;
+      end
+      $display("random runs: DMAIN mod 4: %0d %0d %0d %0d, OVF fine %0d coarse %0d, shorted %0d, clamp %0d, watchdog %0d",
+               n_mod[0], n_mod[1], n_mod[2], n_mod[3], n_ovf[0], n_ovf[1], n_short, n_clamp, n_wd);
+      check(n_mod[0] > 0 && n_mod[1] > 0 && n_mod[2] > 0 && n_mod[3] > 0 && n_ovf[0] > 0 &&
+            n_ovf[1] > 0 && n_short > 0 && n_clamp > 0 && n_wd > 0, "random runs cover every kind");
+    end
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "cedar_ctrl bench failed");
@@ -287,7 +389,7 @@ module tb_cedar_ctrl;
   end
 
   initial begin
-    #5ms;
+    #20ms;
     $display("failures = %0d (bench timeout)", failures + 1);
     $fatal(1, "bench timeout");
   end

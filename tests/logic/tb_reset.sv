@@ -7,7 +7,7 @@
 module tb_reset;
   import cedar_pkg::*;
 
-  logic CLK, RST_N, START, RANGE, CKM, CK1, CK2, FIN;
+  logic CLK, RST_N, START, RANGE, CKM, CK1, CK2, FIN, P0, P1;
   logic [2:0] SEL;
   wire  PRE, SA, SB, SR, SD, GA, GB, RNG, EN, RSTC, DONE, OVF, ERR;
   wire  [CODE_W-1:0] CODE;
@@ -33,7 +33,7 @@ module tb_reset;
 
   initial begin
     RST_N = 1'b0;
-    {START, RANGE, SEL, CKM, CK1, CK2, FIN} = '0;
+    {START, RANGE, SEL, CKM, CK1, CK2, FIN, P0, P1} = '0;
     #1 sample("at once in reset");
     repeat (4) @(posedge CLK);
     #1 sample("in reset, 4 CLK");
