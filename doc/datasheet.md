@@ -124,7 +124,7 @@ C = 10.00 x 3.989 x (135 - 11) / (169 - 14) = 31.9 pF (-0.27 %).
 | case | DONE | OVF | ERR | CODE | firmware |
 |---|---|---|---|---|---|
 | a reading in range | 1 | 0 | 0 | the code | calibrate |
-| over range (fine above about 60 pF, coarse above about 180 pF: DMAIN past 495 or 372, the model's loop cycles at 60 and 180 pF at tt) | 1 | 1 | 0 | 8191 | read again in the coarse range, or report over range |
+| over range (fine above about 60 pF, coarse above about 180 pF: DMAIN reaching 496 or 372, multiples of four since the prescaler counts DMAIN's two low bits, within a loop cycle of the model's loop cycles at 60 and 180 pF at tt, 495 and 372) | 1 | 1 | 0 | 8191 | read again in the coarse range, or report over range |
 | pin shorted to ground (a bench row, short_pin_err: met at every corner, extracted) | 1 | 0 | 1 | what the counters hold | report a shorted sensor; take no code |
 | sensor leaking to ground (for instance 20 kOhm: review of the drawn core, RV19) | 1 | 0 | 0 | below Doff | a code below the offset code of the same range is a fault (leaky or shorted sensor): report it, take no reading |
 | sensor open (nothing on the pin) | 1 | 0 | 0 | about Doff (within a few codes) | a reading under 1 pF in the fine range (half the range's bottom) is an open sensor |
