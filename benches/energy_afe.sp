@@ -25,14 +25,14 @@ ca pa 0 10p
 rpb inb pb 10
 cb pb 0 1p
 * SoC side (benches/cedar_tb.inc): prime on A, offset, A again, each 3 CLK after the last DONE.
-xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
+xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin p0 p1 pre sa sb sr sd ga gb rng en rstc
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err
 + cedar_tb_soc id=4
-xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .ic v(pa)=0 v(pb)=0
 .control
 set num_threads=1
-save v(seqend) v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(vdd_s) v(vhigh_s) v(vlow_s) i(vvdd) i(vvhigh) i(vvlow) v(clk) v(xsoc.rst_n) v(xsoc.range) v(xsoc.sel2) v(xsoc.sel1) v(xsoc.sel0) v(ckm) v(ck1) v(ck2) v(fin)
+save v(seqend) v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(vdd_s) v(vhigh_s) v(vlow_s) i(vvdd) i(vvhigh) i(vvlow) v(clk) v(xsoc.rst_n) v(xsoc.range) v(xsoc.sel2) v(xsoc.sel1) v(xsoc.sel0) v(ckm) v(ck1) v(ck2) v(fin) v(p0) v(p1)
 stop when v(seqend) > 0.7
 tran 0.2n 8u 0 2n
 let evdd = integ(v(vdd_s)*(-i(vvdd)))
@@ -65,7 +65,7 @@ echo "afe_cold_pj = $&afe_cold_pj"
 * the logic's inputs at ngspice's own time points, for the kit-cell run
 set wr_singlescale
 set nolegend
-wrdata logic_in.txt v(clk) v(xsoc.rst_n) v(start) v(xsoc.range) v(xsoc.sel2) v(xsoc.sel1) v(xsoc.sel0) v(ckm) v(ck1) v(ck2) v(fin)
+wrdata logic_in.txt v(clk) v(xsoc.rst_n) v(start) v(xsoc.range) v(xsoc.sel2) v(xsoc.sel1) v(xsoc.sel0) v(ckm) v(ck1) v(ck2) v(fin) v(p0) v(p1)
 unset nolegend
 set wr_vecnames
 wrdata codes.txt v(start) v(done) v(ovf) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)

@@ -6,7 +6,7 @@
 * recorded clock edges, doc/failures.md F13).
 * Loaded as in the front end: each control output drives a kit buf_2 (the AFE's buffer on it), and
 * DONE, OVF, ERR and CODE each a kit buf_2 of the SoC; the loads sit on their own rail vdd_l, so only
-* the charge into their inputs is the logic's. The up-shifters drive CKM, CK1, CK2 and FIN from VDD:
+* the charge into their inputs is the logic's. The up-shifters drive CKM, CK1, CK2, FIN, P0 and P1 from VDD:
 * their charge into the logic's pins, taken on rising inputs through 0 V sources, is counted as VDD
 * energy (the first simulation's adc_bridges load them with nothing). CLK, RST_N, START, RANGE and
 * SEL come from the SoC's buffers: not counted.
@@ -23,7 +23,9 @@ vmckm ckm_s ckm 0
 vmck1 ck1_s ck1 0
 vmck2 ck2_s ck2 0
 vmfin fin_s fin 0
-xlogic clk rst_n start range sel2 sel1 sel0 ckm ck1 ck2 fin pre sa sb sr sd ga gb rng en rstc
+vmp0 p0_s p0 0
+vmp1 p1_s p1 0
+xlogic clk rst_n start range sel2 sel1 sel0 ckm ck1 ck2 fin p0 p1 pre sa sb sr sd ga gb rng en rstc
 + c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done ovf err vdd 0 cedar_ctrl_gl
 xl1 pre 0 0 vdd_l vdd_l l1 sky130_fd_sc_hd__buf_2
 xl2 sa 0 0 vdd_l vdd_l l2 sky130_fd_sc_hd__buf_2
@@ -56,10 +58,10 @@ xc12 c12 0 0 vdd_l vdd_l m12 sky130_fd_sc_hd__buf_2
 .option klu
 .control
 set num_threads=1
-save v(vdd_s) i(vvdd) i(vmckm) i(vmck1) i(vmck2) i(vmfin) v(done) v(start)
+save v(vdd_s) i(vvdd) i(vmckm) i(vmck1) i(vmck2) i(vmfin) i(vmp0) i(vmp1) v(done) v(start)
 tran 0.2n $&t_stop 0 2n
 let elog = integ(v(vdd_s)*(-i(vvdd)))
-let qdrv = integ(i(vmckm)*pos(i(vmckm)) + i(vmck1)*pos(i(vmck1)) + i(vmck2)*pos(i(vmck2)) + i(vmfin)*pos(i(vmfin)))
+let qdrv = integ(i(vmckm)*pos(i(vmckm)) + i(vmck1)*pos(i(vmck1)) + i(vmck2)*pos(i(vmck2)) + i(vmfin)*pos(i(vmfin)) + i(vmp0)*pos(i(vmp0)) + i(vmp1)*pos(i(vmp1)))
 meas tran e0 find elog at=$&t_off
 meas tran e1 find elog at=$&t_end
 meas tran q0 find qdrv at=$&t_off

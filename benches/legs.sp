@@ -35,7 +35,7 @@ vsr sr 0 0
 vsd sd 0 0
 vga ga 0 0
 vgb gb 0 0
-xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .ic v(pb)=0
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ icm 0 crefm pwl(0 0 1n 10u 2.2u 10u 2.201u 0)
 xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin p0 p1 pre sa sb sr sd ga gb rng en rstc
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err
 + cedar_tb_soc id={list}
-xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .ic v(pa)=0 v(pb)=0 v(crefm)=0
 .control
 set num_threads=1

@@ -3,11 +3,13 @@
 *   vdd vhigh vlow vss     logic rail (1.62-1.98 V), precharge and launch rail (1.6 V), race rail (1.1 V), ground
 *   ina inb                sensor pins
 *   pre sa sb sr sd ga gb rng en rstc   controls from cedar_ctrl, VDD level
-*   ckm ck1 ck2 fin        loop cycle, rising and falling decisions, finish: to cedar_ctrl, VDD level
+*   ckm ck1 ck2 fin        every fourth loop cycle (the prescaler's carry), rising and falling
+*                          decisions, finish: to cedar_ctrl, VDD level
+*   p0 p1                  the prescaler's two bits (loop cycles mod 4), VDD level, low in RUN
 *   vct0                   slice 0's supply, brought out for the benches' probes only
 * cedar_core, the drawn race core, is not included here: every bench gets it from signoff, extracted
 * from its layout (capacitance only; signoff/cedar.toml), or includes its schematic itself.
-.subckt cedar_afe vdd vhigh vlow vss ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0
+.subckt cedar_afe vdd vhigh vlow vss ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0
 * A kit buffer on every control from the logic: the logic's own output stage, as placed.
 xbpre pre vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
 xbsa sa vss vss vdd vdd sa_b sky130_fd_sc_hd__buf_2
@@ -23,6 +25,9 @@ xbrst rstc vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
 xden en_b en_l vlow vss cedar_lsdn
 xdrng rng_b rng_l vlow vss cedar_lsdn
 xdrst rst_b rst_l vlow vss cedar_lsdn
+* The prescaler's clear: its own down-shifter from PRE, so that it clears with the counters and holds
+* from Finish through DONE, never with the comparators' clear (review of the energy work, ER1).
+xdpre pre_b pre_l vlow vss cedar_lsdn
 xmux vct0 vct1 vct2 vct3 vhigh ina inb cref dum pre_b sa_b sb_b sr_b sd_b ga_b gb_b rng_b vss cedar_mux
 xcref cref vss cedar_cref
 * Five identical launch shifters: slices 0 and the reference always, slices 1-3 in the coarse range.
@@ -33,8 +38,14 @@ xl3 launch rng_l in3 vlow vhigh vss cedar_lshi
 xlr launch vlow inr vlow vhigh vss cedar_lshi
 xeg s0s rs en_l fin_l launch vlow vss cedar_edgegen
 xcore in0 in1 in2 in3 inr vct0 vct1 vct2 vct3 rst_l s0s rs ck1_l ck2_l fin_l vlow vss cedar_core
-* Up to the logic: the loop's cycles and the three decisions.
-xum launch ckm vlow vdd vss cedar_lsup
+* Counting at VLOW (architecture, "Energy, second design", E1): the prescaler divides the loop's
+* cycles by four on the launch node; its carry goes up as CKM, and its two bits, gated by the
+* comparators' clear (high outside RUN), go up only when the logic reads them: DMAIN = 4 CKM + P.
+xpscl launch pre_l rst_l q0_l q1_l co_l vlow vss cedar_pscl
+xup0 q0_l p0 vlow vdd vss cedar_lsup
+xup1 q1_l p1 vlow vdd vss cedar_lsup
+* Up to the logic: the prescaler's carry and the three decisions.
+xum co_l ckm vlow vdd vss cedar_lsup
 xu1 ck1_l ck1 vlow vdd vss cedar_lsup
 xu2 ck2_l ck2 vlow vdd vss cedar_lsup
 xuf fin_l fin vlow vdd vss cedar_lsup

@@ -41,7 +41,7 @@ def test_combine_fails_when_the_replay_parts_or_a_supply_gives_back():
 
 def test_replay_starts_lead_before_the_window_with_a_reset():
     t = np.arange(0, 1001e-9, 10e-9)
-    rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 11)
+    rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 13)
     rows[:, 3] = t  # START column carries its own time, to find where the shift put it
     kept, t_from = energy.replay(rows, 500e-9)
     assert t_from == pytest.approx(150e-9)
@@ -54,9 +54,9 @@ def test_replay_starts_lead_before_the_window_with_a_reset():
 def test_replay_fails_on_a_wrong_record():
     t = np.arange(0, 1001e-9, 10e-9)
     with pytest.raises(energy.EnergyError):
-        energy.replay(np.column_stack([t] * 11), 500e-9)      # a column missing
+        energy.replay(np.column_stack([t] * 13), 500e-9)      # a column missing
     with pytest.raises(energy.EnergyError):
-        energy.replay(np.column_stack([t] * 12), 2e-6)        # the window after the record's end
+        energy.replay(np.column_stack([t] * 14), 2e-6)        # the window after the record's end
 
 
 def test_deck_puts_the_corner_parameters_after_the_body(tmp_path):
@@ -82,9 +82,9 @@ def test_simplify_keeps_the_corners_of_an_edge_and_drops_the_flat():
 
 def test_pwl_sources_give_each_pin_its_own_source():
     t = np.linspace(0, 100e-9, 11)
-    rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 11)
+    rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 13)
     text = energy.pwl_sources(rows)
-    assert text.count("pwl(") == 11
+    assert text.count("pwl(") == 13
     assert "vr_clk clk 0 pwl(" in text and "vr_fin_s fin_s 0 pwl(" in text
 
 

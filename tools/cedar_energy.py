@@ -50,7 +50,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REPLAY_TOLERANCE = 10e-9  # s: the kit-cell logic must raise the last DONE within this of the first run
 LEAD = 150e-9             # s of the record replayed before the window (the logic is reset in it)
 RESET = 40e-9             # s: RST_N held low at the start of the replay
-RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN
+RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN, P0, P1
 SECONDS = {}              # wall time of each simulation of this process, by name (s)
 # Time-outs of the two simulations (s), each at least three times its run alone: the longest of the
 # whole sign-off runs of this build (bench energy: by hand, CI of 40c50f3 and of ef79431, each with
@@ -110,7 +110,7 @@ def replay(rows, t_off):
     the priming run (its counters are cleared in PRECHARGE either way). Returns the rows and the
     window's start in the replay's time."""
     start = t_off - LEAD
-    if start <= RESET or rows.shape[1] != 12:
+    if start <= RESET or rows.shape[1] != 1 + len(PINS):
         raise EnergyError(f"the record can't be replayed: {rows.shape[1]} columns, window at {t_off * 1e9:.1f} ns")
     kept = rows[rows[:, 0] >= start].copy()
     if len(kept) < 2:
@@ -142,7 +142,7 @@ def simplify(t, v, tol):
     return t[keep], v[keep]
 
 
-PINS = ["clk", "rst_n", "start", "range", "sel2", "sel1", "sel0", "ckm_s", "ck1_s", "ck2_s", "fin_s"]
+PINS = ["clk", "rst_n", "start", "range", "sel2", "sel1", "sel0", "ckm_s", "ck1_s", "ck2_s", "fin_s", "p0_s", "p1_s"]
 
 
 def pwl_sources(rows, tol=5e-3):

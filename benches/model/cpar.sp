@@ -34,7 +34,7 @@ ven en 0 0
 vrst rstc 0 {vdd}
 * the sink: 0 until 65 ns, then {isink} out of the node until 65 ns + {tsink}
 isk vct0 0 pwl(0 0 65n 0 65.1n {isink} {65.1n+tsink} {isink} {65.2n+tsink} 0)
-xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .control
 set num_threads=1
 set wr_singlescale

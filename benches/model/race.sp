@@ -43,7 +43,7 @@ vgb gb 0 0
 vrng rng 0 {rng}
 ven en 0 pwl(0 0 3n 0 3.1n {vdd})
 vrst rstc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin vct0 cedar_afe
+xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .control
 set num_threads=1
 set wr_singlescale

@@ -444,13 +444,15 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   | reltol 5e-4 | 14 | 170 | 92 | 248 | 325 | 0.00 / 0.00 / -0.32 % | 1,155 |
   | reltol 3e-4 | 14 | 169 | 91 | 247 | 324 | -0.65 / +0.22 / 0.00 % | 1,455 |
   | reltol 2e-4 | 14 | 169 | 91 | 247 | 324 | -0.65 / +0.22 / 0.00 % | 1,730 |
+  | reltol 1.2e-4 | 14 | 169 | 91 | 246 | 323 | -0.65 / -0.22 / -0.32 % | 2,176 |
   | reltol 1e-4 | stopped at 4.92 us: "Timestep too small", trouble at the SoC side's reset source | | | | | | 1,346 |
   | reltol 1e-4, method gear | stopped at 3.14 us, the same message | | | | | | 1,139 |
   | review's run, reltol 1e-4 | 14 | 169 | 91 | 246 | 324 | -0.65 / -0.22 / 0.00 % | 5,850 |
 
   The default run read CI's codes to the code with the twelve-digit table, so the digits (a line
   after the transient) move nothing. At 3e-4 and 2e-4 every code is within one of the review's 1e-4
-  run (15 pF one more) and the two agree to the code; 5e-4 still reads the reference one high.
+  run (15 pF one more) and of the 1.2e-4 run here (15 and 20 pF one more), and the two agree to the
+  code; 5e-4 still reads the reference one high.
 - Fix: the cal bench at reltol 3e-4, the cheapest setting that matches, about twice the default's
   CPU. The same deck at slow and fast (by hand, same work tree): 15/191/93/250/329 at slow (5, 15,
   20 pF -0.42 %, +0.01 %, +0.22 %; 1,852 CPU-s) and 14/151/91/246/323 at fast (-0.72 %, -0.29 %,
