@@ -446,7 +446,7 @@ LOGIC_NETS = [   # (pattern of a net that Yosys kept, group), the first that mat
     (r"CKM|u_dmain_.*", "dmain"), (r"CK1|u_dsub1_.*", "dsub1"), (r"CK2|u_dsub2_.*", "dsub2"),
     (r"tclk|to_trip|u_to_.*", "watchdog_gates"),
     (r"CODE_\d+|OVF|ERR", "outputs"),
-    (r"gclk|FIN|u_pc_.*|PRE|SA|SB|SR|SD|GA|GB|RNG|EN|RSTC|DONE|a_q|u_q|s1_q|s2_q|wake|clr_n|pc_clr_n|gate_en"
+    (r"gclk|sclk|st_en|FIN|u_pc_.*|PRE|SA|SB|SR|SD|GA|GB|RNG|EN|RSTC|DONE|a_q|u_q|s1_q|s2_q|wake|clr_n|pc_clr_n|gate_en"
      r"|fin_q|ovf_q|ovf_hit", "controller"),
 ]
 KIT_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}
