@@ -4,7 +4,6 @@
 # Clocks (rtl/cedar_ctrl.sv, header):
 #   clk        CLK, 32 MHz from the SoC.
 #   gclk, tclk CLK behind the kit clock gates u_cg and u_cg_to.
-#   sclk       gclk behind the kit clock gate u_cg_st (the state flops' clock).
 #   ckm, ck1, ck2, fin   the race's CKM, CK1, CK2 and FIN, asynchronous to CLK. One loop cycle is
 #              about 4.6 ns at typical, 8.2 ns at slow and 3 ns at fast; the shortest, 3 ns, is
 #              used at every corner for CK1, CK2 and FIN. CKM is the prescaler's carry (lever E1,
@@ -51,8 +50,6 @@ create_clock -name clk -period $cedar_period [get_ports CLK]
 # The clock gates' CLK to GCLK arc is an AND with the latched enable: combinational.
 create_generated_clock -name gclk -source [get_ports CLK] -combinational [get_pins u_cg/GCLK]
 create_generated_clock -name tclk -source [get_ports CLK] -combinational [get_pins u_cg_to/GCLK]
-create_generated_clock -name sclk -source [get_pins u_cg/GCLK] -combinational \
-  [get_pins u_cg_st/GCLK]
 
 create_clock -name ckm -period $cedar_ckm_period \
   -waveform [list 0 [expr {$cedar_ckm_period / 2}]] [get_ports CKM]
@@ -85,7 +82,7 @@ proc cedar_make_ripple_clocks { inst src width } {
 }
 
 # Families of clocks that keep their phase: CLK's, and each race clock's.
-set cedar_family(clk) {clk gclk sclk tclk}
+set cedar_family(clk) {clk gclk tclk}
 set cedar_family(ckm) {ckm}
 set cedar_family(ck1) {ck1}
 set cedar_family(ck2) {ck2}

@@ -4,13 +4,8 @@
 //
 // Clocking
 //   gclk  CLK through the kit clock gate u_cg. Open in PRECHARGE and HOLD, on START in IDLE and
-//         DONE, and in RUN only once FIN, OVF or the timeout has been latched (wake): about 11
-//         edges a fine conversion, 21 a coarse one, none while idle. It clocks the precharge
-//         counter and the second gate u_cg_st only.
-//   sclk  gclk through the kit clock gate u_cg_st, open only on the edges where the state can
-//         move: START, the last edge of PRECHARGE, HOLD, and the three edges after the wake. It
-//         clocks the state, range and synchroniser flops: 6 edges a conversion in either range
-//         (lever E5: the controller's clocked edges; they saw every gclk edge before).
+//         DONE, and in RUN only once FIN, OVF or the timeout has been latched (wake). So the
+//         controller sees about 11 edges a fine conversion and none while idle.
 //   tclk  CLK through a second kit clock gate, open in RUN only, until the timeout trips. It
 //         clocks the ripple watchdog, which therefore needs no gated clock to end RUN.
 //   CKM, CK1, CK2 clock the ripple counters DMAIN_hi, DSUB1, DSUB2 (two flop clocks a count).
@@ -70,15 +65,14 @@ module cedar_ctrl
 
   // ---------------------------------------------------------------- state and clock gate
   logic p_q, a_q, u_q, d_q;        // see the encoding above
-  logic gclk, sclk, tclk;
+  logic gclk, tclk;
   logic go;                        // START seen in IDLE or DONE
   logic hold;                      // the HOLD state
   logic pre_last;                  // last CLK of PRECHARGE
   logic wake;                      // FIN, OVF or timeout latched
   logic s1_q, s2_q;                // wake synchroniser on gclk
   logic rng_q;                     // RANGE latched at START
-  logic gate_en, st_en;
-  logic clr_n, pc_clr_n;           // asynchronous clears (below)
+  logic gate_en;
 
   assign go   = ~a_q & START;
   assign hold = a_q & ~p_q & ~u_q;
@@ -89,13 +83,7 @@ module cedar_ctrl
 
   sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(CLK), .GATE(gate_en), .GCLK(gclk));
 
-  // The state's own enable, latched by u_cg_st while gclk is low: go and the state flops as
-  // above; pre_last from the precharge counter, which settles while gclk is high.
-  assign st_en = go | (p_q & pre_last) | hold | (u_q & wake);
-
-  sky130_fd_sc_hd__dlclkp_1 u_cg_st (.CLK(gclk), .GATE(st_en), .GCLK(sclk));
-
-  always_ff @(posedge sclk or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       {p_q, a_q, u_q, d_q} <= 4'b0000;                        // IDLE
     end else if (go) begin
@@ -109,15 +97,13 @@ module cedar_ctrl
     end
   end
 
-  always_ff @(posedge sclk or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) rng_q <= 1'b0;
     else if (go) rng_q <= RANGE;
   end
 
-  // The synchroniser clears with the flags in PRECHARGE (clr_n): with no clock between HOLD and
-  // the wake, it must not carry DONE's 1 into RUN.
-  always_ff @(posedge sclk or negedge clr_n) begin
-    if (!clr_n) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
+    if (!RST_N) begin
       s1_q <= 1'b0;
       s2_q <= 1'b0;
     end else begin
@@ -129,6 +115,7 @@ module cedar_ctrl
   // ---------------------------------------------------------------- asynchronous clear
   // Counters, FIN and OVF flags and the watchdog clear in PRECHARGE (p_q is one flop output:
   // no glitch) and on reset.
+  logic clr_n, pc_clr_n;
   assign clr_n    = RST_N & ~p_q;
   assign pc_clr_n = RST_N & p_q;   // the precharge counter runs in PRECHARGE only
 

@@ -101,7 +101,8 @@ bcode code 0 v = (v(c0) > vdd/2 ? 1 : 0) + (v(c1) > vdd/2 ? 2 : 0) + (v(c2) > vd
 + + (v(c9) > vdd/2 ? 512 : 0) + (v(c10) > vdd/2 ? 1024 : 0) + (v(c11) > vdd/2 ? 2048 : 0)
 + + (v(c12) > vdd/2 ? 4096 : 0)
 
-.option klu
+* No KLU here: with it the first 3 ns took 7,477 Newton iterations for 220 time points (34 a
+* point) against 76 for 21 without (by hand, tt).
 .control
 set num_threads=1
 save done code rstc vvdd#branch v.xlogic.vg_cg_ctrl#branch v.xlogic.vg_cg_wd#branch

@@ -127,10 +127,6 @@ module tb_cedar_ctrl;
   // Controller clock edges (the gated clock inside the DUT) while RUN has not been woken.
   int  gclk_edges;
   always @(posedge dut.gclk) gclk_edges <= gclk_edges + 1;
-  // The state flops' clock (lever E5): only on START, the last PRECHARGE edge, HOLD and the
-  // three edges after the wake, 6 a conversion in either range.
-  int  sclk_edges = 0;
-  always @(posedge dut.sclk) sclk_edges <= sclk_edges + 1;
 
   realtime t_rstc_m = -1;
   logic [CODE_W-1:0] code_m;
@@ -163,7 +159,7 @@ module tb_cedar_ctrl;
     exp_t e = model(rng, sel, n_loop, n1, n2, fin);
     logic [5:0] legs = legs_ref(sel);
     int npre = 0, nhold = 0, ncyc, dm = 0, c1 = 0, c2 = 0, gclk0, wait_clk;
-    int rstc_run = 0, sclk0 = sclk_edges;
+    int rstc_run = 0;
     realtime t_run, t_wake, t_done, t_rstc;
     bit tripped = 0;
 
@@ -281,8 +277,6 @@ module tb_cedar_ctrl;
           {name, ": DONE, CODE, flags held"});
     check(gclk_edges == gclk0, $sformatf("%s: %0d controller clock edges in DONE", name,
           gclk_edges - gclk0));
-    check(sclk_edges - sclk0 == 6, $sformatf("%s: %0d state clock edges, want 6", name,
-          sclk_edges - sclk0));
     $display("%-28s range=%0d sel=%0d sent %4d/%4d/%4d  CODE=%4d OVF=%0d ERR=%0d  RUN->DONE %0.1f CLK",
              name, rng, sel, dm, c1, c2, CODE, OVF, ERR, (t_done - t_run) / TCLK);
   endtask

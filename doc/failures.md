@@ -411,6 +411,35 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   edges) is not built (signoff/pending, mismatch_read_5p); no CI row reads the 5 pF reading under
   mismatch.
 
+## F33: the logic's fixed costs, measured per cell group (lever E5): a second state clock gate did not pay
+- Bench: benches/blocks/logic_cells.sp (`make logic-cells`): the kit-cell cedar_ctrl alone at tt,
+  each cell group on its own rail behind a zero-volt source (tools/gl2spice.py --probe), loaded as
+  in the energy bench, over an offset run (19 loop cycles, code 14) and a 10 pF run (84 loop
+  cycles, code 165) with the prescaler (lever E1) modelled at its pins; the window is the energy
+  row's (the offset run's START to the 10 pF run's DONE). With `.option klu` the deck stalled (34
+  Newton iterations a time point over the first 3 ns, against 4 without): no KLU in it.
+- Seen, the logic after E1 (commit 25acc81, 237 cells; by hand, `ngspice -b logic_cells.sp` in
+  /tmp/h-rtl/e5_before, 8.6 minutes on a loaded machine): codes 14 and 165; pJ over the window:
+  controller clock gate u_cg 1.98, watchdog clock gate u_cg_to 1.63, controller flops 4.59,
+  watchdog flops and their inverters 2.98, counters DMAIN_hi, DSUB1, DSUB2 6.05, cells that reach
+  the outputs (decode, arithmetic, output drive) 1.63, the rest (next state, enables, clears, OVF
+  comparator) 0.61; 19.47 in all (the groups sum to VDD's 19.47). Counting 6.05 pJ for about 53
+  counts (the architecture's budget: about 7); the rest 13.42 pJ, 6.71 a conversion, against the
+  budget's 3. The watchdog (its gate and flops) takes 4.61 of it, the controller's flops and gate
+  6.57.
+- Tried: the state, range and synchroniser flops (7) on a second kit clock gate u_cg_st under
+  gclk, open only on START, the last PRECHARGE edge, HOLD and the three edges after the wake (6
+  edges a conversion in place of 11 fine; the logic bench checked the 6). Same bench (commit
+  f13eaae, 241 cells, `make logic-cells`, 8.7 minutes): controller flops 4.07 (-0.52), controller
+  gates 2.17 (+0.19), the rest 1.22 (+0.61: the new enable's gates), watchdog flops 3.21, watchdog
+  gate 1.46, outputs 1.71, counters 6.08; 19.93 in all, +0.46 pJ. Cause: a gated edge costs a kit
+  flop far less than the 40 fJ a cycle taken for it (the 0.52 pJ saved is about 7 fJ a flop and
+  edge), and the second gate and its enable cost more than that. Reverted; the flow's figures
+  above are of the logic after E1.
+- Not done: the cut to 3 pJ a conversion. Where it has to come from, by these figures: the
+  watchdog (4.6 pJ: about 150 fJ a CLK of RUN, its gate on the ungated CLK besides) and the
+  controller's flops (4.6 pJ, of which the part that is not clock is not yet split by time).
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
