@@ -11,7 +11,7 @@
 * energy (the first simulation's adc_bridges load them with nothing). CLK, RST_N, START, RANGE and
 * SEL come from the SoC's buffers: not counted.
 * The command appends .csparam t_off, t_end (the window in the replay's time), t_stop and vdd_s_v.
-* Prints logic_pj (VDD into the logic over the window), drive_pj (the up-shifters' charge into its
+* Prints logic_pj (VDD into the logic over the window, to its own DONE), drive_pj (the up-shifters' charge into its
 * pins, times VDD) and t_end_logic (the 10 pF run's DONE as the logic itself raised it).
 .param vdd=1.8
 vvdd vdd_s 0 {vdd}
@@ -62,11 +62,13 @@ save v(vdd_s) i(vvdd) i(vmckm) i(vmck1) i(vmck2) i(vmfin) i(vmp0) i(vmp1) v(done
 tran 0.2n $&t_stop 0 2n
 let elog = integ(v(vdd_s)*(-i(vvdd)))
 let qdrv = integ(i(vmckm)*pos(i(vmckm)) + i(vmck1)*pos(i(vmck1)) + i(vmck2)*pos(i(vmck2)) + i(vmfin)*pos(i(vmfin)) + i(vmp0)*pos(i(vmp0)) + i(vmp1)*pos(i(vmp1)))
-meas tran e0 find elog at=$&t_off
-meas tran e1 find elog at=$&t_end
-meas tran q0 find qdrv at=$&t_off
-meas tran q1 find qdrv at=$&t_end
+* the window runs to the 10 pF run's DONE as the logic itself raises it (tools/cedar_energy.py
+* checks it within a CLK of the first run's, t_end)
 meas tran t_end_logic when v(done)=0.9 rise=2
+meas tran e0 find elog at=$&t_off
+meas tran e1 find elog at=$&t_end_logic
+meas tran q0 find qdrv at=$&t_off
+meas tran q1 find qdrv at=$&t_end_logic
 let logic_pj = (e1 - e0) * 1e12
 let drive_pj = (q1 - q0) * vdd_s_v * 1e12
 echo "logic_pj = $&logic_pj"

@@ -39,6 +39,16 @@ def test_combine_fails_when_the_replay_parts_or_a_supply_gives_back():
         energy.combine(AFE, {"logic_pj": -0.5, "drive_pj": 1.5, "t_end_logic": 2.0e-6}, 2.0e-6)
 
 
+
+def test_combine_takes_a_replay_one_clk_late_but_not_two():
+    # FIN asynchronous to CLK: the kit cells may see the wake one CLK (31.25 ns) after the model
+    out = energy.combine(AFE, {"logic_pj": 6.0, "drive_pj": 1.5, "t_end_logic": 2.0319e-6}, 2.0e-6)
+    assert out["logic_pj"] == 6.0
+    with pytest.raises(energy.EnergyError):
+        energy.combine(AFE, {"logic_pj": 6.0, "drive_pj": 1.5, "t_end_logic": 2.0625e-6}, 2.0e-6)
+    with pytest.raises(energy.EnergyError):
+        energy.combine(AFE, {"logic_pj": 6.0, "drive_pj": 1.5, "t_end_logic": 1.9375e-6}, 2.0e-6)
+
 def test_replay_starts_lead_before_the_window_with_a_reset():
     t = np.arange(0, 1001e-9, 10e-9)
     rows = np.column_stack([t] + [np.full_like(t, 1.8)] * 13)

@@ -47,7 +47,13 @@ import gl2spice    # noqa: E402  (the kit's pin order, as the logic's netlist wa
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-REPLAY_TOLERANCE = 10e-9  # s: the kit-cell logic must raise the last DONE within this of the first run
+# s: the kit-cell logic must raise the last DONE within this of the first run. FIN is asynchronous
+# to CLK: where it falls near a CLK edge, the kit cells (real delays) and the co-simulated model
+# (none) may see the wake one CLK apart, so one CLK period (31.25 ns) and 10 ns more; CI of 32f9253
+# saw the kit-cell logic's DONE 31.9 ns after the model's. Each simulation's energy runs to its
+# own DONE.
+REPLAY_TOLERANCE = 31.25e-9 + 10e-9
+REPLAY_TAIL = 80e-9       # s the replay runs past the first run's DONE, so a DONE one CLK later is seen
 LEAD = 150e-9             # s of the record replayed before the window (the logic is reset in it)
 RESET = 40e-9             # s: RST_N held low at the start of the replay
 RST_COLUMN = 2            # logic_in.txt: time, CLK, RST_N, START, RANGE, SEL2, SEL1, SEL0, CKM, CK1, CK2, FIN, P0, P1
@@ -765,12 +771,12 @@ def main():
         (folder / "logic_replay.inc").write_text(pwl_sources(rows))
         t_to = afe["t_10p_done"] - afe["t_off"] + t_from
         extra = [f".include {folder / 'logic_replay.inc'}", f".csparam t_off={t_from:.6e}", f".csparam t_end={t_to:.6e}",
-                 f".csparam t_stop={t_to + 20e-9:.6e}", f".csparam vdd_s_v={vdd}"]
+                 f".csparam t_stop={t_to + REPLAY_TAIL:.6e}", f".csparam vdd_s_v={vdd}"]
         logic_log = simulate(folder, "logic", deck(logic_body, header, [kit, gl_path], extra), LOGIC_TIMEOUT)
         logic = figures(logic_log, ["logic_pj", "drive_pj", "t_end_logic"])
         out = combine(afe, logic, t_to)
         blocks, offs = table_by_block(folder, afe, logic, afe_probes, logic_probes,
-                                      (afe["t_off"], afe["t_10p_done"]), (t_from, t_to))
+                                      (afe["t_off"], afe["t_10p_done"]), (t_from, logic["t_end_logic"]))
     except (EnergyError, cedar_post.BenchError, OSError) as error:
         print(f"Error: energy: {error}")
         return 1

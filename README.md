@@ -21,8 +21,9 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ```
  SoC: CLK 32 MHz, START, RANGE, SEL[2:0] --> cedar_ctrl (SystemVerilog, VDD) --> CODE[12:0] DONE OVF ERR
-        controls (kit buffers) |                        ^ CKM CK1 CK2 FIN
-                               v                        | cedar_lsup x4 (VLOW -> VDD)
+        controls (kit buffers) |                        ^ CKM CK1 CK2 FIN P0 P1
+                               v                        | cedar_lsup x6 (VLOW -> VDD)
+                                                        | cedar_pscl on LAUNCH (/4: CKM, P0 P1)
  VHIGH -PRE- VCT0..3 -legs- INA, INB, cedar_cref 10 pF, dummy                       [cedar_mux]
               | supplies slice k                 +------------ cedar_core -----------------+
  cedar_edgegen (VLOW) -LAUNCH-> cedar_lshi x5 -->| sense slices 0-3 on VCT0-3 -> S0        |
@@ -172,14 +173,17 @@ LOGIC_NETS).
 2. **Race** (RUN, CLK gated off): the edge generator launches an edge into slice 0 (on VCT0) and the
    reference slice (on VLOW) through identical VLOW-to-VHIGH shifters. Every edge draws a charge
    Q(V) from the sensor node alone, so VCT falls by Q/C an edge. Once both outputs have switched, a
-   C-element launches the next edge. CKM counts loop cycles (DMAIN); the rising and falling
+   C-element launches the next edge. A prescaler at VLOW (cedar_pscl) counts the loop cycles modulo
+   4 on the launch node and sends every fourth up as CKM to DMAIN_hi; the rising and falling
    comparators count the comparisons that the reference won (DSUB1, DSUB2). Above the balance
    point every cycle adds 2 to the code; below it, 0; near it, noisy decisions average out.
 3. **Finish**: a third comparator sees the reference delayed by D (cedar_fdly) still lead slice 0
    once VCT is about 40 mV below the balance point. Its first pulse is latched in the edge
    generator, which then withholds only the next rising launch: every run ends on a whole cycle.
 4. **Done**: FIN (or an overflow, or the 512-CLK watchdog on ungated CLK) reopens the clock gate;
-   the controller computes CODE = 2 DMAIN - (DSUB1 + DSUB2), clamped at 0 and saturating at 8191,
+   once the wake is synchronised RSTC rises, one CLK before DONE, and the prescaler's two bits go up
+   as P0, P1 (they stay low in RUN); the controller computes DMAIN = 4 DMAIN_hi + P and
+   CODE = 2 DMAIN - (DSUB1 + DSUB2), clamped at 0 and saturating at 8191,
    and raises DONE with OVF or ERR where due.
 
 The SoC calibrates (datasheet arithmetic):
@@ -202,6 +206,15 @@ issue).
   at tt); in the coarse range 20 pF read 140-151 codes (0.66-0.71% a code). That is the schematic
   core; the drawn slice is coarser, about 15 codes a pF (Layout), and the converter is judged as
   drawn.
+- **Counting at VLOW.** The prescaler cedar_pscl (architecture, "Energy, second design", E1) is a
+  twisted ring of two C2MOS flops of the smallest devices on the launch node: one flop switches a
+  cycle, 10.6 fC (11.7 fJ) a 3 ns loop cycle at tt (pscl bench, schematic; F33). It clears from PRE
+  through its own down-shifter and holds from Finish through DONE (review ER1); its bits reach the
+  logic through up-shifters gated by the comparators' clear, so they switch only when read; its
+  carry (NOT bit1) goes up as CKM, one edge in four loop cycles. OVF is DMAIN >= 496 fine (as
+  before) and >= 372 coarse (one loop cycle sooner), the shorted pin DMAIN_hi = 0 (DMAIN < 4, as
+  before). The cal bench at tt read the same codes with and without it at reltol 3e-4 (14, 169, 91,
+  247, 324; by hand), and the finish bench the same counts (26, 4, 4) with p_read 2 = 26 mod 4.
 - **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
   logic through d_cosim, and the firmware's list of conversions (benches/tb/cedar_tb_seq.sv), which
   starts each conversion 3 CLK after the last DONE and ends the transient after the last one.
@@ -296,15 +309,15 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 
 | path | what |
 |---|---|
-| cells/*.sch | the xschem leaves (cedar_chain, cedar_dcomp and cedar_fdly reach the converter only inside the drawn core): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref (each device with the reason for its size) |
+| cells/*.sch | the xschem leaves (cedar_chain, cedar_dcomp and cedar_fdly reach the converter only inside the drawn core): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref, cedar_pscl (the prescaler; each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core (the schematic its layout is matched to), and everything analog with a kit buffer on every control and the estimated wires of that level (it takes the core from signoff, extracted) |
 | layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, spice/cedar_core.spice with its leaves); picture in doc/cedar_core_layout.png (`make layout-png`) |
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
-| benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo |
+| benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo; legs (the level above with its controls held: the coarse range's four slice supplies follow pin A, row coarse_legs) |
 | benches/sweep.sp, tools/cedar_sweep.py | `make sweep`: a run of the sweep deck for each capacitance, side by side (fine 2, 4, 8, 16, 20 and 30 pF, coarse 8, 32 and 120 pF stitched with K, each run with its own offset and reference conversions), the model's readings beside; tests in tests/test_sweep.py; figures in doc/sweep.md |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
-| benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor; logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`) |
+| benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor, the prescaler (pscl.sp); logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`), logic_cells.sp (`make logic-cells`: the kit-cell logic's energy by cell group over an offset and a 10 pF run) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
 | tools/cedar_energy.py | the energy bench: runs its two simulations on probed copies in the run folder, sums the supplies and prints the table by block (CELLS: one entry a leaf of the level above; LOGIC_NETS: the logic's groups); tests in tests/test_energy.py |
