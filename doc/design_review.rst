@@ -8,7 +8,9 @@ for none), and the test or run that covers it:
   circuit);
 - SR1-SR4: the second review of the plan (cases found by reading the plan and the specification);
 - RV1-RV15: "CEDAR: review of the first cut of the whole converter";
-- RV16-RV21: "CEDAR: review of the closed corners and the drawn core".
+- RV16-RV21: "CEDAR: review of the closed corners and the drawn core";
+- RV22-RV25 and ER1-ER5: "CEDAR: review after the model, the flow and the datasheet", with its
+  design review of the energy change (architecture, "Energy, second design").
 
 Severity: **critical**, a binding row or the converter's function fails, or CI fails; **major**,
 a row holds with no margin, a budget is missed, or a figure is judged on another view than its own;
@@ -246,3 +248,57 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - MNEL pulls launch low while EN is low (cells/cedar_edgegen.sch); the ripple bench counts race cycles from EN's rise, and its clean and rippled runs start from the same operating point (the ripple is 0 V at t = 0)
      - benches/blocks/edgegen.sp (launch_powerup_v: launch held high at the operating point, read at 1 ns with EN low); ripple bench
      - fixed: launch_powerup_v 4.7 uV, 7.4 uV and -0.8 mV at tt, slow and fast (signoff sim ... edgegen, schematic leaves)
+   * - RV22
+     - the energy row is missed by overhead, and the overhead is measured only by supply
+     - critical
+     - the energy bench prints each block's share from zero-volt probes in its own copies of the level above and of the kit-cell logic, written into its run folder (tools/cedar_energy.py); levers E1 (counting at VLOW) and E5 (the logic's fixed costs) taken; E4, E2, E3 with the next issue
+     - energy bench (table by supply and block, blocks checked against each supply within 1 %); tests/test_energy.py (known answers, sums, missing columns)
+     - table built (README, Energy): 97.36 pJ before the levers (by hand on 680fb5b), 86.47 pJ with E1 (by hand on 893c6c9, tt, extracted core); E5 not met (6.7 pJ a conversion against 3: signoff/pending, logic_fixed); the row stays missed (signoff/pending, cedar:spec:energy); E4, E3, E2 with the next issue
+   * - RV23
+     - two planted faults rerun long benches at every corner
+     - major
+     - the mux slip aimed at a short bench and a row of the project's own: benches/legs.sp, row coarse_legs (all four slice supplies follow pin A in the coarse range); the model's slip stays on model_agree
+     - benches/legs.sp at three corners with and without tests/faults/mux_leg3_on_vct2.patch
+     - by hand: 4 supplies follow at tt, slow and fast, 3 with the slip at each corner; in the fresh-clone CI of 32f9253 (by hand) coarse_legs read 4 at every corner and the fault run is in that CI (README, Results); the ratio bench runs only for its row
+   * - RV24
+     - the cal bench carries a code of solver error; its table held repeated time stamps
+     - major
+     - converter and model decks write twelve digits; the cal bench at reltol 3e-4 after a convergence study at tt (doc/failures.md F34)
+     - the study's runs (F34); cal bench at three corners
+     - the cal bench at reltol 3e-4 in the fresh-clone CI of 32f9253 (by hand): 5, 15, 20 pF at worst -0.65 %, -0.42 %, +0.66 % (README, Results); the float, finish, short and energy benches stay at the default tolerance (the float codes moved by up to 5 with this change); make mismatch-5p at the converged setting with the next issue
+   * - RV25
+     - the loop runs at half the planned rate (4.4 ns an edge at tt)
+     - minor
+     - none asked before the energy row stands; E1 and E5 leave the race alone
+     - edge period printed beside the energy table with the next issue (E3, E4)
+     - open, with the next issue (signoff/pending, edge_period)
+   * - ER1
+     - a prescaler cleared with the comparators loses its count at DONE
+     - critical
+     - cedar_pscl clears from PRE through its own down-shifter (spice/cedar_afe.spice, xdpre) and holds from Finish through DONE; its bits go up only while the comparators' clear is high, which rises one CLK before DONE (rtl/cedar_ctrl.sv)
+     - pscl bench (bits after 0-7 cycles, clear from every state, reads held low while rd is low); logic bench with a prescaler model at every DMAIN mod 4; finish bench's p_read against dmain mod 4; cal codes against the same deck's before the prescaler
+     - met: pscl bench reads n mod 4 after 0-7 cycles at tt, slow and fast (by hand, schematic; at slow with 3 ns cycles it loses a count, a cycle the slow loop does not run); logic bench 0 failures over 400 random runs covering every DMAIN mod 4; cal codes at tt, slow, fast within a code of the same deck before the prescaler at reltol 3e-4 (tt identical); finish counts 26/4/4 at tt as before, p_read 2 at every corner (CI of 32f9253)
+   * - ER2
+     - the finish comparator armed mid-cycle fires at once
+     - critical
+     - with the next issue (E2, the finish pair armed late)
+     - with the next issue
+     - with the next issue
+   * - ER3
+     - arming late makes the planted finish slip harmless; the layout patches break
+     - major
+     - with the next issue (E2, E4)
+     - with the next issue
+     - with the next issue
+   * - ER4
+     - the compact core moves the finish delay
+     - major
+     - with the next issue (E4)
+     - with the next issue
+     - with the next issue
+   * - ER5
+     - probes in the shared level move every converter deck
+     - major
+     - probes only in the energy bench's copies in its run folder; spice/cedar_afe.spice has none (a test reads it); the cal bench at a converged setting (RV24); the core's own split with the next issue
+     - tests/test_energy.py (the shared level carries no probe); energy bench
+     - met for the blocks outside the core (the energy bench's table by block); the core's own split with the next issue

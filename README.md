@@ -35,14 +35,18 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ## Results
 
-The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 89ca099 with an
-empty HOME (2026-12-24, this machine, 8 cores; a by-hand `make sweep` of eight simulations ran
-beside it for its first half hour): `signoff run signoff/cedar.toml -j 8` SIGNOFF OPEN (only the energy row failing, on signoff/pending) in 5,121 s
-and 27,068 CPU-s, `signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 400 s and 726
-CPU-s; 463 CPU-minutes in all (user plus system, over the 200 aimed at: signoff/pending,
-ci_time); pytest 84 passed (one test of the datasheet generator was added after), `.ci/run` exit 0. The commits after 89ca099 change documents, plots, a comment and
-the datasheet generator only. The range_ratio row is met at every corner for the first time on the
-extracted core: the ratio bench now solves at reltol 1e-4 (doc/failures.md F30).
+The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 32f9253 with an
+empty HOME and CI=true (2026-12-25, this machine, 8 cores; run by hand, with two replays and an energy bench run by
+hand beside it, one or two at a time, for about 45 of its 84 minutes): `signoff run
+signoff/cedar.toml -j 8` SIGNOFF OPEN in 4,648 s and 25,041 CPU-s (the energy row not measured:
+its kit-cell replay raised the last DONE one CLK late, doc/failures.md F36; on signoff/pending),
+`signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 357 s and 653 CPU-s; 428 CPU-minutes
+in all (user plus system, over the 200 aimed at: signoff/pending, ci_time); pytest 106 passed;
+`.ci/run` exit 0 in 84 minutes. The commit after it, 893c6c9, mends the energy bench's replay (a
+CLK of tolerance, each simulation's energy to its own DONE) with a test and changes the README;
+its energy bench ran by hand at tt (`signoff sim signoff/cedar.toml energy --corner tt`): 86.47 pJ,
+the figure in the table. The whole CI did not run on 893c6c9 or on the documents after it.
+Only SIGNOFF PASS is signed off.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
@@ -55,26 +59,27 @@ opens with "cedar_core, extracted by Magic".)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status (view) |
 |---|---|---|---|---|---|---|---|
-| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -1.3158 | % | tt | -1.3158 | -1.3158 | met (extracted core) |
-| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 96.57 | pJ | tt | 96.57 | 96.57 | missed (extracted core), pending |
+| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -4.1156e-11 | % | tt | -4.1156e-11 | -4.1156e-11 | met (extracted core) |
+| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 86.47 | pJ | tt | 86.47 | 86.47 | missed (extracted core), pending; figure from the energy bench by hand on 893c6c9 (this CI did not measure it: F36) |
 | model code against the transistor code at 10 pF | at least -1, at most 1 | 0 | % | tt | 0 | 0 | met (model; extracted core) |
-| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0059477 | % | slow | 0.0036224 | 0.0059477 | met (model) |
-| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.15913 | % | tt | 0.054254 | 0.15913 | met (model, estimate from .noise; stretch) |
-| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.000 | % | tt | 0.000 | 0.000 | met (extracted core) |
-| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.41802 | % | fast | -0.41802 | 0.30379 | met (extracted core) |
-| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -1.2839 | % | fast | -1.2839 | 1.1798 | met (extracted core) |
-| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -1.2839 | % | fast | -1.2839 | 0.8513 | met (extracted core) |
-| 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0624 | us | slow | 2.0624 | 2.0624 | missed (extracted core; stretch) |
+| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0057165 | % | slow | 0.0036079 | 0.0057165 | met (model) |
+| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.16111 | % | tt | 0.054393 | 0.16111 | met (model, estimate from .noise; stretch) |
+| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.21505 | % | tt | 0.21505 | 0.21505 | met (extracted core) |
+| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.41792 | % | slow | -0.41792 | 0.21505 | met (extracted core) |
+| 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -0.64516 | % | tt | -0.64516 | 0.014944 | met (extracted core) |
+| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.66439 | % | fast | 2.2205e-14 | 0.66439 | met (extracted core) |
+| 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0312 | us | slow | 2.0312 | 2.0312 | missed (extracted core; stretch) |
 | 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0 | % | tt | 0 | 0 | met (extracted core) |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | -0.70551 | % | tt | -0.70551 | 0.52414 | met (extracted core) |
-| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0024 | V | fast | 1.0024 | 1.0479 | met (extracted core) |
-| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0184 | V | tt sample 18 | 1.0184 | 1.0552 | met (extracted core) |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.52414 | % | slow | -0.3981 | 0.52414 | met (extracted core) |
+| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0176 | V | fast | 1.0176 | 1.048 | met (extracted core) |
+| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0196 | V | tt sample 16 | 1.0196 | 1.054 | met (extracted core) |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
-| routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 | 0 |  | flow | 0 | 0 | met (stock flow) |
-| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.8326 | ns | slow (flow) | 1.8326 | 1.8326 | met (stock flow) |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1803 | ns | fast (flow) | 0.1803 | 0.1803 | met (stock flow) |
+| routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met (stock flow) |
+| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.9189 | ns | tt | 1.9189 | 1.9189 | met (stock flow) |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1817 | ns | tt | 0.1817 | 0.1817 | met (stock flow) |
 | pin A shorted to ground: the run ends with ERR (1), so no code is taken for a reading | at least 1 | 1 |  | tt | 1 | 1 | met (extracted core) |
+| coarse range: slice supplies that follow a 100 mV step of pin A (each slice on its own leg: all four) | at least 4 | 4 |  | tt | 4 | 4 | met (extracted core) |
 
 The drawn core alone, extracted (capacitance only), in its own loop on the project's shifters
 (benches/core.sp, same run):
@@ -86,83 +91,77 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 | race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 1.053 | ps | fast | -1 | 1.053 | met (extracted core) |
 
 Planted faults (each a patch to a copy, same run): every one failed its row, as it must. In signoff/cedar.toml:
-the layout slip tests/faults/finish_inputs_swapped.patch failed finish (1.585-1.591 V at the three
-corners), the logic slip tests/faults/counters_not_cleared.patch failed logic_bench (1517
-failures), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed range_ratio (-24.5 % to
--24.8 %; shown for the first time now that the row is met without it), and the model's circuit
-slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the schematic symbol's
-default size) failed model_agree (+2.4 % to +13.2 %). In signoff/cedar_core.toml the layout slip
-tests/faults/ref_wire_longer.patch was caught too (faults 1 of 1).
+the layout slip tests/faults/finish_inputs_swapped.patch failed finish (1.586-1.591 V at the three
+corners), the logic slip tests/faults/counters_not_cleared.patch failed logic_bench (26,437
+failures), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed coarse_legs (3 slice
+supplies follow pin A, not 4, at every corner; it reran the ratio bench before: review of the
+energy work, RV23), and the model's circuit slip tests/faults/pre_pmos_default_size.patch (the
+precharge PMOS at the schematic symbol's default size) failed model_agree (+2.4 % to +13.2 %). In
+signoff/cedar_core.toml the layout slip tests/faults/ref_wire_longer.patch was caught too (faults
+1 of 1).
 
-Beside the rows (same run, extracted core): at typical the offset, reference, 5, 15 and 20 pF
-conversions read 14, 166, 90, 242 and 317 codes (15.2 codes a pF; 15.2 at slow and 15.4 at fast,
-each (Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF); one code is about 1.3% of
-the 5 pF reading and 0.66% of the 10 pF code. The 20 pF ratio, at reltol 1e-4, reads 323 fine
-against 89 coarse at tt (3.629, -0.71 % from RANGE_RATIO 3.655), 327/89 at slow and 323/88 at fast. The ripple bench read code 169, 171 and 169
-clean and at both phases at tt, slow and fast, the race skew at the 40th race cycle moving by at
-most 2.1, 8 and 0.2 ps; outside CI, `make ripple-phases` read 169 at all four phases at tt (skew
-moving by 0 to 2.1 ps; doc/failures.md F15). The floating read's codes are 14, 166, 473, 470 and 629 (9.868 pF for 10).
-At the default tolerance these codes carry a numerical error of a few codes at the fast corner:
-the same decks on the KLU solver read the fast reference at 146 against 150 (doc/failures.md F18),
-the size of the read rows' margin there.
+Beside the rows (same run, extracted core): the cal bench, now at reltol 3e-4 (doc/failures.md
+F34), read the offset, reference, 5, 15 and 20 pF conversions as 14, 169, 91, 247 and 324 codes at
+typical (15.5 codes a pF), 15, 191, 93, 249, 329 at slow and 14, 150, 91, 245, 324 at fast (each
+(Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF: 15.7 and 15.4 codes a pF); one
+code is about 1.3 % of the 5 pF reading. Before the prescaler the same deck read the same codes at
+tt, and within a code at slow and fast (by hand, F34). The 20 pF ratio, at reltol 1e-4, reads 324
+fine against 89 coarse at tt (3.640, -0.40 % from RANGE_RATIO 3.655), 327/89 at slow and 323/88
+at fast. The ripple bench read code 169, 171 and 169 clean and at both phases at tt, slow and fast,
+the race skew at the 40th race cycle moving by at most 1.8, 12 and 0.2 ps (8 ps at slow before the
+prescaler, CI of 89ca099); outside CI, `make ripple-phases` read 169 at all four phases at tt
+before it (F15). The finish bench counted 26 loop cycles at every corner, DSUB1/DSUB2 4/4, 3/4 and
+4/4, and the logic read the prescaler's bits as 2 = 26 mod 4 at each (p_read); at tt the same
+counts as before the prescaler (26, 4, 4; by hand on 469c9d7). The floating read's codes are 14,
+166, 473, 469 and 624 (10.000 pF for 10; 473, 470 and 629 before, at the default tolerance, which
+this bench keeps). The coarse legs bench read all four slice supplies following pin A at every
+corner, 1 ns after a 100 mV step at 1.0 V still 1.47, 3.48 and 0.64 % of the step off at tt, slow
+and fast (signoff/pending, mux_rc: the architecture's Ron x local C of 0.2 ns is missed at tt and
+slow).
 
 ### Energy at typical, one 10 pF conversion with its offset conversion
 
-By supply, measured (energy bench of the same run: the front end with the co-simulated logic on the
-extracted core, then the logic as kit cells replaying its inputs on the KLU solver):
+By supply and by block, measured by the energy bench at tt on the extracted core (the front end
+with the co-simulated logic, then the logic as kit cells replaying its inputs), each block's share
+from a zero-volt probe on its supply branch in the bench's own probed copies of the level above
+and of the kit-cell logic, written into its run folder (tools/cedar_energy.py; the other benches
+include no probe: review ER5). Baseline: before any lever of the second energy design, by hand on
+680fb5b (`signoff sim signoff/cedar.toml energy --corner tt`); now: with counting at VLOW (E1) and
+the logic of this commit, by hand on 893c6c9. The blocks add up to each supply within 0.03 % (the
+bench fails past 1 %).
 
-| supply | pJ | what draws it |
-|---|---|---|
-| VDD, front end | 3.10 | kit buffers on the controls, four up-shifters |
-| VDD, logic | 27.68 | cedar_ctrl as kit cells (counters, controller, outputs into their loads) |
-| VDD, up-shifters into the logic's pins | 0.64 | the charge into CKM, CK1, CK2 and FIN pins |
-| VHIGH | 14.07 | precharge, the five launch shifters, the mux's gate drivers |
-| VLOW | 51.08 | reference slice, sharpeners, three comparators, edge generator, down-shifters, with the drawn core's wiring |
-| **all** | **96.57** | against the row's 60; cold start of the front end alone 86.6 |
+| supply | block (printed figure) | baseline, pJ | now, pJ |
+|---|---|---|---|
+| VDD | kit buffers on the controls (vdd_buffers_pj) | 0.26 | 0.28 |
+| VDD | up-shifters, VDD side (vdd_upshifters_pj; four, now six) | 2.88 | 1.16 |
+| VDD | up-shifters into the logic's pins (drive_pj) | 0.66 | 0.33 |
+| VDD | logic: DMAIN counter (logic_dmain_pj; now DMAIN_hi) | 11.14 | 2.66 |
+| VDD | logic: DSUB1, DSUB2 counters (logic_dsub1_pj, logic_dsub2_pj) | 1.27, 1.46 | 1.21, 1.42 |
+| VDD | logic: watchdog and clock gates (logic_watchdog_gates_pj) | 6.40 | 6.53 |
+| VDD | logic: controller (logic_controller_pj) | 6.42 | 6.52 |
+| VDD | logic: CODE, OVF, ERR (logic_outputs_pj) | 1.17 | 0.97 |
+| VHIGH | mux: PRE's recharge of the sensor and Cpar (vhigh_mux_recharge_pj) | 10.57 | 10.58 |
+| VHIGH | mux: gate drivers (vhigh_mux_drivers_pj) | 1.18 | 1.17 |
+| VHIGH | five launch shifters (vhigh_launch_pj) | 2.35 | 2.29 |
+| VLOW | drawn core, as one (vlow_core_pj) | 49.01 | 47.96 |
+| VLOW | edge generator (vlow_edgegen_pj) | 1.95 | 1.85 |
+| VLOW | prescaler (vlow_prescaler_pj) | - | 1.21 |
+| VLOW | up-shifters, VLOW side (vlow_upshifters_pj) | 0.61 | 0.26 |
+| VLOW | down-shifters (vlow_downshifters_pj; three, now four) | 0.04 | 0.09 |
+| VLOW | launch shifters, decoupling | 0.00 | 0.00 |
+| | **VDD / VHIGH / VLOW** | **31.65 / 14.09 / 51.62** | **21.06 / 14.04 / 51.37** |
+| | **all (total_pj), against the row's 60** | **97.36** | **86.47** |
 
-On the schematic core the same bench read 89.66 pJ (CI of 9e70e96: VLOW 37.09, logic 33.41 over
-more counts). By block, estimated from the block benches' charge an event (signoff sim, tt,
-schematic leaves) times the run's loop cycles (about 208 edges for the offset and 10 pF runs): the
-three comparators about 21 fC an edge each (benches/blocks/dcomp.sp), the edge generator and its
-launch node 8.4 fC (benches/blocks/edgegen.sp), the two working launch shifters 2.9 fC each from
-VHIGH (benches/blocks/lshi.sp); VLOW's 51 pJ is about 220 fC an edge, of which the drawn reference
-slice (about 35 fC) and the wiring of the drawn core take the part the schematic did not have.
-Three attempts have not reached 60 pJ (signoff/pending, cedar:spec:energy); the work on it waits
-until the specification stands (review of the drawn core, RV20).
-
-By block, measured (the energy bench's table by block, review RV22 and ER5; one run by hand at tt
-on the extracted core, `signoff sim signoff/cedar.toml energy --corner tt`, on the commit that added
-it). Both simulations run on probed copies that tools/cedar_energy.py writes into the run folder: a
-zero-volt source on each instance's supply nodes in a copy of spice/cedar_afe.spice (the mux's
-VHIGH split inside a copy of the mux between PRE's recharge switches and the gate drivers) and one
-on each group's VPWR in a copy of the kit-cell logic; spice/cedar_afe.spice and the other benches
-carry none. The blocks add up to each supply within 0.03% (the bench fails past 1%; blocks.txt in
-the run folder holds the table by instance). The probes moved the run's time grid: total 97.36 pJ
-against 96.57 in CI of 89ca099 (VLOW 51.62 against 51.08), with the same codes (offset 14, 10 pF 166).
-
-| supply | block (printed figure) | pJ |
-|---|---|---|
-| VDD | kit buffers on the controls (vdd_buffers_pj) | 0.26 |
-| VDD | four up-shifters, VDD side (vdd_upshifters_pj) | 2.88 |
-| VDD | up-shifters into the logic's pins (drive_pj) | 0.66 |
-| VDD | logic: DMAIN counter (logic_dmain_pj) | 11.14 |
-| VDD | logic: DSUB1, DSUB2 counters (logic_dsub1_pj, logic_dsub2_pj) | 1.27, 1.46 |
-| VDD | logic: watchdog and the two clock gates (logic_watchdog_gates_pj) | 6.40 |
-| VDD | logic: controller (logic_controller_pj) | 6.42 |
-| VDD | logic: CODE, OVF, ERR (logic_outputs_pj) | 1.17 |
-| VHIGH | mux: PRE's recharge of the sensor and Cpar (vhigh_mux_recharge_pj) | 10.57 |
-| VHIGH | mux: gate drivers (vhigh_mux_drivers_pj) | 1.18 |
-| VHIGH | five launch shifters (vhigh_launch_pj) | 2.35 |
-| VLOW | drawn core, as one (vlow_core_pj) | 49.01 |
-| VLOW | edge generator (vlow_edgegen_pj) | 1.95 |
-| VLOW | four up-shifters, VLOW side (vlow_upshifters_pj) | 0.61 |
-| VLOW | three down-shifters (vlow_downshifters_pj) | 0.04 |
-| VLOW | launch shifters, decoupling (vlow_launch_pj, vlow_decoupling_pj) | 0.00 |
-
-The core's 49.0 pJ is about 216 fC an edge over about 206 edges (the review's 2 pF run: 210); its
-own split comes from the core bench or from VLOW straps drawn apart (architecture, "Energy, second
-design"). The logic's groups come from the nets Yosys keeps (it keeps the names of the two clock
-gates only): a flop by its clock, any other cell by the net it drives (tools/cedar_energy.py,
+The cold start of the front end alone read 85.80 pJ. The baseline's probes moved its time grid
+(96.57 pJ without them in CI of 89ca099). Counting at VLOW took the DMAIN counter from 11.1 to 2.7
+pJ and the up-shifters' VDD side from 2.9 to 1.2 for 1.2 pJ in the prescaler; the logic's fixed
+costs (watchdog, clock gates, controller: about 13 pJ over the two runs, 6.7 a conversion against
+the architecture's 3) were not cut (one attempt, reverted: doc/failures.md F35; signoff/pending,
+logic_fixed). The logic takes 19.3 pJ against the issue's "about 13". VLOW's 51.4 pJ, nearly all
+in the drawn core (about 216 fC an edge over about 206 edges), is the next issue's (E4, E3, E2).
+The core's 49 pJ is one block here; its own split comes from the core bench or from VLOW straps
+drawn apart (architecture, "Energy, second design"). The logic's groups come from the nets Yosys
+keeps: a flop by its clock, any other cell by the net it drives (tools/cedar_energy.py,
 LOGIC_NETS).
 
 ## How it works
@@ -301,7 +300,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | RANGE | in | VDD | 0 fine (2-30 pF), 1 coarse (8-120 pF); latched at START |
 | SEL[2:0] | in | VDD | 0 offset, 1 reference, 2 A with B grounded, 3 B with A grounded, 4 A and B, 5 A alone; 6, 7 give ERR. Held by the SoC from START to DONE |
 | CODE[12:0] | out | VDD | valid while DONE; 8191 on OVF |
-| DONE, OVF, ERR | out | VDD | end of conversion; over range (DMAIN past 495 fine, 60 pF, or 372 coarse, 180 pF, from the model at typical on the extracted race's tables); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
+| DONE, OVF, ERR | out | VDD | end of conversion; over range (DMAIN at 496 fine, 60 pF, or 372 coarse, 180 pF, from the model at typical on the extracted race's tables; multiples of four, since the prescaler keeps DMAIN's low bits); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
 | INA, INB | analog | 0-1.6 V | sensor pins |
 | VDD, VHIGH, VLOW, VSS | supply | 1.62-1.98, 1.6, 1.1, 0 V | logic; precharge and launch; race |
 

@@ -79,10 +79,10 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 | range ratio at 20 pF against RANGE_RATIO 3.655 | -0.71 | -0.71 | +0.52 | % | 323/89 (tt), 327/89 (slow), 323/88 (fast); reltol 1e-4 | extracted, ratio bench, CI of 89ca099 |
 | slope ratio K | | 3.989 | | | codes a pF fine over coarse | model, `make range-ratio` at tt |
 | conversion time, 10 pF | 0.78 | 1.16 | 2.06 | us | START to DONE of the reference run | extracted, cal bench, CI of 89ca099 (stretch row: 1.5 us at slow, missed) |
-| energy, 10 pF with its offset run | | 96.57 | | pJ | tt, steady | extracted, energy bench, CI of 89ca099 (row: 60, missed) |
-| of it VDD: front end / logic / into logic pins | | 3.10 / 27.68 / 0.64 | | pJ | | same |
-| of it VHIGH / VLOW | | 14.07 / 51.08 | | pJ | | same |
-| energy, cold start (front end alone) | | 86.58 | | pJ | sensor from 0 V | same |
+| energy, 10 pF with its offset run | | 86.47 | | pJ | tt, steady | extracted, energy bench by hand on 893c6c9 (row: 60, missed) |
+| of it VDD: front end / logic / into logic pins | | 1.44 / 19.30 / 0.33 | | pJ | | same |
+| of it VHIGH / VLOW | | 14.04 / 51.37 | | pJ | | same |
+| energy, cold start (front end alone) | | 85.80 | | pJ | sensor from 0 V | same |
 | VCT0 at Finish | 1.002 | 1.036 | 1.048 | V | 2 pF | extracted, finish bench, CI of 89ca099 |
 | VCT0 at Finish, mismatch | 1.018 | | 1.055 | V | 20 samples at tt | extracted, finish bench, CI of 89ca099 |
 | 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
@@ -152,9 +152,10 @@ default tolerance.
 
 ## Not met, and why
 
-- Energy, 96.6 pJ against 60: the kit-cell counters take about 215 fJ a count and VLOW about
-  245 fJ an edge on the drawn core (signoff/pending: energy, logic_energy, vlow_energy; three
-  attempts recorded).
+- Energy, 86.5 pJ against 60 (energy bench by hand on 893c6c9, with the prescaler): the kit-cell
+  logic takes 19.3 pJ, 13 of it fixed costs (watchdog, clock gates, controller), and VLOW 51.4 pJ,
+  nearly all in the drawn core (signoff/pending: energy, logic_fixed, logic_energy, vlow_energy;
+  four attempts recorded). The other figures of this sheet come from the runs they name.
 - The step: about 15 codes a pF fine on the drawn core, not the 23 the architecture asks
   (step_drawn); one code is about 1.3 % of the 5 pF reading.
 - The 5 pF reading under mismatch: two of ten samples at tt read +2.09 % and +2.71 % against

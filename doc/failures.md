@@ -491,6 +491,20 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   watchdog (4.6 pJ: about 150 fJ a CLK of RUN, its gate on the ungated CLK besides) and the
   controller's flops (4.6 pJ, of which the part that is not clock is not yet split by time).
 
+## F36: the energy bench's kit-cell replay raised the last DONE one CLK after the co-simulated run
+- Seen: with the prescaler and its logic (E1), the energy bench stopped at tt with "measure
+  t_end_logic ... out of interval", by hand on 03b28e6 and in a fresh-clone CI of 32f9253: the
+  replay runs only 20 ns past the first run's DONE. The same replay run by hand to 2.3 us (the CI
+  run folder's deck, KLU as in the bench) raised the 10 pF run's DONE at 1,963.1 ns against the
+  co-simulated run's 1,931.2 ns: 31.9 ns, one CLK, later; without KLU it also had no DONE within
+  the 20 ns.
+- Cause: FIN is asynchronous to CLK and reopens the clock gate through the wake; where it falls near
+  a CLK edge the kit cells, with their delays, and the co-simulated model, with none, can take the
+  wake one CLK apart. The bench's 10 ns tolerance had held only because no run had met such a FIN.
+- Fix: the replay runs 80 ns past the first run's DONE, the kit-cell logic's DONE may come within a
+  CLK and 10 ns of it (tools/cedar_energy.py, REPLAY_TOLERANCE, with a test both ways), and each
+  simulation's energy runs to its own DONE.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
