@@ -5,7 +5,7 @@
 *   pre sa sb sr sd ga gb rng en rstc   controls from cedar_ctrl, VDD level
 *   ckm ck1 ck2 fin        every fourth loop cycle (the prescaler's carry), rising and falling
 *                          decisions, finish: to cedar_ctrl, VDD level
-*   p0 p1                  the prescaler's two bits (loop cycles mod 4), VDD level, low in RUN
+*   p0 p1                  the prescaler's two bits (loop cycles mod 4), VDD level, low while RSTC is low
 *   vct0                   slice 0's supply, brought out for the benches' probes only
 * cedar_core, the drawn race core, is not included here: every bench gets it from signoff, extracted
 * from its layout (capacitance only; signoff/cedar.toml), or includes its schematic itself.
@@ -39,8 +39,9 @@ xlr launch vlow inr vlow vhigh vss cedar_lshi
 xeg s0s rs en_l fin_l launch vlow vss cedar_edgegen
 xcore in0 in1 in2 in3 inr vct0 vct1 vct2 vct3 rst_l s0s rs ck1_l ck2_l fin_l vlow vss cedar_core
 * Counting at VLOW (architecture, "Energy, second design", E1): the prescaler divides the loop's
-* cycles by four on the launch node; its carry goes up as CKM, and its two bits, gated by the
-* comparators' clear (high outside RUN), go up only when the logic reads them: DMAIN = 4 CKM + P.
+* cycles by four on the launch node; its carry goes up as CKM (the logic's DMAIN_hi counts it), and
+* its two bits, gated by the comparators' clear (high outside RUN and from one CLK before DONE), go
+* up only when the logic reads them: DMAIN = 4 DMAIN_hi + P.
 xpscl launch pre_l rst_l q0_l q1_l co_l vlow vss cedar_pscl
 xup0 q0_l p0 vlow vdd vss cedar_lsup
 xup1 q1_l p1 vlow vdd vss cedar_lsup
