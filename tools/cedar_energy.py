@@ -273,7 +273,7 @@ CELLS = {
     "cedar_core": Cell("core", _pins("in0 in1 in2 in3 inr vct0 vct1 vct2 vct3 rst s0s rs ck1 ck2 fin vlow vss"),
                        ("vlow",)),
     "cedar_lsup": Cell("upshifters", _pins("in out vlow vdd vss"), ("vlow", "vdd")),
-    "cedar_pscl": Cell("prescaler", _pins("ck clr rd q0 q1 co vlow vss"), ("vlow",)),   # E1, not yet placed
+    "cedar_pscl": Cell("prescaler", _pins("ck clr rd q0 q1 co vlow vss"), ("vlow",)),   # E1
     "sky130_fd_pr__cap_mim_m3_1": Cell("decoupling", _pins("c0 c1"), (), "device"),
 }
 
@@ -452,7 +452,7 @@ LOGIC_NETS = [   # (pattern of a net that Yosys kept, group), the first that mat
     (r"CKM|u_dmain_.*", "dmain"), (r"CK1|u_dsub1_.*", "dsub1"), (r"CK2|u_dsub2_.*", "dsub2"),
     (r"tclk|to_trip|u_to_.*", "watchdog_gates"),
     (r"CODE_\d+|OVF|ERR", "outputs"),
-    (r"gclk|sclk|st_en|FIN|u_pc_.*|PRE|SA|SB|SR|SD|GA|GB|RNG|EN|RSTC|DONE|a_q|u_q|s1_q|s2_q|wake|clr_n|pc_clr_n|gate_en"
+    (r"gclk|FIN|u_pc_.*|PRE|SA|SB|SR|SD|GA|GB|RNG|EN|RSTC|DONE|a_q|u_q|s1_q|s2_q|wake|clr_n|pc_clr_n|gate_en"
      r"|fin_q|ovf_q|ovf_hit", "controller"),
 ]
 KIT_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}

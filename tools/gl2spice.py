@@ -13,8 +13,8 @@ unconnected cell pins get their own node.
 With --probe, every cell's VPWR and VPB go instead to its group's rail vg_<group>, fed from VPWR
 through a zero-volt source Vg_<group> inside the subcircuit, so that a bench can take each group's
 charge (ngspice: i(v.<instance>.vg_<group>), positive into the cells). The groups (cell_groups):
-    cg_ctrl    the controller's clock gates u_cg and u_cg_st (their clock loads, their latches, their
-               outputs into the flops' clock pins)
+    cg_ctrl    the controller's clock gate u_cg (its clock load, its latch, its output into the
+               flops' clock pins)
     cg_wd      the watchdog's clock gate u_cg_to
     ctrl_ff    flops of the controller: state, synchroniser, range, precharge counter, FIN and OVF
     wd         the watchdog's flops, and cells that feed only them
@@ -69,7 +69,7 @@ FLOP_GROUPS = (("count", ("u_dmain.", "u_dsub1.", "u_dsub2.")),
                ("wd", ("u_to.", "to_trip")),
                ("ctrl_ff", ("u_pc.", "p_q", "a_q", "u_q", "d_q", "rng_q", "s1_q", "s2_q", "fin_q",
                             "ovf_q", "PRE", "DONE", "RNG")))
-CLOCK_GATES = {"u_cg": "cg_ctrl", "u_cg_st": "cg_ctrl", "u_cg_to": "cg_wd"}
+CLOCK_GATES = {"u_cg": "cg_ctrl", "u_cg_to": "cg_wd"}
 OUTPUT_PINS = ("Q", "Q_N", "X", "Y", "GCLK", "HI", "LO", "COUT", "SUM")
 
 
