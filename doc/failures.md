@@ -504,6 +504,10 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix: the replay runs 80 ns past the first run's DONE, the kit-cell logic's DONE may come within a
   CLK and 10 ns of it (tools/cedar_energy.py, REPLAY_TOLERANCE, with a test both ways), and each
   simulation's energy runs to its own DONE.
+- Seen before it, by hand on 03b28e6: the bench stopped at once because the nets of a second state
+  clock gate (sclk, st_en, since reverted: F35) were in no group of the logic's table; the table
+  refuses an unknown net by design. They went into the controller's group for that run and out
+  again with the revert.
 
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
