@@ -45,7 +45,9 @@ in all (user plus system, over the 200 aimed at: signoff/pending, ci_time); pyte
 `.ci/run` exit 0 in 84 minutes. The commit after it, 893c6c9, mends the energy bench's replay (a
 CLK of tolerance, each simulation's energy to its own DONE) with a test and changes the README;
 its energy bench ran by hand at tt (`signoff sim signoff/cedar.toml energy --corner tt`): 86.47 pJ,
-the figure in the table. The whole CI did not run on 893c6c9 or on the documents after it.
+the figure in the table. 5d53eb7 drops two patterns of nets that no longer exist from the energy
+bench's and gl2spice's logic groups (the same probes on the current netlist). The whole CI did not
+run on 893c6c9, 5d53eb7 or the documents after them.
 Only SIGNOFF PASS is signed off.
 
 In the first table every converter row runs on the race core extracted from its layout
