@@ -6,6 +6,7 @@ reads its code, applies the datasheet's calibration and prints the bench's figur
 "name = number" lines, which signoff reads.
 
     C  = CREF * (D - Doff) / (Dref - Doff)
+    C  = CREF * K * (Dcoarse - Doff,coarse) / (Dref - Doff)           coarse, K = K_SLOPE
     Cs = CREF * (DA + DB - DAB - Doff) / (2 * (Dref - Doff))
 
 Any missing column, unreadable line, conversion without DONE, undecided logic level, ERR or OVF
@@ -129,6 +130,15 @@ def calibrate(code, offset, reference, cref):
     return cref * (code - offset) / (reference - offset)
 
 
+def calibrate_coarse(code, offset_coarse, offset, reference, cref, k):
+    """Capacitance from a coarse code, stitched to the fine calibration by the slope ratio K."""
+    if reference <= offset:
+        raise BenchError(f"the reference code {reference} is not above the offset code {offset}")
+    if not k > 0:
+        raise BenchError(f"the slope ratio K is {k}, not a positive number")
+    return cref * k * (code - offset_coarse) / (reference - offset)
+
+
 def floating(code_a, code_b, code_ab, offset, reference, cref):
     """A floating sensor from three conversions: A with B grounded, B with A grounded, A and B together."""
     if reference <= offset:
@@ -160,6 +170,8 @@ def cref_from_step(t, v, current, low=1.1, high=1.6):
 
 def package_real(pkg, name):
     """A real constant (RANGE_RATIO, K_SLOPE) as the logic's package states it."""
+    if not Path(pkg).is_file():
+        raise BenchError(f"{pkg}: no such package")
     text = Path(pkg).read_text()
     match = re.search(rf"\b{name}\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*;", text)
     if not match:
@@ -236,8 +248,42 @@ def bench_demo(table, vdd, args):
     show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
+def true_pf(args):
+    """The sensor's value that the deck holds on pin A (--c-pf): a reading has no default."""
+    if args.c_pf is None or not args.c_pf > 0:
+        raise BenchError("give the sensor's value in pF with --c-pf")
+    return args.c_pf
+
+
+def show_reading(reading, true):
+    show("c_true_pf", true)
+    show("c_pf", reading)
+    show("err_pct", error_pct(reading, true))
+
+
+def bench_reading_fine(table, vdd, args):
+    """One sensor on pin A, fine range (the SoC side's list 5): offset, reference, A."""
+    true = true_pf(args)
+    found = expect(conversions(table, vdd), ["off", "ref", "a"])
+    codes_line(found)
+    cref = measured_cref(table, args)
+    show_reading(calibrate(found["a"].code, found["off"].code, found["ref"].code, cref), true)
+
+
+def bench_reading_coarse(table, vdd, args):
+    """One sensor on pin A, coarse range (list 6): offset, reference, the coarse offset, A coarse,
+    stitched to the fine calibration with K_SLOPE of the logic's package."""
+    true = true_pf(args)
+    found = expect(conversions(table, vdd), ["off", "ref", "off_c", "a"])
+    codes_line(found)
+    cref = measured_cref(table, args)
+    show("k_slope", args.k_slope)
+    show_reading(calibrate_coarse(found["a"].code, found["off_c"].code, found["off"].code, found["ref"].code,
+                                  cref, args.k_slope), true)
+
+
 BENCHES = {"cal": bench_cal, "demo": bench_demo, "ratio": bench_ratio, "float": bench_float,
-           "short": bench_short}
+           "short": bench_short, "reading_fine": bench_reading_fine, "reading_coarse": bench_reading_coarse}
 
 
 def main(argv=None):
@@ -247,7 +293,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="logic supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--step-ua", type=float, default=10.0, help="current step into the measured reference capacitor")
     parser.add_argument("--cs-pf", type=float, default=10.0, help="the floating sensor's true value")
-    parser.add_argument("--pkg", default="rtl/cedar_pkg.sv", help="the logic's package, for RANGE_RATIO")
+    parser.add_argument("--c-pf", type=float, default=None, help="the sensor's true value (reading_fine, reading_coarse)")
+    parser.add_argument("--pkg", default="rtl/cedar_pkg.sv", help="the logic's package, for RANGE_RATIO and K_SLOPE")
     args = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -257,6 +304,8 @@ def main(argv=None):
             raise BenchError("no VDD: give --vdd or set SIGNOFF_VDD")
         if args.bench == "ratio":
             args.range_ratio = range_ratio(args.pkg)
+        if args.bench == "reading_coarse":
+            args.k_slope = package_real(args.pkg, "K_SLOPE")
         BENCHES[args.bench](table, vdd, args)
     except BenchError as error:
         print(f"Error: {args.bench}: {error}", file=sys.stderr)

@@ -238,7 +238,10 @@ issue).
   corner read 320/86 (+1.8 %), at reltol 1e-4 323/88 (+0.4 %), so the ratio bench runs at reltol
   1e-4 (doc/failures.md F30). `make sweep` reads 2 to 30 pF fine and 8 to 120 pF coarse on its own
   deck (benches/sweep.sp: one sensor held on pin A a run, as in the ratio bench, at reltol 1e-4;
-  F31), the model's readings beside (doc/sweep.md).
+  F31), the model's readings beside (doc/sweep.md). Its body, benches/reading.inc, also serves three
+  decks of one sensor each just above the bottom of a range (benches/bottom_*.sp: 2.09 pF fine behind
+  10 ohm, 8.0 pF coarse behind 20 ohm, 8.15 pF coarse behind 10 ohm; rows read_fine_2p09,
+  read_coarse_8p0 and read_coarse_8p15 at typical), since 2.0 and 8.0 pF sit at the top of a code.
 - **Mux.** Transmission-gate legs (standard-Vt PMOS 144/0.17 in 8 fingers, LVT NMOS 10/0.5) and
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
@@ -317,6 +320,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
 | benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo; legs (the level above with its controls held: the coarse range's four slice supplies follow pin A, row coarse_legs) |
 | benches/sweep.sp, tools/cedar_sweep.py | `make sweep`: a run of the sweep deck for each capacitance, side by side (fine 2, 4, 8, 16, 20 and 30 pF, coarse 8, 32 and 120 pF stitched with K, each run with its own offset and reference conversions), the model's readings beside; tests in tests/test_sweep.py; figures in doc/sweep.md |
+| benches/reading.inc, benches/bottom_*.sp | the body of a deck that reads one sensor held on pin A behind its series resistance (offset, reference, and the sensor fine or coarse; CREF measured in the deck; reltol 1e-4), shared by benches/sweep.sp and by the three bottom-of-range decks (rows read_fine_2p09, read_coarse_8p0, read_coarse_8p15; `tools/cedar_post.py reading_fine` and `reading_coarse`, tests in tests/test_post.py) |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
 | benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor, the prescaler (pscl.sp); logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`), logic_cells.sp (`make logic-cells`: the kit-cell logic's energy by cell group over an offset and a 10 pF run) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
