@@ -1,7 +1,6 @@
 """CEDAR's behavioural model: the sensor node discharged edge by edge (architecture, Principle, Model).
 
-The sensor node, precharged to VHIGH, falls by the charge of each edge that its slice (four slices
-in the coarse range) draws:
+The sensor node, precharged to VHIGH, falls by the charge of each edge that its slice draws:
 
     V(n+1) = V(n) - Q(V(n)) / (C + Cpar(V(n)))
 
@@ -18,13 +17,40 @@ delayed by D still leads slice 0), on a whole cycle:
 
     CODE = 2 DMAIN - (DSUB1 + DSUB2)
 
+The coarse range (RNG high) starts on 4x cycles: slices 0-3 launched, the charge an edge Q4(V) and
+the race those of the coarse tables, each cycle counted as four fine cycles (DMAIN += 4). A handover
+comparator sees the reference against slice 0 delayed by D_h and fires on the first rising
+comparison of a 4x cycle with
+
+    t_slice(Ve) - t_ref(Ve) > -D_h            (coarse tables; D_h as the rising comparison sees it)
+
+That cycle runs to its end on four slices; from the next on slice 0 runs alone, with the fine
+tables' Q(V) and race on the coarse node (its Cpar: the four supplies stay on the pin), DMAIN += 1
+a cycle, up to Finish as in the fine range. DSUB1, DSUB2 and CODE are counted as above, so a coarse
+code is in fine units: with Q4 = 4 Q on one node a 4x cycle moves the node as four fine cycles do
+and counts as many, and the coarse code is the fine code (slope ratio K = 1). The coarse range's
+offset conversion (SEL 0) runs no 4x cycle: slice 0 alone on the coarse node from the start.
+Tables.check refuses a D_h that is not positive (a swapped sign) or that lets Finish come first
+(-D_h not below the finish threshold), and convert raises should a coarse run reach Finish before
+the handover all the same.
+
 The node starts at VHIGH less the charge that PRE injects as it opens, Qinj / (C + Cpar). The tables
-(Q(V), t_slice(V) and t_ref(V) rising and falling, Cpar(V) and Qinj of each mux setting and range, the
-comparators' offsets, D, the race's timing noise) come from block benches at one corner
-(tools/cedar_model.py); they carry the errors the model covers: the charge an edge against V (its
-leakage over the loop's own period included), the mux leg's droop (the charge is drawn through the
-leg and the pin), Cpar and its voltage dependence, PRE's injection and the node's leakage before the
-run, the comparators' offsets, and the timing noise as a normal draw for each comparison.
+(Q(V), t_slice(V) and t_ref(V) rising and falling of each range, Cpar(V) and Qinj of each mux setting
+and range, the comparators' offsets, D, D_h, the race's timing noise) come from block benches at one
+corner (tools/cedar_model.py); they carry the errors the model covers: the charge an edge against V
+(its leakage over the loop's own period included), the mux leg's droop (the charge is drawn through
+the leg and the pin), Cpar and its voltage dependence, PRE's injection and the node's leakage before
+the run, the comparators' offsets, and the timing noise as a normal draw for each comparison.
+
+The expected (noise-free, unquantised) code, for INL and K: each comparator counts the cycles that
+slice 0 wins before its skew crosses the offset, at fractional cycle x, which is x + 1/2 on the mean
+over a start level spread across one cycle:
+
+    E[CODE] = x_rise + x_fall + 1                                                  fine range
+    E[CODE] = mean over start levels across one 4x cycle of
+              (8 N4 - 4x comparisons the reference won) + x'_rise + x'_fall + 1    coarse range
+
+with N4 the 4x cycles counted exactly and x' the crossings of the fine cycles after the handover.
 
 The calibration arithmetic is the SoC's (datasheet):
 
@@ -81,9 +107,12 @@ class Tables:
     offset_fall: float    # s: falling comparator's
     delay_fin: float      # s: finish delay D plus the finish comparator's offset
     sigma_t: float = 0.0  # s rms: the race's and a comparator's timing noise at one comparison
+    delay_hov: float = None  # s: D_h as the rising comparison sees it (the handover delay less the rising
+                             # comparator's offset, as delay_fin is D plus it); None: no coarse reading
 
     def check(self):
-        """Every table present, finite, on rising voltages, and of one length."""
+        """Every table present, finite, on rising voltages, and of one length; D_h, where given, positive
+        and its threshold below Finish's."""
         for name, one in self.ranges.items():
             n = len(one.v)
             columns = (one.q, one.t_slice_rise, one.t_slice_fall, one.t_ref_rise, one.t_ref_fall)
@@ -106,6 +135,13 @@ class Tables:
         for name in ("offset_rise", "offset_fall", "delay_fin", "sigma_t", "vhigh"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
+        if self.delay_hov is not None:
+            if not math.isfinite(self.delay_hov) or self.delay_hov <= 0:
+                raise ModelError(f"the handover delay {self.delay_hov!r} s is not positive: the handover would "
+                                 "come at or past the balance point (a swapped sign?)")
+            if -self.delay_hov >= self.delay_fin:
+                raise ModelError("the handover's threshold is not below Finish's: a coarse run would end "
+                                 "before its handover")
         return self
 
 
@@ -132,54 +168,71 @@ def start_voltage(tables, node, c):
     return tables.vhigh - node.qinj / (c + cpar(node, tables.vhigh))
 
 
-def edges(tables, c, setting="a", rng="fine", dv0=0.0):
-    """The node's level at the start of each edge and the mean level over it, edge by edge from the
-    start, in whole cycles, up to the cycle whose rising skew passes the finish delay (Finish) by six
-    times the timing noise: (v_start, v_mean) arrays of even length. dv0 moves the start level."""
-    r = tables.ranges[rng]
+def cycles(tables, c, setting="a", rng="fine", dv0=0.0, rng_draw=None):
+    """The loop's cycles from the start, one dict a cycle: four (a 4x cycle), v_rise and v_fall (the
+    node's mean level over each edge), v_next (the node after the cycle), rise and fall (the skews
+    t_slice - t_ref there, each with a normal timing noise of sigma_t if rng_draw, a numpy
+    Generator) and hov (the handover fired on this cycle's rising comparison, which the handover
+    comparator shares with the rising one: D_h is hundreds of ps, the noise a fraction of one). A
+    coarse run ("a" or "ref") starts on 4x cycles, the coarse tables' charge and race, up to the
+    handover; then, as every fine run and the coarse offset run, slice 0 runs alone (the fine tables)
+    on the run's node. It runs for as long as it is asked to; dv0 moves the start level."""
     node = tables.nodes[(setting, rng)]
+    four = rng == "coarse" and setting != "off"
+    if four and tables.delay_hov is None:
+        raise ModelError("the tables have no handover delay: no coarse reading")
+    r = tables.ranges["coarse" if four else "fine"]
     v = start_voltage(tables, node, c) + dv0
-    starts, means = [], []
-    while len(starts) < MAX_EDGES:
-        q = charge(r, v)
-        total = c + cpar(node, v)
-        starts.append(v)
-        means.append(v - q / (2 * total))
-        v -= q / total
-        if len(starts) % 2 == 0 and skew(r, means[-2], True) > tables.delay_fin + 6 * tables.sigma_t:
-            break
-        if v < r.v[0]:
-            raise ModelError(f"the node fell to {v:.3f} V, below the tables, before Finish "
-                             f"(C = {c * 1e12:.2f} pF, {setting}, {rng})")
-    else:
-        raise ModelError(f"no Finish within {MAX_EDGES} edges (C = {c * 1e12:.2f} pF)")
-    return np.array(starts), np.array(means)
-
-
-def convert(tables, c, setting="a", rng="fine", rng_draw=None, dv0=0.0):
-    """One conversion: dict of dmain, dsub1, dsub2, code and the node's level at Finish. With
-    rng_draw (a numpy Generator) each comparison gets a normal timing noise of sigma_t; dv0 moves
-    the start level."""
-    r = tables.ranges[rng]
-    _, means = edges(tables, c, setting, rng, dv0)
-    dmain = dsub1 = dsub2 = 0
-    vfin = None
-    for k in range(0, len(means), 2):
-        rise = skew(r, means[k], True)
-        fall = skew(r, means[k + 1], False)
+    for _ in range(MAX_EDGES // 2):
+        levels = []
+        for edge in range(2):
+            q = charge(r, v)
+            total = c + cpar(node, v)
+            levels.append(v - q / (2 * total))
+            v -= q / total
+            if edge == 0 and v < r.v[0]:
+                raise below(v, c, setting, rng)
+        rise = skew(r, levels[0], True)
+        fall = skew(r, levels[1], False)
         if rng_draw is not None:
             rise += rng_draw.normal(0.0, tables.sigma_t)
             fall += rng_draw.normal(0.0, tables.sigma_t)
-        dmain += 1
-        dsub1 += rise > tables.offset_rise
-        dsub2 += fall > tables.offset_fall
-        if rise > tables.delay_fin:
-            vfin = means[k]
+        hov = four and rise > -tables.delay_hov
+        yield {"four": four, "v_rise": levels[0], "v_fall": levels[1], "v_next": v, "rise": rise, "fall": fall,
+               "hov": hov}
+        if hov:
+            four, r = False, tables.ranges["fine"]
+        if v < r.v[0]:
+            raise below(v, c, setting, rng)
+    raise ModelError(f"no Finish within {MAX_EDGES} edges (C = {c * 1e12:.2f} pF)")
+
+
+def below(v, c, setting, rng):
+    return ModelError(f"the node fell to {v:.3f} V, below the tables, before Finish "
+                      f"(C = {c * 1e12:.2f} pF, {setting}, {rng})")
+
+
+def convert(tables, c, setting="a", rng="fine", rng_draw=None, dv0=0.0):
+    """One conversion: dict of dmain (in fine cycles), dsub1, dsub2, code, the node's level at Finish,
+    cycles4 (the 4x cycles of a coarse run) and vhov (the mean level of the rising edge on which the
+    handover fired, None without one). With rng_draw (a numpy Generator) each comparison
+    gets a normal timing noise of sigma_t; dv0 moves the start level."""
+    dmain = dsub1 = dsub2 = cycles4 = 0
+    vhov = None
+    for one in cycles(tables, c, setting, rng, dv0, rng_draw):
+        dmain += 4 if one["four"] else 1
+        cycles4 += one["four"]
+        if one["hov"]:
+            vhov = one["v_rise"]
+        dsub1 += one["rise"] > tables.offset_rise
+        dsub2 += one["fall"] > tables.offset_fall
+        if one["rise"] > tables.delay_fin:
+            if one["four"] and not one["hov"]:
+                raise ModelError(f"Finish came before the handover (C = {c * 1e12:.2f} pF, {setting}, {rng})")
             break
-    if vfin is None:
-        raise ModelError(f"no Finish in the edges run (C = {c * 1e12:.2f} pF)")
     code = min(max(2 * dmain - dsub1 - dsub2, 0), CODE_MAX)
-    return {"dmain": dmain, "dsub1": dsub1, "dsub2": dsub2, "code": code, "vfinish": vfin}
+    return {"dmain": dmain, "dsub1": dsub1, "dsub2": dsub2, "code": code, "vfinish": one["v_rise"],
+            "cycles4": cycles4, "vhov": vhov}
 
 
 def crossing(values, threshold):
@@ -194,16 +247,45 @@ def crossing(values, threshold):
     return k - 1 + (threshold - values[k - 1]) / (values[k] - values[k - 1])
 
 
-def expected_code(tables, c, setting="a", rng="fine"):
-    """The unquantised, noise-free code: the mean code over a start level spread evenly across one
-    step. Each comparator counts the edges that slice 0 wins before its skew crosses the offset,
-    at fractional edge x: the count is x rounded up, which is x + 1/2 on the mean over the spread.
-    INL and the slope ratio K use it."""
-    r = tables.ranges[rng]
-    _, means = edges(tables, c, setting, rng)
-    rise = np.array([skew(r, v, True) for v in means[0::2]])
-    fall = np.array([skew(r, v, False) for v in means[1::2]])
-    return crossing(rise, tables.offset_rise) + crossing(fall, tables.offset_fall) + 1.0
+def settled(tables, c, setting="a", rng="fine", dv0=0.0):
+    """The noise-free cycles of a run up to the one whose rising skew passes Finish's threshold by six
+    times the timing noise (every cycle that a noisy run may still count)."""
+    out = []
+    for one in cycles(tables, c, setting, rng, dv0):
+        out.append(one)
+        if one["rise"] > tables.delay_fin + 6 * tables.sigma_t:
+            return out
+
+
+def expected_code(tables, c, setting="a", rng="fine", phases=8):
+    """The unquantised, noise-free code. Each comparator counts the cycles that slice 0 wins before
+    its skew crosses the offset, at fractional cycle x: the count is x rounded up, which is x + 1/2
+    on the mean over a start level spread evenly across one cycle. A coarse run's 4x cycles are
+    counted exactly (8 each, less the comparisons the reference won) and the code is the mean over
+    `phases` start levels spread evenly across its first 4x cycle, centred on the start as the fine
+    cycles' x + 1/2 is, each with its fine cycles' crossings as above. INL and the slope ratio K use
+    it."""
+    four = rng == "coarse" and setting != "off"
+    if not four:
+        return counted(tables, settled(tables, c, setting, rng), four)
+    first = next(cycles(tables, c, setting, rng))
+    step = start_voltage(tables, tables.nodes[(setting, rng)], c) - first["v_next"]
+    shifts = step * (0.5 - (np.arange(phases) + 0.5) / phases)
+    return float(np.mean([counted(tables, settled(tables, c, setting, rng, dv), four) for dv in shifts]))
+
+
+def counted(tables, run, four):
+    """One run's expected code from its noise-free cycles: the 4x cycles exactly, the fine ones by
+    their crossings."""
+    exact = sum(8 - (one["rise"] > tables.offset_rise) - (one["fall"] > tables.offset_fall)
+                for one in run if one["four"])
+    rise = np.array([one["rise"] for one in run if not one["four"]])
+    fall = np.array([one["fall"] for one in run if not one["four"]])
+    x_rise, x_fall = crossing(rise, tables.offset_rise), crossing(fall, tables.offset_fall)
+    if four and min(x_rise, x_fall) < 1:
+        raise ModelError("a coarse run's 4x cycles end within a fine cycle of the balance point or past it: "
+                         "its fine cycles do not hold the comparisons' ties")
+    return x_rise + x_fall + 1.0 + exact
 
 
 def inl_fs_pct(tables, caps):
@@ -255,7 +337,8 @@ def calibrate_coarse(code, offset_coarse, offset, reference, cref, k):
 
 
 def slope_ratio(tables, c1, c2):
-    """K: the fine range's code slope over the coarse range's, from expected codes at c1 and c2."""
+    """K: the fine range's code slope over the coarse range's, from expected codes at c1 and c2. Both
+    codes are in fine units, so K is 1 where Q4 = 4 Q and moves as the 4x phase's charge does."""
     fine = expected_code(tables, c2) - expected_code(tables, c1)
     coarse = expected_code(tables, c2, rng="coarse") - expected_code(tables, c1, rng="coarse")
     if coarse <= 0 or fine <= 0:
@@ -264,5 +347,5 @@ def slope_ratio(tables, c1, c2):
 
 
 def ovf_threshold(tables, c, rng):
-    """DMAIN (loop cycles) at C, the over-range threshold of a range."""
+    """DMAIN at C, the over-range threshold of a range, in fine cycles (a 4x cycle counts four)."""
     return convert(tables, c, rng=rng)["dmain"]

@@ -18,19 +18,25 @@ VB = 1.2        # balance point of the made-up tables: slice 0 as fast as the re
 SLOPE = 5e-9    # s/V: slice 0's delay grows by 5 ps a mV below VB
 
 
-def tables(q=40e-15, cpar=0.0, qinj=0.0, slope=SLOPE, offset=0.0, sigma=0.0):
-    """Made-up tables: a constant charge an edge, a linear delay, no Cpar unless asked."""
+DH = 500e-12    # s: the handover's delay; 500 ps at 5 ps/mV hands over at 1.30 V, 100 mV above VB
+
+
+def tables(q=40e-15, cpar=0.0, qinj=0.0, slope=SLOPE, offset=0.0, sigma=0.0, q4=None, cpar_coarse=None,
+           delay_hov=DH):
+    """Made-up tables: a constant charge an edge (four times it on the coarse range's 4x cycles unless
+    q4 is given), a linear delay, no Cpar unless asked (the coarse node's own with cpar_coarse)."""
     t_ref = 3e-9
     t_slice = t_ref + slope * (VB - V)
     rng = cedar.Range(v=V, q=np.full(15, q), t_slice_rise=t_slice, t_slice_fall=t_slice.copy(),
                       t_ref_rise=np.full(15, t_ref), t_ref_fall=np.full(15, t_ref))
     node = cedar.Node(v=V, cpar=np.full(15, max(cpar, 1e-18)), qinj=qinj)
+    node_c = node if cpar_coarse is None else cedar.Node(v=V, cpar=np.full(15, cpar_coarse), qinj=qinj)
     nodes = {("a", "fine"): node, ("off", "fine"): node, ("ref", "fine"): node,
-             ("a", "coarse"): node, ("off", "coarse"): node}
-    coarse = cedar.Range(v=V, q=np.full(15, 4 * q), t_slice_rise=t_slice, t_slice_fall=t_slice.copy(),
-                         t_ref_rise=np.full(15, t_ref), t_ref_fall=np.full(15, t_ref))
+             ("a", "coarse"): node_c, ("off", "coarse"): node_c}
+    coarse = cedar.Range(v=V, q=np.full(15, 4 * q if q4 is None else q4), t_slice_rise=t_slice,
+                         t_slice_fall=t_slice.copy(), t_ref_rise=np.full(15, t_ref), t_ref_fall=np.full(15, t_ref))
     return cedar.Tables(vhigh=1.6, ranges={"fine": rng, "coarse": coarse}, nodes=nodes, offset_rise=offset,
-                        offset_fall=offset, delay_fin=150e-12, sigma_t=sigma).check()
+                        offset_fall=offset, delay_fin=150e-12, sigma_t=sigma, delay_hov=delay_hov).check()
 
 
 def test_constant_charge_gives_a_code_in_proportion_to_c():
@@ -105,7 +111,8 @@ def test_inl_of_a_linear_model_is_small_and_a_bent_one_shows(monkeypatch):
 
 def test_slope_ratio_and_calibration():
     t = tables()
-    assert cedar.slope_ratio(t, 8e-12, 32e-12) == pytest.approx(4.0, rel=0.01)
+    # the coarse code is in fine units since the handover (Q4 = 4 Q: K = 1; it was 4.0 before it)
+    assert cedar.slope_ratio(t, 8e-12, 32e-12) == pytest.approx(1.0, rel=1e-3)
     assert cedar.calibrate(110, 10, 210, 10e-12) == pytest.approx(5e-12)
     assert cedar.calibrate_coarse(35, 10, 10, 210, 10e-12, 4.0) == pytest.approx(5e-12)
     with pytest.raises(cedar.ModelError):
@@ -119,6 +126,97 @@ def test_noise_spreads_the_code_and_the_seed_fixes_it():
     assert cedar.noise_rms_pct(t, 10e-12, draws=100) == a
     with pytest.raises(cedar.ModelError):
         cedar.noise_rms_pct(tables(), 10e-12)
+
+
+# --- the coarse range's handover to slice 0
+
+def test_coarse_code_with_four_times_the_charge_is_the_fine_code():
+    # Q4 = 4 Q on one node: a 4x cycle moves the node as four fine cycles and counts as many, so the
+    # coarse code is the fine code of the same C, quantised or not
+    t = tables(cpar=1e-12, qinj=40e-15)
+    for c in (8e-12, 10e-12, 20e-12, 33.3e-12, 100e-12):
+        fine, coarse = cedar.convert(t, c), cedar.convert(t, c, rng="coarse")
+        assert abs(coarse["code"] - fine["code"]) <= 1
+        assert coarse["cycles4"] > 0 and fine["cycles4"] == 0
+        assert abs(coarse["dmain"] - fine["dmain"]) <= 4          # DMAIN in fine cycles, not 4x ones
+        assert cedar.expected_code(t, c, rng="coarse") == pytest.approx(cedar.expected_code(t, c), abs=0.01)
+
+
+def test_the_handover_fires_at_its_level():
+    # -D_h = -500 ps is passed below 1.30 V: the rising edge it fires on has its mean level within one
+    # 4x cycle (two 4x steps, 2 x 160 fC / 10 pF = 32 mV) below 1.30 V
+    out = cedar.convert(tables(), 10e-12, rng="coarse")
+    assert 1.30 - 0.032 < out["vhov"] <= 1.30
+    # the rising edges' mean levels are 1.592 V - k x 32 mV: the first below 1.30 V is k = 10, the
+    # eleventh 4x cycle
+    assert out["cycles4"] == 11
+    # half the delay hands over below 1.25 V, 50 mV lower: k = 11, twelve 4x cycles
+    assert cedar.convert(tables(delay_hov=DH / 2), 10e-12, rng="coarse")["cycles4"] == 12
+
+
+def test_less_than_four_times_the_charge_gives_the_gain_the_arithmetic_says():
+    # Q4 = 3.6 Q: the 4x phase, from VHIGH down to the handover at 1.30 V, counts 4 / 3.6 times too
+    # many; the fine phase below it, to VB, counts right. K = 0.4 / (0.3 / 0.9 + 0.1) = 0.92308
+    t = tables(q4=3.6 * 40e-15)
+    assert cedar.slope_ratio(t, 8e-12, 32e-12) == pytest.approx(0.4 / (0.3 / 0.9 + 0.1), rel=1e-3)
+    # at 10 pF: 10 pF x (0.3 V x 4 / 144 fC + 0.1 V / 40 fC) = 108.33, plus the handover cycle's own
+    # 4x edges past 1.30 V, 2.5 steps on the mean: 2.5 x (4 - 3.6) = 1 code
+    assert cedar.expected_code(t, 10e-12, rng="coarse") == pytest.approx(109.33, abs=0.1)
+    assert abs(cedar.convert(t, 10e-12, rng="coarse")["code"] - 109.33) < 2
+    # a factor of 2 in the 4x charge (Q4 = 8 Q) shows: K = 0.4 / (0.3 / 2 + 0.1) = 1.6
+    assert cedar.slope_ratio(tables(q4=8 * 40e-15), 20e-12, 40e-12) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_the_coarse_offset_conversion_runs_no_4x_cycle():
+    # slice 0 alone on the coarse node (4 pF here against the fine node's 1 pF): 0.4 V x 4 pF / 40 fC
+    # = 40 codes whatever Q4 is; 4x cycles of 3.6 Q would read about 44
+    t = tables(cpar=1e-12, cpar_coarse=4e-12, q4=3.6 * 40e-15)
+    out = cedar.convert(t, 0.0, "off", "coarse")
+    assert out["code"] == 40 and out["cycles4"] == 0 and out["vhov"] is None
+    assert cedar.convert(t, 0.0, "off")["code"] == 10
+    assert cedar.expected_code(t, 0.0, "off", "coarse") == pytest.approx(40.0, abs=0.51)
+
+
+def test_a_handover_that_does_not_come_before_finish_is_refused():
+    # a swapped sign of D_h would hand over past the balance point: Tables.check refuses it
+    with pytest.raises(cedar.ModelError):
+        tables(delay_hov=-DH)
+    with pytest.raises(cedar.ModelError):
+        tables(delay_hov=0.0)
+    with pytest.raises(cedar.ModelError):
+        tables(delay_hov=float("nan"))
+    # tables changed after their check: a coarse run that reaches Finish (150 ps) still on 4x cycles,
+    # its handover's threshold at +200 ps, raises (at 40 pF a 4x cycle moves the skew by 40 ps, so
+    # one lands between the two)
+    t = tables()
+    t.delay_hov = -200e-12
+    with pytest.raises(cedar.ModelError, match="before the handover"):
+        cedar.convert(t, 40e-12, rng="coarse")
+    # no handover delay: no coarse reading, while the fine range reads as before
+    t = tables()
+    t.delay_hov = None
+    with pytest.raises(cedar.ModelError):
+        cedar.convert(t, 20e-12, rng="coarse")
+    assert cedar.convert(t, 20e-12)["code"] == 200
+
+
+def test_a_handover_too_near_the_balance_point_has_no_expected_code():
+    # D_h = 50 ps hands over 10 mV above VB; at 8 pF a 4x cycle is 40 mV: the 4x phase ends past VB,
+    # where its fine cycles no longer hold the ties
+    with pytest.raises(cedar.ModelError):
+        cedar.expected_code(tables(delay_hov=50e-12), 8e-12, rng="coarse")
+
+
+def test_coarse_noise_and_ovf_in_fine_cycles():
+    t = tables(sigma=20e-12, cpar=1e-12)
+    gen = np.random.default_rng(3)
+    codes = [cedar.convert(t, 20e-12, rng="coarse", rng_draw=gen)["code"] for _ in range(20)]
+    assert abs(np.mean(codes) - 210) < 3
+    # DMAIN at 180 pF coarse in fine cycles: 0.4 V x 180 pF / 40 fC / 2 = 900 cycles above VB, and
+    # 30 mV to Finish: about 67 more; in 4x cycles it would be about a quarter
+    dmain = cedar.ovf_threshold(tables(), 180e-12, "coarse")
+    assert abs(dmain - cedar.ovf_threshold(tables(), 180e-12, "fine")) <= 4
+    assert 900 < dmain < 1000
 
 
 # --- the bench's measurements on made-up waveforms
@@ -234,3 +332,119 @@ def test_numbered_figures_and_header():
         cedar_model.numbered("race_point_1 = 1.6\nrace_point_1 = 1.5\n", "race_point_")
     with pytest.raises(cedar_model.ModelBenchError):
         cedar_model.numbered("race_point_x = 1.6\n", "race_point_")
+
+
+# --- the coarse race runs: the 4x cycles only, and the handover's delay
+
+def coarse_race_table(q4=120e-15, q1=30e-15, ds4=1.6e-9, dr4=1.0e-9, ds1=1.2e-9, dr1=1.1e-9, hov_cycle=None,
+                      stop=False, dd=0.30e-9, dd_fall=0.50e-9, dg=0.05e-9, period=8e-9, t_end=40e-9, en4=True,
+                      hq=True):
+    """A coarse race run: EN at 3 ns, launch toggling every period/2 from 4 ns. Cycles up to
+    hov_cycle (all without one) are 4x: q4 an edge, slice 0 and the reference following after ds4 and
+    dr4; the handover comparator's q (hq) pulses 0.5 ns after the later rising output of cycle
+    hov_cycle and en4 falls 0.3 ns after it, before that cycle's falling launch; later cycles are on
+    slice 0 alone: q1 an edge, ds1 and dr1. While en4 is high s0d follows s0s after dd rising and
+    dd_fall falling, rg follows rs after dg; low after. stop: Finish stops the loop after the
+    handover's cycle."""
+    t = np.arange(0, t_end, 5e-12)
+    edges = np.arange(4e-9, t_end, period / 2)
+    if stop:
+        edges = edges[:2 * (hov_cycle + 1)]
+    last4 = len(edges) if hov_cycle is None else 2 * (hov_cycle + 1)
+    table = {"time": t, "en": np.where(t > 3e-9, 1.8, 0.0)}
+    launch, s0s, rs, s0d, rg, ck1, ck2, hqv = (np.zeros_like(t) for _ in range(8))
+    current = np.zeros_like(t)
+    en4v = np.full_like(t, 1.1 if en4 else 0.0)
+    for k, a in enumerate(edges):
+        four = k < last4
+        ds, dr, q = (ds4, dr4, q4) if four else (ds1, dr1, q1)
+        level = 1.1 if k % 2 == 0 else 0.0
+        launch[t >= a] = level
+        s0s[t >= a + ds] = level
+        rs[t >= a + dr] = level
+        if four:
+            s0d[t >= a + ds + (dd if k % 2 == 0 else dd_fall)] = level
+            rg[t >= a + dr + dg] = level
+        current[(t >= a + 0.2e-9) & (t < a + 0.6e-9)] -= q / 0.4e-9
+        if dr < ds:
+            pin = ck1 if k % 2 == 0 else ck2
+            pin[(t >= a + ds + 0.1e-9) & (t < a + ds + 0.4e-9)] = 1.8
+        if hov_cycle is not None and k == 2 * hov_cycle:
+            fire = a + max(ds, dr) + 0.5e-9
+            if hq:
+                hqv[(t >= fire) & (t < fire + 0.3e-9)] = 1.1
+            en4v[t >= fire + 0.3e-9] = 0.0
+    table.update({"xafe.launch": launch, "xafe.s0s": s0s, "xafe.rs": rs, "i(vpa)": current, "ck1": ck1,
+                  "ck2": ck2, "xafe.en4": en4v, "xafe.s0d": s0d, "xafe.rg": rg, "xafe.hq": hqv})
+    return table
+
+
+def test_coarse_race_point_above_the_handover():
+    # every cycle 4x: the charge and delays as a fine run's, and D_h = (0.30 - 0.05) ns from the
+    # rising edges (the falling ones would give 0.45 ns)
+    one = cedar_model.race_point(coarse_race_table(), 1.8, 1.1, four=True)
+    assert one["q"] == pytest.approx(120e-15, rel=0.01)
+    assert one["t_slice_rise"] == pytest.approx(1.6e-9, abs=10e-12)
+    assert one["t_ref_fall"] == pytest.approx(1.0e-9, abs=10e-12)
+    assert not one["hov"] and not one["stopped"]
+    assert one["d_hov"] == pytest.approx(0.25e-9, abs=10e-12)
+    # the other way round: s0d before rg gives a negative delay, not its size
+    two = cedar_model.race_point(coarse_race_table(dd=0.05e-9, dg=0.30e-9), 1.8, 1.1, four=True)
+    assert two["d_hov"] == pytest.approx(-0.25e-9, abs=10e-12)
+
+
+@pytest.mark.parametrize("hov_cycle", [0, 2])
+def test_coarse_race_point_takes_only_the_4x_cycles(hov_cycle):
+    # the handover on cycle 0 (a level below it) or 2: the charge, delays and decisions of the 4x
+    # cycles only (a mix with the later cycles' 30 fC and 1.2 ns would show), up to the next rising
+    # launch
+    one = cedar_model.race_point(coarse_race_table(hov_cycle=hov_cycle), 1.8, 1.1, four=True)
+    assert one["hov"] and not one["stopped"]
+    assert one["edges"] == 2 * (hov_cycle + 1)
+    assert one["q"] == pytest.approx(120e-15, rel=0.01)
+    assert one["t_slice_rise"] == pytest.approx(1.6e-9, abs=10e-12)
+    assert one["t_slice_fall"] == pytest.approx(1.6e-9, abs=10e-12)
+    assert one["t_ref_rise"] == pytest.approx(1.0e-9, abs=10e-12)
+    assert one["period"] == pytest.approx(8e-9, rel=1e-3)
+    assert one["won_rise"] == 1.0 and one["won_fall"] == 1.0
+    assert np.isnan(one["d_hov"])
+    # the same run read as a fine one mixes in the later cycles
+    assert cedar_model.race_point(coarse_race_table(hov_cycle=hov_cycle), 1.8, 1.1)["q"] < 100e-15
+
+
+def test_coarse_race_point_stopped_after_the_handover():
+    one = cedar_model.race_point(coarse_race_table(hov_cycle=0, stop=True), 1.8, 1.1, four=True)
+    assert one["hov"] and one["stopped"] and one["edges"] == 2
+    assert one["q"] == pytest.approx(120e-15, rel=0.01)
+
+
+def test_coarse_race_point_fails_on_missing_or_garbled_handover_nets():
+    table = coarse_race_table()
+    del table["xafe.en4"]
+    with pytest.raises(cedar_post.BenchError):
+        cedar_model.race_point(table, 1.8, 1.1, four=True)
+    table = coarse_race_table()
+    del table["xafe.s0d"]
+    with pytest.raises(cedar_post.BenchError):
+        cedar_model.race_point(table, 1.8, 1.1, four=True)
+    # en4 low from the start (the handover's latch not cleared by PRE)
+    with pytest.raises(cedar_model.ModelBenchError):
+        cedar_model.race_point(coarse_race_table(en4=False), 1.8, 1.1, four=True)
+    # en4 falls with no decision of the handover comparator
+    with pytest.raises(cedar_model.ModelBenchError):
+        cedar_model.race_point(coarse_race_table(hov_cycle=1, hq=False), 1.8, 1.1, four=True)
+    # s0d never rises above the handover: no delay
+    table = coarse_race_table()
+    table["xafe.s0d"] = np.zeros_like(table["time"])
+    with pytest.raises(cedar_model.ModelBenchError):
+        cedar_model.race_point(table, 1.8, 1.1, four=True)
+
+
+def test_hov_delay_over_the_levels_above_the_handover():
+    rows = [(1.6, {"hov": False, "d_hov": 250e-12}), (1.5, {"hov": False, "d_hov": 270e-12}),
+            (1.2, {"hov": True, "d_hov": float("nan")})]
+    assert cedar_model.hov_delay(rows) == pytest.approx(260e-12)
+    with pytest.raises(cedar_model.ModelBenchError):
+        cedar_model.hov_delay([(1.2, {"hov": True, "d_hov": float("nan")})])
+    with pytest.raises(cedar_model.ModelBenchError):
+        cedar_model.hov_delay([(1.6, {"hov": False, "d_hov": float("nan")})])

@@ -6,7 +6,10 @@ with another bench:
 
 1. benches/model/race.sp: the front end with the race core as signoff gives it (extracted), pin A
    held at 15 levels from 0.95 to 1.65 V: Q(V) (the charge an edge from the pin), slice 0's and the
-   reference's launch-to-output delays, rising and falling (race_point).
+   reference's launch-to-output delays, rising and falling (race_point). In the coarse range only
+   the 4x cycles count (those launched while en4 is high, before the handover to slice 0 alone),
+   and the same runs give the handover's delay D_h: (t(s0d) - t(s0s)) - (t(rg) - t(rs)) at each
+   rising launch, the mean over the levels above the handover (hov_delay).
 2. benches/model/cpar.sp, once for each mux setting: Cpar(V) of the node and PRE's injected charge
    (node_table).
    The deck runs a second time with pin A ramped slowly down through the balance point (the race's
@@ -21,8 +24,10 @@ with another bench:
 It prints err_10p_pct (the model's code against the transistor code at 10 pF, row model_agree),
 inl_fs_pct (the model's end-point nonlinearity over 2 to 30 pF in 0.5 pF steps, 57 points, row inl),
 noise_rms_pct (row noise, stretch; "estimate from .noise"), and the tables' main figures. With
---coarse it also runs the coarse range's tables and prints the slope ratio K, both ranges' 20 pF
-codes and the OVF thresholds (`make range-ratio`), and skips the transistor run unless --with-tran.
+--coarse it also runs the coarse range's tables (no ramp: a coarse conversion meets the comparators'
+ties on slice 0 alone, after the handover) and prints D_h (d_hov_ps), the slope ratio K (both
+ranges' codes in fine units), both ranges' 20 pF codes and the OVF thresholds (DMAIN in fine cycles;
+`make range-ratio`), and skips the transistor run unless --with-tran.
 Any missing file, failed simulation, missing or garbled figure stops it with a non-zero exit.
 """
 
@@ -72,34 +77,43 @@ class ModelBenchError(Exception):
     """The bench can't give its figures."""
 
 
-def race_point(table, vdd, vlow):
+def race_point(table, vdd, vlow, four=False):
     """One level of the race deck: the charge an edge (C) and the mean launch-to-output delays (s) of
     slice 0 and of the reference, rising and falling, with the number of edges whose charge was
     counted. Each launch edge after EN rises must reach both outputs (VLOW/2, same direction) before
     the next launch edge; only the last may be cut off by the table's end. A free-running loop's
     charge is taken over its whole cycles (first to last launch rise); a loop that Finish stopped
-    (quiet for the table's last quarter) over all its edges, to the table's end."""
+    (quiet for the table's last quarter) over all its edges, to the table's end.
+    A coarse run (four) counts only its 4x cycles, those whose rising launch comes while en4 is high
+    (handover): the charge an edge, the delays and the decisions; where the handover fired (hov),
+    the 4x cycles end at the next rising launch, whole. Where it did not, d_hov is the handover's
+    delay as the rising comparison sees it, (t(s0d) - t(s0s)) - (t(rg) - t(rs)) at VLOW/2, the mean
+    over the rising launches."""
     t = cedar_post.column(table, "time")
     en = cedar_post.crossings(t, cedar_post.column(table, "en"), vdd / 2)
     if len(en) != 1:
         raise ModelBenchError(f"EN rises {len(en)} times in a race run")
     launch, s0s, rs = (cedar_post.column(table, name) for name in ("xafe.launch", "xafe.s0s", "xafe.rs"))
-    events = sorted([(a, True) for a in cedar_post.crossings(t, launch, vlow / 2, True) if a > en[0]] +
-                    [(a, False) for a in cedar_post.crossings(t, launch, vlow / 2, False) if a > en[0]])
-    if not events or not events[0][1]:
+    everything = sorted([(a, True) for a in cedar_post.crossings(t, launch, vlow / 2, True) if a > en[0]] +
+                        [(a, False) for a in cedar_post.crossings(t, launch, vlow / 2, False) if a > en[0]])
+    if not everything or not everything[0][1]:
         raise ModelBenchError("the loop's first edge after EN rises is not a rising launch")
+    hov = handover_fired(table, t, en[0], vlow) if four else False
+    cut = handover_cut(table, t, en[0], everything, vlow) if hov else None
+    events = [e for e in everything if cut is None or e[0] < cut]
+    end_of = cut if cut is not None else t[-1]
     outputs = {rising: (cedar_post.crossings(t, s0s, vlow / 2, rising), cedar_post.crossings(t, rs, vlow / 2, rising))
                for rising in (True, False)}
     delays = {True: ([], []), False: ([], [])}
     for k, (a, rising) in enumerate(events):
-        nxt = events[k + 1][0] if k + 1 < len(events) else t[-1]
+        nxt = events[k + 1][0] if k + 1 < len(events) else end_of
         t_s, t_r = outputs[rising]
         s = t_s[(t_s > a) & (t_s <= nxt)]
         r = t_r[(t_r > a) & (t_r <= nxt)]
         if len(s) == 1 and len(r) == 1:
             delays[rising][0].append(s[0] - a)
             delays[rising][1].append(r[0] - a)
-        elif k + 1 < len(events) or len(s) > 1 or len(r) > 1:
+        elif k + 1 < len(events) or cut is not None or len(s) > 1 or len(r) > 1:
             raise ModelBenchError(f"a launch edge at {a * 1e9:.2f} ns reaches slice 0 {len(s)} times and the "
                                   f"reference {len(r)} times before the next launch edge")
     out = {}
@@ -109,24 +123,34 @@ def race_point(table, vdd, vlow):
         out[f"t_slice_{name}"] = float(np.mean(delays[rising][0]))
         out[f"t_ref_{name}"] = float(np.mean(delays[rising][1]))
     rises = [a for a, rising in events if rising]
-    stopped = t[-1] - events[-1][0] > 0.25 * (t[-1] - en[0])
-    if stopped:
-        if len(delays[True][0]) + len(delays[False][0]) != len(events):
-            raise ModelBenchError("the loop stopped with an edge that did not reach both outputs")
-        start, end, count = rises[0], t[-1], len(events)
+    if cut is not None:
+        # the 4x cycles, each whole up to the next rising launch (the first on slice 0 alone)
+        stopped = False
+        start, end, count = rises[0], cut, 2 * len(rises)
+        rises = rises + [cut]
     else:
-        if len(rises) < 2:
-            raise ModelBenchError("the loop ran less than one whole cycle")
-        start, end, count = rises[0], rises[-1], 2 * (len(rises) - 1)
+        stopped = t[-1] - events[-1][0] > 0.25 * (t[-1] - en[0])
+        if stopped:
+            if len(delays[True][0]) + len(delays[False][0]) != len(events):
+                raise ModelBenchError("the loop stopped with an edge that did not reach both outputs")
+            start, end, count = rises[0], t[-1], len(events)
+        else:
+            if len(rises) < 2:
+                raise ModelBenchError("the loop ran less than one whole cycle")
+            start, end, count = rises[0], rises[-1], 2 * (len(rises) - 1)
     # how often the reference won: CK1 (CK2) pulses between a rising (falling) launch and the next
     # one. A running loop's decisions are counted from its second cycle on (as in a conversion,
     # where the comparator decided an edge before), each up to the next launch of its kind, so the
-    # last launch, cut off by the table's end, is not; a stopped loop's one cycle up to the end.
+    # last launch, cut off by the table's end, is not; a stopped loop's one cycle up to the end; a
+    # coarse run's 4x cycles only, each up to the next launch of its kind.
     for rising, name, pin in ((True, "rise", "ck1"), (False, "fall", "ck2")):
-        launches = [a for a, r in events if r == rising] + [t[-1]]
+        launches = [a for a, r in everything if r == rising] + [t[-1]]
         windows = list(zip(launches[:-1], launches[1:]))
-        if not stopped:
+        if cut is not None:
+            windows = [w for w in windows if w[0] < cut]
+        elif not stopped:
             windows = windows[:-1]
+        if not stopped:
             windows = windows[1:] if len(windows) > 1 else windows
         if not windows:
             raise ModelBenchError(f"no whole {name} comparison to count")
@@ -144,7 +168,68 @@ def race_point(table, vdd, vlow):
     out["edges"] = count
     out["period"] = float(np.mean(np.diff(rises))) if len(rises) > 1 else float("nan")
     out["stopped"] = bool(stopped)
+    if four:
+        out["hov"] = hov
+        out["d_hov"] = float("nan") if hov else handover_delay(table, t, rises, vlow)
     return out
+
+
+def handover_fired(table, t, t_en, vlow):
+    """Whether en4 fell after EN rose: the handover comparator (its q, hq) fired, once, before it;
+    en4 high when EN rises (PRE cleared the handover's latch) and never high again."""
+    en4 = cedar_post.column(table, "xafe.en4")
+    if np.interp(t_en, t, en4) < vlow / 2:
+        raise ModelBenchError("en4 is low when EN rises in a coarse race run: the handover's latch was "
+                              "not cleared (PRE) or the range is not coarse")
+    falls = cedar_post.crossings(t, en4, vlow / 2, rising=False)
+    falls, rises = falls[falls > t_en], cedar_post.crossings(t, en4, vlow / 2)
+    rises = rises[rises > t_en]
+    fired = cedar_post.crossings(t, cedar_post.column(table, "xafe.hq"), vlow / 2)
+    fired = fired[fired > t_en]
+    if len(falls) > 1 or len(rises) or len(fired) != len(falls) or (len(falls) and fired[0] > falls[0]):
+        raise ModelBenchError(f"en4 falls {len(falls)} and rises {len(rises)} times after EN, the handover "
+                              f"comparator fires {len(fired)} times: not one handover, after its decision")
+    return bool(len(falls))
+
+
+def handover_cut(table, t, t_en, events, vlow):
+    """The first rising launch after en4 falls (the first cycle on slice 0 alone), or None if the
+    table holds none (Finish stopped the loop on its 4x cycle)."""
+    fall = cedar_post.crossings(t, cedar_post.column(table, "xafe.en4"), vlow / 2, rising=False)
+    fall = fall[fall > t_en][0]
+    rises = [a for a, rising in events if rising]
+    if fall <= rises[0]:
+        raise ModelBenchError("en4 fell before the coarse run's first rising launch")
+    after = [a for a in rises if a > fall]
+    return after[0] if after else None
+
+
+def handover_delay(table, t, rises, vlow):
+    """D_h as the rising comparison sees it (s): for each rising launch, the first rising crossings
+    (VLOW/2) of s0s and rs after it, and of s0d and rg after those, before the next rising launch;
+    the mean of (t(s0d) - t(s0s)) - (t(rg) - t(rs)). Only the last launch, cut off by the table's
+    end, may miss one."""
+    cross = {name: cedar_post.crossings(t, cedar_post.column(table, f"xafe.{name}"), vlow / 2)
+             for name in ("s0s", "rs", "s0d", "rg")}
+    found = []
+    for k, a in enumerate(rises):
+        b = rises[k + 1] if k + 1 < len(rises) else t[-1]
+
+        def first(name, since):
+            hits = cross[name][(cross[name] > since) & (cross[name] < b)] if since is not None else []
+            return hits[0] if len(hits) else None
+
+        t_s, t_r = first("s0s", a), first("rs", a)
+        t_d, t_g = first("s0d", t_s), first("rg", t_r)
+        if None in (t_s, t_r, t_d, t_g):
+            if k + 1 < len(rises):
+                raise ModelBenchError(f"a rising launch at {a * 1e9:.2f} ns does not reach s0s, rs, s0d and rg "
+                                      "before the next one")
+            continue
+        found.append((t_d - t_s) - (t_g - t_r))
+    if not found:
+        raise ModelBenchError("no rising launch gave the handover's delay")
+    return float(np.mean(found))
 
 
 def node_table(table, isink, levels):
@@ -235,7 +320,8 @@ def race_rows(folder, name, header, includes, vdd, vlow, rng, levels=None, extra
         raise ModelBenchError(f"the race deck ran {len(found)} levels, not {expected}")
     if not points:
         return sub
-    return [(level, race_point(cedar_post.read_table(sub / f"race_{index}.txt"), vdd, vlow)) for index, level in found]
+    return [(level, race_point(cedar_post.read_table(sub / f"race_{index}.txt"), vdd, vlow, rng == "coarse"))
+            for index, level in found]
 
 
 RAMP_FROM_PS = -80.0    # the ramp starts where the race's skew is this (slice 0 wins for sure)
@@ -305,19 +391,34 @@ def ramp_flips(table, vdd, vlow, t0):
 
 
 def race_tables(folder, header, includes, vdd, vlow, rng):
-    """The race tables of a range (the deck's 15 levels) and the comparators' flip points from the
-    ramp's run (second pass)."""
+    """The race tables of a range (the deck's 15 levels) with its rows; for the fine range the
+    comparators' flip points from the ramp's run (second pass), for the coarse range (whose ties a
+    conversion meets on slice 0 alone, after the handover) none."""
     rows = race_rows(folder, f"race_{rng}", header, includes, vdd, vlow, rng)
-    plan = ramp_plan(rows)
-    extra = [f".param dramp={plan['dramp']:.5f} t0={plan['t0']:.4g} tramp={plan['tramp']:.4g}",
-             f".csparam tstop={plan['tstop']:.4g}"]
-    sub = race_rows(folder, f"ramp_{rng}", header, includes, vdd, vlow, rng, [plan["vset"]], extra, points=False)
-    flips = ramp_flips(cedar_post.read_table(sub / "race_0.txt"), vdd, vlow, plan["t0"])
+    flips = None
+    if rng == "fine":
+        plan = ramp_plan(rows)
+        extra = [f".param dramp={plan['dramp']:.5f} t0={plan['t0']:.4g} tramp={plan['tramp']:.4g}",
+                 f".csparam tstop={plan['tstop']:.4g}"]
+        sub = race_rows(folder, f"ramp_{rng}", header, includes, vdd, vlow, rng, [plan["vset"]], extra, points=False)
+        flips = ramp_flips(cedar_post.read_table(sub / "race_0.txt"), vdd, vlow, plan["t0"])
     rows = sorted(rows, key=lambda row: row[0])
     v = np.array([row[0] for row in rows])
     get = lambda key: np.array([row[1][key] for row in rows])  # noqa: E731
     return cedar.Range(v=v, q=get("q"), t_slice_rise=get("t_slice_rise"), t_slice_fall=get("t_slice_fall"),
                        t_ref_rise=get("t_ref_rise"), t_ref_fall=get("t_ref_fall")), rows, flips
+
+
+def hov_delay(rows):
+    """The handover's delay D_h (s): the mean of the coarse race rows' d_hov over the levels above the
+    handover (where it did not fire); each of them must give one, and there must be one."""
+    above = [row for _, row in rows if not row["hov"]]
+    if not above:
+        raise ModelBenchError("the handover fired at every level of the coarse race deck: no level above it")
+    values = np.array([row["d_hov"] for row in above])
+    if not np.all(np.isfinite(values)):
+        raise ModelBenchError("a level above the handover gave no handover delay")
+    return float(np.mean(values))
 
 
 def node_tables(folder, header, includes, vhigh, levels, rng):
@@ -343,20 +444,26 @@ def block_figures(folder, header, name, body, names, extra=()):
 
 def corner_tables(folder, header, includes, vdd, params, coarse=False, sigma_t=0.0):
     """The model's tables at the run's corner from its block benches: the fine range (and the
-    coarse one), the node's capacitance for each setting, the comparators' flips and the finish
-    delay. Returns the tables and the fine range's race points."""
+    coarse one with the handover's delay), the node's capacitance for each setting, the comparators'
+    flips and the finish delay. Returns the tables and each range's race points, by range."""
     fine, fine_rows, flips = race_tables(folder, header, includes, vdd, params["vlow"], "fine")
     ranges = {"fine": fine}
     levels = [v for v in fine.v if v <= CPAR_TOP]
     nodes = node_tables(folder, header, includes, params["vhigh"], levels, "fine")
+    d_hov = None
+    rows = {"fine": fine_rows}
     if coarse:
-        ranges["coarse"], _, _ = race_tables(folder, header, includes, vdd, params["vlow"], "coarse")
+        ranges["coarse"], rows["coarse"], _ = race_tables(folder, header, includes, vdd, params["vlow"], "coarse")
+        d_hov = hov_delay(rows["coarse"])
         nodes.update(node_tables(folder, header, includes, params["vhigh"], levels, "coarse"))
     fdly = block_figures(folder, header, "fdly", ROOT / "benches/blocks/fdly.sp", ["d_ps"])
     rise, fall = flips["rise"], flips["fall"]
+    # the finish and handover comparators' offsets taken as the rising comparator's flip point: Finish
+    # fires past D + rise, the handover past rise - D_h
     tables = cedar.Tables(vhigh=params["vhigh"], ranges=ranges, nodes=nodes, offset_rise=rise, offset_fall=fall,
-                          delay_fin=fdly["d_ps"] * 1e-12 + rise, sigma_t=sigma_t).check()
-    return tables, fine_rows
+                          delay_fin=fdly["d_ps"] * 1e-12 + rise, sigma_t=sigma_t,
+                          delay_hov=None if d_hov is None else d_hov - rise).check()
+    return tables, rows
 
 
 def main(argv=None):
@@ -377,7 +484,7 @@ def main(argv=None):
         # and a comparator's input stage
         race = math.sqrt((noise["race_sigma_fs"] ** 2 + noise["race_sigma_fall_fs"] ** 2) / 2)
         sigma = math.hypot(race, noise["dcomp_sigma_fs"]) * 1e-15
-        tables, fine_rows = corner_tables(folder, header, includes, vdd, params, args.coarse, sigma)
+        tables, rows = corner_tables(folder, header, includes, vdd, params, args.coarse, sigma)
         fine, nodes = tables.ranges["fine"], tables.nodes
         rise, fall = tables.offset_rise, tables.offset_fall
         model10 = cedar.convert(tables, C_AGREE)
@@ -389,7 +496,9 @@ def main(argv=None):
         if not args.coarse or args.with_tran:
             tran_code = transistor_code(folder, header, includes, vdd)
         tran_ratio = ratio_codes(folder, header, includes, vdd) if args.coarse else {}
-        record = {"corner": params, "tables": tables_record(tables), "race": [[v, r] for v, r in fine_rows]}
+        record = {"corner": params, "tables": tables_record(tables), "race": [[v, r] for v, r in rows["fine"]]}
+        if "coarse" in rows:
+            record["race_coarse"] = [[v, r] for v, r in rows["coarse"]]
         (folder / "model_tables.json").write_text(json.dumps(record, indent=1, default=float))
         coarse = coarse_figures(tables) if args.coarse else {}
     except (ModelBenchError, cedar.ModelError, cedar_energy.EnergyError, cedar_post.BenchError, OSError, KeyError) as error:
@@ -412,6 +521,8 @@ def main(argv=None):
     show("inl_worst_pf", inl_at * 1e12)
     print("noise: estimate from .noise (the race's and a comparator's timing noise, drawn per comparison)")
     show("noise_rms_pct", noise_pct)
+    if tables.delay_hov is not None:
+        show("d_hov_ps", (tables.delay_hov + rise) * 1e12)
     for name, value in coarse.items():
         show(name, value)
     for name, value in tran_ratio.items():
@@ -441,12 +552,18 @@ def ratio_codes(folder, header, includes, vdd):
 
 
 def coarse_figures(tables):
+    """K (fine over coarse codes a pF, both in fine units), both ranges' 20 pF codes, the offset codes,
+    the coarse 20 pF run's 4x cycles and handover level, and the OVF thresholds (DMAIN in fine
+    cycles at 60 pF fine and 180 pF coarse)."""
     k = cedar.slope_ratio(tables, 8e-12, 32e-12)
     out = {"k_slope": k}
     for rng in ("fine", "coarse"):
         out[f"model_code_20p_{rng}"] = cedar.convert(tables, 20e-12, rng=rng)["code"]
         out[f"model_expected_20p_{rng}"] = cedar.expected_code(tables, 20e-12, rng=rng)
         out[f"model_code_off_{rng}"] = cedar.convert(tables, 0.0, "off", rng=rng)["code"]
+    coarse20 = cedar.convert(tables, 20e-12, rng="coarse")
+    out["model_cycles4_20p_coarse"] = coarse20["cycles4"]
+    out["model_vhov_20p_coarse_v"] = coarse20["vhov"]
     out["ovf_fine"] = cedar.ovf_threshold(tables, 60e-12, "fine")
     out["ovf_coarse"] = cedar.ovf_threshold(tables, 180e-12, "coarse")
     return out
@@ -457,7 +574,7 @@ def tables_record(tables):
     def arr(a):
         return [float(x) for x in np.atleast_1d(a)]
     return {"vhigh": tables.vhigh, "offset_rise": tables.offset_rise, "offset_fall": tables.offset_fall,
-            "delay_fin": tables.delay_fin, "sigma_t": tables.sigma_t,
+            "delay_fin": tables.delay_fin, "sigma_t": tables.sigma_t, "delay_hov": tables.delay_hov,
             "ranges": {k: {"v": arr(r.v), "q": arr(r.q), "t_slice_rise": arr(r.t_slice_rise),
                            "t_slice_fall": arr(r.t_slice_fall), "t_ref_rise": arr(r.t_ref_rise),
                            "t_ref_fall": arr(r.t_ref_fall)}

@@ -10,10 +10,12 @@ first cut, RV6: no reading is checked only at the calibration points):
                 and 120 pF
 
 Fine readings are calibrated on their run's offset and reference and its measured CREF; coarse
-readings are stitched to their run's fine calibration with the slope ratio K of rtl/cedar_pkg.sv,
-C = CREF K (D - Doff,coarse) / (Dref - Doff). The model (model/cedar.py) gets its tables from the
-same block benches as the model bench (corner_tables of tools/cedar_model.py, both ranges) and reads
-the same capacitances through the same arithmetic. Prints, for each point, the transistor code and reading,
+readings (in fine units since the handover to slice 0: K about 1) are stitched to their run's fine
+calibration with the slope ratio K of rtl/cedar_pkg.sv, C = CREF K (D - Doff,coarse) / (Dref - Doff).
+The model (model/cedar.py) gets its tables from the same block benches as the model bench
+(corner_tables of tools/cedar_model.py, both ranges, with the handover's delay) and reads the same
+capacitances through the same arithmetic, the coarse offset conversion on slice 0 alone as the
+circuit runs it. Prints, for each point, the transistor code and reading,
 the model's, and their errors in %.
 """
 

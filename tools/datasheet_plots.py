@@ -91,7 +91,8 @@ def load_tables(path):
         setting, rng = key.split("_")
         nodes[(setting, rng)] = cedar.Node(v=np.asarray(n["v"]), cpar=np.asarray(n["cpar"]), qinj=n["qinj"])
     return cedar.Tables(vhigh=data["vhigh"], ranges=ranges, nodes=nodes, offset_rise=data["offset_rise"],
-                        offset_fall=data["offset_fall"], delay_fin=data["delay_fin"], sigma_t=data["sigma_t"]).check()
+                        offset_fall=data["offset_fall"], delay_fin=data["delay_fin"], sigma_t=data["sigma_t"],
+                        delay_hov=data.get("delay_hov")).check()
 
 
 def finish(fig, ax, out, name, xlabel, ylabel, title, legend=7):
