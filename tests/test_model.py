@@ -427,6 +427,10 @@ def test_coarse_race_point_fails_on_missing_or_garbled_handover_nets():
     del table["xafe.s0d"]
     with pytest.raises(cedar_post.BenchError):
         cedar_model.race_point(table, 1.8, 1.1, four=True)
+    # en4 rising with EN, before the first launch, is a coarse run's start
+    table = coarse_race_table(hov_cycle=1)
+    table["xafe.en4"][table["time"] < 3.5e-9] = 0.0
+    assert cedar_model.race_point(table, 1.8, 1.1, four=True)["edges"] == 4
     # en4 low from the start (the handover's latch not cleared by PRE)
     with pytest.raises(cedar_model.ModelBenchError):
         cedar_model.race_point(coarse_race_table(en4=False), 1.8, 1.1, four=True)
@@ -448,3 +452,16 @@ def test_hov_delay_over_the_levels_above_the_handover():
         cedar_model.hov_delay([(1.2, {"hov": True, "d_hov": float("nan")})])
     with pytest.raises(cedar_model.ModelBenchError):
         cedar_model.hov_delay([(1.6, {"hov": False, "d_hov": float("nan")})])
+
+
+def test_the_race_deck_writes_the_handover_nets_in_the_coarse_range_only():
+    # the coarse range's table holds every net race_point reads there; the fine range's none of the
+    # handover's (they do not exist in a front end without one), and PRE clears the latch first
+    deck = (ROOT / "benches/model/race.sp").read_text()
+    lines = [line.split() for line in deck.splitlines() if line.strip().startswith("wrdata")]
+    assert len(lines) == 2
+    coarse, fine = ({w[2:-1] if w.startswith("v(") else w for w in line[2:]} for line in lines)
+    assert {"en", "xafe.launch", "xafe.s0s", "xafe.rs", "ck1", "ck2", "i(vpa)", "xafe.en4", "xafe.s0d", "xafe.rg",
+            "xafe.hq"} <= coarse
+    assert not {"xafe.en4", "xafe.s0d", "xafe.rg", "xafe.hq"} & fine
+    assert "vpre pre 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in deck

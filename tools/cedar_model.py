@@ -98,8 +98,8 @@ def race_point(table, vdd, vlow, four=False):
                         [(a, False) for a in cedar_post.crossings(t, launch, vlow / 2, False) if a > en[0]])
     if not everything or not everything[0][1]:
         raise ModelBenchError("the loop's first edge after EN rises is not a rising launch")
-    hov = handover_fired(table, t, en[0], vlow) if four else False
-    cut = handover_cut(table, t, en[0], everything, vlow) if hov else None
+    hov = handover_fired(table, t, en[0], everything[0][0], vlow) if four else False
+    cut = handover_cut(table, t, everything, vlow) if hov else None
     events = [e for e in everything if cut is None or e[0] < cut]
     end_of = cut if cut is not None else t[-1]
     outputs = {rising: (cedar_post.crossings(t, s0s, vlow / 2, rising), cedar_post.crossings(t, rs, vlow / 2, rising))
@@ -174,32 +174,31 @@ def race_point(table, vdd, vlow, four=False):
     return out
 
 
-def handover_fired(table, t, t_en, vlow):
-    """Whether en4 fell after EN rose: the handover comparator (its q, hq) fired, once, before it;
-    en4 high when EN rises (PRE cleared the handover's latch) and never high again."""
+def handover_fired(table, t, t_en, t_first, vlow):
+    """Whether en4 fell in a coarse run: en4 high at the first rising launch (PRE cleared the
+    handover's latch), falling at most once after it and never rising again, after the handover
+    comparator's q (hq) rose, once, after EN."""
     en4 = cedar_post.column(table, "xafe.en4")
-    if np.interp(t_en, t, en4) < vlow / 2:
-        raise ModelBenchError("en4 is low when EN rises in a coarse race run: the handover's latch was "
-                              "not cleared (PRE) or the range is not coarse")
+    if np.interp(t_first, t, en4) < vlow / 2:
+        raise ModelBenchError("en4 is low at a coarse race run's first rising launch: the handover's latch "
+                              "was not cleared (PRE) or the range is not coarse")
     falls = cedar_post.crossings(t, en4, vlow / 2, rising=False)
-    falls, rises = falls[falls > t_en], cedar_post.crossings(t, en4, vlow / 2)
-    rises = rises[rises > t_en]
+    rises = cedar_post.crossings(t, en4, vlow / 2)
+    falls, rises = falls[falls > t_first], rises[rises > t_first]
     fired = cedar_post.crossings(t, cedar_post.column(table, "xafe.hq"), vlow / 2)
     fired = fired[fired > t_en]
     if len(falls) > 1 or len(rises) or len(fired) != len(falls) or (len(falls) and fired[0] > falls[0]):
-        raise ModelBenchError(f"en4 falls {len(falls)} and rises {len(rises)} times after EN, the handover "
-                              f"comparator fires {len(fired)} times: not one handover, after its decision")
+        raise ModelBenchError(f"en4 falls {len(falls)} and rises {len(rises)} times after the first launch, the "
+                              f"handover comparator fires {len(fired)} times: not one handover, after its decision")
     return bool(len(falls))
 
 
-def handover_cut(table, t, t_en, events, vlow):
+def handover_cut(table, t, events, vlow):
     """The first rising launch after en4 falls (the first cycle on slice 0 alone), or None if the
     table holds none (Finish stopped the loop on its 4x cycle)."""
-    fall = cedar_post.crossings(t, cedar_post.column(table, "xafe.en4"), vlow / 2, rising=False)
-    fall = fall[fall > t_en][0]
     rises = [a for a, rising in events if rising]
-    if fall <= rises[0]:
-        raise ModelBenchError("en4 fell before the coarse run's first rising launch")
+    fall = cedar_post.crossings(t, cedar_post.column(table, "xafe.en4"), vlow / 2, rising=False)
+    fall = fall[fall > rises[0]][0]
     after = [a for a in rises if a > fall]
     return after[0] if after else None
 
