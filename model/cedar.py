@@ -48,9 +48,11 @@ over a start level spread across one cycle:
 
     E[CODE] = x_rise + x_fall + 1                                                  fine range
     E[CODE] = mean over start levels across one 4x cycle of
-              (8 N4 - 4x comparisons the reference won) + x'_rise + x'_fall + 1    coarse range
+              (8 N4 - 4x comparisons the reference won)
+              + max(0, x'_rise + 1/2) + max(0, x'_fall + 1/2)                       coarse range
 
-with N4 the 4x cycles counted exactly and x' the crossings of the fine cycles after the handover.
+with N4 the 4x cycles counted exactly and x' the crossings of the fine cycles after the handover,
+read back (negative) before the first of them where it is already past its tie.
 
 The calibration arithmetic is the SoC's (datasheet):
 
@@ -263,8 +265,9 @@ def expected_code(tables, c, setting="a", rng="fine", phases=8):
     on the mean over a start level spread evenly across one cycle. A coarse run's 4x cycles are
     counted exactly (8 each, less the comparisons the reference won) and the code is the mean over
     `phases` start levels spread evenly across its first 4x cycle, centred on the start as the fine
-    cycles' x + 1/2 is, each with its fine cycles' crossings as above. INL and the slope ratio K use
-    it."""
+    cycles' x + 1/2 is, each with its fine cycles' crossings as above (read back before the first
+    where that one is past its tie). With 8 phases it is within 0.1 code of the mean of 256
+    quantised codes across the same cycle (tests). INL and the slope ratio K use it."""
     four = rng == "coarse" and setting != "off"
     if not four:
         return counted(tables, settled(tables, c, setting, rng), four)
@@ -281,11 +284,24 @@ def counted(tables, run, four):
                 for one in run if one["four"])
     rise = np.array([one["rise"] for one in run if not one["four"]])
     fall = np.array([one["fall"] for one in run if not one["four"]])
-    x_rise, x_fall = crossing(rise, tables.offset_rise), crossing(fall, tables.offset_fall)
-    if four and min(x_rise, x_fall) < 1:
-        raise ModelError("a coarse run's 4x cycles end within a fine cycle of the balance point or past it: "
-                         "its fine cycles do not hold the comparisons' ties")
-    return x_rise + x_fall + 1.0 + exact
+    if not four:
+        return crossing(rise, tables.offset_rise) + crossing(fall, tables.offset_fall) + 1.0
+    if len(rise) < 2:
+        raise ModelError("a coarse run reaches Finish within a fine cycle of its handover: no fine cycles to "
+                         "place the comparisons' ties on")
+    # after the handover the first fine comparison may already be past its tie: x is then read back
+    # before it (negative), and the count x + 1/2 is no less than none
+    won = [max(0.0, back(values, offset) + 0.5)
+           for values, offset in ((rise, tables.offset_rise), (fall, tables.offset_fall))]
+    return won[0] + won[1] + exact
+
+
+def back(values, threshold):
+    """crossing(), read back before the first value, on the line through the first two, where that one
+    already passes threshold."""
+    if values[0] > threshold:
+        return -(values[0] - threshold) / (values[1] - values[0])
+    return crossing(values, threshold)
 
 
 def inl_fs_pct(tables, caps):

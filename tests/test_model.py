@@ -200,10 +200,25 @@ def test_a_handover_that_does_not_come_before_finish_is_refused():
     assert cedar.convert(t, 20e-12)["code"] == 200
 
 
-def test_a_handover_too_near_the_balance_point_has_no_expected_code():
-    # D_h = 50 ps hands over 10 mV above VB; at 8 pF a 4x cycle is 40 mV: the 4x phase ends past VB,
-    # where its fine cycles no longer hold the ties
-    with pytest.raises(cedar.ModelError):
+def quantised_mean(t, c, n=256):
+    """The mean of n noise-free coarse codes with start levels spread evenly across one 4x cycle."""
+    first = next(cedar.cycles(t, c, "a", "coarse"))
+    step = cedar.start_voltage(t, t.nodes[("a", "coarse")], c) - first["v_next"]
+    return np.mean([cedar.convert(t, c, rng="coarse", dv0=step * (0.5 - (k + 0.5) / n))["code"] for k in range(n)])
+
+
+@pytest.mark.parametrize("q4,delay_hov", [(4.0, 300e-12), (3.6, 300e-12), (3.6, 250e-12), (4.2, 400e-12)])
+def test_expected_coarse_code_is_the_mean_of_the_quantised_ones(q4, delay_hov):
+    # at 8 pF a 4x cycle is 40 mV, so with the handover 50 to 80 mV above VB the fine phase starts
+    # within a fine cycle of the ties at some start levels (its first comparisons read back)
+    t = tables(q4=q4 * 40e-15, delay_hov=delay_hov, cpar=0.5e-12)
+    assert cedar.expected_code(t, 8e-12, rng="coarse") == pytest.approx(quantised_mean(t, 8e-12), abs=0.1)
+
+
+def test_a_coarse_run_that_ends_at_its_handover_has_no_expected_code():
+    # D_h = 50 ps hands over 10 mV above VB, and Finish (150 ps) is 30 mV below it; at 8 pF a 4x
+    # cycle is 40 mV: no fine cycles to place the ties on
+    with pytest.raises(cedar.ModelError, match="within a fine cycle"):
         cedar.expected_code(tables(delay_hov=50e-12), 8e-12, rng="coarse")
 
 
@@ -465,3 +480,19 @@ def test_the_race_deck_writes_the_handover_nets_in_the_coarse_range_only():
             "xafe.hq"} <= coarse
     assert not {"xafe.en4", "xafe.s0d", "xafe.rg", "xafe.hq"} & fine
     assert "vpre pre 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in deck
+
+
+def test_coarse_figures_in_fine_units():
+    # the figures `make range-ratio` prints, on made-up tables with Q4 = 4 Q: K = 1, the 20 pF codes
+    # alike, DMAIN at 180 pF coarse the fine range's at 180 pF within a 4x cycle (in 4x cycles it
+    # would be a quarter of it), the handover at 1.30 V less at most a 4x cycle (15 mV at 21 pF)
+    t = tables(cpar=1e-12)
+    out = cedar_model.coarse_figures(t)
+    assert out["k_slope"] == pytest.approx(1.0, rel=1e-3)
+    assert abs(out["model_code_20p_coarse"] - out["model_code_20p_fine"]) <= 1
+    assert out["model_expected_20p_coarse"] == pytest.approx(out["model_expected_20p_fine"], abs=0.01)
+    assert out["model_code_off_coarse"] == out["model_code_off_fine"]
+    assert abs(out["ovf_coarse"] - cedar.convert(t, 180e-12)["dmain"]) <= 4
+    assert out["ovf_fine"] == cedar.convert(t, 60e-12)["dmain"]
+    assert 1.30 - 0.016 < out["model_vhov_20p_coarse_v"] <= 1.30
+    assert all(np.isfinite(float(value)) for value in out.values())
