@@ -310,7 +310,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 
 | path | what |
 |---|---|
-| cells/*.sch | the xschem leaves (cedar_chain, cedar_dcomp and cedar_fdly reach the converter only inside the drawn core): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref, cedar_pscl (the prescaler; each device with the reason for its size) |
+| cells/*.sch | the xschem leaves (cedar_chain, cedar_dcomp and cedar_fdly reach the converter only inside the drawn core): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref, cedar_pscl (the prescaler), cedar_hov (the coarse range's handover control, not yet placed in spice/cedar_afe.spice; each device with the reason for its size) |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core (the schematic its layout is matched to), and everything analog with a kit buffer on every control and the estimated wires of that level (it takes the core from signoff, extracted) |
 | layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, spice/cedar_core.spice with its leaves); picture in doc/cedar_core_layout.png (`make layout-png`) |
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
@@ -318,7 +318,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo; legs (the level above with its controls held: the coarse range's four slice supplies follow pin A, row coarse_legs) |
 | benches/sweep.sp, tools/cedar_sweep.py | `make sweep`: a run of the sweep deck for each capacitance, side by side (fine 2, 4, 8, 16, 20 and 30 pF, coarse 8, 32 and 120 pF stitched with K, each run with its own offset and reference conversions), the model's readings beside; tests in tests/test_sweep.py; figures in doc/sweep.md |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
-| benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor, the prescaler (pscl.sp); logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`), logic_cells.sp (`make logic-cells`: the kit-cell logic's energy by cell group over an offset and a 10 pF run) |
+| benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor, the prescaler (pscl.sp), the handover control (hov.sp); logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`), logic_cells.sp (`make logic-cells`: the kit-cell logic's energy by cell group over an offset and a 10 pF run) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
 | tools/cedar_post.py | turns a bench's table into its figures (codes, calibration, errors); tests in tests/test_post.py |
 | tools/cedar_energy.py | the energy bench: runs its two simulations on probed copies in the run folder, sums the supplies and prints the table by block (CELLS: one entry a leaf of the level above; LOGIC_NETS: the logic's groups); tests in tests/test_energy.py |

@@ -509,6 +509,32 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   refuses an unknown net by design. They went into the controller's group for that run and out
   again with the revert.
 
+## F37: the handover control's first cut set en and clr 0.49 ns after h, and its latch missed short pulses
+- Seen: cedar_hov's first cut (H from two cross-coupled NOR gates; c = NOT NAND3(rng, NOT sd, NOT H)
+  from one node cb into c, en, clr and the CKM mux) took 491 ps from h to en and 477 ps to clr at tt
+  against 0.5 ns (hov bench); a 150 ps h left H set only just (H had reached 0.17 V as h fell).
+- Cause: the set's one rising edge, cb through one smallest PMOS, drove four gate pairs, and H rose
+  through two smallest PMOS in series before the latch held.
+- Fix: hb = NOT(h OR (H AND NOT pre)) in one complex gate with H = NOT hb for the hold alone, and
+  three copies of NAND(hb, rng AND NOT sd), one for each of en, clr and c: 327 ps at tt, but 563 ps
+  at slow, and h had to be 200 ps wide at slow to latch (a sweep of pulse widths by hand). Then h's
+  pull-down on hb and the PMOS of en's and clr's NAND on hb at 0.84 um: 225 ps at tt, 347 at slow,
+  162 at fast; the shortest pulse that latches 120, 150 and 100 ps, against the handover
+  comparator's q of 2.1, 2.8 and 1.5 ns in the bench's closed loop.
+- Tried and not kept: H into en, clr and c as NOR gates, hb driving H's inverter alone (the reset
+  then raises a lighter hb): with H's PMOS at 0.84 um, 295 ps at tt and 465 at slow (H carries
+  four gate pairs).
+- Seen with it: the reset raises hb's four gate pairs through two smallest PMOS in series, PRE to
+  en 1.4 ns at tt and 2.9 ns at slow, against the 6 CLK (187 ns) of PRECHARGE; a 1.5 ns PRE in the
+  bench left H set at slow, so the bench's PREs are 4 ns.
+- Also: the consensus term x3 = NAND(lb, co) switched with the prescaler's carry in the fine range
+  (2.54 fC a loop cycle from the leaf's VLOW at tt with the carry toggling); x3 = NAND3(lb, co, rs),
+  held high when rs (rng AND NOT sd) is low, 2.13 fC. With launch, s and r alone toggling: 0.007 fC.
+- A bench slip on the way: the first check of ckm's dip sent h 0.4 ns after launch fell and read
+  ckm's own rise (0.47 ns after launch falls at tt, 0.86 ns at slow) as a dip of 572 mV. The dip is
+  now taken with h 1.5 ns after launch falls, and h 0.3 ns after it (the converter's timing) is a
+  case of its own, with ckm's rises counted.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
