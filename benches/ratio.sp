@@ -1,13 +1,14 @@
-* ratio: 20 pF in the fine range, then in the coarse range (row range_ratio)
+* ratio: 20 pF in the fine range, then in the coarse range (rows range_ratio, range_ratio_hot)
 * 20 pF on pin A behind 10 ohm, SEL 5 (A alone). tools/cedar_post.py ratio prints the codes, code_ratio and
-* dev_pct = 100 (code_ratio / RANGE_RATIO - 1), with RANGE_RATIO read from rtl/cedar_pkg.sv.
-* Solved at reltol 1e-4, as the ripple and model benches: at ngspice's default (1e-3) each of the two
-* conversions carries a numerical error of a few codes (doc/failures.md F12, F29), and one coarse code
-* is about 1.1 % of the ratio (fast read 320/86, +1.8 %, at the default; 323/88, +0.4 %, at 1e-4).
+* dev_pct = 100 (code_ratio / RANGE_RATIO - 1), with RANGE_RATIO read from rtl/cedar_pkg.sv. Both codes
+* are in fine units: a coarse run hands over to slice 0 alone above the balance point (cedar_hov).
+* reltol 3e-4, as the cal bench (doc/failures.md F34, F39): at ngspice's default (1e-3) each conversion
+* carries a numerical error of a few codes (F12, F29); at tt 3e-4 and 2e-4 read the same fine code and
+* coarse codes one apart (324/353 and 324/354), 1e-4 read 322/354, at about 1.6 times 3e-4's CPU.
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
 .param vdd=1.8 vhigh=1.6 vlow=1.1
-.option reltol=1e-4
+.option reltol=3e-4
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1

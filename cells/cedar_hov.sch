@@ -6,8 +6,9 @@ S {}
 E {}
 T {cedar_hov: the coarse range's handover control, VLOW (architecture, "Risks and fallbacks": a fourth
 comparator with D on the sense side hands a coarse run over to slice 0 alone, so its last codes are fine ones).
-H: an SR latch set by h (the handover comparator's q) and reset by pre (PRECHARGE at VLOW): hb = NOT(h OR
-(H AND NOT pre)) in one complex gate, H = NOT hb. h pulls hb low through one LVT NMOS, and H's inverter
+H: an SR latch set by h (the handover comparator's q) or by sd and reset by pre (PRECHARGE at VLOW):
+hb = NOT(h OR sd OR (H AND NOT pre)) in one complex gate, H = NOT hb. sd sets it even while pre is high, so
+an offset conversion (no 4x cycle) keeps c low through its DONE, where SD falls. h pulls hb low through one LVT NMOS, and H's inverter
 drives nothing but the latch's own hold pair, so the loop closes fast; H then holds from the handover
 through DONE, and the prescaler's bits are kept for the read. pre high lets hb rise once h is low (the
 comparator is cleared in PRECHARGE).
@@ -28,12 +29,14 @@ counts four fine cycles in DMAIN_hi; after it the prescaler's carry (one rise in
 DMAIN = 4 DMAIN_hi + P in fine units. c falling with launch high raises ckm once (that cycle counted
 once, as a 4x cycle); c falling with launch low leaves ckm high (that cycle was counted at launch's
 fall) and co, high after the clear, takes over.
-Static CMOS, 72 devices, the kit's smallest (PMOS 01v8 and LVT NMOS 0.42/0.15) but for three on the
-timed path h to en and clr (MNHS, MPE1, MPL1: 0.84 um). Wells on vlow and vss.
+Static CMOS, 74 devices, the kit's smallest (PMOS 01v8 and LVT NMOS 0.42/0.15) but for three on the
+timed path h to en and clr (MNHS, MPE1, MPL1: 0.84 um) and two in the reset's pull-up (MPHD, MPHS: 0.84
+um). Wells on vlow and vss.
 Figures from the hov block bench (signoff sim signoff/cedar.toml hov) at tt, slow and fast: h (the
-handover comparator's q, closed through two cedar_fdly) to en 225, 347, 162 ps and to clr 223, 348,
-159 ps; the shortest h that sets H 120, 150, 100 ps, against the comparator's q of 2.1, 2.8, 1.5 ns;
-PRE to en (the reset) 1.4, 2.9, 0.8 ns. DMAIN in fine units exact in every case (4 x ckm's rises +
+handover comparator's q, closed through two cedar_fdly) to en 234, 359, 169 ps and to clr 232, 360,
+167 ps; the shortest h that sets H 120, 150, 100 ps, against the comparator's q of 2.1, 2.8, 1.5 ns;
+PRE to en (the reset) 1.5, 2.9, 0.8 ns; en stays low when sd falls with rng high (an offset
+conversion's DONE). DMAIN in fine units exact in every case (4 x ckm's rises +
 the prescaler's read = launches + 3 x the 4x cycles); ckm's least while c falls with launch low and co
 high 1085 mV; one ckm rise when c falls with launch high or as launch falls. Charge from vlow a loop
 cycle in the fine range, launch, s and r toggling at 4 ns: 0.007, 0.006, 0.040 fC; with the
@@ -118,14 +121,22 @@ C {devices/lab_pin.sym} 320 1370 0 1 {name=l30 lab=preb}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l32 lab=vss}
 T {preb pull-down: smallest} 360 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPHS L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPHS L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l33 lab=h}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l34 lab=vlow}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l34 lab=phd}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l35 lab=ph}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l36 lab=vlow}
-T {latch hb = NOT(h OR (H AND preb)), pull-up on h at the rail end; hb rises only on the reset (pre): smallest} 1460 -40 0 0 0.2 0.2 {}
+T {latch hb = NOT(h OR sd OR (H AND preb)), pull-up on h; hb rises only on the reset (pre), through three PMOS in series: 0.84 um, as MPHD, so that the reset is no slower than with two of the smallest} 1460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPHD L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l289 lab=sd}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=l290 lab=vlow}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=l291 lab=phd}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=l292 lab=vlow}
+T {latch set by sd too, pull-up on sd at the rail end: sd (the dummy leg, SEL 0 and 2) sets H even while pre is high, so an offset conversion holds c low through its DONE, where SD falls (without it c rose there, cleared the prescaler and counted a carry: doc/failures.md F38); in the reset's three-PMOS pull-up: 0.84 um} 1460 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPHH L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -150,6 +161,14 @@ C {devices/lab_pin.sym} 1420 570 0 1 {name=l46 lab=hb}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l48 lab=vss}
 T {latch set: h pulls hb low alone (four gate pairs): 0.84 um, twice the smallest, for en and clr within 0.5 ns of h at every corner (563 ps at slow with the smallest here and in MPE1, MPL1) and a shorter pulse to latch} 1460 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=MNHD L=0.15 W=0.42 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l293 lab=sd}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=l294 lab=hb}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=l296 lab=vss}
+T {latch set by sd: pulls hb low beside h's pull-down; static, set in PRECHARGE: smallest} 1460 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=MNHH L=0.15 W=0.42 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

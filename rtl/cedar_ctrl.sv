@@ -207,15 +207,16 @@ module cedar_ctrl
   // CODE = 2*DMAIN - (DSUB1 + DSUB2), clamped at 0, saturated at CODE_MAX, CODE_MAX on OVF, with
   // DMAIN = 4 DMAIN_hi + {P1, P0}. The counters and the prescaler's bits enter the arithmetic
   // through AND gates on d_q, so the subtractor does not toggle with every count during RUN.
-  logic [CNT_W-1:0]  dmain, dm_i, ds1_i, ds2_i;
-  logic [CODE_W:0]   pos, neg;             // 2*DMAIN and DSUB1 + DSUB2, one bit over CODE
-  logic [CODE_W-1:0] code_c;
+  logic [DMAIN_W-1:0] dmain, dm_i;
+  logic [CNT_W-1:0]   ds1_i, ds2_i;
+  logic [CODE_W:0]    pos, neg;            // 2*DMAIN and DSUB1 + DSUB2, one bit over CODE
+  logic [CODE_W-1:0]  code_c;
 
-  if (DMAIN_HI_W + PSCL_W != CNT_W) begin : g_dmain_width
-    $error("cedar_pkg: DMAIN_HI_W + PSCL_W must be CNT_W");
+  if (DMAIN_W + 1 > CODE_W + 1 || CNT_W + 1 > CODE_W + 1) begin : g_code_width
+    $error("cedar_pkg: 2*DMAIN and DSUB1 + DSUB2 must fit CODE_W + 1 bits");
   end
   assign dmain = {dmain_hi, P1, P0};
-  assign dm_i  = dmain & {CNT_W{d_q}};
+  assign dm_i  = dmain & {DMAIN_W{d_q}};
   assign ds1_i = dsub1 & {CNT_W{d_q}};
   assign ds2_i = dsub2 & {CNT_W{d_q}};
   assign pos   = (CODE_W+1)'({dm_i, 1'b0});

@@ -2,8 +2,9 @@
 package cedar_pkg;
 
   // Counter widths. DSUB1 and DSUB2 count at most one comparison a loop cycle, and the loop stops
-  // near DMAIN's OVF threshold (EN drops), so 10 bits (1023) hold every count.
-  localparam int CNT_W  = 10;
+  // at DMAIN's OVF threshold (EN drops), at most 1484 fine cycles (coarse), so 11 bits (2047) hold
+  // every count.
+  localparam int CNT_W  = 11;
   localparam int CODE_W = 13;                    // CODE = 2*DMAIN - (DSUB1 + DSUB2), 0..8191
   localparam int CODE_MAX = (1 << CODE_W) - 1;   // saturated value, also the OVF code
 
@@ -11,26 +12,30 @@ package cedar_pkg;
   // VLOW counts loop cycles modulo 4 and shows them on P1:P0 while RSTC is high; its carry comes
   // in on CKM (one rising edge a fourth loop cycle, at its wrap 3 -> 0) and clocks DMAIN_hi here:
   //   DMAIN = PSCL_DIV * DMAIN_hi + {P1, P0}.
-  // DMAIN_hi stops at its OVF threshold (at most 124, fine), so 8 bits (255) hold it.
+  // DMAIN counts fine loop cycles in both ranges. A coarse run starts with 4x cycles (slices 0-3
+  // launched: four times the charge); until the handover to slice 0 alone (cedar_hov at VLOW) the
+  // prescaler is held clear and CKM rises once a loop cycle, so each 4x cycle adds PSCL_DIV = 4 to
+  // DMAIN, as four fine cycles would. DMAIN_hi stops at its OVF threshold (at most OVF_COARSE_HI),
+  // so 9 bits (511) hold it, and DMAIN takes 11.
   localparam int PSCL_W    = 2;
   localparam int PSCL_DIV  = 1 << PSCL_W;        // 4
-  localparam int DMAIN_HI_W = 8;
+  localparam int DMAIN_HI_W = 9;
+  localparam int DMAIN_W    = DMAIN_HI_W + PSCL_W;
 
   // Over-range: OVF when DMAIN reaches the threshold of the range. The thresholds are the loop
   // cycles the behavioural model counts at 60 pF in the fine range and at 180 pF in the coarse
-  // range, at typical, on the tables of the race core extracted from its layout (`make
-  // range-ratio`, model bench model_coarse at tt: ovf_fine = 495, ovf_coarse = 372; model/cedar.py,
-  // ovf_threshold), and OVF came when DMAIN passed (exceeded) them. With the prescaler (E1) only
-  // DMAIN_hi is seen during the race, so the threshold is a multiple of PSCL_DIV, within a loop
-  // cycle of the old one:
-  //   fine:   DMAIN > 495, i.e. DMAIN >= 496 = 4 x 124: the same threshold, exactly.
-  //   coarse: DMAIN > 372, i.e. DMAIN >= 373; the nearest multiple of four is 372 = 4 x 93: OVF
-  //           one loop cycle sooner (at 372 in place of 373, 0.27 % of the range's top).
-  // (From the typical transistor run's DMAIN, extrapolated, they were 519 and 392.)
+  // range (fine cycles, the 4x cycles before the handover as four each), at typical, on the
+  // tables of the race core extracted from its layout (`make range-ratio`, model bench
+  // model_coarse at tt; model/cedar.py, ovf_threshold). Only DMAIN_hi is seen during the race, so
+  // each threshold is a multiple of PSCL_DIV:
+  //   fine:   ovf_fine = 494 (495 before the handover's gates were added beside the edge
+  //           generator: the model's tables moved by a loop cycle): DMAIN >= 496 = 4 x 124, kept.
+  //   coarse: ovf_coarse = 1485: DMAIN > 1485, i.e. DMAIN >= 1486; the nearest multiple of four
+  //           below is 1484 = 4 x 371: OVF two fine cycles sooner (0.13 % of the range's top).
   localparam int OVF_FINE_DM   = 496;            // OVF when DMAIN >= this, fine range
-  localparam int OVF_COARSE_DM = 372;            // OVF when DMAIN >= this, coarse range
+  localparam int OVF_COARSE_DM = 1484;           // OVF when DMAIN >= this, coarse range
   localparam int OVF_FINE_HI   = OVF_FINE_DM / PSCL_DIV;     // 124: DMAIN_hi >= this
-  localparam int OVF_COARSE_HI = OVF_COARSE_DM / PSCL_DIV;   // 93
+  localparam int OVF_COARSE_HI = OVF_COARSE_DM / PSCL_DIV;
 
   // Shorted pin: FIN with DMAIN below this is an error. A multiple of PSCL_DIV, so the test is
   // exact on DMAIN_hi alone: DMAIN < 4 is DMAIN_hi == 0.

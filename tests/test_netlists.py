@@ -18,6 +18,7 @@ PORTS = {
     "cedar_lsdn": "in out vlow vss",
     "cedar_mux": "vct0 vct1 vct2 vct3 vhigh ina inb cref dum pre sa sb sr sd ga gb rng vss",
     "cedar_cref": "top vss",
+    "cedar_pscl": "ck clr rd q0 q1 co vlow vss",
     "cedar_hov": "s r h rng sd pre launch co sg rg en clr ckm vlow vss",
 }
 KIT_DEVICE = re.compile(r"sky130_fd_pr__(nfet_01v8(_lvt)?|pfet_01v8(_lvt|_hvt)?)$|sky130_fd_pr__cap_mim_m3_1$")

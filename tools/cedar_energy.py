@@ -274,6 +274,10 @@ CELLS = {
                        ("vlow",)),
     "cedar_lsup": Cell("upshifters", _pins("in out vlow vdd vss"), ("vlow", "vdd")),
     "cedar_pscl": Cell("prescaler", _pins("ck clr rd q0 q1 co vlow vss"), ("vlow",)),   # E1
+    # the coarse range's handover: its control, its delay and its comparator (one block)
+    "cedar_hov": Cell("handover", _pins("s r h rng sd pre launch co sg rg en clr ckm vlow vss"), ("vlow",)),
+    "cedar_fdly": Cell("handover", _pins("in out vlow vss"), ("vlow",)),
+    "cedar_dcomp": Cell("handover", _pins("a b rst q vlow vss"), ("vlow",)),
     "sky130_fd_pr__cap_mim_m3_1": Cell("decoupling", _pins("c0 c1"), (), "device"),
 }
 

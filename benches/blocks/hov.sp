@@ -14,7 +14,8 @@ cedar_hov block bench: the coarse range's handover, its count in fine units, the
 * shrinks by 60 ps a cycle (the sensor node falling towards the balance point). The handover comparator
 * fires once r leads s delayed by two D (L under about 2 D): that is the handover cycle k.
 *   copy 1: coarse (rng high, sd low), closed through the real handover comparator (h = its q)
-*   copy 2: coarse offset conversion (rng high, sd high): never a 4x cycle
+*   copy 2: coarse offset conversion (rng high, sd high): never a 4x cycle; sd falls at 86 ns, after the
+*           read opens (85 ns), as SD does at DONE while RNG stays: c must stay low (no clear, no carry)
 *   copy 3: fine (rng low, sd low), co held high: the fine range's charge a loop cycle, launch, s and r
 *           toggling only (0 V sources give the charge into the DUT's s, r and launch pins)
 *   copy 4: fine with sd high, co from its prescaler: the same charge with the carry's edges
@@ -64,6 +65,8 @@ cedar_hov block bench: the coarse range's handover, its count in fine units, the
 *   en_after_h_forced          copy 5's en after each forced pulse (all four low: 4)
 *   ckm_rises_x5_4x            copy 5's ckm rises after the last PRE (cycles 15-20, all 4x: 6)
 *   en_held_after_run, en_after_pre2   copy 1's en before and after the second PRE (0, then 1)
+*   en_after_sd_falls          copy 2's en at 88 ns, after sd fell with rng high and no PRE: 0 (sd set
+*                              H); its count, read at 88 ns, is in dmain_x2
 *   t_pre_to_en_ps             copy 1: the second PRE rising to en rising (the latch's reset; VLOW/2)
 *   q_fine_fc_cycle            copy 3: charge from the DUT's VLOW a loop cycle over cycles 11-18 (fine
 *                              range, co held); q_fine_co_fc_cycle the same for copy 4 (the carry
@@ -178,7 +181,8 @@ RL2 lsrc launch2 {rs}
 RP2 pres pre2 {rs}
 RT2 rsts rst2 {rs}
 RG2 vlos rng2 {rs}
-RD2 vlos sd2 {rs}
+VSD2 sd2s 0 PWL(0 {vlow} {86n - te/2} {vlow} {86n + te/2} 0)
+RD2 sd2s sd2 {rs}
 X2 s2 r2 h2 rng2 sd2 pre2 launch2 launch2 co2 rst2 sg2 rg2 en2 clr2 ckm2 ckmh2 o1_2 o2_2 o3_2 q0_2 q1_2 co2 h2 vd2 vlo vhi vdd hov_tb
 * copy 3: fine, co held high; 0 V sources in the DUT's s, r and launch pins
 RS3 ssrc s3 {rs}
@@ -466,6 +470,10 @@ meas tran e1 FIND v(en1) AT=88.5e-9
 meas tran e2 FIND v(en1) AT=93.5e-9
 let nfail = nfail + (e1 eq -1) + (e2 eq -1)
 let en_held_after_run = (e1 gt v90) - (e1 lt v90)*(e1 gt v10)
+let e3 = -1
+meas tran e3 FIND v(en2) AT=88e-9
+let nfail = nfail + (e3 eq -1)
+let en_after_sd_falls = (e3 gt v90) - (e3 lt v90)*(e3 gt v10)
 let tp2 = -1
 let te2 = -1
 meas tran tp2 WHEN v(pre1)=$&vl2 RISE=1 TD=88e-9
@@ -604,7 +612,7 @@ let nchk = nchk + (cnt[16] ne 0) + (cnt[17] ne 0) + (cnt[18] ne 1) + (cnt[20] ne
 let nchk = nchk + (cnt[28] ne 1) + (cnt[29] ne 1) + (cnt[30] ne 1)
 let nchk = nchk + (nen5 ne 4) + (cnt[15] ne 6) + (ckm_dip_min_mv lt 0.8*vl*1e3) + (ckm_min_after_handover_mv lt 0.8*vl*1e3)
 let nchk = nchk + (h_min_latch_ps eq -1) + (h_min_latch_ps ge h_width_ps)
-let nchk = nchk + en_truth_wrong + (en_held_after_run ne 0) + (en_after_pre2 ne 1)
+let nchk = nchk + en_truth_wrong + (en_held_after_run ne 0) + (en_after_pre2 ne 1) + (en_after_sd_falls ne 0)
 
 let x = enl[0]
 echo "en_after_pre_rng1_sd0 = $&x"
@@ -615,6 +623,7 @@ echo "en_after_pre_rng0_sd0 = $&x"
 let x = enl[3]
 echo "en_after_pre_rng0_sd1 = $&x"
 echo "en_truth_wrong = $&en_truth_wrong"
+echo "en_after_sd_falls = $&en_after_sd_falls"
 echo "handover_cycle = $&handover_cycle"
 echo "slices_1_3_cycles = $&slices_1_3_cycles"
 echo "slices_mismatch = $&slices_mismatch"

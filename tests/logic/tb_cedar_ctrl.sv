@@ -6,7 +6,11 @@
 // sends loop cycles only while EN is high, and the prescaler cedar_pscl: it counts loop cycles
 // modulo 4, is held clear while PRE is high, sends its carry NOT bit1 on CKM (a rising edge at
 // each wrap 3 -> 0, and one when it is cleared from 2 or 3), and shows its bits on P1:P0 only
-// while RSTC is high, TP after RSTC rises (the read gate and the up-shifters). Each conversion
+// while RSTC is high, TP after RSTC rises (the read gate and the up-shifters). A coarse run (not
+// the offset conversion) starts with 4x cycles, until the handover to slice 0 alone (cedar_hov):
+// in them the prescaler is held clear and CKM is NOT launch, one rising edge a loop cycle, which
+// the logic counts as four fine cycles (DMAIN += 4); the handover comes while the launch is low,
+// and the prescaler counts the cycles after it. Each conversion
 // is checked phase by phase (PRECHARGE length and controls, HOLD, RUN with CLK gated off and
 // RSTC low, the way RUN ends, RSTC high a CLK before DONE, DONE outputs just after DONE rises and
 // their hold). Fixed cases first, then random runs from a fixed seed that cover every DMAIN mod
@@ -34,11 +38,15 @@ module tb_cedar_ctrl;
 
   // ------------------------------------------------------------------ prescaler (cedar_pscl)
   // pscl: its two bits; starts at 3 (an unknown power-up state that is not 0). pscl_step() is one
-  // loop cycle (the launch edge it counts); PRE holds it clear. CKM = NOT bit1.
+  // loop cycle (the launch edge it counts); PRE holds it clear. CKM = NOT bit1, or NOT launch in a
+  // coarse run's 4x phase (x4), where the prescaler is held clear (cedar_hov).
   logic [1:0] pscl = 2'd3;
   logic       rd_q;                        // the read gate, RSTC delayed by TP
+  logic       x4 = 1'b0;                   // a coarse run's 4x phase, before the handover
+  logic       lnch = 1'b0;                 // the launch node in the 4x phase
   always @(posedge PRE) pscl = 2'd0;
-  assign CKM = ~pscl[1];
+  always @(posedge x4) pscl = 2'd0;
+  assign CKM = x4 ? ~lnch : ~pscl[1];
   always @(RSTC) begin
     if (!RSTC) rd_q = 1'b0;                // the gate closes at once
     else       rd_q <= #(TP) 1'b1;
@@ -98,24 +106,28 @@ module tb_cedar_ctrl;
     int  end_kind;        // 0 FIN, 1 OVF, 2 watchdog
   } exp_t;
 
-  // OVF when DMAIN reaches 496 (fine) or 372 (coarse): the architecture's thresholds, multiples
-  // of four within a loop cycle of the first design's DMAIN > 495 and > 372.
-  function automatic exp_t model(input bit rng, input int sel, input int n_loop, input int n1,
-                                 input int n2, input bit fin);
+  // OVF when DMAIN reaches 496 (fine) or 1484 (coarse, fine cycles): the model's loop cycles at
+  // 60 and 180 pF, multiples of four. n4 4x cycles (each four fine ones) come before n_loop fine
+  // cycles.
+  function automatic exp_t model(input bit rng, input int sel, input int n4, input int n_loop,
+                                 input int n1, input int n2, input bit fin);
     exp_t e;
-    int thr = rng ? 372 : 496;
-    int cycles = (n_loop > n1) ? n_loop : n1;
+    int thr = rng ? 1484 : 496;
+    int cycles = (n4 + n_loop > n1) ? n4 + n_loop : n1;
     if (n2 > cycles) cycles = n2;
     // The edge generator stops when EN drops: on the loop cycle that takes DMAIN to thr.
-    if (n_loop >= thr) begin
+    if (4 * n4 >= thr) begin
       e.dm = thr;
-      cycles = thr;
+      cycles = thr / 4;
+    end else if (4 * n4 + n_loop >= thr) begin
+      e.dm = thr;
+      cycles = n4 + thr - 4 * n4;
     end else begin
-      e.dm = n_loop;
+      e.dm = 4 * n4 + n_loop;
     end
     e.n1  = (n1 < cycles) ? n1 : cycles;
     e.n2  = (n2 < cycles) ? n2 : cycles;
-    e.ovf = (n_loop >= thr);
+    e.ovf = (4 * n4 + n_loop >= thr);
     e.fin = fin && !e.ovf;
     e.end_kind = e.ovf ? 1 : (e.fin ? 0 : 2);
     e.code = e.ovf ? 8191 : code_ref(e.dm, e.n1, e.n2);
@@ -126,7 +138,9 @@ module tb_cedar_ctrl;
   // ------------------------------------------------------------------ monitors
   // Controller clock edges (the gated clock inside the DUT) while RUN has not been woken.
   int  gclk_edges;
+  int  gclk_at_en_fall;
   always @(posedge dut.gclk) gclk_edges <= gclk_edges + 1;
+  always @(negedge EN) gclk_at_en_fall = gclk_edges;
 
   realtime t_rstc_m = -1;
   logic [CODE_W-1:0] code_m;
@@ -152,14 +166,16 @@ module tb_cedar_ctrl;
   endtask
 
   // One conversion: START, PRECHARGE and HOLD checks, RUN with an edge generator that obeys
-  // EN, FIN (or none), DONE checks and the hold of the result. n_loop loop cycles are asked for
-  // (each counted by the prescaler), n1 and n2 comparisons won on the rising and falling edges.
-  task automatic convert(input string name, input bit rng, input int sel, input int n_loop,
-                         input int n1, input int n2, input bit fin);
-    exp_t e = model(rng, sel, n_loop, n1, n2, fin);
+  // EN, FIN (or none), DONE checks and the hold of the result. n4 4x cycles (a coarse run before
+  // its handover: CKM once a cycle) and then n_loop loop cycles are asked for (each counted by
+  // the prescaler), n1 and n2 comparisons won on the rising and falling edges.
+  task automatic convert(input string name, input bit rng, input int sel, input int n4,
+                         input int n_loop, input int n1, input int n2, input bit fin);
+    exp_t e = model(rng, sel, n4, n_loop, n1, n2, fin);
     logic [5:0] legs = legs_ref(sel);
     int npre = 0, nhold = 0, ncyc, dm = 0, c1 = 0, c2 = 0, gclk0, wait_clk;
     int rstc_run = 0;
+    int gclk_trip = -1;                    // controller clock edges when EN was seen dropped
     realtime t_run, t_wake, t_done, t_rstc;
     bit tripped = 0;
 
@@ -199,12 +215,18 @@ module tb_cedar_ctrl;
     // RUN: loop cycles of 3 ns while EN is high (the edge generator stops when EN drops). A
     // loop cycle the prescaler counts only where n_loop asks for one (the comparators' counts may
     // be asked for beyond it, to test the clamp).
-    ncyc = (n_loop > n1) ? n_loop : n1;
+    ncyc = (n4 + n_loop > n1) ? n4 + n_loop : n1;
     if (n2 > ncyc) ncyc = n2;
+    x4 = (n4 > 0);
     for (int i = 0; i < ncyc; i++) begin
-      if (!EN) break;
+      if (!EN) begin
+        // EN dropped at the end of the last cycle (a 4x cycle's count comes as its launch falls)
+        if (!tripped) begin tripped = 1; t_wake = $realtime; end
+        break;
+      end
       if (RSTC || P0 || P1) rstc_run++;
-      if (i < n_loop) begin pscl_step(); dm++; end
+      if (i < n4) begin lnch = 1'b1; dm += 4; end
+      else if (i < n4 + n_loop) begin pscl_step(); dm++; end
       #0.5;
       if (i < n1) begin CK1 = 1'b1; c1++; end
       #0.5;
@@ -215,13 +237,20 @@ module tb_cedar_ctrl;
         t_wake = $realtime;
       end
       #0.9 CK1 = 1'b0;
+      lnch = 1'b0;                         // the 4x cycle's count (CKM rises)
       #0.5 CK2 = 1'b0;
+      // the handover, with the launch low, after the last 4x cycle
+      if (i + 1 == n4) x4 = 1'b0;
       #0.5;
     end
+    x4 = 1'b0;
     check(rstc_run == 0, $sformatf("%s: RSTC or P1:P0 high in %0d loop cycles of RUN", name,
           rstc_run));
-    check(gclk_edges == gclk0, $sformatf("%s: %0d controller clock edges in RUN before wake",
-          name, gclk_edges - gclk0));
+    // (where EN dropped, the gate reopened at the wake: count the edges up to the drop)
+    if (!tripped && !EN) begin tripped = 1; t_wake = $realtime; end
+    gclk_trip = tripped ? gclk_at_en_fall : gclk_edges;
+    check(gclk_trip == gclk0, $sformatf("%s: %0d controller clock edges in RUN before wake",
+          name, gclk_trip - gclk0));
     check(dm == e.dm && c1 == e.n1 && c2 == e.n2,
           $sformatf("%s: edge generator sent %0d/%0d/%0d, model %0d/%0d/%0d", name, dm, c1, c2,
           e.dm, e.n1, e.n2));
@@ -277,8 +306,8 @@ module tb_cedar_ctrl;
           {name, ": DONE, CODE, flags held"});
     check(gclk_edges == gclk0, $sformatf("%s: %0d controller clock edges in DONE", name,
           gclk_edges - gclk0));
-    $display("%-28s range=%0d sel=%0d sent %4d/%4d/%4d  CODE=%4d OVF=%0d ERR=%0d  RUN->DONE %0.1f CLK",
-             name, rng, sel, dm, c1, c2, CODE, OVF, ERR, (t_done - t_run) / TCLK);
+    $display("%-28s range=%0d sel=%0d 4x %4d sent %4d/%4d/%4d  CODE=%4d OVF=%0d ERR=%0d  RUN->DONE %0.1f CLK",
+             name, rng, sel, n4, dm, c1, c2, CODE, OVF, ERR, (t_done - t_run) / TCLK);
   endtask
 
   // ------------------------------------------------------------------ cases
@@ -288,47 +317,53 @@ module tb_cedar_ctrl;
     gclk_edges = 0;
     do_reset();
 
-    // Normal conversions, both ranges, every SEL (6 and 7 give ERR and act as 0).
-    convert("offset run fine",      0, 0,  20,   5,   6, 1);
-    convert("reference fine",       0, 1, 185,  95,  90, 1);
-    convert("A, B grounded, fine",  0, 2, 150,  60,  70, 1);
-    convert("B, A grounded, fine",  0, 3, 151,  61,  71, 1);
-    convert("A and B, fine",        0, 4, 300, 150, 149, 1);
-    convert("A alone, fine",        0, 5,  99,  40,  41, 1);
-    convert("SEL 6 (invalid)",      0, 6,  30,  10,  10, 1);
-    convert("SEL 7 (invalid)",      0, 7,  30,  10,  10, 1);
-    convert("offset run coarse",    1, 0,  12,   3,   4, 1);
-    convert("reference coarse",     1, 1, 260, 130, 125, 1);
-    convert("A, B grounded, coarse",1, 2,  77,  20,  30, 1);
-    convert("B, A grounded, coarse",1, 3,  78,  21,  31, 1);
-    convert("A and B, coarse",      1, 4, 300, 150, 149, 1);
-    convert("A alone, coarse",      1, 5,  50,   0,   0, 1);
-    convert("SEL 6 coarse",         1, 6,  30,  10,  10, 1);
-    convert("SEL 7 coarse",         1, 7,  30,  10,  10, 1);
+    // Normal conversions, both ranges, every SEL (6 and 7 give ERR and act as 0). A coarse run
+    // closes the dummy leg (SEL 0, 2, 6, 7) with no 4x cycle at all.
+    convert("offset run fine",      0, 0,   0,  20,   5,   6, 1);
+    convert("reference fine",       0, 1,   0, 185,  95,  90, 1);
+    convert("A, B grounded, fine",  0, 2,   0, 150,  60,  70, 1);
+    convert("B, A grounded, fine",  0, 3,   0, 151,  61,  71, 1);
+    convert("A and B, fine",        0, 4,   0, 300, 150, 149, 1);
+    convert("A alone, fine",        0, 5,   0,  99,  40,  41, 1);
+    convert("SEL 6 (invalid)",      0, 6,   0,  30,  10,  10, 1);
+    convert("SEL 7 (invalid)",      0, 7,   0,  30,  10,  10, 1);
+    convert("offset run coarse",    1, 0,   0,  12,   3,   4, 1);
+    convert("reference coarse",     1, 1,  50, 260, 130, 125, 1);
+    convert("A, B grounded, coarse",1, 2,   0,  77,  20,  30, 1);
+    convert("B, A grounded, coarse",1, 3,  19,  78,  21,  31, 1);
+    convert("A and B, coarse",      1, 4,  66, 300, 150, 149, 1);
+    convert("A alone, coarse",      1, 5,  40,  50,   0,   0, 1);
+    convert("A alone, coarse, 1x4", 1, 5,   1,  27,   9,  10, 1);
+    convert("SEL 6 coarse",         1, 6,   0,  30,  10,  10, 1);
+    convert("SEL 7 coarse",         1, 7,   0,  30,  10,  10, 1);
 
-    // Over-range: just below, at and past both thresholds; DONE through the reopened clock gate,
-    // no FIN.
-    convert("fine below threshold", 0, 5, 495, 100, 100, 1);
-    convert("fine at threshold",    0, 5, 496, 100, 100, 1);
-    convert("fine over-range",      0, 5, 660, 300, 300, 1);
-    convert("coarse below threshold",1, 5, 371, 100, 100, 1);
-    convert("coarse at threshold",  1, 5, 372, 100, 100, 1);
-    convert("coarse over-range",    1, 5, 441, 200, 200, 1);
+    // Over-range: just below, at and past both thresholds (coarse: in the fine phase and in the
+    // 4x phase); DONE through the reopened clock gate, no FIN.
+    convert("fine below threshold", 0, 5,   0, 495, 100, 100, 1);
+    convert("fine at threshold",    0, 5,   0, 496, 100, 100, 1);
+    convert("fine over-range",      0, 5,   0, 660, 300, 300, 1);
+    convert("coarse below threshold",1, 5, 300, 283, 100, 100, 1);
+    convert("coarse at threshold",  1, 5, 300, 284, 100, 100, 1);
+    convert("coarse over-range",    1, 5, 330, 250, 200, 200, 1);
+    convert("coarse over-range 4x", 1, 5, 380,  10,   0,   0, 1);
+    convert("coarse at threshold 4x",1, 5, 371,  0,   0,   0, 1);
     // Counters cleared between conversions: a small run right after the over-range one.
-    convert("small after overflow", 0, 1,  10,   2,   3, 1);
+    convert("small after overflow", 0, 1,   0,  10,   2,   3, 1);
 
     // Shorted pin: FIN after fewer than 4 loop cycles.
-    convert("shorted pin, 0 cycles",0, 5,   0,   0,   0, 1);
-    convert("shorted pin, 3 cycles",0, 5,   3,   1,   1, 1);
-    convert("4 cycles, no error",   0, 5,   4,   1,   1, 1);
+    convert("shorted pin, 0 cycles",0, 5,   0,   0,   0,   0, 1);
+    convert("shorted pin, 3 cycles",0, 5,   0,   3,   1,   1, 1);
+    convert("4 cycles, no error",   0, 5,   0,   4,   1,   1, 1);
+    convert("shorted pin, coarse",  1, 5,   0,   0,   0,   0, 1);
 
     // Watchdog: no FIN at all (missing VHIGH).
-    convert("watchdog fine",        0, 1,  10,   3,   3, 0);
-    convert("watchdog coarse",      1, 2,   0,   0,   0, 0);
+    convert("watchdog fine",        0, 1,   0,  10,   3,   3, 0);
+    convert("watchdog coarse",      1, 2,   0,   0,   0,   0, 0);
+    convert("watchdog coarse 4x",   1, 5,  12,   5,   0,   0, 0);
 
     // Clamp at 0: DSUB1 + DSUB2 > 2 DMAIN.
-    convert("clamp at 0",           0, 1,   5,   8,   7, 1);
-    convert("after clamp",          0, 1,  33,  12,  13, 1);
+    convert("clamp at 0",           0, 1,   0,   5,   8,   7, 1);
+    convert("after clamp",          0, 1,   0,  33,  12,  13, 1);
 
     // Reset in the middle of RUN returns to IDLE.
     @(posedge CLK);
@@ -342,7 +377,7 @@ module tb_cedar_ctrl;
     #1 check({PRE, SA, SB, SR, SD, GA, GB, RNG, EN, DONE, OVF, ERR} == '0 && RSTC && CODE == '0,
              "idle outputs during a mid-run reset");
     do_reset();
-    convert("after mid-run reset",  0, 4,  64,  30,  31, 1);
+    convert("after mid-run reset",  0, 4,   0,  64,  30,  31, 1);
 
     // Random runs from the fixed seed: every DMAIN mod 4 with and without carries, near both
     // thresholds, the shorted pin, the clamp, a few watchdogs. Each kind must have come up.
@@ -353,10 +388,10 @@ module tb_cedar_ctrl;
       for (int k = 0; k < N_RANDOM; k++) begin
         // (assigned, not initialised: a declaration's initialiser runs once in a static block)
         bit r, f;
-        int sel, thr, kind, nl, a, b;
+        int sel, thr, kind, nl, a, b, n4;
         r = 1'(rnd(2));
         sel = (rnd(8) == 0) ? 6 + int'(rnd(2)) : int'(rnd(6));
-        thr = r ? 372 : 496;
+        thr = r ? 1484 : 496;
         kind = int'(rnd(20));
         f = 1'b1;
         if (kind < 3)       nl = int'(rnd(9));                       // 0..8: the shorted pin
@@ -367,7 +402,9 @@ module tb_cedar_ctrl;
         b = int'(rnd(nl + 1));
         if (kind == 19) begin a = nl + int'(rnd(20)); b = nl + int'(rnd(20)); end   // clamp
         if (k % 97 == 50) f = 1'b0;                                  // watchdog
-        convert($sformatf("random %0d", k), r, sel, nl, a, b, f);
+        // a coarse run that is not the offset conversion: part of nl in 4x cycles
+        n4 = (r && sel != 0 && sel != 2 && sel < 6) ? int'(rnd(nl / 4 + 1)) : 0;
+        convert($sformatf("random %0d", k), r, sel, n4, nl - 4 * n4, a, b, f);
         if (f && nl < thr) begin
           n_mod[nl % 4]++;
           if (nl < 4) n_short++;

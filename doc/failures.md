@@ -535,6 +535,25 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   now taken with h 1.5 ns after launch falls, and h 0.3 ns after it (the converter's timing) is a
   case of its own, with ckm's rises counted.
 
+## F38: the coarse offset conversion read 4 codes high: SD falling at DONE cleared the prescaler
+- Seen: with the handover built in (cedar_hov, first cut, commit 0819037), the bottom-of-range
+  benches at tt (by hand, `signoff sim signoff/cedar.toml bottom_coarse_8p0 --corner tt`) read the
+  coarse offset conversion as 49, where the model (model bench model_coarse at tt, the same
+  circuit's tables) reads 45 and the readings' own line (8 and 20 pF coarse: 168 and 354) meets
+  C = 0 at 44; the 8 pF readings came out 4 % low. A copy of the run with the race's nets saved (by
+  hand, ngspice in a scratch folder) counted 26 loop cycles, 3 rising and 4 falling wins: 45. The
+  code the logic showed was 49 from 2 ns after DONE on.
+- Cause: in an offset conversion (SEL 0) SD holds cedar_hov's c low (no 4x cycle). At DONE the
+  logic releases the mux's controls, SD falls while RNG stays, c rose, cleared the prescaler and
+  raised CKM: DMAIN_hi counted one more and the prescaler's bits, read in DONE, went to 0
+  (26 = 4 x 6 + 2 became 4 x 7 + 0 = 28).
+- Fix: SD also sets cedar_hov's latch (hb = NOT(h OR sd OR (H AND NOT pre)): a PMOS in the reset's
+  pull-up, an NMOS beside h's), so c stays low from the offset conversion's PRECHARGE through its
+  DONE; the reset's two PMOS on that path at 0.84 um keep PRE-to-en at 1.5, 2.9 and 0.8 ns (tt,
+  slow, fast). The coarse offset conversion then read 45 (by hand, the same bench). The hov bench's
+  copy 2 now drops sd at 86 ns with rng high and reads en 2 ns later (en_after_sd_falls, 0 at the
+  three corners); the first cut, run by hand in the same bench, reads 1 there (checks_failed 1).
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
