@@ -9,8 +9,8 @@
 *   (benches/tb/cedar_tb_cosim.sv; two Verilator libraries in one process crash ngspice). Inputs are
 *   read by adc_bridges at VDD/2, outputs driven by dac_bridges from 0 to VDD with 100 ps edges; the
 *   AFE puts a kit buffer behind every control, as the placed logic would have.
-* - The list (parameter id: cal 0, finish and ripple 1, float 2, ratio 3, energy 4, demo (and
-*   `make sweep` in the fine range) 5, `make sweep` in the coarse range 6, one conversion on A 7)
+* - The list (parameter id: cal 0, finish, ripple and short 1, float 2, ratio 3, energy 4, demo (and
+*   `make sweep` in the fine range) 5, `make sweep` in the coarse range 6, bottom of each range 7)
 *   starts each conversion 3 CLK after the last DONE has been read, so no run waits in a slot sized
 *   for the slow corner (review of the first cut, RV2). It drives START, RANGE
 *   and SEL, the bench's own switches k0-k2 (0 to VDD), and seqend, which rises 3 CLK after the last

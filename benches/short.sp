@@ -17,10 +17,10 @@ rvlow vlow_s vlow 1
 rpa ina 0 10
 rpb inb pb 10
 cb pb 0 1p
-* SoC side (benches/cedar_tb.inc): one conversion on A (list 7).
+* SoC side (benches/cedar_tb.inc): one conversion on A (list 1).
 xsoc vdd k0 k1 k2 seqend clk start ckm ck1 ck2 fin p0 p1 pre sa sb sr sd ga gb rng en rstc
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 done ovf err
-+ cedar_tb_soc id=7
++ cedar_tb_soc id=1
 xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin p0 p1 vct0 cedar_afe
 .ic v(pb)=0
 .control

@@ -188,9 +188,10 @@ def test_short_fails_on_a_missing_done_or_two_runs(tmp_path):
     assert post.main(["short", "--table", str(write(two, tmp_path / "b.txt")), "--vdd", "1.8"]) == 1
 
 
-# --- the bottom-of-range readings (reading_fine, reading_coarse): one sensor on pin A a deck
+# --- the bottom-of-range readings (bottom): offset, reference, 2.09 pF fine, coarse offset, 8.0 and
+# 8.15 pF coarse, in one deck
 
-def reading_table(codes, cref_pf=10.0):
+def bottom_table(codes, cref_pf=10.0):
     """A deck's table: its conversions' codes in order, one every 2 us, and CREF's ramp (10 uA)."""
     table = table_with([(100e-9 + k * 2e-6, 900e-9 + k * 2e-6, code, 0, 0) for k, code in enumerate(codes)])
     table["crefm"] = np.clip(table["time"] * 10e-6 / (cref_pf * 1e-12), 0, 2.0)
@@ -202,89 +203,74 @@ def figures(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
 
 
-def k_package(path, k=3.98931):
-    path.write_text(f"package p;\n  localparam real RANGE_RATIO = 3.655;\n  localparam real K_SLOPE = {k};\nendpackage\n")
+def k_package(path, k=0.99714):
+    path.write_text(f"package p;\n  localparam real RANGE_RATIO = 0.9178;\n  localparam real K_SLOPE = {k};\nendpackage\n")
     return path
 
 
-def test_reading_fine_known_answer(tmp_path, capsys):
-    # offset 14, reference 169 (155 codes for CREF), 2.09 pF reads 47: 10 x 33 / 155 = 2.1290 pF, +1.866 %;
-    # with CREF 11 pF the same codes read 2.3419 pF (a CREF taken as a default would not move it)
-    path = write(reading_table([14, 169, 47]), tmp_path / "codes.txt")
-    assert post.main(["reading_fine", "--table", str(path), "--vdd", "1.8", "--c-pf", "2.09"]) == 0
+def test_bottom_known_answer(tmp_path, capsys):
+    # offset 14, reference 169 (155 codes for CREF 10 pF), 2.09 pF fine reads 47: 10 x 33 / 155 =
+    # 2.1290 pF, +1.866 %; coarse offset 45, 8.0 pF reads 168 and 8.15 pF 170, K 0.99714:
+    # 10 x 0.99714 x 123 / 155 = 7.9129 pF (-1.089 %) and x 125 / 155 = 8.0415 pF (-1.331 %)
+    pkg = k_package(tmp_path / "pkg.sv")
+    path = write(bottom_table([14, 169, 47, 45, 168, 170]), tmp_path / "codes.txt")
+    assert post.main(["bottom", "--table", str(path), "--vdd", "1.8", "--pkg", str(pkg)]) == 0
     out = figures(capsys)
-    assert (out["code_off"], out["code_ref"], out["code_a"]) == (14, 169, 47)
+    assert [out[f"code_{n}"] for n in ("off", "ref", "2p09", "off_c", "8p0", "8p15")] == [14, 169, 47, 45, 168, 170]
     assert out["cref_pf"] == pytest.approx(10.0, rel=1e-3)
-    assert out["c_pf"] == pytest.approx(10.0 * 33 / 155, rel=1e-3)
-    assert out["err_pct"] == pytest.approx(100 * (10.0 * 33 / 155 / 2.09 - 1), abs=0.02)
-    path = write(reading_table([14, 169, 47], cref_pf=11.0), tmp_path / "codes11.txt")
-    assert post.main(["reading_fine", "--table", str(path), "--vdd", "1.8", "--c-pf", "2.09"]) == 0
-    assert figures(capsys)["c_pf"] == pytest.approx(11.0 * 33 / 155, rel=1e-3)
-
-
-def test_reading_fine_offset_and_reading_not_swapped(tmp_path, capsys):
-    # unequal offset and reading, both ways round: each gives its own answer (10 x (D - Doff) / 155)
-    for offset, reading, expected in ((14, 47, 10.0 * 33 / 155), (47, 14, 10.0 * -33 / 122)):
-        path = write(reading_table([offset, 169, reading]), tmp_path / f"codes_{offset}.txt")
-        assert post.main(["reading_fine", "--table", str(path), "--vdd", "1.8", "--c-pf", "2.09"]) == 0
-        assert figures(capsys)["c_pf"] == pytest.approx(expected, rel=1e-3)
-
-
-def test_reading_coarse_known_answer(tmp_path, capsys):
-    # offset 14, reference 169, coarse offset 11, 8 pF reads 42 coarse: 10 x 3.98931 x 31 / 155 = 7.9786 pF, -0.267 %
-    pkg = k_package(tmp_path / "pkg.sv")
-    path = write(reading_table([14, 169, 11, 42]), tmp_path / "codes.txt")
-    assert post.main(["reading_coarse", "--table", str(path), "--vdd", "1.8", "--c-pf", "8.0", "--pkg", str(pkg)]) == 0
+    assert out["k_slope"] == pytest.approx(0.99714)
+    assert out["c_2p09_pf"] == pytest.approx(10.0 * 33 / 155, rel=1e-3)
+    assert out["err_2p09_pct"] == pytest.approx(100 * (10.0 * 33 / 155 / 2.09 - 1), abs=0.02)
+    assert out["c_8p0_pf"] == pytest.approx(10.0 * 0.99714 * 123 / 155, rel=1e-3)
+    assert out["err_8p0_pct"] == pytest.approx(-1.089, abs=0.02)
+    assert out["err_8p15_pct"] == pytest.approx(-1.331, abs=0.02)
+    # CREF and K are read, not assumed: CREF 11 pF and K 2 move the readings as the arithmetic says
+    path = write(bottom_table([14, 169, 47, 45, 168, 170], cref_pf=11.0), tmp_path / "codes11.txt")
+    assert post.main(["bottom", "--table", str(path), "--vdd", "1.8", "--pkg", str(k_package(tmp_path / "k2.sv", 2.0))]) == 0
     out = figures(capsys)
-    assert (out["code_off"], out["code_ref"], out["code_off_c"], out["code_a"]) == (14, 169, 11, 42)
-    assert out["k_slope"] == pytest.approx(3.98931)
-    assert out["c_pf"] == pytest.approx(10.0 * 3.98931 * 31 / 155, rel=1e-4)
-    assert out["err_pct"] == pytest.approx(100 * (10.0 * 3.98931 * 31 / 155 / 8.0 - 1), abs=0.01)
-    # K is read from the package, not assumed: K = 2 halves the reading
-    path2 = write(reading_table([14, 169, 11, 42]), tmp_path / "codes2.txt")
-    assert post.main(["reading_coarse", "--table", str(path2), "--vdd", "1.8", "--c-pf", "8.0",
-                      "--pkg", str(k_package(tmp_path / "pkg2.sv", 2.0))]) == 0
-    assert figures(capsys)["c_pf"] == pytest.approx(10.0 * 2.0 * 31 / 155, rel=1e-4)
+    assert out["c_2p09_pf"] == pytest.approx(11.0 * 33 / 155, rel=1e-3)
+    assert out["c_8p0_pf"] == pytest.approx(11.0 * 2.0 * 123 / 155, rel=1e-3)
 
 
-def test_reading_coarse_offsets_and_reading_not_swapped(tmp_path, capsys):
-    # the fine offset (first), the coarse offset (third) and the reading (last), unequal, both ways round
-    pkg = k_package(tmp_path / "pkg.sv", 4.0)
-    cases = (([14, 169, 11, 42], 10.0 * 4.0 * 31 / 155),    # fine offset 14, coarse 11
-             ([11, 169, 14, 42], 10.0 * 4.0 * 28 / 158),    # the two offsets the other way round
-             ([14, 169, 42, 11], 10.0 * 4.0 * -31 / 155))   # the coarse offset and the reading the other way round
-    for number, (codes, expected) in enumerate(cases):
-        path = write(reading_table(codes), tmp_path / f"codes{number}.txt")
-        assert post.main(["reading_coarse", "--table", str(path), "--vdd", "1.8", "--c-pf", "8.0", "--pkg", str(pkg)]) == 0
-        assert figures(capsys)["c_pf"] == pytest.approx(expected, rel=1e-4)
+def test_bottom_offsets_and_readings_not_swapped(tmp_path, capsys):
+    # unequal codes, each pair both ways round: each gives its own answer
+    pkg = k_package(tmp_path / "pkg.sv", 1.0)
+    cases = (([14, 169, 47, 45, 168, 170], 10.0 * 33 / 155, 10.0 * 123 / 155),
+             ([47, 169, 14, 45, 168, 170], 10.0 * -33 / 122, 10.0 * 123 / 122),     # fine offset and reading
+             ([14, 169, 47, 168, 45, 170], 10.0 * 33 / 155, 10.0 * -123 / 155),     # coarse offset and reading
+             ([45, 169, 47, 14, 168, 170], 10.0 * 2 / 124, 10.0 * 154 / 124))       # the two offsets
+    for number, (codes, fine, coarse) in enumerate(cases):
+        path = write(bottom_table(codes), tmp_path / f"codes{number}.txt")
+        assert post.main(["bottom", "--table", str(path), "--vdd", "1.8", "--pkg", str(pkg)]) == 0
+        out = figures(capsys)
+        assert out["c_2p09_pf"] == pytest.approx(fine, rel=1e-4)
+        assert out["c_8p0_pf"] == pytest.approx(coarse, rel=1e-4)
 
 
-def test_reading_missing_or_garbled_input_fails(tmp_path, capsys):
+def test_bottom_missing_or_garbled_input_fails(tmp_path, capsys):
     pkg = k_package(tmp_path / "pkg.sv")
-    fine = write(reading_table([14, 169, 47]), tmp_path / "fine.txt")
-    coarse = write(reading_table([14, 169, 11, 42]), tmp_path / "coarse.txt")
+    good = write(bottom_table([14, 169, 47, 45, 168, 170]), tmp_path / "good.txt")
     args = ["--vdd", "1.8", "--pkg", str(pkg)]
     # no table, a garbled table, a table without CREF's ramp
-    assert post.main(["reading_fine", "--table", str(tmp_path / "absent.txt"), "--c-pf", "2.09"] + args) == 1
+    assert post.main(["bottom", "--table", str(tmp_path / "absent.txt")] + args) == 1
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(fine.read_text().replace("e-07", "e-0x", 1))
-    assert post.main(["reading_fine", "--table", str(garbled), "--c-pf", "2.09"] + args) == 1
-    table = reading_table([14, 169, 47])
+    garbled.write_text(good.read_text().replace("e-07", "e-0x", 1))
+    assert post.main(["bottom", "--table", str(garbled)] + args) == 1
+    table = bottom_table([14, 169, 47, 45, 168, 170])
     del table["crefm"]
-    assert post.main(["reading_fine", "--table", str(write(table, tmp_path / "nocref.txt")), "--c-pf", "2.09"] + args) == 1
-    # the wrong list for the bench: three conversions for the coarse reading, four for the fine one
-    assert post.main(["reading_coarse", "--table", str(fine), "--c-pf", "8.0"] + args) == 1
-    assert post.main(["reading_fine", "--table", str(coarse), "--c-pf", "2.09"] + args) == 1
-    # no true value, and a package without K_SLOPE, or none at all
-    assert post.main(["reading_fine", "--table", str(fine)] + args) == 1
-    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 3.655;\nendpackage\n")
-    assert post.main(["reading_coarse", "--table", str(coarse), "--c-pf", "8.0"] + args) == 1
-    assert post.main(["reading_coarse", "--table", str(coarse), "--c-pf", "8.0", "--vdd", "1.8",
-                      "--pkg", str(tmp_path / "absent.sv")]) == 1
+    assert post.main(["bottom", "--table", str(write(table, tmp_path / "nocref.txt"))] + args) == 1
+    # five conversions where six are expected
+    five = write(bottom_table([14, 169, 47, 45, 168]), tmp_path / "five.txt")
+    assert post.main(["bottom", "--table", str(five)] + args) == 1
+    # a package without K_SLOPE, or none at all
+    pkg.write_text("package p;\n  localparam real RANGE_RATIO = 0.9178;\nendpackage\n")
+    assert post.main(["bottom", "--table", str(good)] + args) == 1
+    assert post.main(["bottom", "--table", str(good), "--vdd", "1.8", "--pkg", str(tmp_path / "absent.sv")]) == 1
     # a conversion that ended with ERR is no reading
-    table = table_with([(100e-9 + k * 2e-6, 900e-9 + k * 2e-6, code, 0, int(k == 2)) for k, code in enumerate([14, 169, 47])])
-    table["crefm"] = reading_table([14, 169, 47])["crefm"]
-    assert post.main(["reading_fine", "--table", str(write(table, tmp_path / "err.txt")), "--c-pf", "2.09"] + args) == 1
+    codes = [14, 169, 47, 45, 168, 170]
+    table = table_with([(100e-9 + k * 2e-6, 900e-9 + k * 2e-6, code, 0, int(k == 4)) for k, code in enumerate(codes)])
+    table["crefm"] = bottom_table(codes)["crefm"]
+    assert post.main(["bottom", "--table", str(write(table, tmp_path / "err.txt")), "--pkg", str(k_package(tmp_path / "p2.sv"))] + args[:2]) == 1
     capsys.readouterr()
 
 
@@ -296,25 +282,3 @@ def test_calibrate_coarse_rejects_a_bad_reference_or_k():
         post.calibrate_coarse(42, 11, 14, 169, 10.0, 0.0)
 
 
-def test_bottom_benches_post_the_deck_s_own_sensor_and_list():
-    # each bottom bench's post names the sensor that its deck holds, and the range of its deck's list
-    import tomllib
-    root = Path(__file__).resolve().parents[1]
-    config = tomllib.loads((root / "signoff/cedar.toml").read_text())
-    benches = {bench["name"]: bench for bench in config["bench"] if bench["name"].startswith("bottom_")}
-    assert sorted(benches) == ["bottom_coarse_8p0", "bottom_coarse_8p15", "bottom_fine_2p09"]
-    for name, bench in benches.items():
-        deck = (root / bench["deck"]).read_text()
-        params = dict(re_pairs(deck))
-        words = bench["post"].split()
-        kind, c_pf = words[words.index("tools/cedar_post.py") + 1], float(words[words.index("--c-pf") + 1])
-        assert c_pf * 1e-12 == pytest.approx(float(params["csens"].rstrip("p")) * 1e-12), name
-        assert kind == {"5": "reading_fine", "6": "reading_coarse"}[params["list"]], name
-        assert ".include reading.inc" in deck, name
-
-
-def re_pairs(deck):
-    import re
-    for line in deck.splitlines():
-        if line.lower().startswith(".param"):
-            yield from re.findall(r"(\w+)=(\S+)", line)

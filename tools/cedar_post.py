@@ -248,42 +248,29 @@ def bench_demo(table, vdd, args):
     show("c_10p_pf", calibrate(found["10p"].code, found["off"].code, found["ref"].code, cref))
 
 
-def true_pf(args):
-    """The sensor's value that the deck holds on pin A (--c-pf): a reading has no default."""
-    if args.c_pf is None or not args.c_pf > 0:
-        raise BenchError("give the sensor's value in pF with --c-pf")
-    return args.c_pf
+BOTTOM = (("2p09", 2.09, "fine"), ("8p0", 8.0, "coarse"), ("8p15", 8.15, "coarse"))
 
 
-def show_reading(reading, true):
-    show("c_true_pf", true)
-    show("c_pf", reading)
-    show("err_pct", error_pct(reading, true))
-
-
-def bench_reading_fine(table, vdd, args):
-    """One sensor on pin A, fine range (the SoC side's list 5): offset, reference, A."""
-    true = true_pf(args)
-    found = expect(conversions(table, vdd), ["off", "ref", "a"])
-    codes_line(found)
-    cref = measured_cref(table, args)
-    show_reading(calibrate(found["a"].code, found["off"].code, found["ref"].code, cref), true)
-
-
-def bench_reading_coarse(table, vdd, args):
-    """One sensor on pin A, coarse range (list 6): offset, reference, the coarse offset, A coarse,
-    stitched to the fine calibration with K_SLOPE of the logic's package."""
-    true = true_pf(args)
-    found = expect(conversions(table, vdd), ["off", "ref", "off_c", "a"])
+def bench_bottom(table, vdd, args):
+    """Readings just above the bottom of each range (the SoC side's list 7): offset and reference
+    (fine), 2.09 pF fine, the coarse offset, 8.0 and 8.15 pF coarse, the coarse ones stitched to the
+    fine calibration with K_SLOPE of the logic's package."""
+    found = expect(conversions(table, vdd), ["off", "ref", "2p09", "off_c", "8p0", "8p15"])
     codes_line(found)
     cref = measured_cref(table, args)
     show("k_slope", args.k_slope)
-    show_reading(calibrate_coarse(found["a"].code, found["off_c"].code, found["off"].code, found["ref"].code,
-                                  cref, args.k_slope), true)
+    off, ref = found["off"].code, found["ref"].code
+    for name, true, rng in BOTTOM:
+        if rng == "fine":
+            measured = calibrate(found[name].code, off, ref, cref)
+        else:
+            measured = calibrate_coarse(found[name].code, found["off_c"].code, off, ref, cref, args.k_slope)
+        show(f"c_{name}_pf", measured)
+        show(f"err_{name}_pct", error_pct(measured, true))
 
 
 BENCHES = {"cal": bench_cal, "demo": bench_demo, "ratio": bench_ratio, "float": bench_float,
-           "short": bench_short, "reading_fine": bench_reading_fine, "reading_coarse": bench_reading_coarse}
+           "short": bench_short, "bottom": bench_bottom}
 
 
 def main(argv=None):
@@ -293,7 +280,6 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="logic supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--step-ua", type=float, default=10.0, help="current step into the measured reference capacitor")
     parser.add_argument("--cs-pf", type=float, default=10.0, help="the floating sensor's true value")
-    parser.add_argument("--c-pf", type=float, default=None, help="the sensor's true value (reading_fine, reading_coarse)")
     parser.add_argument("--pkg", default="rtl/cedar_pkg.sv", help="the logic's package, for RANGE_RATIO and K_SLOPE")
     args = parser.parse_args(argv)
     try:
@@ -304,7 +290,7 @@ def main(argv=None):
             raise BenchError("no VDD: give --vdd or set SIGNOFF_VDD")
         if args.bench == "ratio":
             args.range_ratio = range_ratio(args.pkg)
-        if args.bench == "reading_coarse":
+        if args.bench == "bottom":
             args.k_slope = package_real(args.pkg, "K_SLOPE")
         BENCHES[args.bench](table, vdd, args)
     except BenchError as error:

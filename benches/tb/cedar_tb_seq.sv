@@ -31,7 +31,7 @@ module cedar_tb_seq (
   localparam entry_t A_FINE = {3'b000, 1'b0, 3'd5};
 
   logic [2:0] count;               // entries in the list
-  entry_t     list [5];
+  entry_t     list [6];
   always_comb begin
     list = '{default: A_FINE};
     count = 3'd1;
@@ -44,7 +44,7 @@ module cedar_tb_seq (
         list[4] = {3'b100, 1'b0, 3'd5};
         count = 3'd5;
       end
-      3'd1: count = 3'd1;  // finish, ripple: one conversion on A
+      3'd1: count = 3'd1;  // finish, ripple, short: one conversion on A
       3'd2: begin  // float: offset, reference, A, B, A and B
         list[0] = OFFSET;
         list[1] = REFER;
@@ -73,7 +73,16 @@ module cedar_tb_seq (
         list[3] = {3'b000, 1'b1, 3'd5};
         count = 3'd4;
       end
-      default: count = 3'd1;  // 7: one conversion on A (a shorted pin)
+      default: begin  // 7: bottom of each range: offset, reference (fine), A fine (K0), the coarse
+        // offset, A coarse (K1), A coarse (K2)
+        list[0] = OFFSET;
+        list[1] = REFER;
+        list[2] = {3'b001, 1'b0, 3'd5};
+        list[3] = {3'b000, 1'b1, 3'd0};
+        list[4] = {3'b010, 1'b1, 3'd5};
+        list[5] = {3'b100, 1'b1, 3'd5};
+        count = 3'd6;
+      end
     endcase
   end
 

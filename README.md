@@ -23,14 +23,16 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
  SoC: CLK 32 MHz, START, RANGE, SEL[2:0] --> cedar_ctrl (SystemVerilog, VDD) --> CODE[12:0] DONE OVF ERR
         controls (kit buffers) |                        ^ CKM CK1 CK2 FIN P0 P1
                                v                        | cedar_lsup x6 (VLOW -> VDD)
-                                                        | cedar_pscl on LAUNCH (/4: CKM, P0 P1)
+                                                        | cedar_pscl on LAUNCH (/4: P0 P1, carry)
+                                                        | cedar_hov: CKM = carry, or each 4x cycle
  VHIGH -PRE- VCT0..3 -legs- INA, INB, cedar_cref 10 pF, dummy                       [cedar_mux]
               | supplies slice k                 +------------ cedar_core -----------------+
  cedar_edgegen (VLOW) -LAUNCH-> cedar_lshi x5 -->| sense slices 0-3 on VCT0-3 -> S0        |
    ^ C-element; a latched FIN (VLOW->VHIGH)      | reference slice on VLOW    -> R         |
    | blocks the next rising launch               | sharpeners, 3 x cedar_dcomp: rise, fall,|
    +---- S0, R, FIN <----------------------------| finish (R + cedar_fdly D)                |
-                                                 +-----------------------------------------+
+   slices 1-3's launch (en4) <-- cedar_hov <-----+-----------------------------------------+
+     coarse: S0, R gated -> S0 + 3 x cedar_fdly (D_h) vs R -> 4th cedar_dcomp -> handover
 ```
 
 ## Results
@@ -178,6 +180,14 @@ LOGIC_NETS).
    4 on the launch node and sends every fourth up as CKM to DMAIN_hi; the rising and falling
    comparators count the comparisons that the reference won (DSUB1, DSUB2). Above the balance
    point every cycle adds 2 to the code; below it, 0; near it, noisy decisions average out.
+   **Coarse range:** a run starts with 4x cycles, slices 1-3 (each on its own supply VCTk and its
+   own leg to the pin) launched beside slice 0, four times the charge a cycle; each counts as four
+   fine cycles (cedar_hov holds the prescaler clear and sends CKM once a cycle). A fourth delay
+   comparator at the level above, on s0s and rs gated by cedar_hov, fires once the reference leads
+   slice 0's output delayed by three finish delays (D_h, about 56 mV above the balance point at tt):
+   from the next cycle on slice 0 runs alone on the same node, the prescaler counts, and every
+   comparison the counters take is a fine one. So the coarse code is in fine units, with the fine
+   step (architecture, "Risks and fallbacks"). The offset conversion (SEL 0) runs no 4x cycle at all.
 3. **Finish**: a third comparator sees the reference delayed by D (cedar_fdly) still lead slice 0
    once VCT is about 40 mV below the balance point. Its first pulse is latched in the edge
    generator, which then withholds only the next rising launch: every run ends on a whole cycle.
@@ -192,10 +202,13 @@ The SoC calibrates (datasheet arithmetic):
     C  = CREF * (D - Doff) / (Dref - Doff)
     Cs = CREF * (DA + DB - DAB - Doff) / (2 * (Dref - Doff))      floating sensor, SEL 2, 3, 4
 
-CREF is the reference capacitor's value, trimmed once per part. RANGE_RATIO (rtl/cedar_pkg.sv,
-3.655, set on the extracted core) is the typical fine-to-coarse code ratio at 20 pF that the range_ratio row holds the corners
-to; the slope K that stitches coarse readings to the fine calibration comes with the model (next
-issue).
+    C  = CREF * K * (Dcoarse - Doff,coarse) / (Dref - Doff)      coarse, Doff and Dref fine
+
+CREF is the reference capacitor's value, trimmed once per part. K (K_SLOPE in rtl/cedar_pkg.sv,
+about 1 since the coarse code is in fine units) is the slope ratio of the ranges from the model's
+unquantised codes at 8 and 32 pF (`make range-ratio`). RANGE_RATIO, in the same package, is the
+typical fine-to-coarse code ratio at 20 pF, offsets included, from the ratio bench's typical run
+on the converter as it stands: the value that the range_ratio rows hold the other corners to.
 
 ## Design notes
 
@@ -212,9 +225,9 @@ issue).
   cycle, 10.6 fC (11.7 fJ) a 3 ns loop cycle at tt (pscl bench, schematic; F33). It clears from PRE
   through its own down-shifter and holds from Finish through DONE (review ER1); its bits reach the
   logic through up-shifters gated by the comparators' clear, so they switch only when read; its
-  carry (NOT bit1) goes up as CKM, one edge in four loop cycles. OVF is DMAIN >= 496 fine (as
-  before) and >= 372 coarse (one loop cycle sooner), the shorted pin DMAIN_hi = 0 (DMAIN < 4, as
-  before). The cal bench at tt read the same codes with and without it at reltol 3e-4 (14, 169, 91,
+  carry (NOT bit1) goes up as CKM, one edge in four loop cycles (in a coarse run's 4x cycles
+  cedar_hov holds it clear and sends CKM once a cycle instead). OVF is DMAIN >= 496 fine and
+  >= 1484 coarse (fine cycles), the shorted pin DMAIN_hi = 0 (DMAIN < 4). The cal bench at tt read the same codes with and without it at reltol 3e-4 (14, 169, 91,
   247, 324; by hand), and the finish bench the same counts (26, 4, 4) with p_read 2 = 26 mod 4.
 - **The SoC side.** Converter benches share benches/cedar_tb.inc: clock, reset, kit buffers, the
   logic through d_cosim, and the firmware's list of conversions (benches/tb/cedar_tb_seq.sv), which
@@ -233,15 +246,16 @@ issue).
   opposite phases (0 and 20 ns; `make ripple-phases` runs all four at tt outside CI). The ripple is
   0 V at t = 0, so every run starts from the same operating point, and each run prints the race
   skew at the 40th race cycle after EN rises beside its code.
-- **Ratio bench and sweep.** The range_ratio row reads two conversions of 20 pF, one fine and one
-  coarse, where one coarse code is about 1.1 % of the ratio; at the default tolerance the fast
-  corner read 320/86 (+1.8 %), at reltol 1e-4 323/88 (+0.4 %), so the ratio bench runs at reltol
-  1e-4 (doc/failures.md F30). `make sweep` reads 2 to 30 pF fine and 8 to 120 pF coarse on its own
-  deck (benches/sweep.sp: one sensor held on pin A a run, as in the ratio bench, at reltol 1e-4;
-  F31), the model's readings beside (doc/sweep.md). Its body, benches/reading.inc, also serves three
-  decks of one sensor each just above the bottom of a range (benches/bottom_*.sp: 2.09 pF fine behind
-  10 ohm, 8.0 pF coarse behind 20 ohm, 8.15 pF coarse behind 10 ohm; rows read_fine_2p09,
-  read_coarse_8p0 and read_coarse_8p15 at typical), since 2.0 and 8.0 pF sit at the top of a code.
+- **Ratio bench and sweep.** The range_ratio rows read two conversions of 20 pF, one fine and one
+  coarse, both in fine units (one code about 0.3 % of the ratio), at tt, slow and fast and, as a row
+  of the project's own (range_ratio_hot), with typical and slow transistors at 70 C. The bench runs
+  at reltol 3e-4, as the cal bench: at tt 3e-4, 2e-4 and 1e-4 read 324/353, 324/354 and 322/354, and
+  1e-4 took about 1.6 times 3e-4's CPU (doc/failures.md F39). `make sweep` reads 2 to 30 pF fine and
+  8 to 120 pF coarse on its own deck (benches/sweep.sp, its body benches/reading.inc: one sensor held
+  on pin A a run, at reltol 1e-4; F31), the model's readings beside (doc/sweep.md). The bottom bench
+  (benches/bottom.sp, as the cal bench: switched sensors, reltol 3e-4) reads 2.09 pF fine behind
+  10 ohm and 8.0 pF (behind 20 ohm) and 8.15 pF coarse (rows read_fine_2p09, read_coarse_8p0 and
+  read_coarse_8p15 at typical), since 2.0 and 8.0 pF sit at the top of a code on the sweep.
 - **Mux.** Transmission-gate legs (standard-Vt PMOS 144/0.17 in 8 fingers, LVT NMOS 10/0.5) and
   precharge, gates driven 0-VHIGH by VHIGH inverters; Ron of a leg at 1.0 V is 126/232/76 ohm at
   tt/slow/fast (block bench mux_ron, schematic). At 1.0 V the NMOS halves carry under 1% of a leg's
@@ -305,7 +319,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | RANGE | in | VDD | 0 fine (2-30 pF), 1 coarse (8-120 pF); latched at START |
 | SEL[2:0] | in | VDD | 0 offset, 1 reference, 2 A with B grounded, 3 B with A grounded, 4 A and B, 5 A alone; 6, 7 give ERR. Held by the SoC from START to DONE |
 | CODE[12:0] | out | VDD | valid while DONE; 8191 on OVF |
-| DONE, OVF, ERR | out | VDD | end of conversion; over range (DMAIN at 496 fine, 60 pF, or 372 coarse, 180 pF, from the model at typical on the extracted race's tables; multiples of four, since the prescaler keeps DMAIN's low bits); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
+| DONE, OVF, ERR | out | VDD | end of conversion; over range (DMAIN at 496 fine, 60 pF, or 1484 coarse, 180 pF, in fine cycles, from the model at typical on the extracted race's tables; multiples of four, since the prescaler keeps DMAIN's low bits); shorted pin (FIN with DMAIN < 4), missing VHIGH (watchdog) or bad SEL |
 | INA, INB | analog | 0-1.6 V | sensor pins |
 | VDD, VHIGH, VLOW, VSS | supply | 1.62-1.98, 1.6, 1.1, 0 V | logic; precharge and launch; race |
 
@@ -313,14 +327,14 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 
 | path | what |
 |---|---|
-| cells/*.sch | the xschem leaves (cedar_chain, cedar_dcomp and cedar_fdly reach the converter only inside the drawn core): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref, cedar_pscl (the prescaler), cedar_hov (the coarse range's handover control, not yet placed in spice/cedar_afe.spice; each device with the reason for its size) |
+| cells/*.sch | the xschem leaves (cedar_chain reaches the converter only inside the drawn core; cedar_dcomp and cedar_fdly inside it and once more at the level above, as the coarse range's handover comparator and its delay): cedar_chain, cedar_lshi, cedar_dcomp, cedar_fdly, cedar_edgegen, cedar_lsup, cedar_lsdn, cedar_mux, cedar_cref, cedar_pscl (the prescaler), cedar_hov (the coarse range's handover control); each device with the reason for its size |
 | spice/cedar_core.spice, spice/cedar_afe.spice | the hand-written levels above: the race core (the schematic its layout is matched to), and everything analog with a kit buffer on every control and the estimated wires of that level (it takes the core from signoff, extracted) |
 | layout/cedar_core.tcl | the drawn race core: one Magic script on the kit's device generators (`make layout` writes build/layout/cedar_core.gds and the LVS netlist, spice/cedar_core.spice with its leaves); picture in doc/cedar_core_layout.png (`make layout-png`) |
 | benches/core.sp | the core alone in its own loop on the project's shifters: VCT0 when Finish fires (row core_finish) and the race skew with VCT0 at VLOW |
 | rtl/ | cedar_ctrl (states, ripple counters, watchdog, clock gating), its package, the d_cosim wrapper, the Yosys script |
-| benches/*.sp | converter benches: cal, finish, ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), energy_afe and energy_logic (the energy bench's two simulations), demo; legs (the level above with its controls held: the coarse range's four slice supplies follow pin A, row coarse_legs) |
+| benches/*.sp | converter benches: cal, finish and finish_off (one body, benches/finish.inc: a 2 pF conversion, and the offset conversion; rows finish, finish_mc, finish_offset), ripple (the body of the ripple bench's runs), ratio, float, short (a shorted pin), bottom (readings just above the bottom of each range), energy_afe and energy_logic (the energy bench's two simulations), demo; legs (the level above with its controls held: the coarse range's four slice supplies follow pin A, row coarse_legs) |
 | benches/sweep.sp, tools/cedar_sweep.py | `make sweep`: a run of the sweep deck for each capacitance, side by side (fine 2, 4, 8, 16, 20 and 30 pF, coarse 8, 32 and 120 pF stitched with K, each run with its own offset and reference conversions), the model's readings beside; tests in tests/test_sweep.py; figures in doc/sweep.md |
-| benches/reading.inc, benches/bottom_*.sp | the body of a deck that reads one sensor held on pin A behind its series resistance (offset, reference, and the sensor fine or coarse; CREF measured in the deck; reltol 1e-4), shared by benches/sweep.sp and by the three bottom-of-range decks (rows read_fine_2p09, read_coarse_8p0, read_coarse_8p15; `tools/cedar_post.py reading_fine` and `reading_coarse`, tests in tests/test_post.py) |
+| benches/reading.inc | the body of benches/sweep.sp: a deck that reads one sensor held on pin A behind its series resistance (offset, reference, and the sensor fine or coarse; CREF measured in the deck; reltol 1e-4) |
 | benches/cedar_tb.inc, benches/tb/ | the SoC side that every converter bench shares (clock, reset, kit buffers, the co-simulated logic) and the firmware's list of conversions, each started 3 CLK after the last DONE (bench code, SystemVerilog, built by `make` into one d_cosim library with the logic) |
 | benches/blocks/*.sp | block benches, each a [[bench]] of signoff/cedar.toml that no row reads (`signoff sim signoff/cedar.toml mux_ron --corner slow`): slice 0's supply droop in both ranges, mux Ron, leg capacitance and leakage, shifters, edge generator, finish delay, comparator, the loop, reference capacitor, the prescaler (pscl.sp), the handover control (hov.sp); logic_cosim.sp and logic_gl.sp (`make logic-smoke`, `make logic-gl-sim`), logic_cells.sp (`make logic-cells`: the kit-cell logic's energy by cell group over an offset and a 10 pF run) |
 | benches/extra/ | configurations outside CI: the crossings (`make crossings`), the 5 pF reading over mismatch samples (`make mismatch-5p`) and the ripple row at four phases (`make ripple-phases`) |
