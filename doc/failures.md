@@ -554,6 +554,52 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   copy 2 now drops sd at 86 ns with rng high and reads en 2 ns later (en_after_sd_falls, 0 at the
   three corners); the first cut, run by hand in the same bench, reads 1 there (checks_failed 1).
 
+## F39: the range ratio left +-1 % at 70 C: one coarse code was 1.12 % of the ratio
+- Seen: with a row of the project's own for the hot crossings (range_ratio_hot: the ratio bench at
+  tt and slow at 70 C), 20 pF read 322 fine and 87 coarse at tt, 70 C (3.7012, +1.26 % against
+  RANGE_RATIO 3.655) and 322/88 at slow, 70 C (by hand on 8e95264, reltol 1e-4). From 27 to 70 C at
+  tt the coarse code fell by 2 (one loop cycle) where the fine code fell by 0.6 %.
+- Cause: the coarse code counted loop cycles of four slices, so at 20 pF one coarse code was 1.12 %
+  of the ratio, over the architecture's 0.8 %; the ratio held only where the coarse count matched
+  the fine code's drift to within a code. The model bench (model_coarse, by hand at tt and at 70 C)
+  reads the slices' charge a 4x cycle against four fine cycles as 0.997 at both temperatures, so
+  the drift is the count's quantisation, not the 4x cycle's charge.
+- Fix, attempt 1 (the architecture's fallback, Risks and fallbacks): the coarse run is handed over
+  to slice 0 alone above the balance point (cedar_hov, a fourth cedar_dcomp against slice 0's output
+  delayed by three cedar_fdly, outside the drawn core); DMAIN counts fine cycles in both ranges, a
+  4x cycle adding 4, so the coarse code's last codes are fine ones (0.28 % of the 20 pF ratio). Its
+  first cut set en late and missed short pulses (F37), and counted a carry at the coarse offset
+  conversion's DONE (F38); both mended before it was merged.
+- Runs (the ratio bench by hand on the circuits of 4e8e1d9, `signoff sim signoff/cedar.toml ratio
+  --corner C [--at temp=70]`, reltol 3e-4): tt 324/353 (0.91785), slow 329/359 (-0.15 %), fast
+  323/351 (+0.26 %), tt at 70 C 322/351 (-0.05 %), slow at 70 C 323/352 (-0.03 %). RANGE_RATIO is set
+  once to the typical 324/353.
+- The bench's tolerance: the coarse run is now about four times as many loop cycles; at tt reltol
+  3e-4, 2e-4 and 1e-4 read 324/353, 324/354 and 322/354 (about 1,600 s a run at 3e-4 against 2,400
+  at 1e-4, eight at once). The ratio bench runs at 3e-4, the cal bench's converged setting (F34), and
+  the row's typical value is the typical run of the same bench at that setting.
+
+## F40: readings just above the bottom of each range left +-1.5 %: one code was 3.2 % of the reading
+- Seen: with rows of the project's own for readings just above the bottom of each range (three
+  decks, each one sensor on pin A behind its resistance for the whole run, reltol 1e-4; by hand on
+  1c81042, tt), 2.09 pF fine behind 10 ohm read 47, 2.129 pF (+1.87 %), with offset 14 and
+  reference 169; the coarse 8.0 pF (20 ohm) and 8.15 pF read 42 and 43 (-0.27 %, +1.06 %), each a
+  coarse code from failing, where the issue read 41 and 42 (-3.5 %, -2.1 %).
+- Cause: one code is 0.065 pF fine and was 0.26 pF coarse once stitched, 3.1 % and 3.2 % of the
+  reading there, twice the width of the +-1.5 % window; and the code steps unevenly, since DMAIN and
+  the DSUB counts change at different capacitances.
+- Fix, coarse: the handover of F39. The coarse code counts fine cycles, so one coarse code is
+  0.065 pF stitched (0.8 % at 8 pF). By hand on the circuits of 4e8e1d9 (bench bottom at tt, reltol
+  3e-4): the coarse offset 44, 8.0 pF 168 and 8.15 pF 171; with K_SLOPE 0.99714 they read 7.977 pF
+  (-0.28 %) and 8.170 pF (+0.25 %). Attempt 1, met.
+- Fine, not mended: the fine step is the drawn slice's (step_drawn, out of reach after its three
+  attempts: about 15 codes a pF against the architecture's 23); 2.09 pF still reads 47, +1.87 %
+  (signoff/pending, read_fine_2p09, with that analysis).
+- The bench: one deck (benches/bottom.sp) as the cal bench, each sensor switched onto pin A for its
+  conversion, at reltol 3e-4 (F34's converged setting), in place of the three decks at 1e-4 (CI
+  time: 1,233 s at tt by hand, against about 1,500 to 1,850 s for each of the three). The switches
+  are those the cal bench converges with at 3e-4; F31's stop was at 1e-4.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
