@@ -7,7 +7,7 @@ E {}
 T {cedar_fdly: finish delay D = T_slice(Vbal - 40 mV) - T_slice(Vbal) on VLOW, about 200 ps at tt.
 Two inverters of the slice's own devices (PMOS 01v8, NMOS 01v8 LVT), so D tracks the slice over
 corners. The first stage has the devices of a cedar_dcomp input (0.42 P + 0.84 N), so R sees the
-same load as S0; D is the two stages' own delay (236 ps at tt with a dcomp b input as load; 1.26 um on MP2 moved it by 1 ps).} 0 -240 0 0 0.3 0.3 {}
+same load as S0; D is the two stages' own delay (236 ps at tt with a dcomp b input as load; 1.26 um on MP2 moved it by 1 ps). In the drawn core D follows the slow rs edge: rd crosses VLOW/2 264 ps after rs at fast (extracted), 46 mV of the slice there; a high-Vt input PMOS and 3 output PMOS fingers took off 19 ps (doc/failures.md F41).} 0 -240 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 0 60 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 0 120 0 1 {name=p3 lab=vlow}

@@ -10,7 +10,10 @@ for none), and the test or run that covers it:
 - RV1-RV15: "CEDAR: review of the first cut of the whole converter";
 - RV16-RV21: "CEDAR: review of the closed corners and the drawn core";
 - RV22-RV25 and ER1-ER5: "CEDAR: review after the model, the flow and the datasheet", with its
-  design review of the energy change (architecture, "Energy, second design").
+  design review of the energy change (architecture, "Energy, second design");
+- IS23-IS25: issues filed by sessions ("Range ratio at 20 pF", "Readings just above the bottom of
+  each range miss 1.5 %", "Offset conversion at fast: the sensor node falls below 1.0 V before
+  Finish").
 
 Severity: **critical**, a binding row or the converter's function fails, or CI fails; **major**,
 a row holds with no margin, a budget is missed, or a figure is judged on another view than its own;
@@ -302,3 +305,21 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - probes only in the energy bench's copies in its run folder; spice/cedar_afe.spice has none (a test reads it); the cal bench at a converged setting (RV24); the core's own split with the next issue
      - tests/test_energy.py (the shared level carries no probe); energy bench
      - met for the blocks outside the core (the energy bench's table by block); the core's own split with the next issue
+   * - IS23
+     - range ratio at 70 C, tt: +1.26 %; one coarse code 1.12 %
+     - critical
+     - coarse run handed to slice 0 alone (cedar_hov; F39)
+     - ratio bench: range_ratio, range_ratio_hot
+     - met, -0.15 to +0.26 % (by hand, F39)
+   * - IS24
+     - 2.09 pF fine +1.87 %; coarse 8.0-8.15 pF a code from failing
+     - major
+     - coarse code in fine units (F40); fine step out of reach (step_drawn)
+     - bottom bench, three rows
+     - coarse met; fine pending (read_fine_2p09)
+   * - IS25
+     - offset conversion at fast: VCT0 0.972 V at Finish
+     - minor
+     - three attempts on the drawn finish delay; none kept (F41)
+     - finish_off bench, finish_offset
+     - missed at fast, 0.972 V; pending

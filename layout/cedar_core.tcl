@@ -383,7 +383,8 @@ chain cedar_chain_dummy 1
 # (cells/cedar_fdly.sch: 1 PMOS and 2 NMOS fingers, then 2 and 1). Every row holds the same fingers in
 # the same places; where a row has no such stage (slice 0: the finish delay; slices 1-3: the driver
 # and the finish delay) its fingers are shorted dummies. Each stage's output is a metal-2 bar over
-# its fingers (y 2.32-2.64), for the level above.
+# its fingers (y 2.32-2.64), for the level above. The finish delay follows the slow rs edge here
+# (rd 264 ps after rs at fast, extracted); other fingers moved the finish point little (F41).
 set ::sharpw [expr {9 * $::pitch + 0.5}]
 proc sharp {name used} {
     cellname create $name

@@ -600,6 +600,30 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   time: 1,233 s at tt by hand, against about 1,500 to 1,850 s for each of the three). The switches
   are those the cal bench converges with at 3e-4; F31's stop was at 1e-4.
 
+## F41: the offset conversion's Finish fell below 1.0 V at fast: the drawn finish delay follows the slow rs edge (three attempts, not mended)
+- Failing case: finish_offset at fast, 0.9718 V (tt 1.0041, slow 1.0302; circuits of 4e8e1d9).
+- Cause (extracted core at fast, the core bench's deck with VCT0 on 20 pF, 2.5 mV a loop cycle; by
+  hand): rs rises in 367 ps (10-90 %), the delay's first stage follows it, and rd crosses VLOW/2
+  264 ps after rs. The slice's step there is 5.7 ps a mV, so D is about 46 mV; Finish fired at
+  VCT0 1.027 V. The block bench's sharp input (85 ps at fast) does not show this.
+- Attempt 1, a cell of its own in the core (input PMOS high-Vt, trip 0.455 V against 0.499 at fast,
+  same gate load on rs; output stage 3 PMOS fingers): rd 245 ps after rs, finish point +2.5 mV;
+  finish_offset fast 0.9733 V; core bench fast: core_finish 1.0177 V, skew 2.05 / 1.59 ps.
+- Attempt 2, rd from one smallest inverter on ri (rs is one stage after ri too, on a heavier load, so
+  D is the difference), a copy on s0i (output unused) for the falling comparator, a comparator
+  input's load on rs in place of the old delay; 8 fingers a sharpener strip: finish_offset 1.0209 /
+  1.0053 / 1.0307 V and finish (2 pF) 1.0346 / 1.0524 / 1.0643 V (fast, tt, slow); core bench fast:
+  core_finish 1.0310 V, skew rise -2.75 ps, fall -9.35 ps (missed): rd's column, next to ri's and
+  switching the other way, slowed ri.
+- Attempt 3, as 2 with rd's column at the strip's far end: rd 75 ps after rs, finish point at fast
+  +26.4 mV (1.0535 V on the 20 pF deck); finish_offset fast 1.0236, tt 1.0508 V; core_finish
+  1.0436 / 1.0558 / 1.0641 V, skew rise 1.92 / 0.73 / -5.24 ps, fall 7.16 / 10.09 / 22.95 ps (fast,
+  tt, slow): missed at tt and slow. s0i's copy swings its unloaded output during s0i's edge, while
+  rd's 7 fF holds the real copy's back, so s0i is the slower.
+- Not fixed: the circuit stays at the two inverters on rs. Next: attempt 3 with the copy on s0i
+  loaded as rd is, then the core's sign-off, the finish rows and energy; the model's D (the block
+  bench's cedar_fdly on a sharp input) would then need a bench of the new delay.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the

@@ -7,13 +7,15 @@ layout with the schematic leaves around it and the logic co-simulated, at reltol
 holds its sensor on pin A behind 10 ohm and converts the offset (SEL 0), the reference (SEL 1) and
 the sensor; a coarse run also converts the coarse offset (SEL 0, RANGE 1) before the sensor in the
 coarse range. Fine readings are calibrated on their run's offset, reference and measured CREF;
-coarse readings are stitched to that fine calibration with K = 3.98931 (rtl/cedar_pkg.sv),
+coarse readings are stitched to that fine calibration with K (K_SLOPE, rtl/cedar_pkg.sv),
 C = CREF K (D - Doff,coarse) / (Dref - Doff). The model's codes come from its tables taken in the same
 bench from the same extracted race (tools/cedar_model.py's block benches), read through the same
 arithmetic with the model's own offset and reference codes.
 
 Run: `make sweep` on this machine on 2026-12-24, circuits and layout of commit 89ca099 (the same as
-cdb3b91's); 62 minutes with eight runs at once on 8 cores. Every run read offset 14, reference 169
+cdb3b91's), before the prescaler and before the coarse range's handover: the coarse codes below count
+loop cycles of four slices, with K = 3.98931 as the package then held; 62 minutes with eight runs at
+once on 8 cores. The sweep has not run on the converter with the handover (K_SLOPE now 0.99714). Every run read offset 14, reference 169
 and CREF 10.000 pF; the model reads offset 15 and reference 169.
 
 | range | C, pF | code | reading, pF | error, % | model code | model error, % |
@@ -32,9 +34,13 @@ The coarse offset is 11 codes in every coarse run, the model's 11.
 
 What it shows:
 
-- Every transistor reading from 2 to 30 pF fine and 8 to 120 pF coarse is within -0.81 % to 0.00 %
-  of its capacitor at typical, with K from the model; the worst, 8 pF fine, is one code low (one code
-  is 0.65 % of that reading).
+- At the nine capacitances measured (2, 4, 8, 16, 20 and 30 pF fine; 8, 32 and 120 pF coarse) every
+  transistor reading is within -0.81 % to 0.00 % of its capacitor at typical, with K from the model;
+  the worst, 8 pF fine, is one code low (one code is 0.65 % of that reading). Between these points,
+  readings a little above the bottom of the fine range fail +-1.5 %: one code is 3.2 % of the reading
+  there (0.065 pF). On these circuits the coarse range's did too (0.26 pF once stitched); since the
+  handover a coarse code is 0.065 pF stitched, and the bottom bench's coarse rows are met (README,
+  Results).
 - The model's codes are within two codes of the transistors' at every point (8 pF fine: 139
   against 137), and equal at five of the nine. Its readings are off by more at 2 pF (-2.6 %), where
   its offset code, one above the transistors', is 3 % of the reading.
