@@ -624,6 +624,24 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   loaded as rd is, then the core's sign-off, the finish rows and energy; the model's D (the block
   bench's cedar_fdly on a sharp input) would then need a bench of the new delay.
 
+## F42: the fresh-clone CI of 2d1a335 did not end within its two hours
+- Seen: the project's CI of 2d1a335 stopped at 7,200 s, inside `signoff run signoff/cedar.toml`
+  (its spec check alone 5,379 s, with three by-hand simulations beside it for part of the time);
+  the faults, signoff/cedar_core.toml and pytest never ran. A by-hand fresh-clone `bash .ci/run` of
+  b2765b8 (idle machine, 8 cores) was stopped at 61 minutes with the ratio, bottom and finish
+  benches and the faults still to run: on the converter with the handover, cal took 2,807 to about
+  4,000 s a corner and float 3,406 s, where the CI of 32f9253 took 1,307-1,863 and 2,223.
+- Cause: the handover's leaf, its fourth comparator and its three finish delays sit in every
+  converter deck; with their gates held still in the fine range they still cost about 40 % more
+  CPU at reltol 3e-4 on the 2 pF finish deck at tt (144 s against 104 s on 8e95264; without the
+  fourth comparator and its delays 121 s). A coarse conversion now runs its last cycles as fine
+  ones, about four times as many loop cycles. The rows added since (range_ratio_hot at two corners,
+  the bottom and finish_off benches) add about 7,000 CPU-s.
+- Fix so far: the three bottom decks at 1e-4 made one at 3e-4 (F40); KLU for every simulation
+  (signoff/cedar.toml [spice]): on the same finish deck 121 s against 144 s with the same counts
+  (26, 3, 4) and Finish 1.0439 V against 1.0436; finish_off at fast 0.97185 V against 0.97182. The
+  CI time stands on signoff/pending (ci_time) with the next run's figures.
+
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
   legs closed too and ran 11 mA into the pin, giving a negative Ron. Fix: those supplies held at the
