@@ -12,7 +12,10 @@
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
 * reltol 3e-4, as the cal bench (doc/failures.md F34): switched sensors do not converge at 1e-4 (F31).
-.option reltol=3e-4
+* KLU, ngspice's solver for circuit matrices: by hand on the 2 pF finish deck at reltol 3e-4 it read
+* the same counts in 17 % less CPU; in a CI it cut the cal deck's time by about 30 % (doc/failures.md
+* F42). Not in the decks at reltol 1e-4 (ripple.sp) or the energy bench's, where it ran slower.
+.option reltol=3e-4 klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}

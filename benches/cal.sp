@@ -12,7 +12,10 @@
 * reltol 3e-4: the convergence study at tt (doc/failures.md F34) read the same codes at 3e-4 and 2e-4,
 * each within a code of the review's reltol 1e-4 run, where the default tolerance read up to 7 codes
 * fewer (review of the energy work, RV24); about twice the default's CPU.
-.option reltol=3e-4
+* KLU, ngspice's solver for circuit matrices: by hand on the 2 pF finish deck at reltol 3e-4 it read
+* the same counts in 17 % less CPU; in a CI it cut the cal deck's time by about 30 % (doc/failures.md
+* F42). Not in the decks at reltol 1e-4 (ripple.sp) or the energy bench's, where it ran slower.
+.option reltol=3e-4 klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}

@@ -6,6 +6,9 @@
 * 5 ns after the first DONE (benches/finish.sp says what each is).
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
+* KLU, ngspice's solver for circuit matrices (doc/failures.md F42): less CPU; Finish moves by about
+* a millivolt against the default solver.
+.option klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}

@@ -3,6 +3,9 @@
 * tools/cedar_post.py float prints the codes, cref_pf, cs_pf and err_pct against 10 pF.
 .include ../spice/cedar_afe.spice
 .include cedar_tb.inc
+* KLU, ngspice's solver for circuit matrices (doc/failures.md F42): about a quarter less CPU; at this
+* deck's default tolerance the codes move by a few against the default solver (F42 gives both).
+.option klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1
 * Supplies through 1 ohm from their sources.
 vvdd vdd_s 0 {vdd}

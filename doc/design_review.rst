@@ -46,7 +46,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - critical
      - a finer step (RV1); clean and rippled runs on the same breakpoints at reltol 1e-4 (RV11); RANGE_RATIO the typical ratio, set once (RV12)
      - ripple, cal and ratio benches at the three corners
-     - on the schematic core every row was met; on the drawn core the step is coarser (step_drawn) and the rows that miss stand on signoff/pending with their figures (README, Results)
+     - on the schematic core every row was met; on the drawn core the step is coarser (step_drawn) and the rows that miss stand on signoff/pending with their figures (README, Results); the coarse code counts fine cycles since the handover (IS23)
    * - DR3
      - any ripple phase, fast corner: mux gates driven from VDD put VDD ripple on VCT
      - major
@@ -58,7 +58,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - major
      - each slice on its own VCTk and its own leg; legs 1-3 close only with RNG (cells/cedar_mux.sch, spice/cedar_core.spice)
      - ratio bench (row range_ratio); benches/blocks/droop.sp (signoff sim ... droop, schematic)
-     - droop 6.6 mV fine and 12.0 mV coarse at tt (schematic core); not mended in the circuit; the ratio row is met at every corner on the extracted core with the ratio bench at reltol 1e-4 (worst -0.71 % at tt, doc/failures.md F30; README, Results)
+     - droop 6.6 mV fine and 12.0 mV coarse at tt (schematic core); not mended in the circuit; since the coarse range hands over to slice 0 alone (IS23, doc/failures.md F39) the ratio rows read -0.15 to +0.26 % against the typical ratio at tt, slow, fast and at 70 C (ratio bench by hand at reltol 3e-4; README, Results)
    * - DR5
      - 5 pF at slow: the offset run has every switch open, readings close one
      - major

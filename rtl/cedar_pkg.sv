@@ -61,7 +61,8 @@ package cedar_pkg;
   // extracted from its layout, the leaves around it schematic; reltol 3e-4; `signoff sim
   // signoff/cedar.toml ratio --corner tt`, by hand on the circuits of 4e8e1d9, where the coarse
   // range hands over to slice 0 alone and counts fine cycles): 324 fine and 353 coarse,
-  // 324 / 353 = 0.917847. Not a slope for stitching: that is K_SLOPE below.
+  // 324 / 353 = 0.917847; with KLU, as the bench now solves, its typical run reads the same codes
+  // (doc/failures.md F42). Not a slope for stitching: that is K_SLOPE below.
   localparam real RANGE_RATIO = 0.917847;
   // The same in unsigned Q4.16 fixed point, for an SoC that wants an integer.
   localparam int  RANGE_RATIO_Q16 = 60152;       // round(0.917847 * 65536)

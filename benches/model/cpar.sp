@@ -11,6 +11,9 @@
 * is isink / (-dV/dt) (the slices' internal nodes that follow their supply are part of it, as they
 * are between the edges of a conversion). Each run writes cpar.txt: time, VCT0 and PRE.
 .include ../../spice/cedar_afe.spice
+* KLU, ngspice's solver for circuit matrices (doc/failures.md F42): the same tables to the printed
+* digits at fast in less CPU.
+.option klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1 lsa=0 lsr=0 lsd=1 lrng=0 isink=10u tsink=200n
 * the run's length (s): the sink's end and 10 ns
 .csparam tstop=300e-9

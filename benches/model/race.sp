@@ -26,6 +26,9 @@
 * run's length), through the balance point, and reads at each edge the skew and whether CK1 or CK2
 * pulsed (tools/cedar_model.py, ramp_flips).
 .include ../../spice/cedar_afe.spice
+* KLU, ngspice's solver for circuit matrices (doc/failures.md F42): the same tables to the printed
+* digits at fast in less CPU.
+.option klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1 vset=1.6 rng=0 dramp=0 t0=40n tramp=100n
 .csparam tstop=40e-9
 * the range as the control section sees it (the last .param rng of the deck, the tool's)

@@ -37,20 +37,50 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ## Results
 
+No fresh-clone CI of the whole has ended on this commit's circuits. Since the coarse range's
+handover (cedar_hov, commit 4e8e1d9) the project's CI of 2d1a335 stopped at its two hours inside
+the sign-off, and two fresh-clone runs of `.ci/run` by hand (b2765b8; a09c6e1, with ngspice's KLU
+solver in every simulation) were stopped before their end (doc/failures.md F42; signoff/pending,
+ci_time). Only SIGNOFF PASS is signed off, and nothing here is.
+
+### This commit's circuits, bench by bench
+
+The converter with the handover, on its extracted race core: the stopped CI of a09c6e1 (KLU in
+every simulation; its cal, float, finish, finish_off, ratio and bottom decks ran as this commit's
+do, with KLU; short and legs, which keep the default solver here, differ only in the solver) and
+single benches by hand (`signoff sim signoff/cedar.toml BENCH --corner C`):
+
+| row | limit | figures | run |
+|---|---|---|---|
+| range_ratio: 20 pF fine/coarse against the typical 324/353 = 0.917847 (RANGE_RATIO) | +-1 % | tt 324/353, slow 328/359 -0.46 %, fast 323/352 -0.03 % | ratio bench, CI of a09c6e1 (KLU; by hand with the default solver: slow 329/359 -0.15 %, fast 323/351 +0.26 %, tt 324/353) |
+| range_ratio_hot: the same at 70 C | +-1 % | tt 322/351 -0.05 %, slow 322/352 -0.33 % | the same CI (by hand, default solver: tt 322/351, slow 323/352 -0.03 %) |
+| read_fine_2p09: 2.09 pF fine behind 10 ohm | +-1.5 % | +1.87 % (codes 14, 169, 47): missed, out of reach (step_drawn), pending | bottom bench, CI of a09c6e1 (the same by hand with the default solver) |
+| read_coarse_8p0, read_coarse_8p15: 8.0 pF (20 ohm), 8.15 pF coarse | +-1.5 % | +0.52 %, +1.04 % (coarse offset 43; codes 168, 171; K 0.99714) | the same CI (by hand, default solver: coarse offset 44, -0.28 %, +0.25 %) |
+| finish_offset: VCT0 when Finish fires in the offset conversion | 1.0-1.1 V | fast 0.972 (missed, pending), tt 1.004, slow 1.030 V | finish_off bench, CI of a09c6e1 (the same by hand, default solver) |
+| read_5p, function, read_20p: 5, 15, 20 pF after calibration | +-1.5 % | 5 pF -0.65 / -0.42 / +0.01 %, 15 pF -0.22 / -0.42 / +0.45 %, 20 pF 0.00 / -0.42 / +0.34 % (tt / slow / fast) | cal bench, CI of a09c6e1 |
+| floating 10 pF | +-2 % | +1.67 % (codes 14, 164, 472, 467, 620) | float bench, CI of a09c6e1 |
+| finish, finish_mc: VCT0 at Finish, 2 pF | 1.0-1.1 V | 1.0348 / 1.0477 / 1.0176 V (tt / slow / fast); 20 samples at tt 1.0193-1.0539 V | finish bench, CI of a09c6e1 |
+| short_pin_err, coarse_legs | ERR 1; 4 supplies | 1 and 4 at tt, slow, fast | short and legs benches, CI of a09c6e1 |
+| conv_time (stretch) | 1.5 us | 1.16 / 2.03 / 0.78 us: missed at slow | cal bench, CI of a09c6e1 |
+| energy | 60 pJ | 88.04 pJ: missed, pending | energy bench by hand on 4e8e1d9's circuits |
+
+The cal bench there read 14, 169, 91, 246 and 324 codes at tt (offset, reference, 5, 15, 20 pF),
+15, 191, 93, 249, 327 at slow and 14, 150, 91, 246, 323 at fast; without KLU the stopped CI of
+b2765b8 read the same at tt but 247 for 15 pF, the same at fast but 151 for the reference (its slow
+run did not end), and the float codes 14, 165, 475, 468, 623 (+1.32 %). The ripple,
+model, mismatch and flow rows have no figure on these circuits yet; the last whole CI's follow.
+
+### The last whole CI: 32f9253, before the handover
+
 The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 32f9253 with an
 empty HOME and CI=true (2026-12-25, this machine, 8 cores; run by hand, with two replays and an energy bench run by
 hand beside it, one or two at a time, for about 45 of its 84 minutes): `signoff run
 signoff/cedar.toml -j 8` SIGNOFF OPEN in 4,648 s and 25,041 CPU-s (the energy row not measured:
 its kit-cell replay raised the last DONE one CLK late, doc/failures.md F36; on signoff/pending),
 `signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 357 s and 653 CPU-s; 428 CPU-minutes
-in all (user plus system, over the 200 aimed at: signoff/pending, ci_time); pytest 106 passed;
-`.ci/run` exit 0 in 84 minutes. The commit after it, 893c6c9, mends the energy bench's replay (a
-CLK of tolerance, each simulation's energy to its own DONE) with a test and changes the README;
-its energy bench ran by hand at tt (`signoff sim signoff/cedar.toml energy --corner tt`): 86.47 pJ,
-the figure in the table. 5d53eb7 drops two patterns of nets that no longer exist from the energy
-bench's and gl2spice's logic groups (the same probes on the current netlist). The whole CI did not
-run on 893c6c9, 5d53eb7 or the documents after them.
-Only SIGNOFF PASS is signed off.
+in all; pytest 106 passed; `.ci/run` exit 0 in 84 minutes. Its circuits had the prescaler but not
+the handover, and its range_ratio row was judged against RANGE_RATIO 3.655 then, an earlier run's
+ratio, not the typical corner's.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
@@ -74,7 +104,7 @@ opens with "cedar_core, extracted by Magic".)
 | 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.66439 | % | fast | 2.2205e-14 | 0.66439 | met (extracted core) |
 | 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0312 | us | slow | 2.0312 | 2.0312 | missed (extracted core; stretch) |
 | 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0 | % | tt | 0 | 0 | met (extracted core) |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | 0.52414 | % | slow | -0.3981 | 0.52414 | met (extracted core) |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | +0.93 | % | slow | 0 | +0.93 | judged then against RANGE_RATIO 3.655 (-0.40 to +0.52 %, met); against the typical corner's 324/89 = 3.640 of the same run +0.93 % at slow and +0.83 % at fast, and failing at 70 C with typical and slow transistors (322/87, +1.68 %, by hand): mended since by the handover (above) |
 | sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0176 | V | fast | 1.0176 | 1.048 | met (extracted core) |
 | sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0196 | V | tt sample 16 | 1.0196 | 1.054 | met (extracted core) |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
@@ -109,9 +139,9 @@ F34), read the offset, reference, 5, 15 and 20 pF conversions as 14, 169, 91, 24
 typical (15.5 codes a pF), 15, 191, 93, 249, 329 at slow and 14, 150, 91, 245, 324 at fast (each
 (Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF: 15.7 and 15.4 codes a pF); one
 code is about 1.3 % of the 5 pF reading. Before the prescaler the same deck read the same codes at
-tt, and within a code at slow and fast (by hand, F34). The 20 pF ratio, at reltol 1e-4, reads 324
-fine against 89 coarse at tt (3.640, -0.40 % from RANGE_RATIO 3.655), 327/89 at slow and 323/88
-at fast. The ripple bench read code 169, 171 and 169 clean and at both phases at tt, slow and fast,
+tt, and within a code at slow and fast (by hand, F34). The 20 pF ratio, at reltol 1e-4, read 324
+fine against 89 coarse at tt (3.640, the typical value), 327/89 at slow and 323/88 at fast (+0.93 %
+and +0.83 % against it). The ripple bench read code 169, 171 and 169 clean and at both phases at tt, slow and fast,
 the race skew at the 40th race cycle moving by at most 1.8, 12 and 0.2 ps (8 ps at slow before the
 prescaler, CI of 89ca099); outside CI, `make ripple-phases` read 169 at all four phases at tt
 before it (F15). The finish bench counted 26 loop cycles at every corner, DSUB1/DSUB2 4/4, 3/4 and
@@ -130,39 +160,43 @@ with the co-simulated logic, then the logic as kit cells replaying its inputs), 
 from a zero-volt probe on its supply branch in the bench's own probed copies of the level above
 and of the kit-cell logic, written into its run folder (tools/cedar_energy.py; the other benches
 include no probe: review ER5). Baseline: before any lever of the second energy design, by hand on
-680fb5b (`signoff sim signoff/cedar.toml energy --corner tt`); now: with counting at VLOW (E1) and
-the logic of this commit, by hand on 893c6c9. The blocks add up to each supply within 0.03 % (the
+680fb5b (`signoff sim signoff/cedar.toml energy --corner tt`); E1: with counting at VLOW (E1), by
+hand on 893c6c9; with the handover: the coarse range's handover built in (it idles in this fine
+run), by hand on 4e8e1d9's circuits, the converter as this commit has it. The blocks add up to each supply within 0.03 % (the
 bench fails past 1 %).
 
-| supply | block (printed figure) | baseline, pJ | now, pJ |
-|---|---|---|---|
-| VDD | kit buffers on the controls (vdd_buffers_pj) | 0.26 | 0.28 |
-| VDD | up-shifters, VDD side (vdd_upshifters_pj; four, now six) | 2.88 | 1.16 |
-| VDD | up-shifters into the logic's pins (drive_pj) | 0.66 | 0.33 |
-| VDD | logic: DMAIN counter (logic_dmain_pj; now DMAIN_hi) | 11.14 | 2.66 |
-| VDD | logic: DSUB1, DSUB2 counters (logic_dsub1_pj, logic_dsub2_pj) | 1.27, 1.46 | 1.21, 1.42 |
-| VDD | logic: watchdog and clock gates (logic_watchdog_gates_pj) | 6.40 | 6.53 |
-| VDD | logic: controller (logic_controller_pj) | 6.42 | 6.52 |
-| VDD | logic: CODE, OVF, ERR (logic_outputs_pj) | 1.17 | 0.97 |
-| VHIGH | mux: PRE's recharge of the sensor and Cpar (vhigh_mux_recharge_pj) | 10.57 | 10.58 |
-| VHIGH | mux: gate drivers (vhigh_mux_drivers_pj) | 1.18 | 1.17 |
-| VHIGH | five launch shifters (vhigh_launch_pj) | 2.35 | 2.29 |
-| VLOW | drawn core, as one (vlow_core_pj) | 49.01 | 47.96 |
-| VLOW | edge generator (vlow_edgegen_pj) | 1.95 | 1.85 |
-| VLOW | prescaler (vlow_prescaler_pj) | - | 1.21 |
-| VLOW | up-shifters, VLOW side (vlow_upshifters_pj) | 0.61 | 0.26 |
-| VLOW | down-shifters (vlow_downshifters_pj; three, now four) | 0.04 | 0.09 |
-| VLOW | launch shifters, decoupling | 0.00 | 0.00 |
-| | **VDD / VHIGH / VLOW** | **31.65 / 14.09 / 51.62** | **21.06 / 14.04 / 51.37** |
-| | **all (total_pj), against the row's 60** | **97.36** | **86.47** |
+| supply | block (printed figure) | baseline, pJ | E1, pJ | with the handover, pJ |
+|---|---|---|---|---|
+| VDD | kit buffers on the controls (vdd_buffers_pj) | 0.26 | 0.28 | 0.28 |
+| VDD | up-shifters, VDD side (vdd_upshifters_pj; four, now six) | 2.88 | 1.16 | 1.19 |
+| VDD | up-shifters into the logic's pins (drive_pj) | 0.66 | 0.33 | 0.33 |
+| VDD | logic: DMAIN counter (logic_dmain_pj; now DMAIN_hi) | 11.14 | 2.66 | 2.75 |
+| VDD | logic: DSUB1, DSUB2 counters (logic_dsub1_pj, logic_dsub2_pj) | 1.27, 1.46 | 1.21, 1.42 | 1.27, 1.42 |
+| VDD | logic: watchdog and clock gates (logic_watchdog_gates_pj) | 6.40 | 6.53 | 6.52 |
+| VDD | logic: controller (logic_controller_pj) | 6.42 | 6.52 | 6.47 |
+| VDD | logic: CODE, OVF, ERR (logic_outputs_pj) | 1.17 | 0.97 | 1.24 |
+| VHIGH | mux: PRE's recharge of the sensor and Cpar (vhigh_mux_recharge_pj) | 10.57 | 10.58 | 10.59 |
+| VHIGH | mux: gate drivers (vhigh_mux_drivers_pj) | 1.18 | 1.17 | 1.17 |
+| VHIGH | five launch shifters (vhigh_launch_pj) | 2.35 | 2.29 | 2.31 |
+| VLOW | drawn core, as one (vlow_core_pj) | 49.01 | 47.96 | 48.72 |
+| VLOW | edge generator (vlow_edgegen_pj) | 1.95 | 1.85 | 1.95 |
+| VLOW | prescaler (vlow_prescaler_pj) | - | 1.21 | 1.17 |
+| VLOW | up-shifters, VLOW side (vlow_upshifters_pj) | 0.61 | 0.26 | 0.27 |
+| VLOW | down-shifters (vlow_downshifters_pj; three, then four, now five) | 0.04 | 0.09 | 0.10 |
+| VLOW | the coarse range's handover: cedar_hov, its comparator and its three delays (vlow_handover_pj) | - | - | 0.30 |
+| VLOW | launch shifters, decoupling | 0.00 | 0.00 | 0.00 |
+| | **VDD / VHIGH / VLOW** | **31.65 / 14.09 / 51.62** | **21.06 / 14.04 / 51.37** | **21.48 / 14.08 / 52.49** |
+| | **all (total_pj), against the row's 60** | **97.36** | **86.47** | **88.04** |
 
 The cold start of the front end alone read 85.80 pJ. The baseline's probes moved its time grid
 (96.57 pJ without them in CI of 89ca099). Counting at VLOW took the DMAIN counter from 11.1 to 2.7
 pJ and the up-shifters' VDD side from 2.9 to 1.2 for 1.2 pJ in the prescaler; the logic's fixed
 costs (watchdog, clock gates, controller: about 13 pJ over the two runs, 6.7 a conversion against
 the architecture's 3) were not cut (one attempt, reverted: doc/failures.md F35; signoff/pending,
-logic_fixed). The logic takes 19.3 pJ against the issue's "about 13". VLOW's 51.4 pJ, nearly all
-in the drawn core (about 216 fC an edge over about 206 edges), is the next issue's (E4, E3, E2).
+logic_fixed). With E1 the logic took 19.3 pJ against the issue's "about 13", and VLOW's 51.4 pJ,
+nearly all in the drawn core (about 216 fC an edge over about 206 edges), is the next issue's (E4,
+E3, E2). The handover, idle in the fine range, added 1.6 pJ in all (88.04 against 86.47): 0.30 in
+its own leaf, the rest spread over the core, the edge generator and the logic's outputs.
 The core's 49 pJ is one block here; its own split comes from the core bench or from VLOW straps
 drawn apart (architecture, "Energy, second design"). The logic's groups come from the nets Yosys
 keeps: a flop by its clock, any other cell by the net it drives (tools/cedar_energy.py,

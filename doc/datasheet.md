@@ -15,13 +15,24 @@ schematic leaves around it), **schematic**, or **model** (model/cedar.py on tabl
 benches at the same corner). Corners: tt (27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V, res and cap
 high), fast (ff, 70 C, VDD 1.98 V, res and cap low); VHIGH 1.6 V and VLOW 1.1 V at every corner.
 
-Runs named below: **CI of 89ca099** is `bash .ci/run` in a fresh clone of commit 89ca099 (this
-machine, 8 cores, 2026-12-24: `signoff run signoff/cedar.toml` 5,121 s, 451 CPU-minutes; a
-`make sweep` ran beside it for its first half hour). The circuits, layout and cal deck are the same
-as this datasheet's commit, which changes documents only. The model's figures are the model bench's
-in that run (tools/cedar_model.py: tables from the extracted race at each corner); K and the OVF
-thresholds are `make range-ratio`'s at tt, by hand on commit 74e3c15 (the same circuits); the
-readings across both ranges are `make sweep`'s at tt, by hand on commit 89ca099 (doc/sweep.md).
+Runs named below, each with the circuits it ran:
+
+- **CI of 89ca099**: `bash .ci/run` in a fresh clone of commit 89ca099 (this machine, 8 cores,
+  2026-12-24: `signoff run signoff/cedar.toml` 5,121 s, 451 CPU-minutes). Its circuits came before
+  the prescaler (cedar_pscl) and before the coarse range's handover (cedar_hov); rows marked with it
+  are that converter's, not this commit's.
+- **CI of 32f9253**: the same in a fresh clone of 32f9253 (by hand, 2026-12-25): with the
+  prescaler, before the handover.
+- **by hand on 4e8e1d9's circuits**: single benches (`signoff sim signoff/cedar.toml BENCH --corner
+  C`) on the converter with the handover, as this commit has it, with ngspice's default solver.
+- **CI of a09c6e1**: a fresh-clone `bash .ci/run` of a09c6e1 by hand (2026-12-26) with the handover
+  and ngspice's KLU solver in every simulation; the cal, float, finish, finish_off, ratio and
+  bottom benches ran as this commit's decks run them (KLU), and its figures for them are given; it
+  was stopped before its end (doc/failures.md F42), so it gives no verdict.
+- `make range-ratio` (K, the OVF thresholds) by hand at tt on 4e8e1d9's circuits; `make sweep` by
+  hand on 89ca099's circuits (doc/sweep.md).
+
+No whole CI has ended on this commit's circuits (signoff/pending, ci_time).
 
 ## Pins
 
@@ -63,33 +74,34 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 |---|---|---|---|---|---|---|
 | range, fine | 2 | | 30 | pF | RANGE 0 | specification |
 | range, coarse | 8 | | 120 | pF | RANGE 1 | specification |
-| codes a pF, fine | 15.2 | 15.2 | 15.4 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of 89ca099 |
-| codes a pF, coarse | | 3.88 | | 1/pF | (D120 - D32) / 88 pF | extracted, `make sweep` at tt by hand (doc/sweep.md; the model's fine / K: 3.8) |
-| offset code Doff, fine | 14 | 14 | 14 | | SEL 0 | extracted, cal bench, CI of 89ca099 |
-| offset code, coarse | | 11 | | | SEL 0, RANGE 1 | model, `make range-ratio` |
-| reference code Dref | 150 | 166 | 185 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of 89ca099 |
-| calibrated error, 5 pF | -1.28 | | +1.18 | % | fine, pin A | extracted, cal bench, CI of 89ca099 |
+| codes a pF, fine | 15.4 | 15.5 | 15.7 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of a09c6e1 |
+| codes a pF, coarse | | 15.5 | | 1/pF | (D20 - Doff,coarse) / 20 pF: 353 and 43 at tt (in fine loop cycles since the handover) | extracted, ratio and bottom benches, CI of a09c6e1 |
+| offset code Doff, fine | 14 | 14 | 15 | | SEL 0 | extracted, cal bench, CI of a09c6e1 |
+| offset code, coarse | | 43 | | | SEL 0, RANGE 1 (44 with the default solver, by hand) | extracted, bottom bench, CI of a09c6e1 |
+| reference code Dref | 150 | 169 | 191 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of a09c6e1 |
+| calibrated error, 5 pF | -0.65 | -0.65 | +0.01 | % | fine, pin A | extracted, cal bench, CI of a09c6e1 |
 | calibrated error, 10 pF | | 0 | | % | the reference itself | by construction |
-| calibrated error, 15 pF | -0.42 | 0.00 | +0.30 | % | fine | extracted, cal bench, CI of 89ca099 |
-| calibrated error, 20 pF | -1.28 | | +0.85 | % | fine | extracted, cal bench, CI of 89ca099 |
-| calibrated error, 30 pF | +0.23 | +0.43 | +0.94 | % | fine, CREF as measured at the corner | model, CI of 89ca099 |
-| calibrated error, 2-30 pF fine and 8-120 pF coarse | | -0.81 to 0.00 | | % | tt only, over nine points (30 pF -0.22), coarse stitched with K, reltol 1e-4 | extracted, `make sweep` by hand on 89ca099 (doc/sweep.md) |
-| floating 10 pF, 20 pF from each node to ground | | -1.32 | | % | SEL 2, 3, 4 | extracted, float bench, CI of 89ca099 |
-| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases | extracted, ripple bench, CI of 89ca099 |
-| range ratio at 20 pF against RANGE_RATIO 3.655 | -0.71 | -0.71 | +0.52 | % | 323/89 (tt), 327/89 (slow), 323/88 (fast); reltol 1e-4 | extracted, ratio bench, CI of 89ca099 |
-| slope ratio K | | 3.989 | | | codes a pF fine over coarse | model, `make range-ratio` at tt |
-| conversion time, 10 pF | 0.78 | 1.16 | 2.06 | us | START to DONE of the reference run | extracted, cal bench, CI of 89ca099 (stretch row: 1.5 us at slow, missed) |
-| energy, 10 pF with its offset run | | 86.47 | | pJ | tt, steady | extracted, energy bench by hand on 893c6c9 (row: 60, missed) |
-| of it VDD: front end / logic / into logic pins | | 1.44 / 19.30 / 0.33 | | pJ | | same |
-| of it VHIGH / VLOW | | 14.04 / 51.37 | | pJ | | same |
-| energy, cold start (front end alone) | | 85.80 | | pJ | sensor from 0 V | same |
-| VCT0 at Finish | 1.002 | 1.036 | 1.048 | V | 2 pF | extracted, finish bench, CI of 89ca099 |
-| VCT0 at Finish, mismatch | 1.018 | | 1.055 | V | 20 samples at tt | extracted, finish bench, CI of 89ca099 |
+| calibrated error, 15 pF | -0.42 | -0.22 | +0.45 | % | fine | extracted, cal bench, CI of a09c6e1 |
+| calibrated error, 20 pF | -0.42 | 0.00 | +0.34 | % | fine | extracted, cal bench, CI of a09c6e1 |
+| calibrated error at nine capacitances | | -0.81 to 0.00 | | % | tt only, at the nine capacitances measured: 2, 4, 8, 16, 20 and 30 pF fine, 8, 32 and 120 pF coarse (stitched with K then 3.98931), reltol 1e-4. Between these points, readings a little above the bottom of the fine range fail +-1.5 %: one code is 3.2 % of the reading there (0.065 pF) | extracted, `make sweep` by hand on 89ca099's circuits (doc/sweep.md) |
+| reading just above the bottom: 2.09 pF fine (10 ohm) | | +1.87 | | % | codes 14, 169, 47 (offset, reference, reading); row read_fine_2p09, missed | extracted, bottom bench, CI of a09c6e1 |
+| the same, coarse: 8.0 pF (20 ohm), 8.15 pF (10 ohm) | | +0.52, +1.04 | | % | codes 168 and 171, coarse offset 43, K 0.99714 | same |
+| floating 10 pF, 20 pF from each node to ground | | +1.67 | | % | SEL 2, 3, 4; codes 14, 164, 472, 467, 620 (offset, reference, A, B, AB) | extracted, float bench, CI of a09c6e1; the CI of 32f9253, before the handover, read 0.00 % (14, 166, 473, 469, 624) |
+| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases | extracted, ripple bench, CI of 32f9253 (before the handover) |
+| range ratio at 20 pF against its typical value | -0.46 | 0 | 0 | % | typical 324/353 = 0.917847 (RANGE_RATIO); slow 328/359, fast 323/352; at 70 C tt 322/351 (-0.05 %) and slow 322/352 (-0.33 %); reltol 3e-4 | extracted, ratio bench, CI of a09c6e1 |
+| slope ratio K | | 0.99714 | | | codes a pF fine over coarse | model, `make range-ratio` at tt by hand on 4e8e1d9's circuits |
+| conversion time, 10 pF | 0.78 | 1.16 | 2.03 | us | START to DONE of the reference run | extracted, cal bench, CI of a09c6e1 (stretch row: 1.5 us at slow, missed) |
+| energy, 10 pF with its offset run | | 88.04 | | pJ | tt, steady | extracted, energy bench by hand on 4e8e1d9's circuits (row: 60, missed) |
+| of it VDD: front end / logic / into logic pins | | 1.48 / 19.68 / 0.33 | | pJ | | same |
+| of it VHIGH / VLOW | | 14.08 / 52.49 | | pJ | | same |
+| VCT0 at Finish, 2 pF | 1.018 | 1.035 | 1.048 | V | 2 pF | extracted, finish bench, CI of a09c6e1 |
+| VCT0 at Finish, 2 pF, mismatch | 1.019 | | 1.054 | V | 20 samples at tt | extracted, finish bench, CI of a09c6e1 |
+| VCT0 at Finish, offset conversion | 0.972 | 1.004 | 1.030 | V | SEL 0; below the 1.0 V floor at fast: failing until the offset conversion's issue is mended (row finish_offset) | extracted, finish_off bench, CI of a09c6e1 |
 | 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
 | model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of 89ca099 |
 | INL, 2-30 pF, 57 points | 0.0036 | 0.0043 | 0.0059 | % FS | expected codes | model, CI of 89ca099 |
 | rms resolution, 10 pF | 0.054 | 0.159 | 0.159 | % | estimate from .noise (race 1.4-5.4 ps, comparator 0.7-1.8 ps rms a comparison) | model, CI of 89ca099 |
-| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.83 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow, CI of 89ca099 |
+| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.93 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow by hand on 4e8e1d9's logic |
 
 
 ## Calibration arithmetic (the SoC's firmware)
@@ -105,18 +117,21 @@ capacitor in the same deck, timed on a current step from 1.1 to 1.6 V).
 
 K is the slope ratio of the two ranges (codes a pF fine over codes a pF coarse), from the model's
 offset-free, unquantised codes at typical (`make range-ratio`; published in rtl/cedar_pkg.sv as
-K_SLOPE and K_SLOPE_Q16). RANGE_RATIO in the same package is something else: the typical raw code
-ratio at 20 pF, offsets included, that the range_ratio row holds the corners to; it is no
-stitching constant.
+K_SLOPE and K_SLOPE_Q16): 0.99714, about 1, since a coarse run's code counts fine loop cycles (its
+first cycles run four slices and count four each; above the balance point slice 0 runs alone).
+RANGE_RATIO in the same package is something else: the typical corner's raw code ratio at 20 pF,
+offsets included (324/353 = 0.917847, the ratio bench at tt, reltol 3e-4, by hand on the circuits
+of 4e8e1d9), that the range_ratio rows hold the other corners to; it is no stitching constant.
 
-### Worked example (tt, CI of 89ca099 codes)
+### Worked example (tt)
 
-Offset 14, reference 166, CREF 10.00 pF, a sensor on pin A reading 90:
-C = 10.00 x (90 - 14) / (166 - 14) = 5.00 pF. A floating sensor read as DA = 473, DB = 470,
-DAB = 629 (float bench, CI of 89ca099): Cs = 10.00 x (473 + 470 - 629 - 14) / (2 x 152) = 9.87 pF
-(-1.3 %). A coarse reading (`make sweep` at tt, reltol 1e-4, doc/sweep.md: offset 14, reference
-169, coarse offset 11, a 32 pF sensor reading 135 in the coarse range):
-C = 10.00 x 3.989 x (135 - 11) / (169 - 14) = 31.9 pF (-0.27 %).
+Offset 14, reference 169, CREF 10.00 pF, a 5 pF sensor on pin A reading 91 (cal bench, CI of
+a09c6e1): C = 10.00 x (91 - 14) / (169 - 14) = 4.97 pF (-0.65 %). A floating sensor read as
+DA = 472, DB = 467, DAB = 620 with offset 14 and reference 164 (float bench, the same CI):
+Cs = 10.00 x (472 + 467 - 620 - 14) / (2 x 150) = 10.17 pF (+1.67 %). A coarse reading (bottom
+bench by hand on 4e8e1d9's circuits: offset 14, reference 169, coarse offset 44, an 8.15 pF sensor
+reading 171 in the coarse range): C = 10.00 x 0.99714 x (171 - 44) / (169 - 14) = 8.17 pF (+0.25 %);
+the same bench in the CI of a09c6e1, with KLU, read the coarse offset as 43 (+1.04 %).
 
 
 ## What the flags say
@@ -124,7 +139,7 @@ C = 10.00 x 3.989 x (135 - 11) / (169 - 14) = 31.9 pF (-0.27 %).
 | case | DONE | OVF | ERR | CODE | firmware |
 |---|---|---|---|---|---|
 | a reading in range | 1 | 0 | 0 | the code | calibrate |
-| over range (fine above about 60 pF, coarse above about 180 pF: DMAIN reaching 496 or 372, multiples of four since the prescaler counts DMAIN's two low bits, within a loop cycle of the model's loop cycles at 60 and 180 pF at tt, 495 and 372) | 1 | 1 | 0 | 8191 | read again in the coarse range, or report over range |
+| over range (fine above about 60 pF, coarse above about 180 pF: DMAIN, in fine loop cycles, reaching 496 or 1484, multiples of four since the prescaler counts DMAIN's two low bits, within two loop cycles of the model's loop cycles at 60 and 180 pF at tt, 494 and 1485) | 1 | 1 | 0 | 8191 | read again in the coarse range, or report over range |
 | pin shorted to ground (a bench row, short_pin_err: met at every corner, extracted) | 1 | 0 | 1 | what the counters hold | report a shorted sensor; take no code |
 | sensor leaking to ground (for instance 20 kOhm: review of the drawn core, RV19) | 1 | 0 | 0 | below Doff | a code below the offset code of the same range is a fault (leaky or shorted sensor): report it, take no reading |
 | sensor open (nothing on the pin) | 1 | 0 | 0 | about Doff (within a few codes) | a reading under 1 pF in the fine range (half the range's bottom) is an open sensor |
@@ -138,7 +153,8 @@ above; no bench of the project runs an open or a leaky sensor).
 ## Curves
 
 Made by tools/datasheet_plots.py from the run folder of CI of 89ca099, `make range-ratio`'s tables
-and `make sweep`'s codes (`python3 tools/datasheet_plots.py --run RUN --ratio RATIO --sweep SWEEP`;
+and `make sweep`'s codes, all on the circuits of 89ca099, before the prescaler and the coarse
+range's handover (the coarse curve then counted loop cycles of four slices; not made again since) (`python3 tools/datasheet_plots.py --run RUN --ratio RATIO --sweep SWEEP`;
 generated files, committed with their generator). The code curve's crosses are the sweep's
 transistor codes at tt, at reltol 1e-4; its circles, squares and diamonds the cal bench's, at the
 default tolerance.
@@ -152,19 +168,29 @@ default tolerance.
 
 ## Not met, and why
 
-- Energy, 86.5 pJ against 60 (energy bench by hand on 893c6c9, with the prescaler): the kit-cell
-  logic takes 19.3 pJ, 13 of it fixed costs (watchdog, clock gates, controller), and VLOW 51.4 pJ,
+- Energy, 88.0 pJ against 60 (energy bench by hand on 4e8e1d9's circuits): the kit-cell
+  logic takes 19.7 pJ, about 13 of it fixed costs (watchdog, clock gates, controller), and VLOW 52.5 pJ,
   nearly all in the drawn core (signoff/pending: energy, logic_fixed, logic_energy, vlow_energy;
   four attempts recorded). The other figures of this sheet come from the runs they name.
 - The step: about 15 codes a pF fine on the drawn core, not the 23 the architecture asks
-  (step_drawn); one code is about 1.3 % of the 5 pF reading.
+  (step_drawn); one code is about 1.3 % of the 5 pF reading, and 3.1 % of a 2.09 pF reading, which
+  reads +1.87 % against +-1.5 % (bottom bench; signoff/pending, read_fine_2p09). Between the nine
+  points of `make sweep`, readings a little above the bottom of the fine range fail +-1.5 %.
+- The offset conversion (SEL 0) ends with VCT0 at 0.972 V at fast, below the 1.0 V floor (tt
+  1.004, slow 1.030 V; finish_off bench by hand on the circuits of 4e8e1d9): with about 1 pF on
+  VCT0 a loop cycle takes about 48 mV and Finish lands up to a cycle past its point. Failing until
+  the offset conversion's issue is mended (three attempts, doc/failures.md F41; signoff/pending,
+  finish_offset).
 - The 5 pF reading under mismatch: two of ten samples at tt read +2.09 % and +2.71 % against
   +-1.5 % (doc/mismatch.md; the remedy, a reading as the mean of two conversions started on
   opposite edges, is not built: mismatch_read_5p).
-- Conversion time at slow (stretch), 2.06 us against 1.5.
+- Conversion time at slow (stretch), 2.03 us against 1.5 (cal bench, CI of a09c6e1).
 - The race's timing noise from .noise is over its budgets (race 2.5 ps at tt against 0.7), though
   the code's rms spread meets the stretch row.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
 - The low-VHIGH sleep mode follows later (signoff/pending).
+- Sign-off time: no fresh-clone CI of the whole has ended within its two hours since the coarse
+  range's handover (signoff/pending, ci_time; doc/failures.md F42), so no row of this sheet has a
+  whole CI's verdict on this commit's circuits.
 

@@ -573,7 +573,8 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Runs (the ratio bench by hand on the circuits of 4e8e1d9, `signoff sim signoff/cedar.toml ratio
   --corner C [--at temp=70]`, reltol 3e-4): tt 324/353 (0.91785), slow 329/359 (-0.15 %), fast
   323/351 (+0.26 %), tt at 70 C 322/351 (-0.05 %), slow at 70 C 323/352 (-0.03 %). RANGE_RATIO is set
-  once to the typical 324/353.
+  once to the typical 324/353. With KLU (F42; the stopped CI of a09c6e1): tt 324/353, slow 328/359
+  (-0.46 %), fast 323/352 (-0.03 %), tt at 70 C 322/351 (-0.05 %), slow at 70 C 322/352 (-0.33 %).
 - The bench's tolerance: the coarse run is now about four times as many loop cycles; at tt reltol
   3e-4, 2e-4 and 1e-4 read 324/353, 324/354 and 322/354 (about 1,600 s a run at 3e-4 against 2,400
   at 1e-4, eight at once). The ratio bench runs at 3e-4, the cal bench's converged setting (F34), and
@@ -591,7 +592,8 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
 - Fix, coarse: the handover of F39. The coarse code counts fine cycles, so one coarse code is
   0.065 pF stitched (0.8 % at 8 pF). By hand on the circuits of 4e8e1d9 (bench bottom at tt, reltol
   3e-4): the coarse offset 44, 8.0 pF 168 and 8.15 pF 171; with K_SLOPE 0.99714 they read 7.977 pF
-  (-0.28 %) and 8.170 pF (+0.25 %). Attempt 1, met.
+  (-0.28 %) and 8.170 pF (+0.25 %). Attempt 1, met. With KLU (F42; the stopped CI of a09c6e1) the
+  coarse offset read 43: +0.52 % and +1.04 %.
 - Fine, not mended: the fine step is the drawn slice's (step_drawn, out of reach after its three
   attempts: about 15 codes a pF against the architecture's 23); 2.09 pF still reads 47, +1.87 %
   (signoff/pending, read_fine_2p09, with that analysis).
@@ -637,10 +639,23 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   fourth comparator and its delays 121 s). A coarse conversion now runs its last cycles as fine
   ones, about four times as many loop cycles. The rows added since (range_ratio_hot at two corners,
   the bottom and finish_off benches) add about 7,000 CPU-s.
-- Fix so far: the three bottom decks at 1e-4 made one at 3e-4 (F40); KLU for every simulation
-  (signoff/cedar.toml [spice]): on the same finish deck 121 s against 144 s with the same counts
-  (26, 3, 4) and Finish 1.0439 V against 1.0436; finish_off at fast 0.97185 V against 0.97182. The
-  CI time stands on signoff/pending (ci_time) with the next run's figures.
+- Fix so far: the three bottom decks at 1e-4 made one at 3e-4 (F40), and ngspice's KLU solver in
+  the converter decks at reltol 3e-4 (cal, ratio, bottom), in the float and finish decks (default
+  tolerance) and in the model bench's race and capacitance decks. Taken from a by-hand fresh-clone
+  CI of a09c6e1 with KLU in every simulation (signoff's [spice] options), against the one of
+  b2765b8 without it, both eight simulations at once: cal 2,231, 2,673 and 1,895 s at tt, slow and
+  fast against 3,149, over 3,600 and 2,807; float 2,433 s against 3,406; finish at tt 94 s against
+  118; the model bench's race and ramp decks at fast 334 and 135 s against 403 and 281. The codes:
+  cal the same at tt and fast (14, 169, 91, 246/247, 324/323), float 14, 164, 472, 467, 620 (+1.67 %)
+  against 14, 165, 475, 468, 623 (+1.32 %) at its default tolerance, the model bench's figures at
+  fast the same to the printed digits, finish_off at fast 0.97185 V against 0.97182.
+- Not kept, KLU everywhere: the decks at reltol 1e-4 (ripple.sp, also the model bench's 10 pF
+  conversion) ran slower (the model's at fast 1,380 s against 1,035), and the energy bench's probed
+  deck restarted its operating point again and again (48 minutes, stopped by hand; 808 s before).
+  The model bench's 10 pF conversion (ripple.sp's clean run) at reltol 3e-4 with KLU ran over 18
+  minutes at tt with five simulations at once (stopped by hand). Those decks keep the default solver.
+- The CI time stands on signoff/pending (ci_time): no fresh-clone CI of the whole has ended within
+  the two hours since the handover; the by-hand runs above are its parts.
 
 ## Failures met on the blocks by their designers (block benches, tt, by hand)
 - cedar_mux bench: a first Ron measurement tied VCT2 and VCT3 to VHIGH; with sa and rng high their
