@@ -67,8 +67,12 @@ single benches by hand (`signoff sim signoff/cedar.toml BENCH --corner C`):
 The cal bench there read 14, 169, 91, 246 and 324 codes at tt (offset, reference, 5, 15, 20 pF),
 15, 191, 93, 249, 327 at slow and 14, 150, 91, 246, 323 at fast; without KLU the stopped CI of
 b2765b8 read the same at tt but 247 for 15 pF, the same at fast but 151 for the reference (its slow
-run did not end), and the float codes 14, 165, 475, 468, 623 (+1.32 %). The ripple,
-model, mismatch and flow rows have no figure on these circuits yet; the last whole CI's follow.
+run did not end), and the float codes 14, 165, 475, 468, 623 (+1.32 %). The model bench
+in the stopped CI of b2765b8 (its race decks then with the default solver; with KLU the CI of
+a09c6e1 read the same figures at fast) read the transistor 10 pF code as the model's at every
+corner (169, 171, 169: model_agree 0 %), INL 0.0039, 0.0058 and 0.0035 % of full scale and the
+noise estimate 0.138, 0.110 and 0.045 % (tt, slow, fast). The ripple, mismatch and flow rows have
+no figure on these circuits yet; the last whole CI's follow.
 
 ### The last whole CI: 32f9253, before the handover
 

@@ -25,6 +25,9 @@ Runs named below, each with the circuits it ran:
   prescaler, before the handover.
 - **by hand on 4e8e1d9's circuits**: single benches (`signoff sim signoff/cedar.toml BENCH --corner
   C`) on the converter with the handover, as this commit has it, with ngspice's default solver.
+- **CI of b2765b8**: a fresh-clone `bash .ci/run` of b2765b8 by hand (2026-12-26) on the converter
+  with the handover and ngspice's default solver, stopped at 61 minutes (doc/failures.md F42); its
+  model bench ended at every corner.
 - **CI of a09c6e1**: a fresh-clone `bash .ci/run` of a09c6e1 by hand (2026-12-26) with the handover
   and ngspice's KLU solver in every simulation; the cal, float, finish, finish_off, ratio and
   bottom benches ran as this commit's decks run them (KLU), and its figures for them are given; it
@@ -98,9 +101,9 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 | VCT0 at Finish, 2 pF, mismatch | 1.019 | | 1.054 | V | 20 samples at tt | extracted, finish bench, CI of a09c6e1 |
 | VCT0 at Finish, offset conversion | 0.972 | 1.004 | 1.030 | V | SEL 0; below the 1.0 V floor at fast: failing until the offset conversion's issue is mended (row finish_offset) | extracted, finish_off bench, CI of a09c6e1 |
 | 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
-| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of 89ca099 |
-| INL, 2-30 pF, 57 points | 0.0036 | 0.0043 | 0.0059 | % FS | expected codes | model, CI of 89ca099 |
-| rms resolution, 10 pF | 0.054 | 0.159 | 0.159 | % | estimate from .noise (race 1.4-5.4 ps, comparator 0.7-1.8 ps rms a comparison) | model, CI of 89ca099 |
+| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of b2765b8 |
+| INL, 2-30 pF, 57 points | 0.0035 | 0.0039 | 0.0058 | % FS | expected codes | model, CI of b2765b8 |
+| rms resolution, 10 pF | 0.045 | 0.138 | 0.138 | % | estimate from .noise | model, CI of b2765b8 |
 | logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.93 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow by hand on 4e8e1d9's logic |
 
 
