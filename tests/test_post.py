@@ -247,6 +247,29 @@ def test_bottom_offsets_and_readings_not_swapped(tmp_path, capsys):
         assert out["c_8p0_pf"] == pytest.approx(coarse, rel=1e-4)
 
 
+def bottom_deck_sensors(deck):
+    """The sensor each of the bench's switches k0, k1, k2 puts on pin A, in pF, from the deck's text:
+    switch sNAME pa NODE kN, then the capacitor on NODE, or behind one resistor from NODE."""
+    lines = [line.split() for line in deck.splitlines() if line and line[0] in "src"]
+    caps = {w[1]: float(w[3].rstrip("p")) for w in lines if w[0].startswith("c") and w[2] == "0"}
+    through = {w[1]: w[2] for w in lines if w[0].startswith("r")}
+    found = {}
+    for w in lines:
+        if w[0].startswith("s") and w[1] == "pa":
+            node = w[2]
+            found[w[3]] = caps.get(node, caps.get(through.get(node)))
+    return [found[k] for k in ("k0", "k1", "k2")]
+
+
+def test_bottom_post_names_the_deck_s_own_sensors():
+    # the post's true values are the capacitors that the deck switches on for its conversions 3, 5
+    # and 6 (k0, k1, k2), in that order; a deck with two sensors swapped would read another figure
+    deck = (Path(__file__).resolve().parents[1] / "benches/bottom.sp").read_text()
+    assert bottom_deck_sensors(deck) == [true for _, true, _ in post.BOTTOM]
+    swapped = deck.replace("c800 p800 0 8.0p", "c800 p800 0 8.15p").replace("c815 p815 0 8.15p", "c815 p815 0 8.0p")
+    assert bottom_deck_sensors(swapped) != [true for _, true, _ in post.BOTTOM]
+
+
 def test_bottom_missing_or_garbled_input_fails(tmp_path, capsys):
     pkg = k_package(tmp_path / "pkg.sv")
     good = write(bottom_table([14, 169, 47, 45, 168, 170]), tmp_path / "good.txt")
