@@ -496,3 +496,17 @@ def test_coarse_figures_in_fine_units():
     assert out["ovf_fine"] == cedar.convert(t, 60e-12)["dmain"]
     assert 1.30 - 0.016 < out["model_vhov_20p_coarse_v"] <= 1.30
     assert all(np.isfinite(float(value)) for value in out.values())
+
+
+def test_the_transistor_run_takes_the_ripple_deck_at_its_own_tolerance(tmp_path):
+    # the model's 10 pF conversion: the ripple deck with reltol at TRAN_RELTOL (3e-4), not 1e-4, its
+    # other lines as they are; a deck with no reltol line, or two, fails
+    body = cedar_model.tran_body(ROOT / "benches/ripple.sp")
+    options = [line for line in body.splitlines() if line.lower().startswith(".option")]
+    assert options == [".option reltol=3e-4"]
+    assert cedar_model.TRAN_RELTOL == "3e-4"
+    assert ".include" not in body and "vrip " in body
+    for text in ("* no tolerance\n.param amp=0\n", ".option reltol=1e-4\n.option reltol=1e-3\n"):
+        (tmp_path / "deck.sp").write_text(text)
+        with pytest.raises(cedar_model.ModelBenchError):
+            cedar_model.tran_body(tmp_path / "deck.sp")

@@ -20,7 +20,8 @@ with another bench:
    comparator's timing noise from .noise: an estimate).
 4. The model (model/cedar.py) on those tables, and benches/ripple.sp's clean run (one 10 pF
    conversion of the whole converter on transistors, the logic co-simulated, at reltol 3e-4 as the
-   calibration and ratio benches solve: 169 at tt, as at 1e-4, in about 40 % of the time).
+   calibration and ratio benches solve: 169 at tt as at 1e-4, in 699 s where a run at 1e-4 beside it
+   had not ended after 980 s; doc/failures.md F43).
 
 It prints err_10p_pct (the model's code against the transistor code at 10 pF, row model_agree),
 inl_fs_pct (the model's end-point nonlinearity over 2 to 30 pF in 0.5 pF steps, 57 points, row inl),
@@ -298,7 +299,7 @@ def run_deck(folder, name, body, header, includes, extra=(), timeout=TIMEOUT_BLO
 
 
 LEVELS = re.compile(r"^foreach v( [0-9.]+)+$", re.MULTILINE)
-RELTOL = re.compile(r"^\.option reltol=\S+$", re.MULTILINE)
+RELTOL = re.compile(r"^(\.option reltol=)(\S+)(.*)$", re.MULTILINE)
 # The transistor run's tolerance: the converter benches' (benches/cal.sp), not the ripple bench's
 # 1e-4, which a code shift of a tenth of an edge needs (doc/failures.md F43).
 TRAN_RELTOL = "3e-4"
@@ -540,14 +541,20 @@ def main(argv=None):
     return 0
 
 
+def tran_body(path):
+    """The ripple deck's text (its includes inlined) with its one .option reltol line at
+    TRAN_RELTOL (any other option on that line kept)."""
+    body = cedar_energy.inline(path, ROOT, drop=("build/cells/",))
+    if len(RELTOL.findall(body)) != 1:
+        raise ModelBenchError(f"{path} has no single .option reltol line")
+    return RELTOL.sub(rf"\g<1>{TRAN_RELTOL}\g<3>", body)
+
+
 def transistor_code(folder, header, includes, vdd):
     """The clean run of benches/ripple.sp, at TRAN_RELTOL: one 10 pF conversion on pin A, fine range."""
-    body = cedar_energy.inline(ROOT / "benches/ripple.sp", ROOT, drop=("build/cells/",))
-    if len(RELTOL.findall(body)) != 1:
-        raise ModelBenchError("benches/ripple.sp has no single .option reltol line")
     deck_path = folder / "tran_deck.sp"
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path.write_text(RELTOL.sub(f".option reltol={TRAN_RELTOL}", body) + "\n")
+    deck_path.write_text(tran_body(ROOT / "benches/ripple.sp") + "\n")
     sub, _ = run_deck(folder, "tran", deck_path, header, includes, [".param amp=0 td=0"], TIMEOUT_TRAN)
     found = cedar_post.expect(cedar_post.conversions(cedar_post.read_table(sub / "codes.txt"), vdd), ["10p"])
     return found["10p"].code

@@ -31,6 +31,10 @@
 .option klu
 .param vdd=1.8 vhigh=1.6 vlow=1.1 vset=1.6 rng=0 dramp=0 t0=40n tramp=100n
 .csparam tstop=40e-9
+* the ramp's timing as the control section sees it, for each level's source (below)
+.csparam t0v={t0}
+.csparam t1v={t0+tramp}
+.csparam drampv={dramp}
 * the range as the control section sees it (the last .param rng of the deck, the tool's)
 .csparam coarse={rng}
 vvdd vdd_s 0 {vdd}
@@ -70,8 +74,10 @@ else
 end
 let k = 0
 foreach v 1.65 1.60 1.55 1.50 1.45 1.40 1.35 1.30 1.25 1.20 1.15 1.10 1.05 1.00 0.95
-  alterparam vset = $v
-  reset
+  * each level alters pin A's source in place: a reset would read and expand the whole netlist
+  * again, about 25 s a level (doc/failures.md F43)
+  let vend = $v - drampv
+  alter @vpa[pwl] = [ 0 $v $&t0v $v $&t1v $&vend ]
   tran 10p $&tstop 0 20p
   set kk = "$&k"
   if $&coarse > 0

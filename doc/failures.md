@@ -855,3 +855,42 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     of dfrtn_1 and a clkinv: 102.5 fJ a count against 97.0. Clock only on state changes, OVF as an
     AND of the bits of T+1, the arithmetic on DONE-gated copies: 135.3 fJ a count against 137.4,
     but 265 kit cells against 245 (longer energy replay). Not merged: no real gain.
+
+## F43: the project's CI of ddb8660 stopped at 7,200 s once more, in its faults
+- Seen: the project's CI of ddb8660 printed the whole spec check and was stopped at 7,200 s after
+  it, inside `signoff run signoff/cedar.toml` (the faults, signoff/cedar_core.toml and pytest left).
+- Cause: two chains of runs one after another, each on one core. The ripple bench runs three 10 pF
+  conversions at reltol 1e-4 one after another (about 1,270 s each at slow under full load, in the
+  stopped CI of b2765b8), and starts only when the first of the eight runs before it in row order
+  ends (the model bench, about 1,400 s); the spec check cannot end before it. The faults then rerun
+  the model bench at three corners (about 2,250 s at slow: its race deck of 15 levels, its ramp
+  deck and its 10 pF conversion at reltol 1e-4).
+- Where a run's time goes (ngspice's own accounting, `rusage all`, the 2 pF finish deck at tt, by
+  hand, five to seven simulations at once): 128 s, of which 33 s reading and expanding the netlist
+  and the kit's models, 83 s evaluating devices (20,140 iterations over 4,252 time points, 980 of
+  them rejected) and 12 s in the solver. The handover's fourth comparator and its three delays,
+  idle in the fine range, cost 7 % of it (142 s against 133 s without the comparator and 132 s
+  without it and its delays, side by side), not the 40 % of F42, whose runs were not side by side.
+- Fix, by hand at tt unless said:
+  - The model bench's race deck alters pin A's source for each level in place of a reset: the
+    same tables to 0.01 ps at all 15 levels, 381 s against 593 s (both with bypass, in batches of
+    about six and eight simulations at once).
+  - The model bench's 10 pF conversion at reltol 3e-4, as the cal and ratio benches solve, not the
+    ripple bench's 1e-4: 169 at tt (699 s, where the 1e-4 run beside it had reached 1.05 us of its
+    1.30 us after 980 s, stopped), and 169 at tt and fast with bypass in a by-hand fresh-clone CI of 69bdb2f
+    (stopped by hand after 41 minutes; its model bench failed at slow on the false operating point
+    below).
+  - The model's fault is listed first, so that its three long runs start before the others.
+- Not kept: device bypass (ngspice's BYPASS, off by default), in every simulation (signoff's [spice]
+  options) or in the ripple deck alone. It takes about a fifth off a run (after 5.5 minutes side by
+  side the cal deck had run 18 % and the float deck 51 % further with it; the ripple deck's clean
+  run at tt 866 s against 1,055 s), but with it plain Newton stopped at a false operating point at
+  slow (START at 0.76 V at t = 0, where it is 3 nV: the model's conversion then saw a START at 0 ns
+  and the model bench failed, in a by-hand fresh-clone CI of 69bdb2f stopped after 41 minutes), and
+  with the operating point by gmin stepping from the start (noopiter) the ripple bench's nine runs
+  (by hand, nine at once, 500-700 s each) read 168 at tt (169 without bypass), 171 at slow, and at
+  fast 169 clean but 168 at phase 0 ns: 0.59 % against the row's 0.5 %. On the finish deck: Gear
+  integration (195 s against 128), the default solver in place of KLU (164 s), abstol 1e-10 with
+  vntol 1e-5 (148 s), xmu 0.49 (141 s). KLU in the ripple deck: without bypass its operating point
+  failed at tt, as in the CI of a09c6e1 (whose clean run at slow ran past the bench's 2,400 s); with
+  it the run went about three times slower.
