@@ -37,85 +37,53 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ## Results
 
-No fresh-clone CI of the whole has ended on this commit's circuits. Since the coarse range's
-handover (cedar_hov, commit 4e8e1d9) the project's CI of 2d1a335 stopped at its two hours inside
-the sign-off, and two fresh-clone runs of `.ci/run` by hand (b2765b8; a09c6e1, with ngspice's KLU
-solver in every simulation) were stopped before their end (doc/failures.md F42; signoff/pending,
-ci_time). Only SIGNOFF PASS is signed off, and nothing here is.
+### The last whole CI: b75411b
 
-### This commit's circuits, bench by bench
-
-The converter with the handover, on its extracted race core: the stopped CI of a09c6e1 (KLU in
-every simulation; its cal, float, finish, finish_off, ratio and bottom decks ran as this commit's
-do, with KLU; short and legs, which keep the default solver here, differ only in the solver) and
-single benches by hand (`signoff sim signoff/cedar.toml BENCH --corner C`):
-
-| row | limit | figures | run |
-|---|---|---|---|
-| range_ratio: 20 pF fine/coarse against the typical 324/353 = 0.917847 (RANGE_RATIO) | +-1 % | tt 324/353, slow 328/359 -0.46 %, fast 323/352 -0.03 % | ratio bench, CI of a09c6e1 (KLU; by hand with the default solver: slow 329/359 -0.15 %, fast 323/351 +0.26 %, tt 324/353) |
-| range_ratio_hot: the same at 70 C | +-1 % | tt 322/351 -0.05 %, slow 322/352 -0.33 % | the same CI (by hand, default solver: tt 322/351, slow 323/352 -0.03 %) |
-| read_fine_2p09: 2.09 pF fine behind 10 ohm | +-1.5 % | +1.87 % (codes 14, 169, 47): missed, out of reach (step_drawn), pending | bottom bench, CI of a09c6e1 (the same by hand with the default solver) |
-| read_coarse_8p0, read_coarse_8p15: 8.0 pF (20 ohm), 8.15 pF coarse | +-1.5 % | +0.52 %, +1.04 % (coarse offset 43; codes 168, 171; K 0.99714) | the same CI (by hand, default solver: coarse offset 44, -0.28 %, +0.25 %) |
-| finish_offset: VCT0 when Finish fires in the offset conversion | 1.0-1.1 V | fast 0.972 (missed, pending), tt 1.004, slow 1.030 V | finish_off bench, CI of a09c6e1 (the same by hand, default solver) |
-| read_5p, function, read_20p: 5, 15, 20 pF after calibration | +-1.5 % | 5 pF -0.65 / -0.42 / +0.01 %, 15 pF -0.22 / -0.42 / +0.45 %, 20 pF 0.00 / -0.42 / +0.34 % (tt / slow / fast) | cal bench, CI of a09c6e1 |
-| floating 10 pF | +-2 % | +1.67 % (codes 14, 164, 472, 467, 620) | float bench, CI of a09c6e1 |
-| finish, finish_mc: VCT0 at Finish, 2 pF | 1.0-1.1 V | 1.0348 / 1.0477 / 1.0176 V (tt / slow / fast); 20 samples at tt 1.0193-1.0539 V | finish bench, CI of a09c6e1 |
-| short_pin_err, coarse_legs | ERR 1; 4 supplies | 1 and 4 at tt, slow, fast | short and legs benches, CI of a09c6e1 |
-| conv_time (stretch) | 1.5 us | 1.16 / 2.03 / 0.78 us: missed at slow | cal bench, CI of a09c6e1 |
-| energy | 60 pJ | 88.04 pJ: missed, pending | energy bench by hand on 4e8e1d9's circuits |
-
-The cal bench there read 14, 169, 91, 246 and 324 codes at tt (offset, reference, 5, 15, 20 pF),
-15, 191, 93, 249, 327 at slow and 14, 150, 91, 246, 323 at fast; without KLU the stopped CI of
-b2765b8 read the same at tt but 247 for 15 pF, the same at fast but 151 for the reference (its slow
-run did not end), and the float codes 14, 165, 475, 468, 623 (+1.32 %). The model bench
-in the stopped CI of b2765b8 (its race decks then with the default solver; with KLU the CI of
-a09c6e1 read the same figures at fast) read the transistor 10 pF code as the model's at every
-corner (169, 171, 169: model_agree 0 %), INL 0.0039, 0.0058 and 0.0035 % of full scale and the
-noise estimate 0.138, 0.110 and 0.045 % (tt, slow, fast). The ripple, mismatch and flow rows have
-no figure on these circuits yet; the last whole CI's follow.
-
-### The last whole CI: 32f9253, before the handover
-
-The specification's rows as `bash .ci/run` judged them in a fresh clone of commit 32f9253 with an
-empty HOME and CI=true (2026-12-25, this machine, 8 cores; run by hand, with two replays and an energy bench run by
-hand beside it, one or two at a time, for about 45 of its 84 minutes): `signoff run
-signoff/cedar.toml -j 8` SIGNOFF OPEN in 4,648 s and 25,041 CPU-s (the energy row not measured:
-its kit-cell replay raised the last DONE one CLK late, doc/failures.md F36; on signoff/pending),
-`signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 357 s and 653 CPU-s; 428 CPU-minutes
-in all; pytest 106 passed; `.ci/run` exit 0 in 84 minutes. Its circuits had the prescaler but not
-the handover, and its range_ratio row was judged against RANGE_RATIO 3.655 then, an earlier run's
-ratio, not the typical corner's.
+`bash .ci/run` in a fresh clone of commit b75411b with an empty HOME and CI=true (2026-12-26, this
+machine, 8 cores, nothing else running; by hand): `signoff run signoff/cedar.toml -j 8` SIGNOFF
+OPEN in 5,701 s and 33,468 CPU-s (the spec check 4,091 s, the faults 1,608 s; every row that fails
+is on signoff/pending), `signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 461 s and 869
+CPU-s; 572 CPU-minutes in all; pytest 136 passed; `.ci/run` exit 0 in 6,207 s (103 minutes, over
+the 100 aimed at: signoff/pending, ci_time; doc/failures.md F43). Only SIGNOFF PASS is signed off:
+the converter's configuration is OPEN on three rows of signoff/pending. The commits after b75411b
+change documents only.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
 it (xschem, with the estimated wires of the level above the core) and the logic co-simulated
 through d_cosim (the energy row: the logic as its kit-cell netlist), at tt (27 C, VDD 1.8 V), slow
-(ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW 1.1 V. "Worst" is the
-figure furthest from its limit; rows with no figure are not built yet. (signoff's own table writes
-"on the schematic" for every row of a configuration of kind models; each run folder's cells.spice
-opens with "cedar_core, extracted by Magic".)
+(ss, 0 C, 1.62 V) and fast (ff, 70 C, 1.98 V) with VHIGH 1.6 V and VLOW 1.1 V; range_ratio_hot at
+70 C with typical (1.8 V) and slow (1.62 V, res and cap high) transistors. "Worst" is the figure
+furthest from its limit. (signoff's own table writes "on the schematic" for every row of a
+configuration of kind models; each run folder's cells.spice opens with "cedar_core, extracted by
+Magic".)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status (view) |
 |---|---|---|---|---|---|---|---|
-| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | -4.1156e-11 | % | tt | -4.1156e-11 | -4.1156e-11 | met (extracted core) |
-| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 86.47 | pJ | tt | 86.47 | 86.47 | missed (extracted core), pending; figure from the energy bench by hand on 893c6c9 (this CI did not measure it: F36) |
+| floating 10 pF with 20 pF from each node to ground, three conversions | at least -2, at most 2 | 1.6667 | % | tt | 1.6667 | 1.6667 | met (extracted core) |
+| one 10 pF conversion with its offset conversion, all supplies, logic on kit cells | at most 60 | 88.045 | pJ | tt | 88.045 | 88.045 | missed (extracted core), pending (energy) |
 | model code against the transistor code at 10 pF | at least -1, at most 1 | 0 | % | tt | 0 | 0 | met (model; extracted core) |
-| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0057165 | % | slow | 0.0036079 | 0.0057165 | met (model) |
-| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.16111 | % | tt | 0.054393 | 0.16111 | met (model, estimate from .noise; stretch) |
-| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | 0.21505 | % | tt | 0.21505 | 0.21505 | met (extracted core) |
-| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | -0.41792 | % | slow | -0.41792 | 0.21505 | met (extracted core) |
+| end-point nonlinearity 2 to 30 pF, fine range, share of full scale, on the model | at most 0.25 | 0.0058138 | % | slow | 0.0035128 | 0.0058138 | met (model) |
+| rms resolution at 10 pF, estimated from .noise | at most 0.2 | 0.13835 | % | tt | 0.044766 | 0.13835 | met (model, estimate from .noise; stretch) |
+| 15 pF reading after offset and ratio calibration, typical | at least -1.5, at most 1.5 | -0.21505 | % | tt | -0.21505 | -0.21505 | met (extracted core) |
+| 15 pF reading after offset and ratio calibration, every corner | at least -1.5, at most 1.5 | 0.44791 | % | fast | -0.41792 | 0.44791 | met (extracted core) |
 | 5 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -0.64516 | % | tt | -0.64516 | 0.014944 | met (extracted core) |
-| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | 0.66439 | % | fast | 2.2205e-14 | 0.66439 | met (extracted core) |
+| 20 pF reading after offset and ratio calibration, extracted core | at least -1.5, at most 1.5 | -0.41792 | % | slow | -0.41792 | 0.33967 | met (extracted core) |
 | 10 pF conversion time, precharge to Finish | at most 1.5 | 2.0312 | us | slow | 2.0312 | 2.0312 | missed (extracted core; stretch) |
 | 10 pF code shift under 100 mVpp 25 MHz square ripple with 1 ns edges on VDD, worst phase | at most 0.5 | 0 | % | tt | 0 | 0 | met (extracted core) |
-| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | +0.93 | % | slow | 0 | +0.93 | judged then against RANGE_RATIO 3.655 (-0.40 to +0.52 %, met); against the typical corner's 324/89 = 3.640 of the same run +0.93 % at slow and +0.83 % at fast, and failing at 70 C with typical and slow transistors (322/87, +1.68 %, by hand): mended since by the handover (above) |
-| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0176 | V | fast | 1.0176 | 1.048 | met (extracted core) |
-| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0196 | V | tt sample 16 | 1.0196 | 1.054 | met (extracted core) |
+| fine-to-coarse code ratio at 20 pF against its typical value | at least -1, at most 1 | -0.45737 | % | slow | -0.45737 | 2.7778e-06 | met (extracted core) |
+| sensor node when Finish fires: past VLOW, never below 1.0 V | at least 1, at most 1.1 | 1.0176 | V | fast | 1.0176 | 1.0477 | met (extracted core) |
+| sensor node when Finish fires, 20 mismatch samples at typical | at least 1, at most 1.1 | 1.0193 | V | tt sample 16 | 1.0193 | 1.0539 | met (extracted core) |
 | self-checking bench of the logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met (RTL) |
 | routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met (stock flow) |
-| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.9189 | ns | tt | 1.9189 | 1.9189 | met (stock flow) |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1817 | ns | tt | 0.1817 | 0.1817 | met (stock flow) |
+| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.9216 | ns | tt | 1.9216 | 1.9216 | met (stock flow) |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1813 | ns | tt | 0.1813 | 0.1813 | met (stock flow) |
+| sensor node when Finish fires in the offset conversion (SEL 0: the least capacitance on VCT0, the largest step an edge) | at least 1, at most 1.1 | 0.97185 | V | fast | 0.97185 | 1.0297 | missed at fast (extracted core), pending (finish_offset) |
+| fine-to-coarse code ratio at 20 pF against its typical value, at 70 C with typical and slow transistors | at least -1, at most 1 | -0.33494 | % | slow temp=70 | -0.33494 | -0.050998 | met (extracted core) |
+| 2.09 pF on pin A behind 10 ohm, fine range, reading after offset and ratio calibration (just above the bottom of the range) | at least -1.5, at most 1.5 | 1.8676 | % | tt | 1.8676 | 1.8676 | missed (extracted core), pending: out of reach (read_fine_2p09, step_drawn) |
+| 8.0 pF on pin A behind 20 ohm, coarse range stitched with K, reading after offset and ratio calibration (the bottom of the range) | at least -1.5, at most 1.5 | 0.51814 | % | tt | 0.51814 | 0.51814 | met (extracted core) |
+| 8.15 pF on pin A behind 10 ohm, coarse range stitched with K, reading after offset and ratio calibration (just above the bottom of the range) | at least -1.5, at most 1.5 | 1.0361 | % | tt | 1.0361 | 1.0361 | met (extracted core) |
 | pin A shorted to ground: the run ends with ERR (1), so no code is taken for a reading | at least 1 | 1 |  | tt | 1 | 1 | met (extracted core) |
 | coarse range: slice supplies that follow a 100 mV step of pin A (each slice on its own leg: all four) | at least 4 | 4 |  | tt | 4 | 4 | met (extracted core) |
 
@@ -128,34 +96,36 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 | race skew, rising edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | -5.48 | ps | slow | -5.48 | 1.756 | met (extracted core) |
 | race skew, falling edges, slice 0 minus reference with VCT0 at VLOW, extracted | at least -8, at most 8 | 1.053 | ps | fast | -1 | 1.053 | met (extracted core) |
 
-Planted faults (each a patch to a copy, same run): every one failed its row, as it must. In signoff/cedar.toml:
-the layout slip tests/faults/finish_inputs_swapped.patch failed finish (1.586-1.591 V at the three
-corners), the logic slip tests/faults/counters_not_cleared.patch failed logic_bench (26,437
-failures), the circuit slip tests/faults/mux_leg3_on_vct2.patch failed coarse_legs (3 slice
-supplies follow pin A, not 4, at every corner; it reran the ratio bench before: review of the
-energy work, RV23), and the model's circuit slip tests/faults/pre_pmos_default_size.patch (the
-precharge PMOS at the schematic symbol's default size) failed model_agree (+2.4 % to +13.2 %). In
-signoff/cedar_core.toml the layout slip tests/faults/ref_wire_longer.patch was caught too (faults
-1 of 1).
+Planted faults (each a patch to a copy, same run): every one failed its row. In signoff/cedar.toml
+the model's circuit slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the
+schematic symbol's default size) failed model_agree (+3.7 % to +12.5 %: transistor codes 160 and
+152 at tt and slow against the model's 169 and 171), the layout slip
+tests/faults/finish_inputs_swapped.patch failed finish (1.584-1.591 V at the three corners), the
+circuit slip tests/faults/mux_leg3_on_vct2.patch failed coarse_legs (3 slice supplies follow pin
+A, not 4, at every corner) and the logic slip tests/faults/counters_not_cleared.patch failed
+logic_bench (27,055 failures). In signoff/cedar_core.toml the layout slip
+tests/faults/ref_wire_longer.patch failed core_skew_rise, and did so by a measure that found
+nothing: at tt the falling-edge times of benches/core.sp's second copy were not reached, so that
+run gave no figure, which signoff counts as a failed item.
 
-Beside the rows (same run, extracted core): the cal bench, now at reltol 3e-4 (doc/failures.md
-F34), read the offset, reference, 5, 15 and 20 pF conversions as 14, 169, 91, 247 and 324 codes at
-typical (15.5 codes a pF), 15, 191, 93, 249, 329 at slow and 14, 150, 91, 245, 324 at fast (each
-(Dref - Doff) over its corner's measured CREF, 11.23 and 8.83 pF: 15.7 and 15.4 codes a pF); one
-code is about 1.3 % of the 5 pF reading. Before the prescaler the same deck read the same codes at
-tt, and within a code at slow and fast (by hand, F34). The 20 pF ratio, at reltol 1e-4, read 324
-fine against 89 coarse at tt (3.640, the typical value), 327/89 at slow and 323/88 at fast (+0.93 %
-and +0.83 % against it). The ripple bench read code 169, 171 and 169 clean and at both phases at tt, slow and fast,
-the race skew at the 40th race cycle moving by at most 1.8, 12 and 0.2 ps (8 ps at slow before the
-prescaler, CI of 89ca099); outside CI, `make ripple-phases` read 169 at all four phases at tt
-before it (F15). The finish bench counted 26 loop cycles at every corner, DSUB1/DSUB2 4/4, 3/4 and
-4/4, and the logic read the prescaler's bits as 2 = 26 mod 4 at each (p_read); at tt the same
-counts as before the prescaler (26, 4, 4; by hand on 469c9d7). The floating read's codes are 14,
-166, 473, 469 and 624 (10.000 pF for 10; 473, 470 and 629 before, at the default tolerance, which
-this bench keeps). The coarse legs bench read all four slice supplies following pin A at every
-corner, 1 ns after a 100 mV step at 1.0 V still 1.47, 3.48 and 0.64 % of the step off at tt, slow
-and fast (signoff/pending, mux_rc: the architecture's Ron x local C of 0.2 ns is missed at tt and
-slow).
+Beside the rows (same run, extracted core): the cal bench (reltol 3e-4, KLU) read the offset,
+reference, 5, 15 and 20 pF conversions as 14, 169, 91, 246 and 324 codes at tt (15.5 codes a pF),
+15, 191, 93, 249 and 327 at slow and 14, 150, 91, 246 and 323 at fast (CREF measured in the deck:
+11.23 and 8.83 pF; 15.7 and 15.4 codes a pF); one code is about 1.3 % of the 5 pF reading. The
+ratio bench read 324/353 at tt (0.917847 = RANGE_RATIO), 328/359 at slow, 323/352 at fast, and at
+70 C 322/351 (typical transistors) and 322/352 (slow). The ripple bench read 169, 171 and 169 clean
+and at both phases at tt, slow and fast, the race skew at the 40th race cycle moving by at most
+2.8, 11 and 0.9 ps. The model bench read the transistor 10 pF code as
+the model's at every corner (169, 171, 169), its conversion now at reltol 3e-4. The finish bench
+counted 26 loop cycles at every corner (DSUB1/DSUB2 4/4, 3/4, 4/4), the offset conversion 9 (2/2);
+the floating read's codes are 14, 164, 472, 467 and 620; the bottom bench read offset 14, reference
+169, 2.09 pF 47, coarse offset 43, 8.0 pF 168 and 8.15 pF 171 (K 0.99714). The coarse legs bench
+read all four slice supplies following pin A at every corner (signoff/pending, mux_rc, for their
+time constant).
+
+The last whole CI before the coarse range's handover, of 32f9253 (2026-12-25, by hand, with two
+replays and an energy bench beside it for part of the time): SIGNOFF OPEN in 4,648 s, cedar_core
+SIGNOFF PASS in 357 s, 428 CPU-minutes, exit 0 in 84 minutes.
 
 ### Energy at typical, one 10 pF conversion with its offset conversion
 
@@ -166,7 +136,8 @@ and of the kit-cell logic, written into its run folder (tools/cedar_energy.py; t
 include no probe: review ER5). Baseline: before any lever of the second energy design, by hand on
 680fb5b (`signoff sim signoff/cedar.toml energy --corner tt`); E1: with counting at VLOW (E1), by
 hand on 893c6c9; with the handover: the coarse range's handover built in (it idles in this fine
-run), by hand on 4e8e1d9's circuits, the converter as this commit has it. The blocks add up to each supply within 0.03 % (the
+run), by hand on 4e8e1d9's circuits, the converter as this commit has it, and the same figures
+in the CI of b75411b. The blocks add up to each supply within 0.03 % (the
 bench fails past 1 %).
 
 | supply | block (printed figure) | baseline, pJ | E1, pJ | with the handover, pJ |
@@ -381,7 +352,7 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | tools/cedar_ripple.py | the ripple bench: one-conversion runs of benches/ripple.sp one after another (clean, two opposite phases) at reltol 1e-4; tests in tests/test_ripple.py |
 | model/cedar.py | the behavioural model: the sensor node discharged edge by edge from the tables, the comparisons, Finish, the code, the calibration arithmetic, INL, K and the noise spread; tests in tests/test_model.py |
 | benches/model/race.sp, benches/model/cpar.sp | the model's block benches: the front end on the extracted race with pin A held at 15 levels (charge an edge, slice 0's and the reference's delays), and the node's capacitance and start level for each mux setting |
-| tools/cedar_model.py | the model bench (rows model_agree, inl, noise): runs the model's block benches at the corner (with benches/blocks/dcomp.sp's offset, fdly.sp and noise.sp), the model, and one 10 pF conversion on transistors; `--coarse` for `make range-ratio` |
+| tools/cedar_model.py | the model bench (rows model_agree, inl, noise): runs the model's block benches at the corner (with benches/blocks/dcomp.sp's offset, fdly.sp and noise.sp), the model, and one 10 pF conversion on transistors (benches/ripple.sp's clean run, at reltol 3e-4); `--coarse` for `make range-ratio` |
 | flow/ | the logic through the stock OpenROAD flow: run.sh, config.mk, the SDC, the post-tree repair and the measurement's OpenROAD script (flow/cedar_sta.tcl) |
 | tools/cedar_flow.py | the flow's figures (violations, worst setup and hold slack at slow and fast with a 5% derate); tests in tests/test_flow.py |
 | doc/datasheet.md, doc/plots/ | the datasheet and its curves (tools/datasheet_plots.py, from a signoff run's folder and the model) |

@@ -25,17 +25,17 @@ Runs named below, each with the circuits it ran:
   prescaler, before the handover.
 - **by hand on 4e8e1d9's circuits**: single benches (`signoff sim signoff/cedar.toml BENCH --corner
   C`) on the converter with the handover, as this commit has it, with ngspice's default solver.
-- **CI of b2765b8**: a fresh-clone `bash .ci/run` of b2765b8 by hand (2026-12-26) on the converter
-  with the handover and ngspice's default solver, stopped at 61 minutes (doc/failures.md F42); its
-  model bench ended at every corner.
-- **CI of a09c6e1**: a fresh-clone `bash .ci/run` of a09c6e1 by hand (2026-12-26) with the handover
-  and ngspice's KLU solver in every simulation; the cal, float, finish, finish_off, ratio and
-  bottom benches ran as this commit's decks run them (KLU), and its figures for them are given; it
-  was stopped before its end (doc/failures.md F42), so it gives no verdict.
+- **CI of b75411b**: `bash .ci/run` in a fresh clone of b75411b by hand (this machine, 8 cores,
+  nothing else running, 2026-12-26), on the converter as this commit has it (its circuits, layout
+  and benches; the later commits change documents only): signoff/cedar.toml SIGNOFF OPEN (the
+  rows that fail are on signoff/pending), signoff/cedar_core.toml SIGNOFF PASS.
+- **CI of a09c6e1**: a fresh-clone `bash .ci/run` of a09c6e1 by hand (2026-12-26), stopped before
+  its end (doc/failures.md F42); its cal, float, finish, finish_off, ratio and bottom benches read
+  the same codes as the CI of b75411b.
 - `make range-ratio` (K, the OVF thresholds) by hand at tt on 4e8e1d9's circuits; `make sweep` by
   hand on 89ca099's circuits (doc/sweep.md).
 
-No whole CI has ended on this commit's circuits (signoff/pending, ci_time).
+The CI of b75411b took about 104 minutes, over the 100 aimed at (signoff/pending, ci_time).
 
 ## Pins
 
@@ -77,34 +77,34 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 |---|---|---|---|---|---|---|
 | range, fine | 2 | | 30 | pF | RANGE 0 | specification |
 | range, coarse | 8 | | 120 | pF | RANGE 1 | specification |
-| codes a pF, fine | 15.4 | 15.5 | 15.7 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of a09c6e1 |
-| codes a pF, coarse | | 15.5 | | 1/pF | (D20 - Doff,coarse) / 20 pF: 353 and 43 at tt (in fine loop cycles since the handover) | extracted, ratio and bottom benches, CI of a09c6e1 |
-| offset code Doff, fine | 14 | 14 | 15 | | SEL 0 | extracted, cal bench, CI of a09c6e1 |
-| offset code, coarse | | 43 | | | SEL 0, RANGE 1 (44 with the default solver, by hand) | extracted, bottom bench, CI of a09c6e1 |
-| reference code Dref | 150 | 169 | 191 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of a09c6e1 |
-| calibrated error, 5 pF | -0.65 | -0.65 | +0.01 | % | fine, pin A | extracted, cal bench, CI of a09c6e1 |
+| codes a pF, fine | 15.4 | 15.5 | 15.7 | 1/pF | (Dref - Doff) / CREF | extracted, cal bench, CI of b75411b |
+| codes a pF, coarse | | 15.5 | | 1/pF | (D20 - Doff,coarse) / 20 pF: 353 and 43 at tt (in fine loop cycles since the handover) | extracted, ratio and bottom benches, CI of b75411b |
+| offset code Doff, fine | 14 | 14 | 15 | | SEL 0 | extracted, cal bench, CI of b75411b |
+| offset code, coarse | | 43 | | | SEL 0, RANGE 1 | extracted, bottom bench, CI of b75411b |
+| reference code Dref | 150 | 169 | 191 | | SEL 1; CREF 8.83 (fast), 10.00 (tt), 11.23 (slow) pF | extracted, cal bench, CI of b75411b |
+| calibrated error, 5 pF | -0.65 | -0.65 | +0.01 | % | fine, pin A | extracted, cal bench, CI of b75411b |
 | calibrated error, 10 pF | | 0 | | % | the reference itself | by construction |
-| calibrated error, 15 pF | -0.42 | -0.22 | +0.45 | % | fine | extracted, cal bench, CI of a09c6e1 |
-| calibrated error, 20 pF | -0.42 | 0.00 | +0.34 | % | fine | extracted, cal bench, CI of a09c6e1 |
+| calibrated error, 15 pF | -0.42 | -0.22 | +0.45 | % | fine | extracted, cal bench, CI of b75411b |
+| calibrated error, 20 pF | -0.42 | 0.00 | +0.34 | % | fine | extracted, cal bench, CI of b75411b |
 | calibrated error at nine capacitances | | -0.81 to 0.00 | | % | tt only, at the nine capacitances measured: 2, 4, 8, 16, 20 and 30 pF fine, 8, 32 and 120 pF coarse (stitched with K then 3.98931), reltol 1e-4. Between these points, readings a little above the bottom of the fine range fail +-1.5 %: one code is 3.2 % of the reading there (0.065 pF) | extracted, `make sweep` by hand on 89ca099's circuits (doc/sweep.md) |
-| reading just above the bottom: 2.09 pF fine (10 ohm) | | +1.87 | | % | codes 14, 169, 47 (offset, reference, reading); row read_fine_2p09, missed | extracted, bottom bench, CI of a09c6e1 |
+| reading just above the bottom: 2.09 pF fine (10 ohm) | | +1.87 | | % | codes 14, 169, 47 (offset, reference, reading); row read_fine_2p09, missed | extracted, bottom bench, CI of b75411b |
 | the same, coarse: 8.0 pF (20 ohm), 8.15 pF (10 ohm) | | +0.52, +1.04 | | % | codes 168 and 171, coarse offset 43, K 0.99714 | same |
-| floating 10 pF, 20 pF from each node to ground | | +1.67 | | % | SEL 2, 3, 4; codes 14, 164, 472, 467, 620 (offset, reference, A, B, AB) | extracted, float bench, CI of a09c6e1; the CI of 32f9253, before the handover, read 0.00 % (14, 166, 473, 469, 624) |
-| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases | extracted, ripple bench, CI of 32f9253 (before the handover) |
-| range ratio at 20 pF against its typical value | -0.46 | 0 | 0 | % | typical 324/353 = 0.917847 (RANGE_RATIO); slow 328/359, fast 323/352; at 70 C tt 322/351 (-0.05 %) and slow 322/352 (-0.33 %); reltol 3e-4 | extracted, ratio bench, CI of a09c6e1 |
+| floating 10 pF, 20 pF from each node to ground | | +1.67 | | % | SEL 2, 3, 4; codes 14, 164, 472, 467, 620 (offset, reference, A, B, AB) | extracted, float bench, CI of b75411b; the CI of 32f9253, before the handover, read 0.00 % (14, 166, 473, 469, 624) |
+| ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases; code 169, 171, 169 clean and at both phases (tt, slow, fast) | extracted, ripple bench, CI of b75411b |
+| range ratio at 20 pF against its typical value | -0.46 | 0 | 0 | % | typical 324/353 = 0.917847 (RANGE_RATIO); slow 328/359, fast 323/352; at 70 C tt 322/351 (-0.05 %) and slow 322/352 (-0.33 %); reltol 3e-4 | extracted, ratio bench, CI of b75411b |
 | slope ratio K | | 0.99714 | | | codes a pF fine over coarse | model, `make range-ratio` at tt by hand on 4e8e1d9's circuits |
-| conversion time, 10 pF | 0.78 | 1.16 | 2.03 | us | START to DONE of the reference run | extracted, cal bench, CI of a09c6e1 (stretch row: 1.5 us at slow, missed) |
-| energy, 10 pF with its offset run | | 88.04 | | pJ | tt, steady | extracted, energy bench by hand on 4e8e1d9's circuits (row: 60, missed) |
+| conversion time, 10 pF | 0.78 | 1.16 | 2.03 | us | START to DONE of the reference run | extracted, cal bench, CI of b75411b (stretch row: 1.5 us at slow, missed) |
+| energy, 10 pF with its offset run | | 88.04 | | pJ | tt, steady | extracted, energy bench, CI of b75411b (88.0447; the same by hand on 4e8e1d9's circuits; row: 60, missed) |
 | of it VDD: front end / logic / into logic pins | | 1.48 / 19.68 / 0.33 | | pJ | | same |
 | of it VHIGH / VLOW | | 14.08 / 52.49 | | pJ | | same |
-| VCT0 at Finish, 2 pF | 1.018 | 1.035 | 1.048 | V | 2 pF | extracted, finish bench, CI of a09c6e1 |
-| VCT0 at Finish, 2 pF, mismatch | 1.019 | | 1.054 | V | 20 samples at tt | extracted, finish bench, CI of a09c6e1 |
-| VCT0 at Finish, offset conversion | 0.972 | 1.004 | 1.030 | V | SEL 0; below the 1.0 V floor at fast: failing until the offset conversion's issue is mended (row finish_offset) | extracted, finish_off bench, CI of a09c6e1 |
+| VCT0 at Finish, 2 pF | 1.018 | 1.035 | 1.048 | V | 2 pF | extracted, finish bench, CI of b75411b |
+| VCT0 at Finish, 2 pF, mismatch | 1.019 | | 1.054 | V | 20 samples at tt | extracted, finish bench, CI of b75411b |
+| VCT0 at Finish, offset conversion | 0.972 | 1.004 | 1.030 | V | SEL 0; below the 1.0 V floor at fast: failing until the offset conversion's issue is mended (row finish_offset) | extracted, finish_off bench, CI of b75411b |
 | 5 pF reading under mismatch | -0.66 | | +2.71 | % | 10 samples at tt; 2 outside +-1.5 % | extracted, `make mismatch-5p` by hand on cdb3b91's circuits (doc/mismatch.md) |
-| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes | model and extracted, model bench, CI of b2765b8 |
-| INL, 2-30 pF, 57 points | 0.0035 | 0.0039 | 0.0058 | % FS | expected codes | model, CI of b2765b8 |
-| rms resolution, 10 pF | 0.045 | 0.138 | 0.138 | % | estimate from .noise | model, CI of b2765b8 |
-| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.93 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow by hand on 4e8e1d9's logic |
+| model against transistors, 10 pF | 0 | 0 | 0 | % | 169, 171, 169 codes; the transistor run at reltol 3e-4 | model and extracted, model bench, CI of b75411b |
+| INL, 2-30 pF, 57 points | 0.0035 | 0.0039 | 0.0058 | % FS | expected codes | model, CI of b75411b |
+| rms resolution, 10 pF | 0.045 | 0.138 | 0.138 | % | estimate from .noise | model, CI of b75411b |
+| logic: routing and antenna violations; slack at slow and fast, 5 % derate | | 0; setup +1.92 ns, hold +0.18 ns | | | 32 MHz CLK, race clocks at 3 ns | stock OpenROAD flow, CI of b75411b |
 
 
 ## Calibration arithmetic (the SoC's firmware)
@@ -129,12 +129,11 @@ of 4e8e1d9), that the range_ratio rows hold the other corners to; it is no stitc
 ### Worked example (tt)
 
 Offset 14, reference 169, CREF 10.00 pF, a 5 pF sensor on pin A reading 91 (cal bench, CI of
-a09c6e1): C = 10.00 x (91 - 14) / (169 - 14) = 4.97 pF (-0.65 %). A floating sensor read as
+b75411b): C = 10.00 x (91 - 14) / (169 - 14) = 4.97 pF (-0.65 %). A floating sensor read as
 DA = 472, DB = 467, DAB = 620 with offset 14 and reference 164 (float bench, the same CI):
 Cs = 10.00 x (472 + 467 - 620 - 14) / (2 x 150) = 10.17 pF (+1.67 %). A coarse reading (bottom
-bench by hand on 4e8e1d9's circuits: offset 14, reference 169, coarse offset 44, an 8.15 pF sensor
-reading 171 in the coarse range): C = 10.00 x 0.99714 x (171 - 44) / (169 - 14) = 8.17 pF (+0.25 %);
-the same bench in the CI of a09c6e1, with KLU, read the coarse offset as 43 (+1.04 %).
+bench, the same CI: offset 14, reference 169, coarse offset 43, an 8.15 pF sensor reading 171 in
+the coarse range): C = 10.00 x 0.99714 x (171 - 43) / (169 - 14) = 8.23 pF (+1.04 %).
 
 
 ## What the flags say
@@ -171,7 +170,7 @@ default tolerance.
 
 ## Not met, and why
 
-- Energy, 88.0 pJ against 60 (energy bench by hand on 4e8e1d9's circuits): the kit-cell
+- Energy, 88.0 pJ against 60 (energy bench, CI of b75411b; its split by hand on 4e8e1d9's circuits): the kit-cell
   logic takes 19.7 pJ, about 13 of it fixed costs (watchdog, clock gates, controller), and VLOW 52.5 pJ,
   nearly all in the drawn core (signoff/pending: energy, logic_fixed, logic_energy, vlow_energy;
   four attempts recorded). The other figures of this sheet come from the runs they name.
@@ -180,20 +179,19 @@ default tolerance.
   reads +1.87 % against +-1.5 % (bottom bench; signoff/pending, read_fine_2p09). Between the nine
   points of `make sweep`, readings a little above the bottom of the fine range fail +-1.5 %.
 - The offset conversion (SEL 0) ends with VCT0 at 0.972 V at fast, below the 1.0 V floor (tt
-  1.004, slow 1.030 V; finish_off bench by hand on the circuits of 4e8e1d9): with about 1 pF on
+  1.004, slow 1.030 V; finish_off bench, CI of b75411b): with about 1 pF on
   VCT0 a loop cycle takes about 48 mV and Finish lands up to a cycle past its point. Failing until
   the offset conversion's issue is mended (three attempts, doc/failures.md F41; signoff/pending,
   finish_offset).
 - The 5 pF reading under mismatch: two of ten samples at tt read +2.09 % and +2.71 % against
   +-1.5 % (doc/mismatch.md; the remedy, a reading as the mean of two conversions started on
   opposite edges, is not built: mismatch_read_5p).
-- Conversion time at slow (stretch), 2.03 us against 1.5 (cal bench, CI of a09c6e1).
+- Conversion time at slow (stretch), 2.03 us against 1.5 (cal bench, CI of b75411b).
 - The race's timing noise from .noise is over its budgets (race 2.5 ps at tt against 0.7), though
   the code's rms spread meets the stretch row.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
 - The low-VHIGH sleep mode follows later (signoff/pending).
-- Sign-off time: no fresh-clone CI of the whole has ended within its two hours since the coarse
-  range's handover (signoff/pending, ci_time; doc/failures.md F42), so no row of this sheet has a
-  whole CI's verdict on this commit's circuits.
+- Sign-off time: the CI of b75411b took about 104 minutes on 8 cores, over the 100 aimed at
+  (signoff/pending, ci_time; doc/failures.md F43).
 

@@ -881,6 +881,13 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     (stopped by hand after 41 minutes; its model bench failed at slow on the false operating point
     below).
   - The model's fault is listed first, so that its three long runs start before the others.
+- Result: `bash .ci/run` in a fresh clone of b75411b (by hand, 8 cores, nothing else running):
+  exit 0 in 6,207 s; signoff/cedar.toml 5,701 s (spec check 4,091 s, faults 1,608 s), every row
+  as before (the model bench 169, 171, 169 against the model's codes, INL and noise to the printed
+  digits of the CI of b2765b8); signoff/cedar_core.toml 461 s; 572 CPU-minutes. Still over the 100
+  minutes aimed at (signoff/pending, ci_time): the ripple bench at slow ran 2,672 s from 1,304 s
+  in, and signoff gives each of the four faults two of the eight cores, so the model's fault ran
+  its fast corner after its tt one.
 - Not kept: device bypass (ngspice's BYPASS, off by default), in every simulation (signoff's [spice]
   options) or in the ripple deck alone. It takes about a fifth off a run (after 5.5 minutes side by
   side the cal deck had run 18 % and the float deck 51 % further with it; the ripple deck's clean
