@@ -74,8 +74,8 @@ else
 end
 let k = 0
 foreach v 1.65 1.60 1.55 1.50 1.45 1.40 1.35 1.30 1.25 1.20 1.15 1.10 1.05 1.00 0.95
-  * each level alters pin A's source in place: a reset would read and expand the whole netlist
-  * again, about 25 s a level (doc/failures.md F43)
+  * each level alters pin A's source in place, where a reset would build the whole circuit again
+  * for each level (doc/failures.md F43)
   let vend = $v - drampv
   alter @vpa[pwl] = [ 0 $v $&t0v $v $&t1v $&vend ]
   tran 10p $&tstop 0 20p

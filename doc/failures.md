@@ -880,7 +880,8 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     1.30 us after 980 s, stopped), and 169 at tt and fast with bypass in a by-hand fresh-clone CI of 69bdb2f
     (stopped by hand after 41 minutes; its model bench failed at slow on the false operating point
     below).
-  - The model's fault is listed first, so that its three long runs start before the others.
+  - The model's fault listed first; this changed nothing, since signoff gives each fault its own
+    share of the cores (below).
 - Result: `bash .ci/run` in a fresh clone of b75411b (by hand, 8 cores, nothing else running):
   exit 0 in 6,207 s; signoff/cedar.toml 5,701 s (spec check 4,091 s, faults 1,608 s), every row
   as before (the model bench 169, 171, 169 against the model's codes, INL and noise to the printed
