@@ -35,7 +35,7 @@ Runs named below, each with the circuits it ran:
 - `make range-ratio` (K, the OVF thresholds) by hand at tt on 4e8e1d9's circuits; `make sweep` by
   hand on 89ca099's circuits (doc/sweep.md).
 
-The CI of b75411b took about 104 minutes, over the 100 aimed at (signoff/pending, ci_time).
+The CI of b75411b took 103 minutes (6,207 s), over the 100 aimed at (signoff/pending, ci_time).
 
 ## Pins
 
@@ -192,6 +192,6 @@ default tolerance.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
 - The low-VHIGH sleep mode follows later (signoff/pending).
-- Sign-off time: the CI of b75411b took about 104 minutes on 8 cores, over the 100 aimed at
+- Sign-off time: the CI of b75411b took 103 minutes on 8 cores, over the 100 aimed at
   (signoff/pending, ci_time; doc/failures.md F43).
 
