@@ -50,11 +50,10 @@ import cedar_post  # noqa: E402  (table reader, crossings, the conversions of a 
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_DRV = ROOT / "build/layout/cedar_core_drivers.spice"
-# Time-outs (s), each at least three times its run (by hand, four simulations at once on 8 cores:
-# the race deck at most 220 s, its ramp 186 s, the 10 pF conversion 348 s; in the by-hand CI of
-# 89ca099, eight at once with a by-hand sweep beside them for a while: the race deck 281 s, its ramp
-# 326 s, the 10 pF conversion 801 s; the ratio bench, at reltol 1e-4 since doc/failures.md F30,
-# 1,468 s at slow in that CI).
+# Time-outs (s), each at least three times its run (in the fresh-clone CI of b75411b, eight
+# simulations at once on 8 cores, no faster than a run alone: the race deck at most 424 s, its ramp
+# 564 s at slow, the 10 pF conversion at reltol 3e-4 542 s; the block benches under 50 s; the ratio
+# bench, which only --coarse runs, at most 1,116 s at slow in that CI's ratio runs).
 TIMEOUT_RACE = 1800
 TIMEOUT_BLOCK = 900
 TIMEOUT_TRAN = 2700
