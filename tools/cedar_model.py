@@ -53,7 +53,7 @@ CORE_DRV = ROOT / "build/layout/cedar_core_drivers.spice"
 # Time-outs (s), each at least three times its run (in the fresh-clone CI of b75411b, eight
 # simulations at once on 8 cores, no faster than a run alone: the race deck at most 424 s, its ramp
 # 564 s at slow, the 10 pF conversion at reltol 3e-4 542 s; the block benches under 50 s; the ratio
-# bench, which only --coarse runs, at most 1,116 s at slow in that CI's ratio runs).
+# bench, which only --coarse runs, at most 1,156 s in that CI's ratio runs, at tt).
 TIMEOUT_RACE = 1800
 TIMEOUT_BLOCK = 900
 TIMEOUT_TRAN = 2700
