@@ -11,9 +11,10 @@ for none), and the test or run that covers it:
 - RV16-RV21: "CEDAR: review of the closed corners and the drawn core";
 - RV22-RV25 and ER1-ER5: "CEDAR: review after the model, the flow and the datasheet", with its
   design review of the energy change (architecture, "Energy, second design");
-- IS23-IS25: issues filed by sessions ("Range ratio at 20 pF", "Readings just above the bottom of
-  each range miss 1.5 %", "Offset conversion at fast: the sensor node falls below 1.0 V before
-  Finish").
+- IS23-IS25, IS29: issues filed by sessions ("Range ratio at 20 pF", "Readings just above the
+  bottom of each range miss 1.5 %", "Offset conversion at fast: the sensor node falls below 1.0 V
+  before Finish", "Datasheet: the floating read's +1.67 % is solver error, not a bias of the
+  circuit").
 
 Severity: **critical**, a binding row or the converter's function fails, or CI fails; **major**,
 a row holds with no margin, a budget is missed, or a figure is judged on another view than its own;
@@ -323,3 +324,9 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
      - three attempts on the drawn finish delay; none kept (F41)
      - finish_off bench, finish_offset
      - missed at fast, 0.972 V; pending
+   * - IS29
+     - datasheet's floating +1.67 % read as a bias
+     - minor
+     - datasheet: default tolerance, reference 164 against cal's 169; solver error, no bias
+     - none (documents only)
+     - datasheet, floating row and worked example
