@@ -89,7 +89,7 @@ Min, typ and max are the least, the typical-corner and the greatest figure over 
 | calibrated error at nine capacitances | | -0.81 to 0.00 | | % | tt only, at the nine capacitances measured: 2, 4, 8, 16, 20 and 30 pF fine, 8, 32 and 120 pF coarse (stitched with K then 3.98931), reltol 1e-4. Between these points, readings a little above the bottom of the fine range fail +-1.5 %: one code is 3.2 % of the reading there (0.065 pF) | extracted, `make sweep` by hand on 89ca099's circuits (doc/sweep.md) |
 | reading just above the bottom: 2.09 pF fine (10 ohm) | | +1.87 | | % | codes 14, 169, 47 (offset, reference, reading); row read_fine_2p09, missed | extracted, bottom bench, CI of b75411b |
 | the same, coarse: 8.0 pF (20 ohm), 8.15 pF (10 ohm) | | +0.52, +1.04 | | % | codes 168 and 171, coarse offset 43, K 0.99714 | same |
-| floating 10 pF, 20 pF from each node to ground | | +1.67 | | % | SEL 2, 3, 4; codes 14, 164, 472, 467, 620 (offset, reference, A, B, AB) | extracted, float bench, CI of b75411b. The float bench runs at ngspice's default tolerance, where the cal deck read up to 7 codes low (doc/failures.md F34): its reference read 164 against the cal bench's 169 at reltol 3e-4, so the figure carries that solver error and is no bias of the circuit |
+| floating 10 pF, 20 pF from each node to ground | | +1.67 | | % | SEL 2, 3, 4; codes 14, 164, 472, 467, 620 (offset, reference, A, B, AB) | extracted, float bench, CI of b75411b. The float bench runs at ngspice's default tolerance, where the cal deck read up to 7 codes low (doc/failures.md F34): its reference read 164 against the cal bench's 169 at reltol 3e-4 in the same CI, so the figure carries that solver error and is no bias of the circuit |
 | ripple shift, 10 pF | 0 | 0 | 0 | % | 100 mVpp 25 MHz square on VDD, two phases; code 169, 171, 169 clean and at both phases (tt, slow, fast) | extracted, ripple bench, CI of b75411b |
 | range ratio at 20 pF against its typical value | -0.46 | 0 | 0 | % | typical 324/353 = 0.917847 (RANGE_RATIO); slow 328/359, fast 323/352; at 70 C tt 322/351 (-0.05 %) and slow 322/352 (-0.33 %); reltol 3e-4 | extracted, ratio bench, CI of b75411b |
 | slope ratio K | | 0.99714 | | | codes a pF fine over coarse | model, `make range-ratio` at tt by hand on 4e8e1d9's circuits |
@@ -131,11 +131,10 @@ of 4e8e1d9), that the range_ratio rows hold the other corners to; it is no stitc
 Offset 14, reference 169, CREF 10.00 pF, a 5 pF sensor on pin A reading 91 (cal bench, CI of
 b75411b): C = 10.00 x (91 - 14) / (169 - 14) = 4.97 pF (-0.65 %). A floating sensor read as
 DA = 472, DB = 467, DAB = 620 with offset 14 and reference 164 (float bench, the same CI):
-Cs = 10.00 x (472 + 467 - 620 - 14) / (2 x 150) = 10.17 pF (+1.67 %; float bench at ngspice's
-default tolerance, where the cal deck read up to 7 codes low, F34: its reference read 164 against
-the cal bench's 169 at reltol 3e-4, so the figure carries that solver error and is no bias of the
-circuit). A coarse reading (bottom bench, the same CI: offset 14, reference 169, coarse offset 43,
-an 8.15 pF sensor reading 171 in the coarse range):
+Cs = 10.00 x (472 + 467 - 620 - 14) / (2 x 150) = 10.17 pF (+1.67 %, which carries the float
+bench's solver error at ngspice's default tolerance and is no bias of the circuit; see the floating
+row above). A coarse reading (bottom bench, the same CI: offset 14, reference 169, coarse offset
+43, an 8.15 pF sensor reading 171 in the coarse range):
 C = 10.00 x 0.99714 x (171 - 43) / (169 - 14) = 8.23 pF (+1.04 %).
 
 
