@@ -40,7 +40,9 @@ xafe vdd vhigh vlow 0 ina inb pre sa sb sr sd ga gb rng en rstc ckm ck1 ck2 fin 
 .control
 set num_threads=1
 save v(sa) v(ina) v(vct0) v(xafe.vct1) v(xafe.vct2) v(xafe.vct3)
-tran 2p 45n
+* steps of at most 20 ps (the print step 2 ps alone held every step to 2 ps: 241 s at tt by hand
+* against 30 s, with the same figures to 0.002 % of the step, following 4)
+tran 2p 45n 0 20p
 * pin A before the step, and 1 ns and 3 ns after it
 meas tran pin_a find v(ina) at=39n
 meas tran pin_b find v(ina) at=41.005n
