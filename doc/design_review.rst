@@ -219,9 +219,9 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
    * - RV16
      - CI fails on a machine of the same kind: twenty simulations at once on 8 cores, every run three times slower
      - critical
-     - configurations one after the other, each ``signoff run -j $(nproc)``; the ripple row's runs one after another in its worker, two opposite phases; every time limit at least three times its run; total CPU printed
+     - configurations one after the other, each ``signoff run -j $(nproc)`` (since F44 cedar_core.toml with a quarter of the cores beside cedar.toml's faults, never more simulations than cores); the ripple row's runs one after another in its worker, two opposite phases; every time limit at least three times its run; total CPU printed
      - tools/ci_signoff.sh (wall time of every run, CPU of every configuration and in all); doc/failures.md F15
-     - CI of 40c50f3 green in 47 minutes on 8 cores, never more simulations than cores; 241 CPU-minutes against about 200; a fresh-clone CI of 89ca099 (by hand) green in 92 minutes of signoff runs at 463 CPU-minutes, grown with the model bench and the ratio bench at reltol 1e-4 (F30); not run on 2 cores (signoff/pending, ci_time)
+     - CI of 40c50f3 green in 47 minutes on 8 cores, never more simulations than cores; 241 CPU-minutes against about 200; a fresh-clone CI of 89ca099 (by hand) green in 92 minutes of signoff runs at 463 CPU-minutes, grown with the model bench and the ratio bench at reltol 1e-4 (F30); a fresh-clone CI of 45cc689 (by hand) green in 103 minutes at 628 CPU-minutes, signoff/cedar_core.toml on two cores beside the faults (F44); not run on 2 cores (signoff/pending, ci_time)
    * - RV17
      - the readings are held on the schematic core, not the extracted one
      - critical
@@ -261,7 +261,7 @@ What is not met or not built stands on ``signoff/pending`` with its reason.
    * - RV23
      - two planted faults rerun long benches at every corner
      - major
-     - the mux slip aimed at a short bench and a row of the project's own: benches/legs.sp, row coarse_legs (all four slice supplies follow pin A in the coarse range); the model's slip stays on model_agree
+     - the mux slip aimed at a short bench and a row of the project's own: benches/legs.sp, row coarse_legs (all four slice supplies follow pin A in the coarse range); the model's slip on model_agree_tt, the model's agreement at tt alone (one run of the model bench; doc/failures.md F44)
      - benches/legs.sp at three corners with and without tests/faults/mux_leg3_on_vct2.patch
      - by hand: 4 supplies follow at tt, slow and fast, 3 with the slip at each corner; in the fresh-clone CI of 32f9253 (by hand) coarse_legs read 4 at every corner and the fault run is in that CI (README, Results); the ratio bench runs only for its row
    * - RV24

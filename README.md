@@ -37,16 +37,17 @@ OpenROAD flow (flow/run.sh); the datasheet is doc/datasheet.md.
 
 ## Results
 
-### The last whole CI: b75411b
+### The last whole CI: 45cc689
 
-`bash .ci/run` in a fresh clone of commit b75411b with an empty HOME and CI=true (2026-12-26, this
+`bash .ci/run` in a fresh clone of commit 45cc689 with an empty HOME and CI=true (2026-12-26, this
 machine, 8 cores, nothing else running; by hand): `signoff run signoff/cedar.toml -j 8` SIGNOFF
-OPEN in 5,701 s and 33,468 CPU-s (the spec check 4,091 s, the faults 1,608 s; every row that fails
-is on signoff/pending), `signoff run signoff/cedar_core.toml -j 8` SIGNOFF PASS in 461 s and 869
-CPU-s; 572 CPU-minutes in all; pytest 136 passed; `.ci/run` exit 0 in 6,207 s (103 minutes, over
-the 100 aimed at: signoff/pending, ci_time; doc/failures.md F43). Only SIGNOFF PASS is signed off:
-the converter's configuration is OPEN on three rows of signoff/pending. The commits after b75411b
-change documents only.
+OPEN in 6,122 s and 36,560 CPU-s (the spec check 4,952 s, the faults 1,168 s; every row that fails
+is on signoff/pending), `signoff run signoff/cedar_core.toml -j 2` beside those faults SIGNOFF PASS
+in 621 s and 1,097 CPU-s; 628 CPU-minutes in all; pytest 136 passed; `.ci/run` exit 0 in 6,151 s
+(103 minutes, over the 100 aimed at: signoff/pending, ci_time; doc/failures.md F44). Only SIGNOFF
+PASS is signed off: the converter's configuration is OPEN on three rows of signoff/pending. Every
+figure below is the same as in the CI of b75411b; the commits after 45cc689 change documents and
+comments only.
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
@@ -79,13 +80,14 @@ Magic".)
 | routed with no DRC or antenna violation, stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met (stock flow) |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 | 1.9216 | ns | tt | 1.9216 | 1.9216 | met (stock flow) |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.1813 | ns | tt | 0.1813 | 0.1813 | met (stock flow) |
-| sensor node when Finish fires in the offset conversion (SEL 0: the least capacitance on VCT0, the largest step an edge) | at least 1, at most 1.1 | 0.97185 | V | fast | 0.97185 | 1.0297 | missed at fast (extracted core), pending (finish_offset) |
-| fine-to-coarse code ratio at 20 pF against its typical value, at 70 C with typical and slow transistors | at least -1, at most 1 | -0.33494 | % | slow temp=70 | -0.33494 | -0.050998 | met (extracted core) |
+| model code against the transistor code at 10 pF, typical | at least -1, at most 1 | 0 | % | tt | 0 | 0 | met (model; extracted core) |
 | 2.09 pF on pin A behind 10 ohm, fine range, reading after offset and ratio calibration (just above the bottom of the range) | at least -1.5, at most 1.5 | 1.8676 | % | tt | 1.8676 | 1.8676 | missed (extracted core), pending: out of reach (read_fine_2p09, step_drawn) |
 | 8.0 pF on pin A behind 20 ohm, coarse range stitched with K, reading after offset and ratio calibration (the bottom of the range) | at least -1.5, at most 1.5 | 0.51814 | % | tt | 0.51814 | 0.51814 | met (extracted core) |
 | 8.15 pF on pin A behind 10 ohm, coarse range stitched with K, reading after offset and ratio calibration (just above the bottom of the range) | at least -1.5, at most 1.5 | 1.0361 | % | tt | 1.0361 | 1.0361 | met (extracted core) |
+| fine-to-coarse code ratio at 20 pF against its typical value, at 70 C with typical and slow transistors | at least -1, at most 1 | -0.33494 | % | slow temp=70 | -0.33494 | -0.050998 | met (extracted core) |
 | pin A shorted to ground: the run ends with ERR (1), so no code is taken for a reading | at least 1 | 1 |  | tt | 1 | 1 | met (extracted core) |
 | coarse range: slice supplies that follow a 100 mV step of pin A (each slice on its own leg: all four) | at least 4 | 4 |  | tt | 4 | 4 | met (extracted core) |
+| sensor node when Finish fires in the offset conversion (SEL 0: the least capacitance on VCT0, the largest step an edge) | at least 1, at most 1.1 | 0.97185 | V | fast | 0.97185 | 1.0297 | missed at fast (extracted core), pending (finish_offset) |
 
 The drawn core alone, extracted (capacitance only), in its own loop on the project's shifters
 (benches/core.sp, same run):
@@ -98,8 +100,8 @@ The drawn core alone, extracted (capacitance only), in its own loop on the proje
 
 Planted faults (each a patch to a copy, same run): every one failed its row. In signoff/cedar.toml
 the model's circuit slip tests/faults/pre_pmos_default_size.patch (the precharge PMOS at the
-schematic symbol's default size) failed model_agree (+3.7 % to +12.5 %: transistor codes 160 and
-152 at tt and slow against the model's 169 and 171), the layout slip
+schematic symbol's default size) failed model_agree_tt, the model's agreement at tt, where the fault
+is judged (+5.6 %: transistor code 160 against the model's 169), the layout slip
 tests/faults/finish_inputs_swapped.patch failed finish (1.584-1.591 V at the three corners), the
 circuit slip tests/faults/mux_leg3_on_vct2.patch failed coarse_legs (3 slice supplies follow pin
 A, not 4, at every corner) and the logic slip tests/faults/counters_not_cleared.patch failed
@@ -352,12 +354,12 @@ three attempts; a wider stage pitch and a stage in local interconnect only did n
 | tools/cedar_ripple.py | the ripple bench: one-conversion runs of benches/ripple.sp one after another (clean, two opposite phases) at reltol 1e-4; tests in tests/test_ripple.py |
 | model/cedar.py | the behavioural model: the sensor node discharged edge by edge from the tables, the comparisons, Finish, the code, the calibration arithmetic, INL, K and the noise spread; tests in tests/test_model.py |
 | benches/model/race.sp, benches/model/cpar.sp | the model's block benches: the front end on the extracted race with pin A held at 15 levels (charge an edge, slice 0's and the reference's delays), and the node's capacitance and start level for each mux setting |
-| tools/cedar_model.py | the model bench (rows model_agree, inl, noise): runs the model's block benches at the corner (with benches/blocks/dcomp.sp's offset, fdly.sp and noise.sp), the model, and one 10 pF conversion on transistors (benches/ripple.sp's clean run, at reltol 3e-4); `--coarse` for `make range-ratio` |
+| tools/cedar_model.py | the model bench (rows model_agree, model_agree_tt, inl, noise): runs the model's block benches at the corner (with benches/blocks/dcomp.sp's offset, fdly.sp and noise.sp), the model, and one 10 pF conversion on transistors (benches/ripple.sp's clean run, at reltol 3e-4); `--coarse` for `make range-ratio` |
 | flow/ | the logic through the stock OpenROAD flow: run.sh, config.mk, the SDC, the post-tree repair and the measurement's OpenROAD script (flow/cedar_sta.tcl) |
 | tools/cedar_flow.py | the flow's figures (violations, worst setup and hold slack at slow and fast with a 5% derate); tests in tests/test_flow.py |
 | doc/datasheet.md, doc/plots/ | the datasheet and its curves (tools/datasheet_plots.py, from a signoff run's folder and the model) |
 | tools/gl2spice.py | writes the kit-cell SPICE netlist of the synthesised logic (generated into build/, not committed) |
-| tools/ci_signoff.sh | `signoff run -j $(nproc)` on every configuration in signoff/, one after the other, with each run's wall time and each configuration's CPU time |
+| tools/ci_signoff.sh | `signoff run` on every configuration in signoff/: cedar.toml with `-j $(nproc)`, and cedar_core.toml with a quarter of the cores beside cedar.toml's faults (never more simulations than cores), with each run's wall time and each configuration's CPU time |
 | tests/logic/ | the logic's self-checking Verilator bench and Icarus reset test (`logic` bench) |
 | tests/faults/*.patch | planted faults: deliberate test bugs that signoff applies to a copy |
 | signoff/ | cedar.toml (the project's part), cedar.limits.toml (the lock's copy), pending (what is not met or not built); cedar_core.toml with cedar_core.limits.toml (the lock's copy), the drawn core's own sign-off (DRC, LVS, its row on the extracted core) |

@@ -35,7 +35,10 @@ Runs named below, each with the circuits it ran:
 - `make range-ratio` (K, the OVF thresholds) by hand at tt on 4e8e1d9's circuits; `make sweep` by
   hand on 89ca099's circuits (doc/sweep.md).
 
-The CI of b75411b took 103 minutes (6,207 s), over the 100 aimed at (signoff/pending, ci_time).
+The CI of b75411b took 103 minutes (6,207 s). A fresh-clone `bash .ci/run` of 45cc689 by hand
+(2026-12-26; its benches' codes and figures the same as the CI of b75411b's, its model fault judged
+at tt alone) took 103 minutes (6,151 s); both are over the 100 aimed at (signoff/pending, ci_time;
+doc/failures.md F44).
 
 ## Pins
 
@@ -194,6 +197,6 @@ default tolerance.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
 - The low-VHIGH sleep mode follows later (signoff/pending).
-- Sign-off time: the CI of b75411b took 103 minutes on 8 cores, over the 100 aimed at
-  (signoff/pending, ci_time; doc/failures.md F43).
+- Sign-off time: the CI of 45cc689 took 103 minutes on 8 cores, over the 100 aimed at
+  (signoff/pending, ci_time; doc/failures.md F43, F44).
 

@@ -902,3 +902,44 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   vntol 1e-5 (148 s), xmu 0.49 (141 s). KLU in the ripple deck: without bypass its operating point
   failed at tt, as in the CI of a09c6e1 (whose clean run at slow ran past the bench's 2,400 s); with
   it the run went about three times slower.
+
+## F44: the project's CI of b65a85c stopped at 7,200 s: the same work, a slower day, and idle cores
+- Seen: the project's CI of b65a85c (documents changed since ed848f0, whose CI passed in 5,642 s)
+  was stopped at 7,200 s in `make test`. A by-hand fresh-clone `bash .ci/run` of 4a01de8 the same
+  day took 8,766 s and 723 CPU-minutes, where the same simulations took 572 the day before (F43):
+  signoff/cedar.toml's spec check 5,092 s, its faults 3,000 s, then signoff/cedar_core.toml 627 s.
+- Cause: the machine's speed moved the CI by a quarter, and two stretches left cores idle. The
+  model's fault reran the model bench at its row's three corners on its two cores (signoff gives
+  each of the four faults a quarter of the eight): tt 1,712 s and slow 1,979 s side by side, then
+  fast 1,284 s, while the three other faults had ended within 627 s; signoff/cedar_core.toml (three
+  core runs, then its fault's three) ran only after all that. In the spec check the project's own
+  rows start after the locked rows' runs, so the longest of them (bottom, the ratio at 70 C) began
+  at about 3,700 s and set its end. The legs bench stepped at 2 ps for 45 ns (ngspice takes the
+  print step as the largest step when none is given): 241 s a corner, in the spec check and in the
+  mux fault.
+- Fix:
+  - Row model_agree_tt (the model's agreement at tt, on the locked row's runs), and the model's
+    fault aimed at it: one run of the model bench, at tt (in the CI of 4a01de8 the fault read
+    +5.6 %, +12.5 % and +3.7 % at tt, slow and fast against the row's 1 %).
+  - tools/ci_signoff.sh starts signoff/cedar_core.toml with two of the eight cores once
+    signoff/cedar.toml has begun its faults, which run at most six simulations at once (the model
+    bench, one simulation at a time; the finish and legs benches on two cores each; the logic's
+    bench), and runs it beside them.
+  - The project's own rows in signoff/cedar.toml longest first (bottom, the ratio at 70 C), the
+    short benches last (a list schedule of the CI of 4a01de8's run times: 5,025 s against 5,101 s).
+  - benches/legs.sp with steps of at most 20 ps: 30 s against 241 s at tt (by hand, side by side),
+    the same figures to 0.002 % of the step (following 4; VCT1-3 1.473 % of the step 1 ns after it
+    against 1.474 %), and 3 supplies following with tests/faults/mux_leg3_on_vct2.patch.
+- Not kept: the model bench's race deck at steps of at most 50 ps in place of 20 ps (by hand at tt,
+  side by side): its race deck took 204 s against 423 s and its ramp 139 s against 254 s, and the
+  model read 169 as before, but the tables moved: at 1.65 V slice 0's rising delay by 26 ps and the
+  charge an edge by 2.4 %, at 1.35 V the charge by 1.3 % (32.18 fC against 32.59), the comparators'
+  offsets by 0.4 and 2.2 ps. No convergence study says which step is nearer the truth, so the
+  tables keep theirs.
+- Result: `bash .ci/run` in a fresh clone of 45cc689 (by hand, 8 cores, nothing else running):
+  exit 0 in 6,151 s; signoff/cedar.toml 6,122 s (spec check 4,952 s, faults 1,168 s: the model's
+  fault read 160 against the model's 169 at tt, +5.6 %), signoff/cedar_core.toml 621 s beside the
+  faults, 628 CPU-minutes; every code and figure the same as in the CI of b75411b. Still over the
+  100 minutes aimed at (signoff/pending, ci_time): the spec check's runs add up to 35,340 s, 4,418 s
+  on 8 cores, and it ends at 4,952 s as the bottom bench and the ratio bench at 70 C (about
+  1,300 s each) start at about 3,600 s, after the locked rows' runs.
