@@ -931,11 +931,15 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
     the same figures to 0.002 % of the step (following 4; VCT1-3 1.473 % of the step 1 ns after it
     against 1.474 %), and 3 supplies following with tests/faults/mux_leg3_on_vct2.patch.
 - Not kept: the model bench's race deck at steps of at most 50 ps in place of 20 ps (by hand at tt,
-  side by side): its race deck took 204 s against 423 s and its ramp 139 s against 254 s, and the
+  side by side): its race deck took 204 s against 423 s and its ramp 139 s against about 287 s, and the
   model read 169 as before, but the tables moved: at 1.65 V slice 0's rising delay by 26 ps and the
   charge an edge by 2.4 %, at 1.35 V the charge by 1.3 % (32.18 fC against 32.59), the comparators'
-  offsets by 0.4 and 2.2 ps. No convergence study says which step is nearer the truth, so the
-  tables keep theirs.
+  offsets by 0.4 and 2.2 ps. The race deck alone at 5, 10, 20 and 50 ps steps (by hand at tt,
+  four side by side, after the CI below): from 1.40 to 1.15 V the 20 ps tables lie within 0.07 %
+  of the 10 ps ones' charge an edge, 4.2 ps of their launch-to-output delays and 2.4 ps of their
+  skews, and the 10 ps ones within 0.01 % and 1 ps of the 5 ps ones at 1.40 V; the 50 ps tables
+  lie up to 1.3 %, 40 ps (a delay) and 28 ps (a skew) from the 10 ps ones. So the tables keep
+  their 20 ps.
 - Result: `bash .ci/run` in a fresh clone of 45cc689 (by hand, 8 cores, nothing else running):
   exit 0 in 6,151 s; signoff/cedar.toml 6,122 s (spec check 4,952 s, faults 1,168 s: the model's
   fault read 160 against the model's 169 at tt, +5.6 %), signoff/cedar_core.toml 621 s beside the
