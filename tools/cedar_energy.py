@@ -62,9 +62,10 @@ SECONDS = {}              # wall time of each simulation of this process, by nam
 # whole sign-off runs of this build (bench energy: by hand, CI of 40c50f3 and of ef79431, each with
 # eight or more simulations at once on 8 cores, which is no faster than a run alone) took 433 s for
 # the front end and 1,463 s for the kit-cell replay; in the by-hand CI of 89ca099 (eight at once,
-# with eight more of a by-hand sweep beside them for a while) 524 s and 1,528 s.
+# with eight more of a by-hand sweep beside them for a while) 524 s and 1,528 s; in the by-hand CI of
+# 45cc689 (eight at once) 714 s and 1,925 s.
 AFE_TIMEOUT = 3000
-LOGIC_TIMEOUT = 4800
+LOGIC_TIMEOUT = 6000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 

@@ -25,9 +25,9 @@ import cedar_post  # noqa: E402  (the converter benches' table reader and checks
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES_NS = (0, 20)  # the square's two opposite phases (period 40 ns)
-# s a run: at least three times a run alone (760 s at worst, at slow, in CI of ef79431, with eight
-# simulations at once on 8 cores: signoff/cedar.toml, bench ripple)
-TIMEOUT = 2400
+# s a run: at least three times a run alone (1,158 s at worst, the clean run at slow, in the by-hand
+# CI of 45cc689, with eight simulations at once on 8 cores, no faster than a run alone)
+TIMEOUT = 3600
 
 
 class RippleError(Exception):

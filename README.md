@@ -46,8 +46,8 @@ is on signoff/pending), `signoff run signoff/cedar_core.toml -j 2` beside those 
 in 621 s and 1,097 CPU-s; 628 CPU-minutes in all; pytest 136 passed; `.ci/run` exit 0 in 6,151 s
 (103 minutes, over the 100 aimed at: signoff/pending, ci_time; doc/failures.md F44). Only SIGNOFF
 PASS is signed off: the converter's configuration is OPEN on three rows of signoff/pending. Every
-figure below is the same as in the CI of b75411b; the commits after 45cc689 change documents and
-comments only.
+figure below is the same as in the CI of b75411b; the commits after 45cc689 change documents,
+comments and time limits only (signoff/pending, ci_time).
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around
