@@ -47,7 +47,9 @@ in 621 s and 1,097 CPU-s; 628 CPU-minutes in all; pytest 136 passed; `.ci/run` e
 (103 minutes, over the 100 aimed at: signoff/pending, ci_time; doc/failures.md F44). Only SIGNOFF
 PASS is signed off: the converter's configuration is OPEN on three rows of signoff/pending. Every
 figure below is the same as in the CI of b75411b; the commits after 45cc689 change documents,
-comments and time limits only (signoff/pending, ci_time).
+comments and time limits only (signoff/pending, ci_time). A fresh-clone `bash .ci/run` of 8abe54a
+(by hand, the same machine later that day, nothing else running) read the same tables and took
+6,938 s (116 minutes; spec check 5,471 s, faults 1,426 s; 683 CPU-minutes).
 
 In the first table every converter row runs on the race core extracted from its layout
 (capacitance only, Magic, as signoff/cedar_core.toml signs it off) with the schematic leaves around

@@ -37,8 +37,8 @@ Runs named below, each with the circuits it ran:
 
 The CI of b75411b took 103 minutes (6,207 s). A fresh-clone `bash .ci/run` of 45cc689 by hand
 (2026-12-26; its benches' codes and figures the same as the CI of b75411b's, its model fault judged
-at tt alone) took 103 minutes (6,151 s); both are over the 100 aimed at (signoff/pending, ci_time;
-doc/failures.md F44).
+at tt alone) took 103 minutes (6,151 s), and one of 8abe54a later that day 116 (6,938 s), with the
+same figures; all are over the 100 aimed at (signoff/pending, ci_time; doc/failures.md F44).
 
 ## Pins
 
@@ -197,6 +197,6 @@ default tolerance.
 - The drawn comparators remember their last decision (doc/failures.md F28): their flip in a
   conversion sits 13 to 35 ps from a cleared comparator's; the calibration takes it out.
 - The low-VHIGH sleep mode follows later (signoff/pending).
-- Sign-off time: the CI of 45cc689 took 103 minutes on 8 cores, over the 100 aimed at
+- Sign-off time: the CI of 45cc689 took 103 minutes on 8 cores and that of 8abe54a 116, over the 100 aimed at
   (signoff/pending, ci_time; doc/failures.md F43, F44).
 

@@ -946,4 +946,7 @@ Each failure met while designing CEDAR, with its cause and its fix. Newest last.
   faults, 628 CPU-minutes; every code and figure the same as in the CI of b75411b. Still over the
   100 minutes aimed at (signoff/pending, ci_time): the spec check's runs add up to 35,340 s, 4,418 s
   on 8 cores, and it ends at 4,952 s as the bottom bench and the ratio bench at 70 C (about
-  1,300 s each) start at about 3,600 s, after the locked rows' runs.
+  1,300 s each) start at about 3,600 s, after the locked rows' runs. A fresh-clone CI of 8abe54a
+  (time limits and documents changed since), later that day on the same machine with nothing else
+  running, read the same tables and took 6,938 s (spec check 5,471 s, faults 1,426 s, 683
+  CPU-minutes for the same simulations): the machine's speed moves the CI by a tenth within a day.
